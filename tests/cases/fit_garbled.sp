@@ -1,0 +1,19 @@
+A garbled input to fit.inc: both ends at one input level; no figure may be printed
+* expect: fails
+* The input vector was filled with one level (a sweep that never moved), so the slope is 0/0.
+* No circuit is measured: a source, a resistor and an operating point only make it a run.
+vnone none 0 0
+rnone none 0 1k
+.control
+op
+let fit_x = vector(3)
+let fit_y = vector(3)
+let fit_x[0] = 0.2
+let fit_x[1] = 0.2
+let fit_x[2] = 0.2
+let fit_y[0] = 0.81
+let fit_y[1] = 0.81
+let fit_y[2] = 0.81
+.include ../../benches/inc/fit.inc
+.endc
+.end

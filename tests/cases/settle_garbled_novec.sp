@@ -1,0 +1,13 @@
+A missing input vector: settle.inc must stop with an error and print no settle_us
+* expect: fails
+* settle_v is never defined (the deck names the wrong node), so the measures have no input.
+vstep in 0 pwl(0 0 5u 0 5.001u 1)
+r1 in out 1k
+c1 out 0 1n
+.control
+tran 10n 40u 0 10n
+let settle_w = v(out)
+let settle_edge = 5e-6
+.include ../../benches/inc/settle.inc
+.endc
+.end

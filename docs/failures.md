@@ -1,0 +1,64 @@
+# larch — design failures met, with cause and fix
+
+Each entry: what failed, the run that showed it, the cause, the fix. Schematic runs (no layout
+exists yet). "signoff sim ... BENCH --corner C" means
+`signoff sim signoff/larch.toml BENCH --corner C`.
+
+## Reference (larch_bias)
+
+1. **The first start-up injector never started the reference.** A stack of two nfet diodes and
+   the en switch from vbp to the NMOS gate node: at tt and ss_cold the reference stalled near
+   60 pA a branch (hand transients of the bias block with VBP units as its load, tt 27 C and
+   ss -40 C). Cause: as the gate node rose and vbp fell, each diode fell into subthreshold, and
+   vbp carries about 4 pF of unit gates, so the growth from nA took milliseconds. Fix: an
+   injector that pulls vbp itself, held on by a start-up node preset while en is low and
+   cleared by a sense device once the reference runs.
+2. **The start-up kick was too strong.** With the injector at l = 4 um the supply peaked at
+   167 uA (tt) and 306 uA (ff_cold) at enable (hand transients). Fix: l = 10 um, which brings the
+   peak to about 80 uA (tt) and 141 uA (ff_cold) for about 0.2 us.
+3. **Kit trap: nfet_01v8 w = 0.42 l = 20 will not simulate at ss, -40 C.** The model fails its own
+   check ("Fatal: Pclm = -0.00432268 is not positive") and the run is void (hand transient,
+   ss -40 C). Fix: the injector stays at l = 10 um.
+4. **A static start-up sense under 20 nA is not possible with the kit's lengths.** A pfet_01v8
+   0.42/20 with its gate at vss already draws 545 nA at tt (hand DC run), 20 um is the longest
+   length the kit accepts, and l = 50 gives "could not find a valid modelname". Fix: the preset
+   start-up node plus a 100 fF MIM from vdd that lifts it on a supply ramp; the branch draws no
+   current once the reference runs (under 2 pA, hand runs at tt, ss_cold, ff_hot). The start-up
+   acts on an event (en rising or the supply ramping); a reference that died with en held high
+   would restart only at the next en edge (not seen in any run; written in README's limits).
+
+## Core (larch_core)
+
+5. **Rz gm6 out of its 1.5 to 3 window.** First cut (Mz 4/2, Mzr 1/2, M6r 1.35/2, M6 22/2):
+   2.7 to 4.8 over the corners; after re-centring Mz (7.5/2) still 1.485 at ss_cold, out = 1.4 V
+   (hand operating-point runs with a stand-in bias, then signoff sim ... loop --corner ss_cold).
+   Cause: the narrow M6r did not track M6 over the corners (about 10 mV), and Mzr sat in
+   moderate inversion while Mz, near weak inversion, follows such shifts exponentially. Fix: M6
+   built of 16 units of the same 2/2 device as M6r, Mzr widened to 2/2, Mz 12.6/2: 1.63 to 2.73
+   over the corners and output levels (loop bench, five corners).
+6. **A 0.5 um input pair lost the first stage's gain.** A 160/0.5 pair gave 7.5% more gm1, but at
+   ss_hot, inp = 0.05 V, VSD1 fell to 0.14 V and the first stage's gain to 32 dB (hand operating
+   point with signoff's corner header). Fix: back to 80/1.
+7. **Closed-loop bandwidth missed at ss_cold: 187.6 kHz against 200 kHz** (signoff sim ... clbw
+   --corner ss_cold, Cf = 144 fF). Cause: Cf sized for full cancellation of the fb-node pole left
+   the loop at 85 to 89 deg of margin, where the closed-loop -3 dB is only ~0.96 x the crossover
+   (the budget's 1.4 x beta GBW assumed 65 deg), and ss_cold has the lowest crossover (tail
+   1.77 uA from the reference, Cc 11% high). Fix: Cf = 53 fF, a third of full cancellation:
+   worst margin 73 deg, worst bandwidth 262 kHz (loop and clbw benches with Cf patched, five
+   corners; the README's table gives the sign-off run's figures).
+
+## Benches and measurement lines
+
+8. **ngspice voided runs with "out of range for sqrt in ...xr5.brbody_1".** signoff sim ... loop
+   --corner ss_cold, and offset sample 26 as a DC sweep. Cause: gmin stepping from a cold start
+   (the high-impedance X node and the beta multiplier) drove the res_xhigh_po behavioural body
+   out of its range. Fix: the AC and noise benches start from `.nodeset`s with the reference
+   running and the loop at mid-range; gain and offset take settled transient points from the
+   disabled state instead of a DC sweep; transient benches use `.option itl1=400` so that the
+   disabled operating point converges without gmin stepping.
+9. **The first settling measurement passed a ring that never decayed.** A 400 kHz ring was read
+   as "settled at 34.9 us" (tests/cases/settle_garbled.sp). Cause: the check that the signal stays
+   in the band to the end proves nothing when its last entry falls just before the end. Fix: the
+   last entry must come before the final 5 us window, from which the final value is taken.
+10. **Fit decks with no circuit were refused by ngspice** ("incomplete or empty netlist"), so a
+   good case looked like a failure. Fix: a source, a resistor and an operating point in each deck.
