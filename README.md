@@ -87,7 +87,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
     make test    # known-answer decks and pytest, signoff run on each signoff/*.toml, the pending list
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
-of `requirements.txt` into `build/venv`. Single benches at one corner: `make bench-settle
+of `requirements.txt` into `build/venv`. The whole of `.ci/run`, from a fresh clone with an empty
+HOME, took 74 s on this machine (8 cores; signoff's spec check 55 s of it) on 2026-12-25.
+The sign-off run simulates `disabled` at ff_hot only, as its row asks; `make bench-disabled
+CORNER=tt` gives 0.085 nA at tt (schematic). Single benches at one corner: `make bench-settle
 CORNER=ss_cold` (any of function gain loop clbw settle offset supply startup noise disabled kick);
 `make char` re-runs the kit's gm/Id sweep behind `docs/budget.md`.
 
