@@ -75,7 +75,8 @@ and that row stands in `signoff/pending`. It is not signed off.
 `docs/function_tt.png` is generated: `make sim` writes it as `build/sim/function.png` with
 `scripts/plot_function.py` from the function bench's waveform at tt (schematic), and the copy is
 committed. Its small spike of out at enable is the reference's start-up kick (vbp undershoots by
-up to 0.16 V for about 0.2 us); out is back on 4 x inp within 2 us.
+up to 0.16 V for about 0.2 us, and out peaks at 0.54 V); out is within 2 mV of 4 x inp
+3 us after en rises (read from the same waveform).
 
 ## Commands
 
@@ -115,3 +116,6 @@ CORNER=ss_cold` (any of function gain loop clbw settle offset supply startup noi
 - ngspice drops res_xhigh_po's temperature coefficient: the divider's absolute resistance (its
   current and noise) is not temperature-corrected in any figure; its ratio is unaffected.
 - The noise row is an estimate from .noise and is 2% inside its stretch limit at ss_hot.
+- The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
+  transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
+  whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.

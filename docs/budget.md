@@ -118,7 +118,7 @@ row). Where the simulation and the hand budget differ:
 | closed-loop -3 dB | ~1.4 x beta GBW at 65 deg | 262 kHz (ss_cold) | the loop sits at 73 to 77 deg; with Cf sized for full cancellation (85 to 89 deg) it was only 0.96 x the crossover, 188 kHz at ss_cold: Cf is now a third of that (design failures, entry 7) |
 | phase margin | >= 65 deg target | 72.9 deg (ff_cold) | output pole 15 x the crossover, nulling zero in the left half-plane |
 | supply current, 1.8 V 27 C | 12.5 uA, "<= 12.5 uA any process" | 12.6 uA (tt), 14.3 uA (ff) | the constant-gm reference runs 15% high at res low: 10% margin to 16 uA at ff, not 22% |
-| settling | ~5.5 us (tt) | 3.0 us (tt), 4.4 us (ss_cold) | the crossover is near the hand figure and the slewing shorter than Itail / Cc suggests |
+| settling | ~5.5 us (tt) | 2.9 us (tt), 4.4 us (ss_cold) | the crossover is near the hand figure and the slewing shorter than Itail / Cc suggests |
 | noise at 10 kHz | ~140 nV/rtHz (ss_hot) | 147 nV/rtHz (ss_hot) | divider 113 nV as estimated; pair, mirror and flicker a little above the hand sum: 2% margin on the stretch row |
 | offset | ~3 mV (3 sigma + systematic) | 3.3 mV (tt, 30 samples) | mirror at gm/Id 17.5 rather than <= 12, so that VGS3 = VGS6 with M6 near weak inversion |
 | Rz gm6 | 2.5 aimed | 1.6 to 2.7 | aimed at 2.2 to centre the spread over corners and output levels in 1.5 to 3 |
