@@ -85,7 +85,10 @@ xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 * ---- compensation: Cc = 2 fF/um^2 x (40 + 0.15) x (41 + 0.15) = 3.30 pF of cap_mim_m3_1 in
 * series with Mz. Top plate (c0) on the inner node cz, bottom plate (metal 3, the larger
 * parasitic to substrate) on out, which is driven.
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=40 l=41 mult=1 m=1
+xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1
+xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1
+xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1
+xcc4 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1
 * Mz: nfet_01v8_lvt 12.6/2 in triode, (W/L)z = 6.3 x (W/L)zr: Rz gm6 = 2.2 (above). Its gate
 * (0.15 pF) sits at VZ, half of it loading X.
 xmz x vz cz vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=2 ad=3.65 as=3.65 pd=25.78 ps=25.78 nf=1 mult=1 m=1
