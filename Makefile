@@ -1,9 +1,9 @@
-# larch — make targets. The sign-off is the machine's `signoff` command (not part of this project).
-#   make sim          the whole circuit from enable at tt: figures and build/sim/function.png
-#   make test         known-answer decks and pytest, signoff run on each configuration, pending list
-#   make bench-NAME   one bench at one corner (CORNER=tt by default), e.g. make bench-settle CORNER=ss_cold
-#   make char         the kit's gm/Id sweep behind docs/budget.md
+# ------------------------------------------------------------------
+# Makefile  larch simulation, test and sign-off targets
+# ------------------------------------------------------------------
 SHELL := /bin/bash
+
+# ---- settings ----
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 VENV := build/venv
@@ -16,15 +16,18 @@ BENCHES := function gain loop clbw settle offset supply startup noise disabled k
 
 all: test
 
+# ---- python packages ----
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PY) -m pip install --disable-pip-version-check --no-cache-dir -q -r requirements.txt
 	touch $@
 
+# ---- whole circuit at tt ----
 sim: $(VENV)/.done
 	signoff sim signoff/larch.toml function --corner tt -j 1 --out build/sim | tee build/sim.log
 	$(PY) scripts/plot_function.py build/sim build/sim/function.png
 
+# ---- tests and sign-off ----
 test: cases signoff pending
 
 cases: $(VENV)/.done
@@ -39,13 +42,16 @@ signoff:
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
+# ---- one bench, one corner ----
 $(addprefix bench-,$(BENCHES)): bench-%:
 	signoff sim signoff/larch.toml $* --corner $(CORNER) -j 1 --out build/bench/$*-$(CORNER)
 
+# ---- kit gm/Id sweep ----
 char: $(VENV)/.done
 	mkdir -p build/char
 	cd build/char && ngspice -b ../../benches/char/gmid.sp > gmid.log 2>&1
 	$(PY) benches/char/gmid_table.py build/char/gmid_tt.txt
 
+# ---- clean ----
 clean:
 	rm -rf build spec

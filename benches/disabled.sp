@@ -1,28 +1,29 @@
-disabled: larch supply current with enable low
-* Figures:
-*   idd_na       mean supply current from 20 us to 40 us of a transient with en held low (nA)
-* Branches, as far as the deck sees them (mean over the same window):
-*   vdd_vbp_mv   vdd - vbp: gate drive of every VBP unit (reference PMOS, tail, load, Iz); 0 = off
-*   v_n1_uv      gate of the reference NMOS 1:K; 0 = off
-*   v_r_uv       voltage across the reference resistor: its current times ~141 kOhm
-*   vdd_ns_mv    vdd - ns: the start-up node, preset to vdd (its injector is cut by en)
-*   v_out_mv     out, pulled to vss through the divider
-* The deck starts from its own operating point (en low) and takes the current from the
-* transient, not from the operating point.
+* ------------------------------------------------------------------
+* disabled.sp  supply current with enable low
+* ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
-vdd vdd 0 {vdd}
-ven en 0 0
-vin src 0 0.2
-rs src inp 10k
-xdut vdd 0 en inp out larch
-cl out 0 5p
 
+* ---- supply, enable low ----
+vdd  vdd 0   {vdd}
+ven  en  0   0
+
+* ---- sensor ----
+vin  src 0   0.2
+rs   src inp 10k  $ sensor source
+
+* ---- amplifier and load ----
+xdut vdd 0   en inp out larch
+cl   out 0   5p                $ ADC sampling capacitor
+
+* ---- transient, not the op ----
 .save i(vdd) v(vdd) v(out) v(xdut.vbp) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.ns)
 .tran 50n 40u
 
 .control
 run
+
+* ---- means, 20 to 40 us ----
 meas tran idd avg i(vdd) from=20u to=40u
 meas tran vbpm avg v(xdut.vbp) from=20u to=40u
 meas tran vddm avg v(vdd) from=20u to=40u
@@ -30,8 +31,11 @@ meas tran n1m avg v(xdut.xbias.n1) from=20u to=40u
 meas tran nrm avg v(xdut.xbias.nr) from=20u to=40u
 meas tran nsm avg v(xdut.xbias.ns) from=20u to=40u
 meas tran outm avg v(out) from=20u to=40u
-* the supply source's current is negative when it delivers
+
+* ---- figures ----
+* i(vdd) negative: source delivers
 let idd_na = -idd * 1e9
+* branches: 0 = off
 let vdd_vbp_mv = (vddm - vbpm) * 1e3
 let v_n1_uv = n1m * 1e6
 let v_r_uv = nrm * 1e6

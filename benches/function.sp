@@ -1,28 +1,30 @@
-larch function: from the disabled state en rises, inp steps through five levels; worst |out - 4 vin|
-* The whole circuit from rest (no uic: the operating point at t = 0 is the disabled one, en low).
-* en rises at 2 us with a 100 ns edge. The sensor source steps through 0.05, 0.35, 0.125, 0.275
-* and 0.2 V (both directions, steps of 300, 225, 150 and 75 mV) with 100 ns edges, through its
-* 10 kOhm resistance; the ADC's 5 pF loads out. Each level is held 25 us (the first 40 us, which
-* include the start-up), and out and the source are averaged over the last 2 us of each level.
-* Figure: max_err_mv = max over the five levels of |out - 4 vin|, in mV; each level's error printed.
-* function_wave.txt (time, v(inp), v(out), v(en)) is written for the datasheet's plot.
+* ------------------------------------------------------------------
+* function.sp  whole circuit from enable, worst |out - 4 vin|
+* ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
-vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 2u 0 2.1u {vdd})
-vsig sig 0 pwl(0 0.05 40u 0.05 40.1u 0.35 65u 0.35 65.1u 0.125 90u 0.125 90.1u 0.275
-+ 115u 0.275 115.1u 0.2 140u 0.2)
-rsrc sig inp 10k
-xdut vdd 0 en inp out larch
-cload out 0 5p
 
-* The disabled operating point leaves the core's nodes held by leakage alone; 400 Newton
-* iterations (default 100) let it converge directly, without gmin stepping.
+* ---- supply and enable ----
+vdd   vdd 0   {vdd}
+ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
+
+* ---- sensor, five levels ----
+vsig  sig 0   pwl(0 0.05 40u 0.05 40.1u 0.35 65u 0.35 65.1u 0.125 90u 0.125 90.1u 0.275
++ 115u 0.275 115.1u 0.2 140u 0.2)
+rsrc  sig inp 10k                                                                        $ sensor source
+
+* ---- amplifier and load ----
+xdut  vdd 0   en inp out larch
+cload out 0   5p                $ ADC sampling capacitor
+
+* ---- disabled start, no gmin stepping ----
 .option itl1=400
+
 .control
 save out inp sig en
 tran 20n 140u 0 50n
-* out and the source over the last 2 us of each level
+
+* ---- settled levels, last 2 us ----
 meas tran fn_out1 avg v(out) from=38u to=40u
 meas tran fn_out2 avg v(out) from=63u to=65u
 meas tran fn_out3 avg v(out) from=88u to=90u
@@ -33,6 +35,8 @@ meas tran fn_vin2 avg v(sig) from=63u to=65u
 meas tran fn_vin3 avg v(sig) from=88u to=90u
 meas tran fn_vin4 avg v(sig) from=113u to=115u
 meas tran fn_vin5 avg v(sig) from=138u to=140u
+
+* ---- errors ----
 let err1_mv = 1e3 * (fn_out1 - 4 * fn_vin1)
 let err2_mv = 1e3 * (fn_out2 - 4 * fn_vin2)
 let err3_mv = 1e3 * (fn_out3 - 4 * fn_vin3)
@@ -47,7 +51,9 @@ let fn_err[3] = err4_mv
 let fn_err[4] = err5_mv
 let max_err_mv = vecmax(abs(fn_err))
 print max_err_mv
-* columns: time v(inp) time v(out) time v(en), one header line
+
+* ---- waveform for the plot ----
+* columns: time v(inp) time v(out) time v(en)
 set wr_vecnames
 wrdata function_wave.txt v(inp) v(out) v(en)
 .endc

@@ -5,17 +5,17 @@
 .param vdd=1.8
 
 * ---- supply and enable ----
-vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 2u 0 2.1u {vdd}) $ en rises at 2 us
+vdd   vdd 0   {vdd}
+ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
 * ---- sensor, five levels ----
-vsig sig 0 pwl(0 0.05 40u 0.05 40.1u 0.125 65u 0.125 65.1u 0.2 90u 0.2 90.1u 0.275
+vsig  sig 0   pwl(0 0.05 40u 0.05 40.1u 0.125 65u 0.125 65.1u 0.2 90u 0.2 90.1u 0.275
 + 115u 0.275 115.1u 0.35 140u 0.35)
-rsrc sig inp 10k $ sensor source
+rsrc  sig inp 10k                                                                      $ sensor source
 
 * ---- amplifier and load ----
-xdut vdd 0 en inp out larch
-cload out 0 5p $ ADC sampling capacitor
+xdut  vdd 0   en inp out larch
+cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400

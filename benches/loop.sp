@@ -1,52 +1,45 @@
-loop: loop gain and phase margin of larch, Tian's two-injection break between out and the divider
-* Figures: phase_margin_deg, the worst margin of out = 0.2, 0.8 and 1.4 V (inp = 0.05, 0.2,
-* 0.35 V) with the 5 pF ADC load; phase_margin_light_deg, the worst of the same three with 0.5 pF.
-* Beside them, for each 5 pF case: margin pm_*_deg, crossover fc_*_khz, loop gain at 1 Hz
-* t0_*_db, open-loop gain aol_*_db = T / beta (beta = 4/16 units, +12.04 dB), Rz gm6 rz_gm6_*;
-* and vdd_minus_vz_v, the least headroom left to the nulling bias's current source; over the three
-* levels, rz_gm6_min and rz_gm6_max (design review R7: 1.5 to 3) and aol_min_db, the least
-* open-loop gain (gain-error budget: 68 dB).
-*
-* The blocks of larch are instantiated here by name, wired as in the top level (ip/larch.spice)
-* with its estimated wire loads: this mirrors the top, with the break inserted between out
-* (node lg_a, the amplifier side, carrying the ADC load and the out wire) and the head of the
-* divider (node lg_b). The probe's sources are 0 V and 0 A at DC, so the operating point is the
-* closed loop's own. Measurement lines: inc/loopgain.inc (also run by tests/cases/pm_*.sp).
+* ------------------------------------------------------------------
+* loop.sp  loop gain and phase margin, Tian's break at out
+* ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-* input through the 10 kOhm source; its DC level sets the output (out = 4 inp), set per case
-vin src 0 dc 0.2
-rs src inp 10k
-* ---- the blocks of larch, as in ip/larch.spice, with the break at out ----
-xbias vdd 0 en vbp larch_bias
-xcore vdd 0 inp fb lg_a vbp larch_core
-xfb lg_b fb 0 larch_fb
-cw_vbp vbp 0 30f
-cw_fb fb 0 15f
-cw_out lg_a 0 25f
-* ---- the break (inc/loopgain.inc): voltage injection vlg, current injection ilg
-vlg lg_b lg_a dc 0 ac 1
-ilg 0 lg_a dc 0 ac 0
-* ---- the ADC's sampling capacitor, on the amplifier side (5 pF; 0.5 pF for the light cases)
-cl lg_a 0 5p
-* ---- a starting guess for the operating point: the reference running (vbp one unit's VSG below
-* vdd) and the loop near mid-range. Newton then converges from it without the gmin stepping that
-* otherwise starts from zero and can drive the divider's behavioural resistor bodies out of range.
+
+* ---- supply and enable ----
+vdd    vdd  0    {vdd}
+ven    en   0    {vdd}
+
+* ---- sensor ----
+vin    src  0    dc 0.2  $ out = 4 inp, set per case
+rs     src  inp  10k     $ sensor source
+
+* ---- larch as in ip/larch.spice, broken at out ----
+xbias  vdd  0    en vbp larch_bias
+xcore  vdd  0    inp fb lg_a vbp larch_core
+xfb    lg_b fb   0 larch_fb
+cw_vbp vbp  0    30f                         $ top's wire loads
+cw_fb  fb   0    15f
+cw_out lg_a 0    25f
+
+* ---- the break, inc/loopgain.inc ----
+vlg    lg_b lg_a dc 0 ac 1  $ voltage injection
+ilg    0    lg_a dc 0 ac 0  $ current injection
+
+* ---- load, amplifier side ----
+cl     lg_a 0    5p  $ 5 pF; 0.5 pF light cases
+
+* ---- starting guess ----
 .nodeset v(vbp)={vdd-1.05} v(lg_a)=0.8 v(lg_b)=0.8 v(fb)=0.2 v(inp)=0.2
 
 .control
 set num_threads=1
-* Each analysis makes a new plot and a vector is seen only in its own plot: the figures are
-* gathered in a plot of their own.
+* figures in a plot of their own
 setplot new
 set lb_res = "$curplot"
 let gbeta_db = 20 * log10(4)
 set lb_vin = ( 0.05 0.2 0.35 )
 set lb_tag = ( out0p2 out0p8 out1p4 )
 
-* ===== 5 pF: out = 0.2, 0.8, 1.4 V =====
+* ---- 5 pF, out at 0.2, 0.8, 1.4 V ----
 alter cl = 5p
 foreach lbk 1 2 3
   set lb_t = $lb_tag[$lbk]
@@ -55,15 +48,9 @@ foreach lbk 1 2 3
   let lb_vzh = v(vdd) - v(xcore.vz)
   set lb_op = "$curplot"
   .include inc/loopgain.inc
-  * Rz gm6 from node voltages (no device probe, so it also reads an extracted core whose nets
-  * x and cz are labelled). KCL at out in each injection run k, with o = v(out), x = v(x),
-  * z = v(cz) and ip the probe's current into out (run 1: i(vlg); run 2: i(vlg) + 1 A):
-  *   gm6 x + jw Cc (o - z) + jw CL o + (G + jw Cp) o = ip
-  * G and Cp (output conductance, drain and wire capacitance) drop out of the difference of
-  * the two runs, each divided by its o; the difference gives gm6 and Cc (two real unknowns),
-  * CL being the bench's 5 pF + 25 fF. Then Rz = (z - x) / (jw Cc (o - z)), from the current
-  * through Cc. Read at 100 kHz, where Mz's own gate capacitance is negligible; it agrees with
-  * the devices' own gm6 / gds(Mz) within 1% (tt, ss_cold, ff_hot, on the schematic).
+  * Rz gm6 from node voltages, at 100 kHz
+  * two runs' KCL at out: gm6, Cc
+  * CL: 5 pF plus out wire
   let lb_cl = 5.025e-12
   let lb_w = 2 * pi * frequency
   let lb_o1 = {$lg_plot1}.v(lg_a)
@@ -79,6 +66,7 @@ foreach lbk 1 2 3
   let lb_r = (lb_i1 - j(lb_w) * lb_cl * lb_o1) / lb_o1 - (lb_i2 - j(lb_w) * lb_cl * lb_o2) / lb_o2
   let lb_gm6 = imag(lb_r * conj(lb_b)) / imag(lb_a * conj(lb_b))
   let lb_cc = imag(lb_r * conj(lb_a)) / imag(lb_b * conj(lb_a))
+  * Rz: current through Cc
   let lb_rz = real((lb_z2 - lb_x2) / (lb_cc * j(lb_w) * (lb_o2 - lb_z2)))
   let lb_rzgm6 = lb_gm6 * lb_rz
   meas ac lb_rzg find lb_rzgm6 at=1e5
@@ -91,7 +79,7 @@ foreach lbk 1 2 3
   let rz_gm6_{$lb_t} = {$lg_plot}.lb_rzg
 end
 
-* ===== 0.5 pF: the same three levels =====
+* ---- 0.5 pF, same levels ----
 alter cl = 0.5p
 foreach lbk 1 2 3
   set lb_t = $lb_tag[$lbk]
@@ -101,9 +89,8 @@ foreach lbk 1 2 3
   let pml_{$lb_t}_deg = {$lg_plot}.lg_pm
 end
 
-* ===== worst cases =====
-* a case without a figure leaves its name undefined; the sum then fails, and so does every line
-* after it that names the worst, which is then not printed
+* ---- worst cases ----
+* a missing case voids the sum
 let phase_margin_deg = pm_out0p2_deg + 0 * (pm_out0p8_deg + pm_out1p4_deg)
 if pm_out0p8_deg < phase_margin_deg
   let phase_margin_deg = pm_out0p8_deg
@@ -148,6 +135,7 @@ if aol_out1p4_db < aol_min_db
   let aol_min_db = aol_out1p4_db
 end
 
+* ---- figures ----
 print pm_out0p2_deg pm_out0p8_deg pm_out1p4_deg
 print fc_out0p2_khz fc_out0p8_khz fc_out1p4_khz
 print t0_out0p2_db t0_out0p8_db t0_out1p4_db

@@ -1,70 +1,51 @@
-startup: larch reference start-up from the disabled state (en edge) and on a supply ramp
-* Figures:
-*   t_ref_us   time from en's edge (50% of its 50 ns rise at 1 us) to the last crossing of 90% of
-*              the reference's final current; printed only when that final current, and the
-*              current of a VBP unit on vbp, are within 30% of the hand value at this corner and
-*              steady, so a dead or wrong reference prints nothing and fails the row
-*   t_ramp_us  the same reading for a second copy of larch whose supply ramps from 0 to {vdd}
-*              in 10 us with en tied to that supply; time counted from the start of the ramp
-*   i_ref_ua, i_ramp_ua   final reference currents (mean over the last 4 us of each run)
-*   i_hand_ua  hand value n U_T ln K / R at this corner's temperature and resistance
-*   ref_err_pct, ramp_err_pct   deviation of each final current from i_hand_ua
-*   i_drift_pct  change of the en-edge copy's current between the last two 2 us windows
-*   i_unit_ua, unit_err_pct   current of one VBP unit (pfet_01v8 10/2, drain at vdd/2) on copy 1's
-*              vbp, and its deviation from i_hand_ua: what the core's units mirror
-*
-* Reading the current: V(R) across the reference resistor (node nr inside larch_bias) over R.
-* R is read at this corner and temperature on a replica of that resistor (four res_high_po
-* segments, w = 0.35 um, l = 34.5 um, body at vss, as in larch_bias) fed with 0.5 uA.
-* Hand value: I = n U_T ln K / R with n = 1.3 and K = 8 (larch_bias's sizing); at tt that is
-* 0.5 uA. The window is taken about the hand value at the corner, not about 0.5 uA: the
-* constant-gm current is PTAT over the poly resistance, so it spans about -28% (ss, -40 C,
-* R high) to +33% (ff, 85 C, R low) of 0.5 uA by design.
-*
-* Both copies start from rest: the deck's operating point has en low (copy 1: every branch off)
-* and the supply at 0 (copy 2); no uic.
+* ------------------------------------------------------------------
+* startup.sp  reference start-up on enable and supply ramp
+* ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
 
-* ---- copy 1: supply up, en rises at 1 us with a 50 ns edge
-vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 1u 0 1.05u {vdd})
-vin src 0 0.2
-rs src inp 10k
-xdut vdd 0 en inp out larch
-cl out 0 5p
+* ---- copy 1: en rises at 1 us ----
+vdd   vdd  0        {vdd}
+ven   en   0        pwl(0 0 1u 0 1.05u {vdd})  $ 50 ns edge
+vin   src  0        0.2
+rs    src  inp      10k                        $ sensor source
+xdut  vdd  0        en inp out larch
+cl    out  0        5p                         $ ADC sampling capacitor
 
-* ---- a VBP unit on copy 1's vbp (bench probe, drain held at vdd/2):
-*      the current every unit of the core carries, read beside V(R)/R
-xpu npu xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vpu npu 0 {vdd/2}
+* ---- VBP unit on copy 1's vbp ----
+xpu   npu  xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ the core's unit
+vpu   npu  0        {vdd/2}                                                                   $ drain at vdd/2
 
-* ---- copy 2: supply ramps 0 -> vdd from 1 us to 11 us, en tied to that supply
-vdd2 vdd2 0 pwl(0 0 1u 0 11u {vdd})
-vin2 src2 0 0.2
-rs2 src2 inp2 10k
-xdut2 vdd2 0 vdd2 inp2 out2 larch
-cl2 out2 0 5p
+* ---- copy 2: supply ramp, en tied ----
+vdd2  vdd2 0        pwl(0 0 1u 0 11u {vdd})  $ 0 to vdd in 10 us
+vin2  src2 0        0.2
+rs2   src2 inp2     10k                      $ sensor source
+xdut2 vdd2 0        vdd2 inp2 out2 larch
+cl2   out2 0        5p                       $ ADC sampling capacitor
 
-* ---- replica of the reference resistor (bench only), fed with 0.5 uA: R = V(rp) / 0.5 uA
-irep 0 rp 0.5u
-xrp1 rp  rp1 0 sky130_fd_pr__res_high_po w=0.35 l=34.5
-xrp2 rp1 rp2 0 sky130_fd_pr__res_high_po w=0.35 l=34.5
-xrp3 rp2 rp3 0 sky130_fd_pr__res_high_po w=0.35 l=34.5
-xrp4 rp3 0   0 sky130_fd_pr__res_high_po w=0.35 l=34.5
-* ---- this run's temperature in kelvin, for U_T
-btk tk 0 v = temper + 273.15
-rtk tk 0 1meg
+* ---- replica of R, fed 0.5 uA ----
+irep  0    rp       0.5u
+xrp1  rp   rp1      0 sky130_fd_pr__res_high_po w=0.35 l=34.5  $ as in larch_bias
+xrp2  rp1  rp2      0 sky130_fd_pr__res_high_po w=0.35 l=34.5
+xrp3  rp2  rp3      0 sky130_fd_pr__res_high_po w=0.35 l=34.5
+xrp4  rp3  0        0 sky130_fd_pr__res_high_po w=0.35 l=34.5
 
+* ---- temperature in kelvin ----
+btk   tk   0        v = temper + 273.15
+rtk   tk   0        1meg
+
+* ---- from rest, no uic ----
 .save i(vpu) v(en) v(vdd2) v(xdut.xbias.nr) v(xdut2.xbias.nr) v(rp) v(tk)
 .tran 10n 30u
 
 .control
 run
-* sentinels: a failed measure keeps these, and the checks below then print nothing
+* ---- sentinels for failed measures ----
 let t_edge = -1
 let t90 = -1
 let t90r = -1
+
+* ---- final currents, last 4 us ----
 meas tran vrf avg v(xdut.xbias.nr) from=26u to=30u
 meas tran vra avg v(xdut.xbias.nr) from=26u to=28u
 meas tran vrb avg v(xdut.xbias.nr) from=28u to=30u
@@ -75,6 +56,7 @@ meas tran tkel avg v(tk) from=26u to=30u
 let rref = vrep / 0.5u
 let i_ref = vrf / rref
 let i_ramp = vrf2 / rref
+* hand value: n = 1.3, K = 8
 let i_hand = 1.3 * 8.617333e-5 * tkel * ln(8) / rref
 let i_ref_ua = i_ref * 1e6
 let i_ramp_ua = i_ramp * 1e6
@@ -94,14 +76,18 @@ echo "i_unit_ua = $&i_unit_ua"
 echo "unit_err_pct = $&unit_err_pct"
 echo "i_ramp_ua = $&i_ramp_ua"
 echo "ramp_err_pct = $&ramp_err_pct"
+
+* ---- times to 90% ----
 * en edge: 50% of its swing
 let ven_half = 0.5 * v(en)[length(v(en)) - 1]
 meas tran t_edge when v(en)=ven_half rise=1
-* 90% of each copy's final current: last crossing, so a dip after a first rise counts
+* last crossing: dips count
 let v90 = 0.9 * vrf
 let v90r = 0.9 * vrf2
 meas tran t90 when v(xdut.xbias.nr)=v90 cross=last
 meas tran t90r when v(xdut2.xbias.nr)=v90r cross=last
+
+* ---- figures, within 30% of hand ----
 if (abs(ref_err_pct) < 30) & (abs(unit_err_pct) < 30) & (abs(i_drift_pct) < 1) & (t_edge > 0) & (t90 > t_edge)
   let t_ref_us = (t90 - t_edge) * 1e6
   echo "t_ref_us = $&t_ref_us"

@@ -1,10 +1,8 @@
-"""Plot the function bench's waveform: out against 4 x inp, from enable at tt.
-
-Usage: python scripts/plot_function.py RUN_FOLDER OUT.png
-The function bench (benches/function.sp) writes function_wave.txt (time, v(inp), v(out), v(en))
-with ngspice's wrdata in its run folder; this finds it under RUN_FOLDER. A missing or short
-file is an error, never an empty plot.
-"""
+# ------------------------------------------------------------------
+# plot_function.py  out against 4 x inp from enable
+# ------------------------------------------------------------------
+# usage: plot_function.py RUN_FOLDER OUT.png
+# reads: function_wave.txt under RUN_FOLDER
 import sys
 from pathlib import Path
 
@@ -16,6 +14,7 @@ import numpy as np  # noqa: E402
 
 
 def main(folder, png):
+    # one wave file, enough rows
     found = sorted(Path(folder).rglob("function_wave.txt"))
     if len(found) != 1:
         raise SystemExit(f"expected one function_wave.txt under {folder}, found {len(found)}")
@@ -24,6 +23,7 @@ def main(folder, png):
         raise SystemExit(f"{found[0]}: too few rows or columns ({data.shape})")
     time, inp, out = data[:, 0] * 1e6, data[:, 1], data[:, 3]
     en = data[:, 5] if data.shape[1] >= 6 else None
+    # out, 4 x inp, en
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     ax.plot(time, 4 * inp, "--", color="0.5", label="4 x inp")
     ax.plot(time, out, color="C0", label="out")

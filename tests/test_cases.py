@@ -1,16 +1,6 @@
-"""Known-answer tests of the benches' shared measurement lines (benches/inc/*.inc).
-
-Each deck in tests/cases/ runs in plain ngspice with no kit models, through the same include
-file that the benches use, and states what it must print in its first lines:
-
-    * expect: settle_us = 6.91 +- 0.05     a figure and its tolerance (one line per figure)
-    * expect: fails                        a missing or garbled input: the deck must stop with an
-                                           ngspice error or print none of the figures that the
-                                           include measures
-
-A deck that fails stays in; a known miss is listed in tests/known_misses.txt ('deck.sp  reason')
-and reported as an expected failure instead of failing the run.
-"""
+# ------------------------------------------------------------------
+# test_cases.py  known-answer decks of the measurement includes
+# ------------------------------------------------------------------
 import os
 import re
 import subprocess
@@ -18,14 +8,18 @@ from pathlib import Path
 
 import pytest
 
+# decks and listed misses
 CASES = Path(__file__).parent / "cases"
 MISSES = Path(__file__).parent / "known_misses.txt"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# '* expect: NAME = VALUE +- TOL' or '* expect: fails'
 EXPECT = re.compile(rf"^\*\s*expect:\s*(?:(fails)\s*$|(\w+)\s*=\s*({NUMBER})\s*\+-\s*({NUMBER})\s*$)", re.I)
+# ngspice stopped
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|Timestep too small", re.I | re.M)
 
 
 def expectations(deck):
+    # expect lines: first 12 lines
     found = [EXPECT.match(line) for line in deck.read_text().split("\n")[:12]]
     found = [match for match in found if match]
     if not found:
@@ -36,7 +30,7 @@ def expectations(deck):
 
 
 def printed(text):
-    """{name: last value} of the lines 'name = number' that ngspice printed."""
+    # name = number lines, last wins
     values = {}
     for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text):
         values[name.lower()] = float(value)
@@ -53,7 +47,7 @@ def run(deck, tmp_path):
 
 
 def measured_names():
-    """Every figure that some deck expects: a garbled deck must print none of them."""
+    # figures a garbled deck must not print
     names = set()
     for deck in sorted(CASES.glob("*.sp")):
         wanted = expectations(deck)
@@ -63,6 +57,7 @@ def measured_names():
 
 
 def misses():
+    # known_misses.txt: deck.sp  reason
     if not MISSES.exists():
         return {}
     rows = [line.split(None, 1) for line in MISSES.read_text().split("\n") if line.strip() and not line.startswith("#")]
@@ -79,11 +74,13 @@ def test_there_are_cases():
 
 @pytest.mark.parametrize("deck", DECKS, ids=[deck.name for deck in DECKS])
 def test_case(deck, tmp_path):
+    # listed miss: expected failure
     if deck.name in misses():
         pytest.xfail(f"listed miss: {misses()[deck.name]}")
     wanted = expectations(deck)
     code, text = run(deck, tmp_path)
     values = printed(text)
+    # fails: an error, or no figure
     if wanted == "fails":
         shown = sorted(name for name in measured_names() if name in values)
         assert code != 0 or ERROR.search(text) or not shown, f"{deck.name} printed {shown} from a garbled input"

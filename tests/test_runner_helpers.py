@@ -1,4 +1,6 @@
-"""Tests of the known-answer runner's own parsing (tests/test_cases.py)."""
+# ------------------------------------------------------------------
+# test_runner_helpers.py  parsing of expect lines and figures
+# ------------------------------------------------------------------
 import pytest
 
 from test_cases import EXPECT, expectations, printed

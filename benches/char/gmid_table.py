@@ -1,13 +1,15 @@
-"""Print the budget's gm/Id table from the sweep that benches/char/gmid.sp writes.
-
-Usage: python3 benches/char/gmid_table.py build/char/gmid_tt.txt
-Columns of the file: sweep, Id, then (V, gm/Id) for each device in the deck's order.
-"""
+# ------------------------------------------------------------------
+# gmid_table.py  budget's gm/Id table from the sweep
+# ------------------------------------------------------------------
+# usage: gmid_table.py build/char/gmid_tt.txt
+# columns: sweep, Id, (V, gm/Id) a device
 import sys
 
 import numpy as np
 
+# device order of gmid.sp
 DEVICES = ["nfet_01v8 10/2", "nfet_01v8_lvt 10/2", "pfet_01v8 10/2", "pfet_01v8 10/1", "nfet_01v8 10/4"]
+# table rows, uA
 CURRENTS_UA = [0.1, 0.25, 0.5, 1.0, 1.25, 2.0, 4.0, 8.5]
 
 

@@ -1,7 +1,9 @@
-A garbled input to fit.inc: both ends at one input level; no figure may be printed
+* ------------------------------------------------------------------
+* fit_garbled.sp  both ends at one input level
+* ------------------------------------------------------------------
 * expect: fails
-* The input vector was filled with one level (a sweep that never moved), so the slope is 0/0.
-* No circuit is measured: a source, a resistor and an operating point only make it a run.
+* one level thrice: slope 0/0
+* source and resistor: a run only
 vnone none 0 0
 rnone none 0 1k
 .control

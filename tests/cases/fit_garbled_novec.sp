@@ -1,7 +1,9 @@
-A missing input vector to fit.inc: it must stop with an error or print no figure
+* ------------------------------------------------------------------
+* fit_garbled_novec.sp  input vector missing
+* ------------------------------------------------------------------
 * expect: fails
-* Only one output point was measured and the input vector was never made.
-* No circuit is measured: a source, a resistor and an operating point only make it a run.
+* one output point, no fit_x
+* source and resistor: a run only
 vnone none 0 0
 rnone none 0 1k
 .control

@@ -1,15 +1,13 @@
-pm_m10: known-answer loop with -10 deg of phase margin (unstable), through Tian's break
+* ------------------------------------------------------------------
+* pm_m10.sp  loop of -10 deg margin, Tian's break
+* ------------------------------------------------------------------
 * expect: phase_margin_deg = -10 +- 1
-* No kit models: ideal R, C and controlled sources. Run from this folder: ngspice -b pm_m10.sp
-*
-* Loop: as pm_45 with one more buffered pole RA CA = 1 us between the integrator and the output
-* buffer, so the phase passes -180 deg before |T| falls to 1:
-*   T(s) = gm RB / (1 + s RB C1) * 1 / (1 + s RA CA) * k / (1 + s RP CL) * beta
-*   k = 0.8, beta = 1/4, RA CA = RP CL = 1 us (poles at 1e6 rad/s).
-* -10 deg: phase -90 - 2 atan(wc / 1e6) = -190 deg, so wc = tan(50 deg) 1e6 = 1.1918e6 rad/s,
-* and |T(wc)| = (gm k beta / C1) cos^2(50 deg) / wc = 1 gives gm = 14.422 mS (RB C1 included).
-* Crossover 190 kHz. A wrapped phase would read +170 deg there, a margin of 350 deg.
+* ideal elements, no kit
+* pm_45 loop, one more 1 us pole
+* wrapped phase would read +170
 .param gm = 14.422m
+
+* ---- integrator, buffer, load ----
 vin inp 0 dc 0.5
 g1 0 n1 inp fb {gm}
 c1 n1 0 1n
@@ -20,15 +18,19 @@ ca n2 0 100p
 e2 o2 0 n2 0 1
 ro o2 lg_a 10k
 cl lg_a 0 125p
-* the break: driving side lg_a, driven side lg_b
+
+* ---- break: lg_a drives lg_b ----
 vlg lg_b lg_a dc 0 ac 1
 ilg 0 lg_a dc 0 ac 0
+
+* ---- divider, beta = 1/4 ----
 r1 lg_b fb 30k
 r2 fb 0 10k
+
 .control
 set num_threads=1
 .include ../../benches/inc/loopgain.inc
-* printed only if the measurement gave a margin (a test on a missing vector is false)
+* ---- printed only with a margin ----
 if lg_pm > -1e9
   let phase_margin_deg = lg_pm
   let crossover_khz = lg_fc / 1e3

@@ -1,9 +1,8 @@
-A step that never settles: settle.inc must print no settle_us
+* ------------------------------------------------------------------
+* settle_garbled.sp  undecaying 400 kHz ring, no figure
+* ------------------------------------------------------------------
 * expect: fails
-* The output carries a 5 mV ring at 400 kHz that never decays: a whole period in each half of
-* the final window, so the drift check passes and the band check must refuse it. After the step
-* the output crosses the 1 mV band again and again up to the end of the run, so its last entry
-* into the band falls inside the final 5 us, and no figure may be printed.
+* 5 mV ring to the end
 vstep in 0 pwl(0 0 5u 0 5.001u 1)
 vring ring 0 sin(0 5m 400k)
 r1 in a 1k

@@ -1,6 +1,8 @@
-A missing input vector: settle.inc must stop with an error and print no settle_us
+* ------------------------------------------------------------------
+* settle_garbled_novec.sp  settle_v missing, no figure
+* ------------------------------------------------------------------
 * expect: fails
-* settle_v is never defined (the deck names the wrong node), so the measures have no input.
+* wrong vector name
 vstep in 0 pwl(0 0 5u 0 5.001u 1)
 r1 in out 1k
 c1 out 0 1n

@@ -1,7 +1,8 @@
-A run too short after the edge: settle.inc must print no settle_us
+* ------------------------------------------------------------------
+* settle_garbled_short.sp  run 20 us after the edge
+* ------------------------------------------------------------------
 * expect: fails
-* The same 1 us single pole as settle_tau1us.sp, but the run stops 20 us after the edge: a final
-* value taken from such a run could hide a slow tail, so the include refuses to measure.
+* tau = 1 us, run too short
 vstep in 0 pwl(0 0 5u 0 5.001u 1)
 r1 in out 1k
 c1 out 0 1n
