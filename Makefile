@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 SHELL := /bin/bash
 
-# ---- settings ----
+# ---- make settings ----
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 VENV := build/venv
@@ -52,6 +52,6 @@ char: $(VENV)/.done
 	cd build/char && ngspice -b ../../benches/char/gmid.sp > gmid.log 2>&1
 	$(PY) benches/char/gmid_table.py build/char/gmid_tt.txt
 
-# ---- clean ----
+# ---- build removal ----
 clean:
 	rm -rf build spec

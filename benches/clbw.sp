@@ -21,7 +21,7 @@ cl   out 0   5p                $ ADC sampling capacitor
 
 .control
 set num_threads=1
-* figures in a plot of their own
+* own plot for figures
 setplot new
 set cb_res = "$curplot"
 set cb_vin = ( 0.05 0.2 0.35 )
@@ -44,7 +44,7 @@ foreach cbk 1 2 3
 end
 
 * ---- worst cases ----
-* a missing case voids the sum
+* missing case voids sum
 let bw_khz = bw_out0p2_khz + 0 * (bw_out0p8_khz + bw_out1p4_khz)
 if bw_out0p8_khz < bw_khz
   let bw_khz = bw_out0p8_khz
@@ -60,7 +60,7 @@ if peak_out1p4_db > peaking_db
   let peaking_db = peak_out1p4_db
 end
 
-* ---- figures ----
+* ---- printed figures ----
 print g0_out0p2_db g0_out0p8_db g0_out1p4_db
 print bw_out0p2_khz bw_out0p8_khz bw_out1p4_khz
 print peak_out0p2_db peak_out0p8_db peak_out1p4_db

@@ -8,7 +8,7 @@
 vdd  vdd 0   {vdd}
 ven  en  0   0
 
-* ---- sensor ----
+* ---- sensor source ----
 vin  src 0   0.2
 rs   src inp 10k  $ sensor source
 
@@ -32,7 +32,7 @@ meas tran nrm avg v(xdut.xbias.nr) from=20u to=40u
 meas tran nsm avg v(xdut.xbias.ns) from=20u to=40u
 meas tran outm avg v(out) from=20u to=40u
 
-* ---- figures ----
+* ---- printed figures ----
 * i(vdd) negative: source delivers
 let idd_na = -idd * 1e9
 * branches: 0 = off

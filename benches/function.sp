@@ -36,7 +36,7 @@ meas tran fn_vin3 avg v(sig) from=88u to=90u
 meas tran fn_vin4 avg v(sig) from=113u to=115u
 meas tran fn_vin5 avg v(sig) from=138u to=140u
 
-* ---- errors ----
+* ---- level errors ----
 let err1_mv = 1e3 * (fn_out1 - 4 * fn_vin1)
 let err2_mv = 1e3 * (fn_out2 - 4 * fn_vin2)
 let err3_mv = 1e3 * (fn_out3 - 4 * fn_vin3)
@@ -53,7 +53,7 @@ let max_err_mv = vecmax(abs(fn_err))
 print max_err_mv
 
 * ---- waveform for the plot ----
-* columns: time v(inp) time v(out) time v(en)
+* pairs: time, inp, out, en
 set wr_vecnames
 wrdata function_wave.txt v(inp) v(out) v(en)
 .endc

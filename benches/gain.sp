@@ -58,7 +58,7 @@ let gn_m1 = v(xdut.xcore.t) - v(xdut.xcore.x) - gn_vdsat
 let gn_m5 = v(vdd) - v(xdut.xcore.t) - gn_vdsat
 let gn_m7 = v(vdd) - v(out) - gn_vdsat
 let gn_vsg = v(vdd) - v(xdut.vbp)
-* lo: 0.05 V in; hi: 0.35 V in
+* lo, hi: input ends
 meas tran gn_m1_lo avg gn_m1 from=38u to=40u
 meas tran gn_m1_hi avg gn_m1 from=138u to=140u
 meas tran gn_m5_lo avg gn_m5 from=38u to=40u

@@ -10,7 +10,7 @@
 vdd  vdd 0   {vdd}
 ven  en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
-* ---- sensor ----
+* ---- sensor source ----
 vsig sig 0   {lvl}  $ 0.325 or 0.075 V
 rsrc sig inp 10k    $ sensor source
 
@@ -39,7 +39,7 @@ xpp  pre gpp adc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 set settle_quiet
 save out adc xdut.xcore.x
 
-* ---- case 1: out 1.3 V, cap at 0 V ----
+* ---- case 1: 1.3 V, cap 0 V ----
 alterparam lvl=0.325
 alterparam prek=0
 reset
@@ -52,7 +52,7 @@ set kick_ok1 = "$&settle_ok"
 meas tran kick_hi_pre0_min_v min v(out) from=40u to=75u
 meas tran kick_hi_pre0_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
-* ---- case 2: out 1.3 V, cap at VDD ----
+* ---- case 2: 1.3 V, cap VDD ----
 alterparam lvl=0.325
 alterparam prek=1
 reset
@@ -65,7 +65,7 @@ set kick_ok2 = "$&settle_ok"
 meas tran kick_hi_prevdd_max_v max v(out) from=40u to=75u
 meas tran kick_hi_prevdd_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
-* ---- case 3: out 0.3 V, cap at 0 V ----
+* ---- case 3: 0.3 V, cap 0 V ----
 alterparam lvl=0.075
 alterparam prek=0
 reset
@@ -78,7 +78,7 @@ set kick_ok3 = "$&settle_ok"
 meas tran kick_lo_pre0_min_v min v(out) from=40u to=75u
 meas tran kick_lo_pre0_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
-* ---- case 4: out 0.3 V, cap at VDD ----
+* ---- case 4: 0.3 V, cap VDD ----
 alterparam lvl=0.075
 alterparam prek=1
 reset
@@ -91,7 +91,7 @@ set kick_ok4 = "$&settle_ok"
 meas tran kick_lo_prevdd_max_v max v(out) from=40u to=75u
 meas tran kick_lo_prevdd_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
-* ---- figures ----
+* ---- printed figures ----
 * -1: case not settled
 let kick_hi_pre0_us = $kick_t1
 let kick_hi_prevdd_us = $kick_t2

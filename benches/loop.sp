@@ -8,11 +8,11 @@
 vdd    vdd  0    {vdd}
 ven    en   0    {vdd}
 
-* ---- sensor ----
+* ---- sensor source ----
 vin    src  0    dc 0.2  $ out = 4 inp, set per case
 rs     src  inp  10k     $ sensor source
 
-* ---- larch as in ip/larch.spice, broken at out ----
+* ---- top's wiring, broken at out ----
 xbias  vdd  0    en vbp larch_bias
 xcore  vdd  0    inp fb lg_a vbp larch_core
 xfb    lg_b fb   0 larch_fb
@@ -32,7 +32,7 @@ cl     lg_a 0    5p  $ 5 pF; 0.5 pF light cases
 
 .control
 set num_threads=1
-* figures in a plot of their own
+* own plot for figures
 setplot new
 set lb_res = "$curplot"
 let gbeta_db = 20 * log10(4)
@@ -48,7 +48,7 @@ foreach lbk 1 2 3
   let lb_vzh = v(vdd) - v(xcore.vz)
   set lb_op = "$curplot"
   .include inc/loopgain.inc
-  * Rz gm6 from node voltages, at 100 kHz
+  * Rz gm6 from node voltages
   * two runs' KCL at out: gm6, Cc
   * CL: 5 pF plus out wire
   let lb_cl = 5.025e-12
@@ -90,7 +90,7 @@ foreach lbk 1 2 3
 end
 
 * ---- worst cases ----
-* a missing case voids the sum
+* missing case voids sum
 let phase_margin_deg = pm_out0p2_deg + 0 * (pm_out0p8_deg + pm_out1p4_deg)
 if pm_out0p8_deg < phase_margin_deg
   let phase_margin_deg = pm_out0p8_deg
@@ -135,7 +135,7 @@ if aol_out1p4_db < aol_min_db
   let aol_min_db = aol_out1p4_db
 end
 
-* ---- figures ----
+* ---- printed figures ----
 print pm_out0p2_deg pm_out0p8_deg pm_out1p4_deg
 print fc_out0p2_khz fc_out0p8_khz fc_out1p4_khz
 print t0_out0p2_db t0_out0p8_db t0_out1p4_db

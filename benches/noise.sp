@@ -35,7 +35,7 @@ else
   let nz_src = onoise_rsrc[10] / gain_10k
   let src_nv = 1e9 * nz_src
   * ---- divider share ----
-  * bodies and heads, summed in power
+  * bodies, heads: power sum
   let nz_div = 0 * frequency
   set nz_p = "onoise_r.xdut.xfb."
   foreach u xr1 xr2 xr3 xr4 xr5 xr6 xr7 xr8 xr9 xr10 xr11 xr12 xr13 xr14 xr15 xr16

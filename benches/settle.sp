@@ -21,7 +21,7 @@ cload out 0   5p                $ ADC sampling capacitor
 
 .control
 save out xdut.xcore.x
-* 35 us after the edge, 20 ns step
+* 35 us run, 20 ns step
 tran 20n 75u 0 20n
 
 * ---- settling, inc/settle.inc ----

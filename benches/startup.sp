@@ -12,7 +12,7 @@ rs    src  inp      10k                        $ sensor source
 xdut  vdd  0        en inp out larch
 cl    out  0        5p                         $ ADC sampling capacitor
 
-* ---- VBP unit on copy 1's vbp ----
+* ---- VBP unit on vbp ----
 xpu   npu  xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ the core's unit
 vpu   npu  0        {vdd/2}                                                                   $ drain at vdd/2
 

@@ -27,7 +27,7 @@ tran 20n 90u 0 50n
 meas tran sp_i_lo avg i(vdd) from=45u to=50u
 meas tran sp_i_hi avg i(vdd) from=85u to=90u
 
-* ---- figures ----
+* ---- printed figures ----
 * i(vdd) negative: source delivers
 let idd_lo_ua = -1e6 * sp_i_lo
 let idd_hi_ua = -1e6 * sp_i_hi

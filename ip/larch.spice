@@ -7,7 +7,7 @@
 
 .subckt larch vdd vss en inp out
 
-* ---- blocks ----
+* ---- three blocks ----
 xbias vdd vss en vbp larch_bias  $ reference, start-up, enable
 xcore vdd vss inp fb out vbp larch_core  $ two-stage core, inm = fb
 xfb out fb vss larch_fb  $ fb = out / 4, with Cf

@@ -5,7 +5,7 @@
 
 .subckt larch_bias vdd vss en vbp
 
-* ---- PMOS 1:1 ----
+* ---- PMOS mirror 1:1 ----
 xm3  n1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ VBP unit: feeds M1
 xm4  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ VBP unit, diode: sets vbp
 
@@ -26,14 +26,14 @@ xr2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=34.5  $ four segments, body a
 xr3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=34.5  $ 141 kOhm with heads
 xr4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=34.5
 
-* ---- start-up ----
+* ---- start-up branch ----
 xsi  vbp ns  si  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ injector, long: vbp undershoot <= 0.16 V
 xss  si  en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ en switch: cuts the injector
 xsn  ns  n1  vss vss sky130_fd_pr__nfet_01v8 w=4    l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ sense: ~0.4 uA, clears ns < 1 us
 xsp  ns  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ preset: ns to vdd, disabled
 xcc ns vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ Ccc ~100 fF: 5 x the rest of ns
 
-* ---- enable ----
+* ---- enable switches ----
 xi1  enb en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ inverter: minimum width, low leakage
 xi2  enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ inverter, l = 0.5
 xe1  vbp en  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ vbp to vdd: ~4 pF of gates

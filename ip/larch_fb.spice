@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * sizing: larch design, section 5
 * each unit its own instance
-* r0 towards out, r1 towards vss
+* unit heads: r0 towards out
 
 .subckt larch_fb out fb vss
 

@@ -47,7 +47,7 @@ def run(deck, tmp_path):
 
 
 def measured_names():
-    # figures a garbled deck must not print
+    # figures barred from garbled decks
     names = set()
     for deck in sorted(CASES.glob("*.sp")):
         wanted = expectations(deck)
@@ -80,7 +80,7 @@ def test_case(deck, tmp_path):
     wanted = expectations(deck)
     code, text = run(deck, tmp_path)
     values = printed(text)
-    # fails: an error, or no figure
+    # fails: error or no figure
     if wanted == "fails":
         shown = sorted(name for name in measured_names() if name in values)
         assert code != 0 or ERROR.search(text) or not shown, f"{deck.name} printed {shown} from a garbled input"

@@ -2,7 +2,7 @@
 * gmid.sp  gm/Id sweep of larch's kit devices
 * ------------------------------------------------------------------
 * characterisation deck: ideal sources
-* writes gmid_tt.txt in its run folder
+* writes gmid_tt.txt here
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 

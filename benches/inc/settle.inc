@@ -6,7 +6,7 @@
 * reads: variable settle_quiet, optional
 * prints: settle_final, settle_drift_mv, settle_us
 * leaves: settle_ok, settle_t_us (-1 unsettled)
-* run: 30 us or more after the edge
+* run: >= 30 us after edge
 let settle_ok = 0
 let settle_t_us = -1
 let settle_end = time[length(time) - 1]
@@ -32,7 +32,7 @@ else
     let settle_e = abs(settle_v - settle_final)
     let settle_cross = -1
     meas tran settle_cross when settle_e=1e-3 fall=last from=$&settle_edge
-    * stays in the band to the end
+    * in band to the end
     let settle_emax = 1
     if settle_cross > settle_edge
       meas tran settle_emax max settle_e from=$&settle_cross to=$&settle_end

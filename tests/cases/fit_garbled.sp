@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * expect: fails
 * one level thrice: slope 0/0
-* source and resistor: a run only
+* source, resistor: a run
 vnone none 0 0
 rnone none 0 1k
 .control

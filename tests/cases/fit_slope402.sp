@@ -6,7 +6,7 @@
 * expect: fit_inl_mv = 0.8 +- 0.05
 * out = 4.02 (vin + 3 mV)
 * middle point 0.8 mV high
-* source and resistor: a run only
+* source, resistor: a run
 vnone none 0 0
 rnone none 0 1k
 .control

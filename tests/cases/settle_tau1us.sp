@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * expect: settle_us = 6.91 +- 0.05
 * tau ln(1000) = 6.908 us
-* 1 V step, 1 ns edge at 5 us
+* 1 V step at 5 us
 vstep in 0 pwl(0 0 5u 0 5.001u 1)
 r1 in out 1k
 c1 out 0 1n
