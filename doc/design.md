@@ -1,0 +1,289 @@
+# larch — design
+
+The design section of the larch datasheet: how each block's sizes follow from the two-stage
+equations and the kit's devices. Schematic level only: no figure here is from an extracted
+layout. Equations are set out as in the Electronic Circuits 2 course notes, sections 7.2
+(two-stage op amp), 9.5 (pole splitting) and 9.6 (lead compensation). Limits are the larch
+specification's.
+
+Every figure names its source in brackets:
+
+| tag | source |
+|---|---|
+| hand | computed from the equations in this section |
+| kit | the kit's gm/Id sweep (`make char`, `benches/char/gmid.sp`, tt, 27 C) or a single-device kit run at tt, 27 C |
+| OP | operating point of the whole circuit, schematic, tt, 1.8 V, 27 C, out = 0.8 V (an ngspice run of the first cut) |
+| S1 | `signoff run signoff/larch.toml`, the `make test` run of 2026-12-25, schematic, five corners; Cc was then one 3.30 pF MIM, now four units of the same total |
+| S2 | `signoff sim signoff/larch.toml` of loop, clbw, settle and kick at the five corners, 2026-12-25, schematic, Cc as four units |
+| S3 | `signoff sim signoff/larch.toml BENCH --corner tt`, every bench, 2026-12-25, schematic |
+| S4 | `signoff sim signoff/larch.toml gain --corner ss_cold`, 2026-12-25, schematic |
+| S5 | the same gain runs at tt and ss_cold with the bench's former device probes of BSIM4's vdsat, 2026-12-25, schematic |
+| W | the function bench's waveform at tt (`make sim`), schematic |
+
+Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
+ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
+
+## 1 Reference
+
+A beta multiplier: NMOS M1 (one unit) and M2 (K = 8 units), nfet_01v8 10/2 in weak inversion,
+M2's source on R; PMOS M3:M4 = 1:1, each the VBP unit (pfet_01v8 10/2), M4 the diode that sets
+vbp. In weak inversion the difference of the two gate-source voltages falls across R:
+
+    V(R) = V_GS1 - V_GS2 = n U_T ln K                                   (1.1)
+    I_ref = n U_T ln K / R                                              (1.2)
+
+so the gm of a device at a given inversion level tracks 1/R, free of threshold and mobility
+(constant gm).
+
+Given: n = 1.3, U_T = 25.9 mV, ln 8 = 2.08, I_ref = 0.5 uA a branch.
+Then V(R) = 1.3 x 25.9 mV x 2.08 = 70 mV and R = 70 mV / 0.5 uA = 140 kOhm (hand): four
+res_high_po segments, w = 0.35 um, l = 34.5 um, about 1 kOhm per um, 141 kOhm with heads (hand).
+
+- n = 1.3 is an effective factor: with M2's body at vss, deep weak inversion gives
+  V(R) = U_T ln K; M1 at an inversion coefficient near 0.2 (0.1 uA per square) adds about 30%
+  (hand). M2 runs at 0.0125 uA per square.
+- K = 8 keeps M2 deep in weak inversion and V(R) large against the NMOS pair's offset: sigma
+  ~1 mV with 20 um^2 devices is 1.5% of the current (hand).
+- Read at tt: V(R) = 70.7 mV across a 141.2 kOhm replica, I_ref = 0.501 uA against a hand
+  value (1.2) of 0.495 uA; a VBP unit on vbp carries 0.500 uA (S3, startup bench).
+- Temperature: I_ref is PTAT over R (res_high_po tc1 +0.51e-3/K): about -19% at -40 C and
+  +15% at 85 C (hand); 0.36 uA at ss_cold to 0.67 uA at ff_hot (S1).
+
+**Start-up.** The start-up node ns is held at vdd while disabled (Msp, 0.42/0.5) and is lifted
+with the supply through Ccc when vdd ramps with en high. With ns high the injector Msi, in
+series with the en switch Mss, pulls vbp down; M3 drives M1 and the loop regenerates; n1 rising
+turns on the sense Msn, which clears ns and turns the injector off. Once started, ns sits at vss,
+held by Msn, and the branch draws leakage only (pA).
+
+| device | size | reason |
+|---|---|---|
+| Msi injector | nfet_01v8 0.42/10 | long and weak: vbp undershoots its final value by <= 0.16 V (W); l = 4 gave a 167 uA supply peak (larch design failures, entry 2) |
+| Mss en switch | nfet_01v8 0.42/0.5 | regular Vt: cuts the injector while disabled |
+| Msn sense | nfet_01v8 4/1 | sinks ~0.4 uA at n1 = V_GS1, clears ns (~120 fF) in under 1 us (hand) |
+| Ccc | cap_mim_m3_1 7 x 7 um, ~100 fF | 5 x the rest of ns: a supply ramp lifts ns to ~0.8 vdd (hand) |
+
+Start-up from en: t_ref = 0.46 us at tt (S3), <= 0.77 us at every corner (S1); on a supply
+ramp of 10 us with en high, 7.39 us at tt (S3), <= 8.51 us (S1). Limit 10 us.
+
+**Enable.** Mi1/Mi2 (0.42/0.5, minimum width, low leakage) invert en; Me1 (pfet 1/0.5) pulls vbp,
+about 4 pF of unit gates, to vdd and Me2 holds the NMOS gates at vss while en is low, and Mss cuts
+the injector, so every branch and every VBP unit of the core is off. No lvt device lies in a
+supply-to-ground path. Disabled current 0.085 nA at tt (S3), 0.53 nA at ff_hot (S1); stretch
+limit 100 nA.
+
+## 2 Input pair and mirror
+
+The first stage is a PMOS pair M1/M2 with an NMOS mirror M3/M4, its tail M5 five VBP units
+(2.5 uA). Its gain (course notes, section 7.2.1):
+
+    A_v1 = g_m1 (r_o2 || r_o4)                                          (2.1)
+    g_m1 = (g_m/I_D)_1 I_tail / 2                                       (2.2)
+
+Given: I_tail = 2.5 uA, (g_m/I_D)_1 = 17.6 /V (OP).
+Then g_m1 = 17.6 x 1.25 uA = 22 uS (hand); 21.9 uS (OP).
+
+| device | size | reason |
+|---|---|---|
+| M1, M2 | pfet_01v8 80/1 | W L = 80 um^2: sigma(dVT) = 5.86 mV um / sqrt(80 um^2) = 0.66 mV (hand); 0.016 uA per square, weak inversion, g_m/I_D 17.6 (OP); n-well on the tail node t, so no body effect |
+| M3, M4 | nfet_01v8 9/7 | W L = 63 um^2: sigma(dVT) = 3.36 / sqrt(63) = 0.42 mV (hand); density set so that V_GS3 = V_GS6 (section 6); g_m/I_D 17.5 (OP) |
+| M5 | 5 VBP units, m = 5 | 2.5 uA; its internal mismatch moves only I_tail |
+
+- The pfet_01v8's weak-inversion ceiling is about 18 /V (kit: 16.9 /V for 10/1 at 1 uA per
+  10 um), not the 27 /V of a slope factor near 1.4: g_m1 is 22 uS, and the compensation and the
+  second stage are sized from that figure.
+- L = 1 um keeps V_SG1 near 0.9 V: at inp = 0.05 V, V_SD1 = 0.05 + V_SG1 - V(X) stays >= 0.26 V at
+  85 C (OP, hand), while the tail keeps its headroom at inp = 0.35 V and -40 C (section 7). A
+  160/0.5 pair gave 7.5% more g_m1 but lost the first stage's gain at ss_hot (larch design
+  failures, entry 6).
+- Mirror pole: g_m3 / (C_gg3 + C_gg4 + C_d2) = 21.8 uS / 0.74 pF = 4.7 MHz, with its zero at twice
+  that, under 2 deg at the crossover (OP, hand).
+
+## 3 Second stage and slew
+
+M6 is 16 units of nfet_01v8 2/2 (the same unit as M6r, section 4); its load M7 is 17 VBP units.
+
+    A_v2 = g_m6 (r_o6 || r_o7)                                          (3.1)
+    I_6 = I_7 - I_div                                                   (3.2)
+
+Given: I_7 = 17 x 0.5 uA = 8.5 uA, I_div = 0.07 to 0.47 uA (out = 0.2 to 1.4 V).
+Then I_6 ~ 8.2 uA, 0.51 uA a unit; g_m6 = 161 uS (g_m/I_D 19.5), gate 0.32 pF (OP).
+
+M6 is short and small so that the capacitance of X stays well under Cc (section 4); its V_DS,sat
+~0.09 V holds out = 0.2 V in saturation (hand).
+
+**Rising slew.** On the rising step the pair pulls X down no faster than I_tail/Cc; M7 must then
+supply the load, Cc and the divider, or X collapses to vss and out overshoots (larch design
+review, R4):
+
+    SR = min( I_tail / Cc, (I_7 - I_div - I_tail) / C_L )               (3.3)
+    I_7 - I_div >= 1.2 I_tail (1 + C_L / Cc,min)                        (3.4)
+
+Given: I_tail = 2.5 uA, Cc = 3.30 pF (2.93 pF at cap low, kit), C_L = 5 pF, I_div = 0.47 uA.
+Then (3.4) asks for 1.2 x 2.5 x (1 + 5 / 2.93) = 8.12 uA against I_7 - I_div = 8.03 uA: the
+factor is 1.19 rather than 1.2 at cap low (hand). SR = min(0.76, 1.11) = 0.76 V/us (hand).
+
+At out = 1.4 V and 1.62 V, V_SD7 = 0.22 V, twice the unit's V_SD,sat (hand); 0.22 V at ss_cold (S4).
+
+**Settling.** Linear settling follows the slew: tau = 1 / (2 pi beta GBW) ~ 0.6 us at tt, 6.9 tau
+~ 4.1 us to 0.1%, plus ~1.3 us of slewing: ~5.5 us at tt (hand), against the 12 us limit.
+Simulated: 2.93 us at tt, with min v(X) 0.54 V, 0.31 mV of overshoot and 90% of the step at
+1.69 us (S3); 2.39 to 4.40 us over the corners, ss_cold worst (S2). The kick of the ADC's own
+5 pF recovers in 2.91 us at tt (S3) and 2.54 to 4.04 us over the corners (S2).
+
+## 4 Compensation and nulling resistor
+
+Miller compensation across M6 (course notes, sections 7.2.2 and 9.5) with a triode-MOS nulling
+resistor Mz in series with Cc (section 9.6):
+
+    GBW = g_m1 / (2 pi Cc)                                              (4.1)
+    f_c = beta GBW,  beta = 1/4                                         (4.2)
+    p_2 = g_m6 Cc / (C_1 C_2 + Cc (C_1 + C_2))                          (4.3)
+    z   = 1 / (Cc (R_z - 1/g_m6))                                       (4.4)
+
+Given: g_m1 = 21.9 uS, Cc = 3.30 pF, g_m6 = 161 uS, C_2 = 5.2 pF, C_1 = 0.5 pF (mostly M6's gate,
+0.32 pF) (OP).
+Then GBW = 21.9 uS / (2 pi x 3.3 pF) = 1.06 MHz and f_c = 264 kHz (hand); 245 to 247 kHz at tt
+(S3). p_2 = 3.9 MHz, 15 x the crossover, about 4 deg (hand). With R_z g_m6 = 2.2,
+z = g_m6 / (1.2 Cc) = 6.5 MHz in the left half-plane (hand).
+
+Cc is four cap_mim_m3_1 units of w = 20, l = 20.35 um, 2 fF/um^2 x 20.15 x 20.5 um^2 = 0.826 pF
+each, 3.30 pF in all (hand); the kit's generator draws at most 30 um a side. Top plates on the
+inner node cz, bottom plates (metal 3, the larger parasitic) on out, which is driven.
+
+Phase margin at 5 pF, out = 0.2, 0.8 and 1.4 V: 74.6 to 75.8 deg at tt (S3), 72.8 (ff_cold) to
+75.1 deg over the corners (S2); limit 55, design target 65.
+
+**Nulling resistor.** Mz (nfet_01v8_lvt 12.6/2) sits in triode with V_DS = 0: its source and
+drain at V(X) = V_GS6, its gate at V_Z = V_GS(M6r) + V_GS(Mzr). M6r is one unit of M6 at I_z, at
+M6's current density, so V_GS(M6r) = V(X) and Mz's V_GS equals that of the diode Mzr. A channel
+at V_DS = 0 conducts as its source transconductance, n_z times the g_m of a saturated device at
+the same V_GS:
+
+    g_z = n_z k g_m,zr,   k = (W/L)_z / (W/L)_zr                        (4.5)
+    g_m,zr = I_z (g_m/I_D)_zr,   g_m6 = I_6 (g_m/I_D)_6                 (4.6)
+    R_z g_m6 = (I_6 / I_z) (g_m/I_D)_6 / ( (g_m/I_D)_zr n_z k )         (4.7)
+
+free of threshold and mobility; I_6/I_z comes from unit counts of the same VBP unit. In strong
+inversion (4.7) becomes the larch architecture's sqrt((W/L)_6 I_6 (W/L)_zr / I_z) / (W/L)_z / sqrt(n_6 n_z).
+
+Given: M6 and Mzr near weak inversion, (g_m/I_D)_6 ~ (g_m/I_D)_zr ~ 20 /V (kit); n_z = 1.15 (lvt
+at V_SB = 0.6 V); I_6 / I_z = 8.2 / 0.5 = 16.4; k = 6.3.
+Then R_z g_m6 = 16.4 / (1.15 x 6.3) = 2.26 (hand); 2.22 at out = 0.8 V, R_z = 13.9 kOhm (OP, S3).
+
+- Aimed at 2.2 rather than 2.5: the product moves about x1.7 over corners and output levels
+  (M6's V_GS shifts ~11 mV from out = 0.2 to 1.4 V and Mz, near weak inversion, follows
+  exponentially), and 2.2 centres it in the 1.5 to 3 window: 1.96 to 2.52 at tt (S3), 1.63
+  (ss_cold, out 1.4 V) to 2.73 (ff_hot, out 0.2 V) over the corners (S2).
+- Mzr (lvt 2/2, Mz's length, 0.25 uA per square, g_m/I_D 20 (OP)) sits near M6's inversion level
+  so that (4.7) holds over temperature; its source at V_GS(M6r) = V(X) gives it Mz's body effect.
+- lvt Mz and Mzr keep V_Z low: 1.19 V at tt (OP); V_DD - V_Z = 0.61 V at tt (S3) and >= 0.32 V at
+  ss_cold (S1), where a regular Mzr would leave ~0.1 V for the I_z unit (kit, larch design
+  review, R7).
+- Mz's gate (0.15 pF) sits at V_Z; half of it loads X (hand).
+- Earlier sizings missed the window (larch design failures, entry 5).
+
+## 5 Feedback divider
+
+Sixteen identical res_xhigh_po units, w = 1.41 um, l = 126.9 um: R1 = 12 units (out to fb),
+R2 = 4 units (fb to vss), one dummy at each end, each unit its own instance.
+
+    1 + R1/R2 = 4                                                       (5.1)
+    sigma(gain) / gain = sqrt(12 + 4 x 9) / 16 sigma(unit) = 0.43 sigma(unit)   (5.2)
+    R_unit = R_sh (l - dl) / w_eff + 2 R_head                           (5.3)
+
+The ratio holds whatever the sheet and head resistance; each unit has r0 towards out and r1
+towards vss, so the kit's substrate voltage coefficient acts alike in each.
+
+Given: matching 4.64 %um; R_sh = 2000 Ohm/sq, dl = 0.059 um, w_eff = 1.354 um; a head is
+188.2 / (1.354 + 1.41) = 68 Ohm (kit model card).
+Then sigma(unit) = 4.64 / sqrt(1.41 x 126.9) = 0.35% and sigma(gain) ~ 0.15% (hand);
+R_unit = 187.36 kOhm + 2 x 68 Ohm = 187.5 kOhm, 3.0 MOhm for the string, 0.47 uA at out = 1.4 V
+(hand; budget: under 0.5 uA).
+
+**Lead capacitor Cf.** The fb node (R1 || R2 = 562 kOhm) with the pair's gate and the string's
+own capacitance puts a pole near the crossover (larch design review, R3). Cf across R1 cancels
+it when
+
+    R1 Cf = R2 Cfb,   so Cf = Cfb / 3                                   (5.4)
+
+Cfb is what loads fb:
+
+- the pair's gate: pfet_01v8 80/1 at 1.25 uA has C_gs + C_gb = 0.20 pF to its source and well
+  and C_gd = 0.07 pF to the mirror's diode node (kit, single-device AC run); the tail follows
+  half the differential signal, so fb sees 0.20 / 2 + 0.07 = 0.17 pF (hand);
+- the fb wire: 15 fF (the top's estimated wire load);
+- the string's own capacitance, 0.106 fF/um^2 x 1.354 x 129 um = 18.5 fF a unit (C_u), spread
+  along the ladder. With node k = 0 (out) to 16 (vss), fb at k = 12, DC voltages
+  v_k = 1 - k/16 and transfer resistances Z(12, k) of the string with both ends held, the
+  first-order phase of v(fb)/v(out) equals that of one capacitor at fb of
+
+        Cfb,string = C_u sum_k v_k Z(12,k) / ( v_12 Z(12,12) )          (5.5)
+                   = C_u x 10.0 R_u / (0.25 x 3 R_u) = 13.3 C_u = 0.25 pF (hand)
+
+So Cfb ~ 0.43 pF and full cancellation takes Cf = 144 fF (hand); without Cf the divider alone
+lags 26 deg at 300 kHz (hand).
+
+Cf is about a third of that, 53 fF: cap_mim_m3_1 5 x 5 um, 2 fF/um^2 x 5.15^2 um^2 (hand), top
+plate on fb, bottom plate on out. With full cancellation the loop sat at 85 to 89 deg, where
+the closed-loop -3 dB is only 0.96 x the crossover: 187.6 kHz at ss_cold against the 200 kHz
+limit (larch design failures, entry 7). A partly cancelled pole gives up margin for bandwidth: worst
+margin 72.8 deg (ff_cold) and worst bandwidth 260.7 kHz (ss_cold) (S2); 345 kHz at tt (S3).
+
+## 6 Offset
+
+Random: the pair and the mirror, the mirror's share referred to the input by g_m3 / g_m1.
+
+    sigma(V_os)^2 = sigma(dVT_1)^2 + (g_m3/g_m1)^2 sigma(dVT_3)^2       (6.1)
+
+Given: 0.66 mV (pair), 0.42 mV (mirror), g_m3 / g_m1 = 0.99 (OP).
+Then sigma(V_os) = 0.78 mV and 3 sigma = 2.35 mV (hand).
+
+Systematic: V_DS3 = V_GS3 while V_DS4 = V(X) = V_GS6. M3/M4 are long (9/7) for matching and M6
+short (16 units of 2/2) to keep X small, so their densities differ; the mirror's W/L is set so
+that V_GS3 = V_GS6 at tt:
+
+    V_os,sys = (V(X) - V(M)) / A_v1                                     (6.2)
+
+Given: V(X) - V(M) = -2 mV at out = 0.8 V (OP), within +-20 mV over corners and output levels;
+A_v1 ~ 43 dB (hand).
+Then V_os,sys < 0.15 mV (hand).
+
+The offset bench reads the offset as the endpoint line's intercept over its slope, so the
+divider's mismatch, which moves the slope only, stays out of it. Over 30 fixed-seed mismatch
+samples at tt: sigma 1.0 mV, |mean| + 3 sigma = 3.34 mV against the 6 mV limit (S3, S1); the
+gain spread of the same samples reaches 0.41% of gain error (S3). The mirror runs at g_m/I_D 17.5
+rather than <= 12 so that V_GS3 = V_GS6 with M6 near weak inversion, which is why sigma exceeds
+the hand figure.
+
+## 7 Headroom
+
+The gain bench prints each device's margin V_SD - V_DSAT at both ends of the input range from
+node voltages of labelled nets (t, x, out, vbp against vdd), never from a device of the core by
+name, so it reads an extracted core the same way (larch design review, R10):
+
+    margin_M1 = V(t) - V(x) - V_DSAT                                    (7.1)
+    margin_M5 = V_DD - V(t) - V_DSAT                                    (7.2)
+    margin_M7 = V_DD - V(out) - V_DSAT                                  (7.3)
+    V_DSAT = 4 U_T ~ 0.1 V                                              (7.4)
+
+One fixed allowance (7.4) serves every device: each runs in weak inversion or at an inversion
+coefficient under 1 (the pair at 0.016 uA per square, the VBP units at 0.1), where V_DS,sat is
+about 4 U_T. BSIM4's own vdsat at the same points reads 49 to 68 mV at tt and 37 to 52 mV at
+ss_cold (S5), so the allowance is the larger.
+
+Given: 0.35 V in at 1.62 V, ss_cold: V_SD5 = 0.23 V, V_SD7 = 0.22 V; 0.05 V in: V_SD1 = 0.43 V
+(S4).
+Then the margins at ss_cold are 131 mV (M5, top), 120 mV (M7, top) and 331 mV (M1, bottom), and
+the gain error is 0.055% (S4). The VBP units' V_SG is 1.03 V at tt and 1.14 V at ss_cold (S3, S4).
+
+## 8 Noise
+
+    e_n,div^2 = 4 k T (R1 || R2)                                        (8.1)
+
+Given: R1 || R2 = 562 kOhm, T = 300 K.
+Then e_n,div = 96 nV/rtHz (hand); 96.6 nV/rtHz at tt (S3), 113 nV/rtHz at ss_hot (S1).
+
+The divider's share reads only with `set enable_noisy_r` before the deck (the kit's res_xhigh_po
+body is a B-source, silent otherwise; larch design review, R5). Input-referred noise at 10 kHz,
+the source's 12.9 nV/rtHz removed: 132 nV/rtHz at tt (S3), 147 nV/rtHz at ss_hot (S1), against the
+150 nV/rtHz stretch limit. An estimate from .noise.
