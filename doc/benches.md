@@ -1,0 +1,102 @@
+# larch — test conditions
+
+The conditions and measurement rules behind every figure of the larch datasheet. Each bench
+is a plain ngspice deck in `benches/`, run by `signoff` at the corners of the larch
+specification; `make bench-NAME CORNER=C` runs one. Schematic level until the core's layout is
+extracted.
+
+## Common conditions
+
+| item | condition |
+|---|---|
+| supply | `{vdd}` of the corner: 1.8 V (tt), 1.62 V (ss), 1.98 V (ff) |
+| enable | from the disabled state, en rising at 2 us with a 100 ns edge (startup: at 1 us, 50 ns) |
+| input | the sensor through its 10 kOhm source resistance, 100 ns edges |
+| load | the ADC's 5 pF sampling capacitor on out (kick: 0.5 pF of pin and wire, the 5 pF behind a kit transmission gate) |
+| transient start | the disabled operating point, no `uic`; `.option itl1=400` lets it converge without gmin stepping (larch design failures, entry 8) |
+| AC and noise start | `.nodeset`s near the running point (vbp one unit's V_SG below vdd, the loop at mid-range), released once found: no gmin stepping, no transient fallback |
+| tolerance | `reltol=1e-4` from the sign-off configuration; the settling runs bound the step to 20 ns |
+| probes | node voltages of labelled nets only (out, fb, vbp; t, x, cz, vz in the core; nr, n1, ns in the reference): no bench reads a device of the core by name |
+
+## Benches
+
+| bench | stimulus | figure (row) | printed beside |
+|---|---|---|---|
+| function | inp through 0.05, 0.35, 0.125, 0.275, 0.2 V, 25 us each (40 us for the first) | max_err_mv: worst \|out - 4 vin\| over the last 2 us of each level (function_tt, function) | each level's error; `function_wave.txt` for the plot |
+| gain | inp through 0.05, 0.125, 0.2, 0.275, 0.35 V, settled points | gain_error_pct: endpoint fit, offset removed (gain_error) | slope, intercept, INL; headroom margins of M1, M5, M7 at both input ends (design, section 7); the VBP units' V_SG |
+| loop | Tian's two-injection break between out and the divider; out at 0.2, 0.8, 1.4 V; 5 pF and 0.5 pF | phase_margin_deg, phase_margin_light_deg, rz_gm6_min/max, aol_min_db (phase_margin and project rows) | crossover, loop gain at 1 Hz, V_DD - V_Z per level |
+| clbw | AC from the source to out at out = 0.2, 0.8, 1.4 V | bw_khz: first fall 3 dB below the 1 Hz gain (bandwidth) | peaking, gain at 1 Hz |
+| settle | inp 0.075 to 0.325 V at 40 us (out 0.3 to 1.3 V), 35 us after the edge | settle_us (settling) | min v(X), overshoot, time to 90% |
+| offset | inp 0.05 V then 0.35 V; one mismatch sample a run, 30 in the row | vos_mv: intercept / slope (offset) | slope, gain error of the sample |
+| supply | inp 0.05 V then 0.35 V, mean over the last 5 us of each | idd_ua: the larger (supply_current) | both means |
+| startup | copy 1: en rises at 1 us; copy 2: supply ramps 0 to vdd in 10 us with en tied to it | t_ref_us: en's 50% to the last crossing of 90% of the final reference current (startup) | t_ramp_us, final currents, hand value, a VBP unit's current |
+| noise | .noise from the source to out, 1 to 100 kHz, 10 points a decade, at 0.2 V in | en_nv at 10 kHz, the source's own noise removed (noise, stretch) | gain, source and divider shares |
+| disabled | en held low, mean over 20 to 40 us of a transient | idd_na (disabled_current, stretch) | vdd - vbp, n1, V(R), vdd - ns, out |
+| kick | the 5 pF pre-charged to 0 V or VDD, switched onto out at 1.3 V and 0.3 V at 40 us | kick_us: worst recovery to 1 mV of four cases (project row kick) | each case's time, out's excursion, X's lowest point |
+
+Figures that a bench cannot measure are not printed, so the row fails: a case without a
+figure leaves its name undefined and the worst-case lines after it fail; the startup bench
+prints t_ref_us only when the final reference current and a VBP unit's current are within 30%
+of the hand value n U_T ln K / R at the corner, and steady; the noise bench prints en_nv only
+when the divider's share exceeds 40 nV (under half its hand value at every corner), i.e. only
+with `set enable_noisy_r` read before the deck.
+
+## Measurement includes
+
+Shared by the benches and by the known-answer decks of `tests/cases/`, so a measurement bug
+fails a test before it reaches a figure (larch design review, R8).
+
+**fit.inc.** The line through the first and the last of the points (fit_x, fit_y):
+slope = (y_n - y_1) / (x_n - x_1), intercept = y_1 - slope x_1;
+gain_error_pct = 100 |slope / 4 - 1|; vos_mv = 1000 intercept / slope, from out = slope (vin + vos);
+fit_inl_mv the largest |y - line| at the output. Unequal lengths, fewer than two points, both
+ends at one input, or a slope under 0.1 print no figure; a missing vector stops ngspice.
+
+**settle.inc.** Final value: the mean of the last 5 us of a run lasting 30 us or more after the
+edge. Drift: twice the difference between the means of the last 2.5 us and the 2.5 us before;
+0.1 mV or more prints no figure. settle_us: from the edge to the last entry into +-1 mV of the
+final value, which must come before the final 5 us window, with the signal inside the band from
+there to the end.
+
+**loopgain.inc.** Two AC runs with the probe at the break: voltage injected (Tv = -v(lg_a) /
+v(lg_b)), then current injected (Ti = -(1 + i(vlg)) / i(vlg)); T = (Tv Ti - 1) / (Tv + Ti + 2)
+(Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability", IEEE Circuits
+and Devices Magazine, 2001), which includes the loading of both sides. Crossover: the last fall
+of |T| through 0 dB; phase unwrapped from 1 Hz, so -190 deg stays -190. No crossover, or a loop
+that is not negative feedback at 1 Hz, leaves the margin undefined.
+
+**Rz gm6 in the loop bench.** From node voltages, so that an extracted core with x and cz
+labelled reads the same. KCL at out in each injection run k, with o = v(out), x = v(x),
+z = v(cz) and i_p the probe's current into out (run 1: i(vlg); run 2: i(vlg) + 1 A):
+
+    g_m6 x + jw Cc (o - z) + jw C_L o + (G + jw C_p) o = i_p
+
+G and C_p drop out of the difference of the two runs, each divided by its o; the difference
+gives g_m6 and Cc (two real unknowns), C_L being the bench's 5 pF + 25 fF. Then
+R_z = (z - x) / (jw Cc (o - z)), from the current through Cc, read at 100 kHz where Mz's gate
+capacitance is negligible. It agreed with the devices' own g_m6 / g_ds(Mz) within 1% at tt,
+ss_cold and ff_hot on the schematic (a run of the first cut with device probes).
+
+## Known-answer decks (tests/cases)
+
+Each deck runs in plain ngspice with ideal elements and no kit models, through the same include
+as the benches, and states what it must print in `* expect:` lines within its first 12 lines:
+`* expect: NAME = VALUE +- TOL`, or `* expect: fails` for a missing or garbled input, which must
+stop ngspice with an error or print none of the figures that the includes measure. A deck that
+fails stays in; a known miss goes in `tests/known_misses.txt` (`deck.sp  reason`) and is
+reported as an expected failure. `make cases` runs them with pytest.
+
+| deck | known answer | why |
+|---|---|---|
+| settle_tau1us | 6.91 us | single pole of 1 us: tau ln(1000) = 6.908 us |
+| settle_tau1us_fall | 6.91 us | the same, falling: a one-direction measure fails |
+| settle_garbled | no figure | a 5 mV ring at 400 kHz that never decays: its last entry falls inside the final window |
+| settle_garbled_short | no figure | run only 20 us after the edge |
+| settle_garbled_slow | no figure | tau = 20 us: ~9 mV of drift over the final window |
+| settle_garbled_novec | no figure | settle_v never defined |
+| pm_45 | 45 deg | gm into C1, a buffer with R_O, C_L and a 1/4 divider: T = gm R_B/(1 + s R_B C1) x k/(1 + s R_P C_L) x beta, k = 0.8, R_P C_L = 1 us; gm = 7.0713 mS puts \|T\| = 1 at that pole |
+| pm_m10 | -10 deg | pm_45 with one more buffered 1 us pole: -90 - 2 atan(w_c / 1e6) = -190 deg at w_c = 1.1918e6 rad/s, gm = 14.422 mS; a wrapped phase would read +170 |
+| pm_garbled | no figure | gm 1 uS, C1 1 uF: \|T\| is under 0 dB from 1 Hz |
+| fit_slope402 | 0.500 %, 3.0 mV, 0.8 mV | out = 4.02 (vin + 3 mV) at 0.05, 0.2, 0.35 V, the middle point 0.8 mV high; a swapped sign reads -3 mV |
+| fit_garbled | no figure | all three points at one input level |
+| fit_garbled_novec | no figure | fit_x never made |
