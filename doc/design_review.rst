@@ -183,3 +183,7 @@ is missing; **minor**, form or reading only.
      - the fault in signoff/larch_core.toml, with build = "make layout" and relative paths
      - the faults item of ``signoff run signoff/larch_core.toml``
      - open until the layout lands
+
+Also required of every AC and noise bench: no operating point from ngspice's transient
+fallback. The loop, clbw and noise benches start from ``.nodeset`` values near the running
+point; the sign-off run noted no transient fallback in any bench.

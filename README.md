@@ -70,9 +70,9 @@ run writes.
 The sign-off's verdict on this cut is SIGNOFF OPEN: every binding row but model_settling is met,
 and that row stands in `signoff/pending`. It is not signed off.
 
-![out against 4 x inp from enable, tt](docs/function_tt.png)
+![out against 4 x inp from enable, tt](doc/function_tt.png)
 
-`docs/function_tt.png` is generated: `make sim` writes it as `build/sim/function.png` with
+`doc/function_tt.png` is generated: `make sim` writes it as `build/sim/function.png` with
 `scripts/plot_function.py` from the function bench's waveform at tt (schematic), and the copy is
 committed. Its small spike of out at enable is the reference's start-up kick (vbp undershoots by
 up to 0.16 V for about 0.2 us, and out peaks at 0.54 V); out is within 2 mV of 4 x inp
@@ -93,7 +93,7 @@ HOME, took 74 s on this machine (8 cores; signoff's spec check 55 s of it) on 20
 The sign-off run simulates `disabled` at ff_hot only, as its row asks; `make bench-disabled
 CORNER=tt` gives 0.085 nA at tt (schematic). Single benches at one corner: `make bench-settle
 CORNER=ss_cold` (any of function gain loop clbw settle offset supply startup noise disabled kick);
-`make char` re-runs the kit's gm/Id sweep behind `docs/budget.md`.
+`make char` re-runs the kit's gm/Id sweep behind `doc/budget.md`.
 
 ## Layout of the repository
 
@@ -103,7 +103,7 @@ CORNER=ss_cold` (any of function gain loop clbw settle offset supply startup noi
 | `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep |
 | `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; a line of slope 4.02; garbled inputs that must fail); pytest that runs them |
 | `signoff/` | `larch.toml` (cells, benches, simulator settings, project rows), `larch.limits.toml` (an equal copy of the locked limits), `pending` |
-| `docs/` | `budget.md` (budget before sizing), `review.md` (design review R1 to R9 and what covers each), `failures.md` (design failures, cause and fix) |
+| `doc/` | `design.md` (the design section of the datasheet: every derivation, each figure with its run), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R18, with severity, cover and status), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), `function_tt.png` |
 | `scripts/` | the plot of `make sim` |
 
 ## Limits of this cut
@@ -111,8 +111,9 @@ CORNER=ss_cold` (any of function gain loop clbw settle offset supply startup noi
 - Schematic only: estimated wire loads stand in for layout; no figure is from an extracted netlist.
 - The start-up acts on an event (en rising or the supply ramping). A reference that died with en
   held high would restart only at the next en edge; no run has shown such a death.
-- The gain bench reads the headroom of M1, M5 and M7 through device probes of the schematic's
-  instance names; once the core is extracted those lines must change.
+- The gain bench's headroom margins (M1, M5, M7) are V_SD less one fixed allowance of
+  4 U_T ~ 0.1 V, read from the labelled nets t, x and out; BSIM4's own vdsat is smaller at tt
+  and ss_cold (larch design, section 7), so the printed margins are the cautious ones.
 - ngspice drops res_xhigh_po's temperature coefficient: the divider's absolute resistance (its
   current and noise) is not temperature-corrected in any figure; its ratio is unaffected.
 - The noise row is an estimate from .noise and is 2% inside its stretch limit at ss_hot.
