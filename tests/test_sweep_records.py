@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------
+# test_sweep_records.py  crossing and offset records from known runs
+# ------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+crossings = load("crossings_table")
+offset = load("offset_stats")
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+# ---- crossings: fixtures ----
+def config(tmp_path):
+    base = tmp_path / "base.toml"
+    base.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                    '[[spec]]\nname = "lo"\nfigure = "b.lo"\nmin = 1\nunit = "us"\n'
+                    '[[spec]]\nname = "hi"\nfigure = "b.hi"\nmax = 5\nunit = "us"\n'
+                    '[[spec]]\nname = "mm"\nfigure = "b.lo"\nmin = 1\nsamples = 30\n')
+    top = tmp_path / "top.toml"
+    top.write_text(f'include = "{base}"\n'
+                   '[[corner]]\nname = "c1"\nprocess = "ss"\nvdd = 1.62\ntemp = -40\nres = "high"\ncap = "high"\n'
+                   '[[corner]]\nname = "c2"\nprocess = "sf"\nvdd = 1.62\ntemp = 85\n')
+    return top
+
+
+def run(runs, corner, verdicts, values):
+    (runs / f"{corner}-b" / "spec").mkdir(parents=True)
+    lines = [f"row {name}, {status}: {said}" for name, status, said in verdicts]
+    lines.append("Not a sign-off. Schematic of a, b; runs in x")
+    (runs / f"{corner}-b.log").write_text("\n".join(lines) + "\n")
+    csv = "".join(f"{name},{corner},{v},us,schematic\n" for name, v in values)
+    (runs / f"{corner}-b" / "spec" / "values.csv").write_text(HEADER + csv)
+
+
+def record(tmp_path):
+    out = tmp_path / "out.md"
+    rc = crossings.main(config(tmp_path), tmp_path / "runs", out, ["b"])
+    return rc, out.read_text()
+
+
+def line_of(text, row):
+    return next(x for x in text.splitlines() if x.startswith(f"| {row} |"))
+
+
+# ---- crossings ----
+def test_all_met_passes(tmp_path):
+    runs = tmp_path / "runs"
+    run(runs, "c1", [("lo", "met on the schematic", "2"), ("hi", "met on the schematic", "3")], [("lo", 2), ("hi", 3)])
+    run(runs, "c2", [("lo", "met on the schematic", "4"), ("hi", "met on the schematic", "1")], [("lo", 4), ("hi", 1)])
+    rc, text = record(tmp_path)
+    assert rc == 0
+    assert "Every row is met at every crossing (4 figures)." in text
+    assert "| mm |" not in text
+    assert "ss, res and cap high, 1.62 V, -40 C" in text and "sf, typical passives, 1.62 V, 85 C" in text
+    assert "Netlist: schematic" in text
+
+
+@pytest.mark.parametrize("order", [(2.0, 4.0), (4.0, 2.0)])
+def test_worst_in_both_orders(tmp_path, order):
+    runs = tmp_path / "runs"
+    for corner, v in zip(("c1", "c2"), order):
+        run(runs, corner, [("lo", "met on the schematic", v), ("hi", "met on the schematic", v)],
+            [("lo", v), ("hi", v)])
+    _, text = record(tmp_path)
+    low = "c1" if order[0] < order[1] else "c2"
+    high = "c2" if low == "c1" else "c1"
+    assert "| 2.000 at " + low in line_of(text, "lo")
+    assert "| 4.000 at " + high in line_of(text, "hi")
+
+
+def test_missed_and_missing_fail(tmp_path):
+    runs = tmp_path / "runs"
+    run(runs, "c1", [("lo", "missed on the schematic", "0.5"), ("hi", "not measured", "no line 'hi = number'")],
+        [("lo", 0.5)])
+    rc, text = record(tmp_path)
+    assert rc == 1
+    assert "**0.5000 missed**" in line_of(text, "lo")
+    assert "| missing (2) | missing (3) |" in line_of(text, "hi")
+    assert "| **0.5000 missed** | missing (1) |" in line_of(text, "lo")
+    assert "not measured: no line 'hi = number'" in text
+    assert "c2: no log" in text
+    assert "NOT met at c1, c2" in line_of(text, "lo")
+
+
+def test_met_without_value_is_missing(tmp_path):
+    runs = tmp_path / "runs"
+    for corner in ("c1", "c2"):
+        run(runs, corner, [("lo", "met on the schematic", "2"), ("hi", "met on the schematic", "3")], [("hi", 3)])
+    rc, text = record(tmp_path)
+    assert rc == 1
+    assert "values.csv holds no value" in text
+
+
+# ---- offset: fixtures ----
+def samples(tmp_path, vos, slope, drop=()):
+    base = tmp_path / "run" / "spec" / "offset"
+    for k, (v, s) in enumerate(zip(vos, slope), start=1):
+        folder = base / f"tt_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(f"* run\n.option seed={k} reltol=1e-4\n")
+        ge = 100 * abs(s / 4 - 1)
+        text = f"fit_slope = {s:.10e}\ngain_error_pct = {ge:.10e}\n"
+        text += "vos_mv = garbled\n" if k in drop else f"vos_mv = {v:.10e}\n"
+        (folder / "run.log").write_text(text)
+    log = tmp_path / "signoff.log"
+    log.write_text("row offset, met on the schematic: 1 mV\nNot a sign-off. Schematic of a; runs in x\n")
+    return tmp_path / "run", log
+
+
+# ---- offset ----
+@pytest.mark.parametrize("flip", [False, True])
+def test_offset_known_answer(tmp_path, flip):
+    vos = [0.5, -0.5, 1.0, -1.0, -1.5]
+    slope = [4.0, 4.01, 3.98, 4.0, 4.0]
+    if flip:
+        vos, slope = vos[::-1], slope[::-1]
+    run_dir, log = samples(tmp_path, vos, slope)
+    out = tmp_path / "o.md"
+    assert offset.main(run_dir, log, out, 5) == 0
+    text = out.read_text()
+    m, s = np.mean(vos), np.std(vos, ddof=1)
+    assert f"{abs(m) + 3 * s:.2f} mV against at most 6 mV: met" in text
+    assert "| -1.500 (largest magnitude) |" in text
+    assert "| 3.98000 (farthest from 4) |" in text
+    assert "seeds 1 to 5" in text
+
+
+def test_offset_over_limit_fails(tmp_path):
+    run_dir, log = samples(tmp_path, [3.0, -3.0, 3.0, -3.0], [4.0] * 4)
+    out = tmp_path / "o.md"
+    assert offset.main(run_dir, log, out, 4) == 1
+    assert "NOT met" in out.read_text()
+
+
+def test_offset_garbled_sample_fails(tmp_path):
+    run_dir, log = samples(tmp_path, [0.1, 0.2, 0.3], [4.0] * 3, drop=(2,))
+    out = tmp_path / "o.md"
+    assert offset.main(run_dir, log, out, 3) == 1
+    text = out.read_text()
+    assert "2 of 3 gave every figure" in text and "record is not met: 2." in text
+
+
+def test_offset_too_few_samples_stops(tmp_path):
+    run_dir, log = samples(tmp_path, [0.1], [4.0])
+    with pytest.raises(SystemExit):
+        offset.main(run_dir, log, tmp_path / "o.md", 200)
