@@ -12,7 +12,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function gain loop clbw settle offset supply startup noise disabled kick
 
-.PHONY: all sim test cases signoff pending char clean $(addprefix bench-,$(BENCHES))
+.PHONY: all sim test cases signoff pending char clean $(addprefix bench-,$(BENCHES)) crossings offset-200
 
 all: test
 
@@ -46,6 +46,27 @@ char: $(VENV)/.done
 	mkdir -p build/char
 	cd build/char && ngspice -b ../../benches/char/gmid.sp > gmid.log 2>&1
 	$(PY) benches/char/gmid_table.py build/char/gmid_tt.txt
+
+# ---- crossings: corners beyond the lock, recorded in doc/crossings.md ----
+CROSS_CONFIG := sweeps/larch_crossings.toml
+CROSSINGS := $(shell sed -n 's/^name = "\([a-z0-9_]*\)"$$/\1/p' $(CROSS_CONFIG))
+CROSS_BENCHES := startup loop clbw settle
+
+crossings: $(VENV)/.done
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  echo "signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 -j 1 --out build/crossings/$$c-$$b > build/crossings/$$c-$$b.log 2>&1"; \
+	done; done > build/crossings/commands.txt
+	-xargs -P 4 -d '\n' -n 1 sh -c < build/crossings/commands.txt
+	$(PY) scripts/crossings_table.py $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_BENCHES)
+
+# ---- offset-200: 200 fixed-seed mismatch samples at tt, recorded in doc/offset_200.md ----
+offset-200: $(VENV)/.done
+	rm -rf build/offset_200
+	mkdir -p build/offset_200
+	-signoff sim signoff/larch.toml offset --corner tt --samples 200 -j 4 --out build/offset_200/run > build/offset_200/signoff.log 2>&1
+	$(PY) scripts/offset_stats.py build/offset_200/run build/offset_200/signoff.log doc/offset_200.md
 
 clean:
 	rm -rf build spec
