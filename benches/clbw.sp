@@ -9,15 +9,19 @@ vdd  vdd 0   {vdd}
 ven  en  0   {vdd}
 
 * ---- sensor, AC ----
-vin  src 0   dc 0.2 ac 1  $ DC level set per case
+.param lvl=0.2
+vin  src 0   dc {lvl} ac 1  $ DC level set per case
 rs   src inp 10k          $ sensor source
 
 * ---- amplifier and load ----
 xdut vdd 0   en inp out larch
 cl   out 0   5p                $ ADC sampling capacitor
 
-* ---- starting guess ----
-.nodeset v(xdut.vbp)={vdd-1.05} v(out)=0.8 v(xdut.fb)=0.2 v(inp)=0.2
+* ---- starting guess, each level ----
+* Newton from here, no gmin stepping
+.nodeset v(xdut.vbp)={vdd-1.1} v(out)={4*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
++ v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
++ v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 
 .control
 set num_threads=1
@@ -30,7 +34,8 @@ set cb_tag = ( out0p2 out0p8 out1p4 )
 * ---- out at 0.2, 0.8, 1.4 V ----
 foreach cbk 1 2 3
   set cb_t = $cb_tag[$cbk]
-  alter vin dc = $cb_vin[$cbk]
+  alterparam lvl = $cb_vin[$cbk]
+  reset
   ac dec 40 1 100meg
   set cb_ac = "$curplot"
   let cb_db = vdb(out)

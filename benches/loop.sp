@@ -9,7 +9,8 @@ vdd    vdd  0    {vdd}
 ven    en   0    {vdd}
 
 * ---- sensor source ----
-vin    src  0    dc 0.2  $ out = 4 inp, set per case
+.param lvl=0.2 cload=5p
+vin    src  0    dc {lvl}  $ out = 4 inp, set per case
 rs     src  inp  10k     $ sensor source
 
 * ---- top's wiring, broken at out ----
@@ -25,10 +26,13 @@ vlg    lg_b lg_a dc 0 ac 1  $ voltage injection
 ilg    0    lg_a dc 0 ac 0  $ current injection
 
 * ---- load, amplifier side ----
-cl     lg_a 0    5p  $ 5 pF; 0.5 pF light cases
+cl     lg_a 0    {cload}  $ 5 pF; 0.5 pF light cases
 
-* ---- starting guess ----
-.nodeset v(vbp)={vdd-1.05} v(lg_a)=0.8 v(lg_b)=0.8 v(fb)=0.2 v(inp)=0.2
+* ---- starting guess, each level ----
+* Newton from here, no gmin stepping
+.nodeset v(vbp)={vdd-1.1} v(lg_a)={4*lvl} v(lg_b)={4*lvl} v(fb)={lvl} v(inp)={lvl}
++ v(xcore.t)={lvl+0.95} v(xcore.x)=0.6 v(xcore.cz)=0.6 v(xcore.vz)=1.2
++ v(xbias.n1)=0.55 v(xbias.nr)=0.06
 
 .control
 set num_threads=1
@@ -40,10 +44,11 @@ set lb_vin = ( 0.05 0.2 0.35 )
 set lb_tag = ( out0p2 out0p8 out1p4 )
 
 * ---- 5 pF, out at 0.2, 0.8, 1.4 V ----
-alter cl = 5p
 foreach lbk 1 2 3
   set lb_t = $lb_tag[$lbk]
-  alter vin dc = $lb_vin[$lbk]
+  alterparam lvl = $lb_vin[$lbk]
+  alterparam cload = 5p
+  reset
   op
   let lb_vzh = v(vdd) - v(xcore.vz)
   set lb_op = "$curplot"
@@ -80,10 +85,11 @@ foreach lbk 1 2 3
 end
 
 * ---- 0.5 pF, same levels ----
-alter cl = 0.5p
 foreach lbk 1 2 3
   set lb_t = $lb_tag[$lbk]
-  alter vin dc = $lb_vin[$lbk]
+  alterparam lvl = $lb_vin[$lbk]
+  alterparam cload = 0.5p
+  reset
   .include inc/loopgain.inc
   setplot $lb_res
   let pml_{$lb_t}_deg = {$lg_plot}.lg_pm

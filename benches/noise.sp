@@ -17,7 +17,9 @@ xdut  vdd 0   en inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- starting guess, released ----
-.nodeset v(out)=0.8 v(xdut.fb)=0.2 v(xdut.vbp)={vdd-1.0} v(xdut.xcore.x)=0.6
+.nodeset v(out)=0.8 v(xdut.fb)=0.2 v(inp)=0.2 v(xdut.vbp)={vdd-1.1}
++ v(xdut.xcore.t)=1.15 v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
++ v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 .option itl1=400
 
 .control
