@@ -26,12 +26,14 @@ xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ Cc 3.30 pF: fo
 xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ top plate on cz
 xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ bottom plate on out
 xcc4 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ under 30 um a side
-xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=2 ad=3.65 as=3.65 pd=25.78  ps=25.78  nf=1 mult=1  m=1   $ 6.3 x Mzr, triode: Rz gm6 2.2
+xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.9 l=2 ad=3.74 as=3.74 pd=26.38  ps=26.38  nf=1 mult=1  m=1   $ 3.2 x Mzr pair, triode: Rz gm6 2.2
 
 * ---- nulling bias ----
-xmiz vz  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=1  m=1   $ one VBP unit: Iz 0.5 uA
-xmzr vz  vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ Mz's length, gm/Id 20; lvt: VZ 1.19 V
-xm6r r6  r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ one M6 unit at Iz: VGS(M6r) = V(X)
+xmiz vz  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=2  m=2   $ two VBP units: Iz 1 uA
+xmzr1 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ Mz's length, gm/Id 20; lvt: VZ 1.19 V
+xmzr2 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit: halves its mismatch share
+xm6r1 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at 0.5 uA: VGS(M6r) = V(X)
+xm6r2 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
 
 * ---- X wire, ~60 um met1 ----
 * from the M1/M4 drains to the gates of M6 and to Mz

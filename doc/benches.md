@@ -13,7 +13,7 @@ extracted.
 | enable | from the disabled state, en rising at 2 us with a 100 ns edge (startup: at 1 us, 50 ns) |
 | input | the sensor through its 10 kOhm source resistance, 100 ns edges |
 | load | the ADC's 5 pF sampling capacitor on out (kick: 0.5 pF of pin and wire, the 5 pF behind a kit transmission gate) |
-| transient start | the disabled operating point, no `uic`; `.option itl1=400` lets it converge without gmin stepping (larch design failures, entry 8) |
+| transient start | the disabled operating point, no `uic`; `.option itl1=400` lets it converge without gmin stepping (larch design failures, entry 9) |
 | AC and noise start | `.nodeset`s near the running point (vbp one unit's V_SG below vdd, the loop at mid-range), released once found: no gmin stepping, no transient fallback |
 | tolerance | `reltol=1e-4` from the sign-off configuration; the settling runs bound the step to 20 ns |
 | probes | node voltages of labelled nets only (out, fb, vbp; t, x, cz, vz in the core; nr, n1, ns in the reference): no bench reads a device of the core by name |

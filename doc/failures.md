@@ -1,7 +1,7 @@
 # larch — design failures met, with cause and fix
 
-Each entry: what failed, the run that showed it, the cause, the fix. Schematic runs (no layout
-exists yet). "signoff sim ... BENCH --corner C" means
+Each entry: what failed, the run that showed it, the cause, the fix. Schematic runs unless an
+entry names the extracted core. "signoff sim ... BENCH --corner C" means
 `signoff sim signoff/larch.toml BENCH --corner C`.
 
 ## Reference (larch_bias)
@@ -47,18 +47,37 @@ exists yet). "signoff sim ... BENCH --corner C" means
    worst margin 73 deg, worst bandwidth 262 kHz (loop and clbw benches with Cf patched, five
    corners; the README's table gives the sign-off run's figures).
 
+8. **Rz gm6 under mismatch left its window: mean + 3 sigma 3.11 against 3** (row
+   rz_gm6_high_mismatch, `signoff sim ... loop --corner tt --samples 30`; the greatest Rz gm6 over
+   the output levels had mean 2.535 and sigma 0.191, 7.5%). Cause: Rz follows the difference of
+   V_GS between Mz and its diode Mzr and of M6r against M6, near weak inversion about 2% per mV;
+   Mzr (lvt 2/2, 5.5%), M6r (2/2, 3.4%), Mz (2.2%) and the single Iz unit (2.2%) add to about
+   7%. The two 3-sigma ends then span a ratio of 2.015 against the window's 2, so no centring
+   met both rows. Fix: I_z doubled to two VBP units (1 uA), Mzr and M6r each two units of 2/2
+   at the same current density (each its own instance), Mz 12.6 -> 12.9 um to centre the window:
+   sigma 6.0%, mean + 3 sigma 2.92 and mean - 3 sigma 1.59 at tt (30 samples), nominal Rz gm6
+   1.59 (ss_cold) to 2.67 (ff_hot); 0.5 uA more supply current (14.9 uA at ff, 1.8 V, 27 C).
+
 ## Benches and measurement lines
 
-8. **ngspice voided runs with "out of range for sqrt in ...xr5.brbody_1".** signoff sim ... loop
+9. **ngspice voided runs with "out of range for sqrt in ...xr5.brbody_1".** signoff sim ... loop
    --corner ss_cold, and offset sample 26 as a DC sweep. Cause: gmin stepping from a cold start
    (the high-impedance X node and the beta multiplier) drove the res_xhigh_po behavioural body
    out of its range. Fix: the AC and noise benches start from `.nodeset`s with the reference
    running and the loop at mid-range; gain and offset take settled transient points from the
    disabled state instead of a DC sweep; transient benches use `.option itl1=400` so that the
    disabled operating point converges without gmin stepping.
-9. **The first settling measurement passed a ring that never decayed.** A 400 kHz ring was read
+10. **The first settling measurement passed a ring that never decayed.** A 400 kHz ring was read
    as "settled at 34.9 us" (tests/cases/settle_garbled.sp). Cause: the check that the signal stays
    in the band to the end proves nothing when its last entry falls just before the end. Fix: the
    last entry must come before the final 5 us window, from which the final value is taken.
-10. **Fit decks with no circuit were refused by ngspice** ("incomplete or empty netlist"), so a
+11. **Fit decks with no circuit were refused by ngspice** ("incomplete or empty netlist"), so a
    good case looked like a failure. Fix: a source, a resistor and an operating point in each deck.
+12. **The loop bench voided at ff_cold after a small change of the core** ("-73581.6 out of range
+   for sqrt in b.xfb.xr16.brbody_1"; `signoff sim ... loop --corner ff_cold` with Mz at 12.9 um).
+   Cause: the loop, clbw and noise benches gave Newton nodesets for vbp and out only; every
+   operating point went through gmin stepping (20 to 30 notes a run even when it passed), and
+   one of its iterates drove a divider unit's behavioural body out of range. Fix: nodesets at
+   each output level (alterparam of the level, reset) on out, fb, inp, vbp and the labelled core
+   nets t, x, cz, vz and the reference's n1 and nr: Newton converges directly, no gmin stepping
+   in any of the three benches at the five corners, figures unchanged within 0.01%.
