@@ -1,0 +1,371 @@
+# ------------------------------------------------------------------
+# larch_core.tcl  larch core layout from the kit's device generators
+# ------------------------------------------------------------------
+# Built by `make layout` from the project's root, into build/layout/.
+# Units: um.
+# m1: device straps; m2: buses along the rows; m3: risers between rows;
+# m3/m4: Cc only.
+
+# ---- output folder
+file mkdir build/layout
+cd build/layout
+foreach f [glob -nocomplain *.mag *.gds *.ext] {file delete $f}
+snap internal
+
+# ---- drawing helpers
+proc f {v} {return [format %.3f $v]}
+proc R {layer x1 y1 x2 y2} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+# via1, m1 to m2, centred
+proc V1 {x y} {
+    box values [f [expr {$x - 0.13}]]um [f [expr {$y - 0.13}]]um \
+        [f [expr {$x + 0.13}]]um [f [expr {$y + 0.13}]]um
+    sky130::via1_draw
+}
+# via2, m2 to m3, centred
+proc V2 {x y} {
+    box values [f [expr {$x - 0.14}]]um [f [expr {$y - 0.14}]]um \
+        [f [expr {$x + 0.14}]]um [f [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+# via3, m3 to m4, centred
+proc V3 {x y} {
+    box values [f [expr {$x - 0.16}]]um [f [expr {$y - 0.16}]]um \
+        [f [expr {$x + 0.16}]]um [f [expr {$y + 0.16}]]um
+    sky130::via3_draw
+}
+# m1 to m2 at a via, then m2 track: horizontal bus from x1 to x2 at y
+proc M2H {x1 x2 y} {R m2 [expr {$x1 - 0.18}] [expr {$y - 0.18}] [expr {$x2 + 0.18}] [expr {$y + 0.18}]}
+# m3 riser at x from y1 to y2, via2 at both ends
+proc M3V {x y1 y2} {
+    V2 $x $y1
+    V2 $x $y2
+    R m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+# tap strip: diffusion, contact, li, mcon, m1 (horizontal or vertical)
+proc TAP {kind x1 y1 x2 y2} {
+    if {$kind == "p"} {set sd psd; set sc psc} else {set sd nsd; set sc nsc}
+    R $sd $x1 $y1 $x2 $y2
+    set cx1 [expr {$x1 + 0.12}]; set cy1 [expr {$y1 + 0.12}]
+    set cx2 [expr {$x2 - 0.12}]; set cy2 [expr {$y2 - 0.12}]
+    R $sc $cx1 $cy1 $cx2 $cy2
+    R li [expr {$cx1 - 0.08}] [expr {$cy1 - 0.08}] [expr {$cx2 + 0.08}] [expr {$cy2 + 0.08}]
+    R mcon $cx1 $cy1 $cx2 $cy2
+    R m1 [expr {$cx1 - 0.06}] [expr {$cy1 - 0.06}] [expr {$cx2 + 0.06}] [expr {$cy2 + 0.06}]
+}
+# label on metal; port index when given
+proc LBL {name layer x y {port 0}} {
+    box values [f [expr {$x - 0.05}]]um [f [expr {$y - 0.05}]]um \
+        [f [expr {$x + 0.05}]]um [f [expr {$y + 0.05}]]um
+    label $name c $layer
+    if {$port > 0} {port make $port}
+}
+
+# Any Tcl error ends Magic with exit status 1 (Magic itself would go on).
+if {[catch {
+    # ---- device cells (one generator call each, drawn at the cell's origin)
+    proc GEN {cell dev params} {
+        load $cell
+        box values 0 0 0 0
+        sky130::${dev}_draw [dict merge [sky130::${dev}_defaults] {guard 0} $params]
+        save $cell
+    }
+    # VBP unit 10/2, gate contact below only
+    GEN larch_core_p10x2 sky130_fd_pr__pfet_01v8 {w 10 l 2 nf 1 topc 0 botc 1}
+    # input pair M1/M2: 16 fingers of 10/1 on shared diffusion
+    GEN larch_core_pair sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 16}
+    # its end dummy
+    GEN larch_core_p10x1 sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 1}
+    # mirror M3/M4: 4 fingers of 4.5/7, ABBA
+    GEN larch_core_mir sky130_fd_pr__nfet_01v8 {w 4.5 l 7 nf 4 topc 1 botc 0}
+    # its end dummy
+    GEN larch_core_n4p5x7 sky130_fd_pr__nfet_01v8 {w 4.5 l 7 nf 1 topc 1 botc 0}
+    # M6 unit, M6r and their dummies, 2/2
+    GEN larch_core_n2x2 sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 topc 1 botc 0}
+    # Mz 12.6/2, one finger at its schematic width
+    GEN larch_core_mz sky130_fd_pr__nfet_01v8_lvt {w 12.6 l 2 nf 1 topc 1 botc 0}
+    # Mzr 2/2
+    GEN larch_core_mzr sky130_fd_pr__nfet_01v8_lvt {w 2 l 2 nf 1 topc 1 botc 0}
+    # Cc: 2 x 2 units of 20 x 20.35
+    GEN larch_core_cc sky130_fd_pr__cap_mim_m3_1 {w 20 l 20.35 nx 2 ny 2}
+
+    # ---- top cell
+    load larch_core
+    proc PLACE {cell x y} {
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [f $x]um [f $y]um
+    }
+
+    # generator geometry: S/D strip (m1, 0.23 wide) centred L/2 + 0.145 from
+    # the gate's centre; gate contact centred W/2 + 0.275 (nfet) or + 0.32 (pfet)
+
+    # ---- floorplan
+    # row 1: diffusion bottom, vss rail below
+    set y1b 1.2
+    # mirror block: dummy, 4 fingers, dummy
+    set xdl 4.79
+    set xmir 23.575
+    set xdr 42.36
+    set ymir [expr {$y1b + 2.25}]
+    set pmir [expr {$y1b + 4.5 + 0.275}]
+    set pitchmir 7.29
+    # M6 row: 19 slots, D M6 x8 M6r M6 x8 D
+    set xs0 48.44
+    set pitch 2.85
+    set y6 [expr {$y1b + 1.0}]
+    set p6 [expr {$y1b + 2.0 + 0.275}]
+    set m6r 9
+    # Mz, Mzr
+    set xz 103.32
+    set yz [expr {$y1b + 6.3}]
+    set pz [expr {$y1b + 12.6 + 0.275}]
+    set xzr 106.9
+    # row 2: pair centre and diffusion bottom
+    set xp 36.0
+    set y2b 7.8
+    set y2 [expr {$y2b + 5.0}]
+    set pitchp 1.29
+    set pattern {A B B A A B B A A B B A A B B A}
+    # row 3: 25 slots, D M5 x5 M7 x17 Miz D
+    set x30 38.45
+    set y3b 21.0
+    set y3 [expr {$y3b + 5.0}]
+    # tracks
+    set yx [expr {$y1b + 2.0 + 0.275}]
+    set yout1 $y6
+    set yr6 0.85
+    set yxp 15.3
+    set ytp 12.8
+    set ymp 10.3
+    set yinp [expr {$y2b + 10 + 0.32}]
+    set yinm [expr {$y2b - 0.32}]
+    set yvbp [expr {$y3b - 0.32}]
+    set yd3 24.0
+    set yvz3 27.0
+    set ycz 8.0
+    # risers
+    set xmr 30.0
+    set xxr 44.0
+    set xtr 48.0
+    set xvz 105.2
+    set xsp 110.0
+    # Cc: centre; bottom plates from x = 112
+    set xcc 134.46
+    set ycc 21.35
+
+    # ---- rails
+    # vss: p tap along the bottom
+    TAP p 0.5 0.02 108.5 0.43
+    R m1 0.5 0.0 108.5 0.45
+    # vdd: n tap along the top of row 3, in its n-well
+    TAP n 37.0 31.64 108.4 32.05
+    R m1 37.0 31.5 108.4 32.2
+    R nwell 36.8 [expr {$y3b - 0.7}] 108.6 32.45
+
+    # ---- row 1: mirror M3/M4 (ABBA: R0, R4 m; R2 x; R1, R3 vss)
+    PLACE larch_core_n4p5x7 $xdl $ymir
+    PLACE larch_core_mir $xmir $ymir
+    PLACE larch_core_n4p5x7 $xdr $ymir
+    set rtop [expr {$y1b + 4.5}]
+    for {set r 0} {$r <= 4} {incr r} {
+        set xr [expr {$xmir + ($r - 2) * $pitchmir}]
+        switch $r {
+            0 {R m1 [expr {$xr - 0.115}] [expr {$rtop - 0.2}] [expr {$xr + 0.3}] [expr {$pmir + 0.115}]}
+            4 {R m1 [expr {$xr - 0.3}] [expr {$rtop - 0.2}] [expr {$xr + 0.115}] [expr {$pmir + 0.115}]}
+            1 - 3 {R m1 [expr {$xr - 0.115}] 0.2 [expr {$xr + 0.115}] $y1b}
+            2 {V1 $xr $yx}
+        }
+    }
+    # gate strap: all four gates and the M3 drains on m
+    R m1 [expr {$xmir - 2 * $pitchmir - 0.115}] [expr {$pmir - 0.115}] \
+        [expr {$xmir + 2 * $pitchmir + 0.115}] [expr {$pmir + 0.115}]
+    # dummies: gate and both strips to vss
+    foreach xd [list $xdl $xdr] {
+        R m1 [expr {$xd - 3.76}] [expr {$rtop - 0.3}] [expr {$xd + 3.76}] [expr {$pmir + 0.115}]
+        foreach s {-1 1} {
+            set xs [expr {$xd + $s * 3.645}]
+            R m1 [expr {$xs - 0.115}] 0.2 [expr {$xs + 0.115}] $y1b
+        }
+    }
+
+    # ---- row 1: M6 units, M6r, dummies
+    set rtop6 [expr {$y1b + 2.0}]
+    for {set k 0} {$k <= 18} {incr k} {
+        set xs [expr {$xs0 + $k * $pitch}]
+        PLACE larch_core_n2x2 $xs $y6
+        set xd [expr {$xs - 1.145}]
+        set xsrc [expr {$xs + 1.145}]
+        # source strip to the vss rail
+        R m1 [expr {$xsrc - 0.115}] 0.2 [expr {$xsrc + 0.115}] $y1b
+        if {$k == 0 || $k == 18} {
+            # dummy
+            R m1 [expr {$xs - 1.26}] [expr {$rtop6 - 0.3}] [expr {$xs + 1.26}] [expr {$p6 + 0.115}]
+            R m1 [expr {$xd - 0.115}] 0.2 [expr {$xd + 0.115}] $y1b
+        } elseif {$k == $m6r} {
+            # M6r: diode, drain down to r6
+            R m1 [expr {$xs - 1.26}] [expr {$rtop6 - 0.3}] [expr {$xs + 0.5}] [expr {$p6 + 0.115}]
+            R m1 [expr {$xd - 0.115}] [expr {$yr6 - 0.13}] [expr {$xd + 0.115}] $y1b
+            V1 $xd $yr6
+        } else {
+            # M6: gate on x, drain on out
+            V1 $xs $p6
+            V1 $xd $yout1
+        }
+    }
+
+    # ---- row 1: Mz (x, vz, cz), Mzr (diode vz, source r6)
+    PLACE larch_core_mz $xz $yz
+    PLACE larch_core_mzr $xzr $y6
+    V1 [expr {$xz - 1.145}] $yx
+    V1 [expr {$xz + 1.145}] $ycz
+    V1 $xz $pz
+    R m1 [expr {$xzr - 1.26}] [expr {$rtop6 - 0.3}] [expr {$xzr + 0.5}] [expr {$p6 + 0.115}]
+    V1 $xzr $p6
+    set xzrs [expr {$xzr + 1.145}]
+    R m1 [expr {$xzrs - 0.115}] [expr {$yr6 - 0.13}] [expr {$xzrs + 0.115}] $y1b
+    V1 $xzrs $yr6
+
+    # ---- row 1 buses (m2)
+    # x: mirror R2 to Mz drain, over the M6 gates
+    M2H $xmir [expr {$xz - 1.145}] $yx
+    # out: M6 drains to the out spine
+    M2H [expr {$xs0 + $pitch - 1.145}] [expr {$xsp + 0.02}] $yout1
+    # r6: M6r drain to Mzr source
+    M2H [expr {$xs0 + $m6r * $pitch - 1.145}] $xzrs $yr6
+
+    # ---- row 2: input pair in the t well
+    PLACE larch_core_pair $xp $y2
+    set xpd1 [expr {$xp - 11.525}]
+    set xpd2 [expr {$xp + 11.525}]
+    PLACE larch_core_p10x1 $xpd1 $y2
+    PLACE larch_core_p10x1 $xpd2 $y2
+    R nwell [expr {$xp - 13.5}] [expr {$y2b - 0.8}] [expr {$xp + 13.5}] [expr {$y2b + 11.1}]
+    # n taps on t, both sides
+    foreach s {-1 1} {
+        set xt [expr {$xp + $s * 12.92}]
+        TAP n [expr {$xt - 0.205}] [expr {$y2b + 0.2}] [expr {$xt + 0.205}] [expr {$y2b + 9.8}]
+        V1 $xt $ytp
+    }
+    # regions: even drains (x at r = 0, 4, 8, 12, 16; m at 2, 6, 10, 14), odd sources on t
+    for {set r 0} {$r <= 16} {incr r} {
+        set xr [expr {$xp + ($r - 8) * $pitchp}]
+        if {$r % 2 == 1} {
+            V1 $xr $ytp
+        } elseif {$r % 4 == 0} {
+            V1 $xr $yxp
+        } else {
+            V1 $xr $ymp
+        }
+    }
+    # gates: A (M1) up to inp, B (M2) down to inm
+    for {set g 0} {$g < 16} {incr g} {
+        set xg [expr {$xp + ($g - 7.5) * $pitchp}]
+        if {[lindex $pattern $g] == "A"} {
+            V1 $xg $yinp
+        } else {
+            V1 $xg $yinm
+        }
+    }
+    # dummies on t
+    foreach xd [list $xpd1 $xpd2] {
+        R m1 [expr {$xd - 0.76}] [expr {$y2b + 9.7}] [expr {$xd + 0.76}] [expr {$yinp + 0.115}]
+        V1 [expr {$xd - 0.645}] $ytp
+        V1 [expr {$xd + 0.645}] $ytp
+    }
+    # row 2 buses
+    M2H [expr {$xp - 8 * $pitchp}] [expr {$xp + 8 * $pitchp}] $yxp
+    M2H [expr {$xp - 6 * $pitchp}] [expr {$xp + 6 * $pitchp}] $ymp
+    M2H [expr {$xp - 12.92}] [expr {$xp + 12.92}] $ytp
+    M2H [expr {$xp - 7.5 * $pitchp}] [expr {$xp + 7.5 * $pitchp}] $yinp
+    M2H [expr {$xp - 6.5 * $pitchp}] [expr {$xp + 6.5 * $pitchp}] $yinm
+
+    # ---- row 3: VBP units
+    for {set k 0} {$k <= 24} {incr k} {
+        set x3 [expr {$x30 + $k * $pitch}]
+        PLACE larch_core_p10x2 $x3 $y3
+        set xd [expr {$x3 - 1.145}]
+        set xsrc [expr {$x3 + 1.145}]
+        # source strip to the vdd rail
+        R m1 [expr {$xsrc - 0.115}] [expr {$y3b + 10}] [expr {$xsrc + 0.115}] 31.6
+        if {$k == 0 || $k == 24} {
+            # dummy
+            R m1 [expr {$x3 - 1.26}] [expr {$yvbp - 0.115}] [expr {$x3 + 1.26}] [expr {$y3b + 0.3}]
+            R m1 [expr {$xd - 0.115}] [expr {$y3b + 10}] [expr {$xd + 0.115}] 31.6
+            continue
+        }
+        V1 $x3 $yvbp
+        if {$k <= 5} {
+            # M5: drain on t
+            V1 $xd $yd3
+        } elseif {$k <= 22} {
+            # M7: drain on out
+            V1 $xd $yd3
+        } else {
+            # Miz: drain on vz
+            V1 $xd $yvz3
+        }
+    }
+    # row 3 buses
+    M2H [expr {$x30 + $pitch}] [expr {$x30 + 23 * $pitch}] $yvbp
+    M2H [expr {$x30 + $pitch - 1.145}] [expr {$x30 + 5 * $pitch - 1.145}] $yd3
+    M2H [expr {$x30 + 6 * $pitch - 1.145}] [expr {$xsp + 0.02}] $yd3
+    M2H [expr {$x30 + 23 * $pitch - 1.145}] $xvz $yvz3
+
+    # ---- risers (m3)
+    # m: mirror strap to the pair's m track
+    V1 $xmr $pmir
+    M3V $xmr $pmir $ymp
+    # x: x bus to the pair's x track
+    M3V $xxr $yx $yxp
+    # t: pair sources to the M5 drains
+    M3V $xtr $ytp $yd3
+    # vz: Miz drain to the gates of Mz and Mzr
+    M2H $xz $xvz $pz
+    M2H $xvz $xzr $yx
+    M3V $xvz $yvz3 $yx
+    V2 $xvz $pz
+    # out: M6 and M7 drains, Cc bottom plates
+    M3V $xsp $yout1 $yd3
+    R m3 [expr {$xsp - 0.3}] 17.0 112.6 19.0
+    # cz: Mz source to Cc top plates
+    # (via stack 1.34 um or more from the MIM: capm.11)
+    set xczv 108.9
+    M2H [expr {$xz + 1.145}] $xczv $ycz
+    V2 $xczv $ycz
+    R m3 [expr {$xczv - 0.25}] [expr {$ycz - 0.25}] [expr {$xczv + 0.25}] [expr {$ycz + 0.25}]
+    V3 $xczv $ycz
+    R m4 [expr {$xczv - 0.2}] [expr {$ycz - 0.3}] 113.2 [expr {$ycz + 0.3}]
+
+    # ---- Cc: 2 x 2 units; bottom plates joined on m3, top plates on m4
+    PLACE larch_core_cc $xcc $ycc
+    R m3 [expr {$xcc - 0.6}] [expr {$ycc - 21.35}] [expr {$xcc + 0.6}] [expr {$ycc + 21.35}]
+    R m3 [expr {$xcc - 22.46}] [expr {$ycc - 0.6}] [expr {$xcc + 22.46}] [expr {$ycc + 0.6}]
+    R m4 [expr {$xcc - 12.52}] [expr {$ycc + 21.9}] [expr {$xcc - 12.0}] [expr {$ycc + 22.9}]
+    R m4 [expr {$xcc + 10.54}] [expr {$ycc + 21.9}] [expr {$xcc + 11.06}] [expr {$ycc + 22.9}]
+    R m4 [expr {$xcc - 12.52}] [expr {$ycc + 22.3}] [expr {$xcc + 11.06}] [expr {$ycc + 22.9}]
+
+    # ---- labels: ports in the schematic's order, then the probed inner nets
+    LBL vdd m1 70.0 31.85 1
+    LBL vss m1 50.0 0.225 2
+    LBL inp m2 $xp $yinp 3
+    LBL inm m2 $xp $yinm 4
+    LBL out m3 $xsp 10.0 5
+    LBL vbp m2 70.0 $yvbp 6
+    LBL t m2 $xp $ytp
+    LBL x m2 60.0 $yx
+    LBL cz m2 108.0 $ycz
+    LBL vz m3 $xvz 10.0
+    LBL m m2 $xp $ymp
+    LBL r6 m2 90.0 $yr6
+
+    # ---- write
+    select top cell
+    writeall force
+    gds write larch_core.gds
+} err]} {
+    puts stderr "larch_core.tcl: $err"
+    exit 1
+}
+quit -noprompt
