@@ -105,8 +105,4 @@ xmzr vz vz r6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * (tt: VGS(M6r) = V(X) within 1 mV at out = 0.8 V).
 xm6r r6 r6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1 m=1
 
-* ---- ESTIMATED WIRE LOAD (not a device; it goes when the block is drawn): X, ~60 um of met1
-* from the M1/M4 drains to the gates of M6 and to Mz
-cw_x x vss 10f
-
 .ends larch_core
