@@ -118,7 +118,9 @@ The core's own row, `signoff run signoff/larch_core.toml -j 3` (2026-12-25). Loo
 
 Single benches on `signoff/larch.toml` with the layout key, one corner each
 (`signoff sim signoff/larch.toml BENCH --corner C -j 1`, 2026-12-25). The output names only
-larch_bias and larch_fb as schematics, so the core is the extraction. The schematic figures
+larch_bias and larch_fb as schematics, and each run's cells.spice holds larch_core "extracted by
+Magic", so the core is the extraction. The status column still reads "met on the schematic",
+because those two blocks stay schematics. The schematic figures
 beside them are from the same command with `--schematic`, or from the README's sign-off run.
 
 | bench, corner | extracted core | schematic |
