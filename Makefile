@@ -12,7 +12,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function gain loop clbw settle offset supply startup noise disabled kick
 
-.PHONY: all sim test cases signoff pending char clean $(addprefix bench-,$(BENCHES)) crossings offset-200
+.PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -28,12 +28,12 @@ sim: $(VENV)/.done
 	$(PY) scripts/plot_function.py build/sim build/sim/function.png
 
 # ---- tests and sign-off ----
-test: cases signoff pending
+test: layout cases signoff drc-capm pending
 
 cases: $(VENV)/.done
 	cd tests && ../$(PY) -m pytest -q -p no:cacheprovider .
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
@@ -72,6 +72,26 @@ offset-200: $(VENV)/.done
 	mkdir -p build/offset_200
 	-signoff sim signoff/larch.toml offset --corner tt --samples 200 -j 4 --out build/offset_200/run > build/offset_200/signoff.log 2>&1
 	$(PY) scripts/offset_stats.py build/offset_200/run build/offset_200/signoff.log doc/offset_200.md
+
+# ---- core layout ----
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/larch_core.gds
+CAPM_GDS ?= $(LAYOUT_GDS)
+
+layout:
+	mkdir -p build
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/larch_core.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; echo "layout: magic failed, see build/layout.log"; exit 1; }
+	@test -s $(LAYOUT_GDS) || { echo "layout: $(LAYOUT_GDS) not written, see build/layout.log"; exit 1; }
+	@echo "layout: wrote $(LAYOUT_GDS)"
+
+drc-capm: layout
+	klayout -b -r layout/drc_capm.py -rd gds=$(CAPM_GDS)
+
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT_GDS) -rd png=doc/larch_core_layout.png
 
 # ---- build removal ----
 clean:

@@ -35,8 +35,4 @@ xmzr2 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4
 xm6r1 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at 0.5 uA: VGS(M6r) = V(X)
 xm6r2 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
 
-* ---- X wire, ~60 um met1 ----
-* from the M1/M4 drains to the gates of M6 and to Mz
-cw_x x vss 10f
-
 .ends larch_core
