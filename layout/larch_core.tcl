@@ -84,9 +84,9 @@ if {[catch {
     GEN larch_core_n4p5x7 sky130_fd_pr__nfet_01v8 {w 4.5 l 7 nf 1 topc 1 botc 0}
     # M6 unit, M6r and their dummies, 2/2
     GEN larch_core_n2x2 sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 topc 1 botc 0}
-    # Mz 12.6/2, one finger at its schematic width
-    GEN larch_core_mz sky130_fd_pr__nfet_01v8_lvt {w 12.6 l 2 nf 1 topc 1 botc 0}
-    # Mzr 2/2
+    # Mz 12.9/2, one finger at its schematic width
+    GEN larch_core_mz sky130_fd_pr__nfet_01v8_lvt {w 12.9 l 2 nf 1 topc 1 botc 0}
+    # Mzr unit 2/2
     GEN larch_core_mzr sky130_fd_pr__nfet_01v8_lvt {w 2 l 2 nf 1 topc 1 botc 0}
     # Cc: 2 x 2 units of 20 x 20.35
     GEN larch_core_cc sky130_fd_pr__cap_mim_m3_1 {w 20 l 20.35 nx 2 ny 2}
@@ -111,24 +111,27 @@ if {[catch {
     set ymir [expr {$y1b + 2.25}]
     set pmir [expr {$y1b + 4.5 + 0.275}]
     set pitchmir 7.29
-    # M6 row: 19 slots, D M6 x8 M6r M6 x8 D
+    # M6 row: 20 slots, D M6 x8 M6r x2 M6 x8 D
     set xs0 48.44
     set pitch 2.85
     set y6 [expr {$y1b + 1.0}]
     set p6 [expr {$y1b + 2.0 + 0.275}]
     set m6r 9
-    # Mz, Mzr
-    set xz 103.32
-    set yz [expr {$y1b + 6.3}]
-    set pz [expr {$y1b + 12.6 + 0.275}]
-    set xzr 106.9
+    set n6 19
+    # Mz, Mzr x2
+    set xz 106.17
+    set yz [expr {$y1b + 6.45}]
+    set pz [expr {$y1b + 12.9 + 0.275}]
+    set xzr 109.75
+    set xzr2 [expr {$xzr + $pitch}]
     # row 2: pair centre and diffusion bottom
     set xp 36.0
     set y2b 7.8
     set y2 [expr {$y2b + 5.0}]
     set pitchp 1.29
     set pattern {A B B A A B B A A B B A A B B A}
-    # row 3: 25 slots, D M5 x5 M7 x17 Miz D
+    # row 3: 26 slots, D M5 x5 M7 x17 Miz x2 D
+    set n3 25
     set x30 38.45
     set y3b 21.0
     set y3 [expr {$y3b + 5.0}]
@@ -149,20 +152,20 @@ if {[catch {
     set xmr 30.0
     set xxr 44.0
     set xtr 48.0
-    set xvz 105.2
-    set xsp 110.0
-    # Cc: centre; bottom plates from x = 112
-    set xcc 134.46
+    set xvz 108.05
+    set xsp 115.7
+    # Cc: centre; bottom plates from x = 117.7
+    set xcc 140.16
     set ycc 21.35
 
     # ---- rails
     # vss: p tap along the bottom
-    TAP p 0.5 0.02 108.5 0.43
-    R m1 0.5 0.0 108.5 0.45
+    TAP p 0.5 0.02 114.2 0.43
+    R m1 0.5 0.0 114.2 0.45
     # vdd: n tap along the top of row 3, in its n-well
-    TAP n 37.0 31.64 108.4 32.05
-    R m1 37.0 31.5 108.4 32.2
-    R nwell 36.8 [expr {$y3b - 0.7}] 108.6 32.45
+    TAP n 37.0 31.64 111.3 32.05
+    R m1 37.0 31.5 111.3 32.2
+    R nwell 36.8 [expr {$y3b - 0.7}] 111.5 32.45
 
     # ---- row 1: mirror M3/M4 (ABBA: R0, R4 m; R2 x; R1, R3 vss)
     PLACE larch_core_n4p5x7 $xdl $ymir
@@ -192,18 +195,18 @@ if {[catch {
 
     # ---- row 1: M6 units, M6r, dummies
     set rtop6 [expr {$y1b + 2.0}]
-    for {set k 0} {$k <= 18} {incr k} {
+    for {set k 0} {$k <= $n6} {incr k} {
         set xs [expr {$xs0 + $k * $pitch}]
         PLACE larch_core_n2x2 $xs $y6
         set xd [expr {$xs - 1.145}]
         set xsrc [expr {$xs + 1.145}]
         # source strip to the vss rail
         R m1 [expr {$xsrc - 0.115}] 0.2 [expr {$xsrc + 0.115}] $y1b
-        if {$k == 0 || $k == 18} {
+        if {$k == 0 || $k == $n6} {
             # dummy
             R m1 [expr {$xs - 1.26}] [expr {$rtop6 - 0.3}] [expr {$xs + 1.26}] [expr {$p6 + 0.115}]
             R m1 [expr {$xd - 0.115}] 0.2 [expr {$xd + 0.115}] $y1b
-        } elseif {$k == $m6r} {
+        } elseif {$k == $m6r || $k == $m6r + 1} {
             # M6r: diode, drain down to r6
             R m1 [expr {$xs - 1.26}] [expr {$rtop6 - 0.3}] [expr {$xs + 0.5}] [expr {$p6 + 0.115}]
             R m1 [expr {$xd - 0.115}] [expr {$yr6 - 0.13}] [expr {$xd + 0.115}] $y1b
@@ -215,24 +218,26 @@ if {[catch {
         }
     }
 
-    # ---- row 1: Mz (x, vz, cz), Mzr (diode vz, source r6)
+    # ---- row 1: Mz (x, vz, cz), Mzr x2 (diode vz, source r6)
     PLACE larch_core_mz $xz $yz
-    PLACE larch_core_mzr $xzr $y6
     V1 [expr {$xz - 1.145}] $yx
     V1 [expr {$xz + 1.145}] $ycz
     V1 $xz $pz
-    R m1 [expr {$xzr - 1.26}] [expr {$rtop6 - 0.3}] [expr {$xzr + 0.5}] [expr {$p6 + 0.115}]
-    V1 $xzr $p6
-    set xzrs [expr {$xzr + 1.145}]
-    R m1 [expr {$xzrs - 0.115}] [expr {$yr6 - 0.13}] [expr {$xzrs + 0.115}] $y1b
-    V1 $xzrs $yr6
+    foreach xu [list $xzr $xzr2] {
+        PLACE larch_core_mzr $xu $y6
+        R m1 [expr {$xu - 1.26}] [expr {$rtop6 - 0.3}] [expr {$xu + 0.5}] [expr {$p6 + 0.115}]
+        V1 $xu $p6
+        set xzrs [expr {$xu + 1.145}]
+        R m1 [expr {$xzrs - 0.115}] [expr {$yr6 - 0.13}] [expr {$xzrs + 0.115}] $y1b
+        V1 $xzrs $yr6
+    }
 
     # ---- row 1 buses (m2)
     # x: mirror R2 to Mz drain, over the M6 gates
     M2H $xmir [expr {$xz - 1.145}] $yx
     # out: M6 drains to the out spine
     M2H [expr {$xs0 + $pitch - 1.145}] [expr {$xsp + 0.02}] $yout1
-    # r6: M6r drain to Mzr source
+    # r6: M6r drains to Mzr sources
     M2H [expr {$xs0 + $m6r * $pitch - 1.145}] $xzrs $yr6
 
     # ---- row 2: input pair in the t well
@@ -282,14 +287,14 @@ if {[catch {
     M2H [expr {$xp - 6.5 * $pitchp}] [expr {$xp + 6.5 * $pitchp}] $yinm
 
     # ---- row 3: VBP units
-    for {set k 0} {$k <= 24} {incr k} {
+    for {set k 0} {$k <= $n3} {incr k} {
         set x3 [expr {$x30 + $k * $pitch}]
         PLACE larch_core_p10x2 $x3 $y3
         set xd [expr {$x3 - 1.145}]
         set xsrc [expr {$x3 + 1.145}]
         # source strip to the vdd rail
         R m1 [expr {$xsrc - 0.115}] [expr {$y3b + 10}] [expr {$xsrc + 0.115}] 31.6
-        if {$k == 0 || $k == 24} {
+        if {$k == 0 || $k == $n3} {
             # dummy
             R m1 [expr {$x3 - 1.26}] [expr {$yvbp - 0.115}] [expr {$x3 + 1.26}] [expr {$y3b + 0.3}]
             R m1 [expr {$xd - 0.115}] [expr {$y3b + 10}] [expr {$xd + 0.115}] 31.6
@@ -308,7 +313,7 @@ if {[catch {
         }
     }
     # row 3 buses
-    M2H [expr {$x30 + $pitch}] [expr {$x30 + 23 * $pitch}] $yvbp
+    M2H [expr {$x30 + $pitch}] [expr {$x30 + 24 * $pitch}] $yvbp
     M2H [expr {$x30 + $pitch - 1.145}] [expr {$x30 + 5 * $pitch - 1.145}] $yd3
     M2H [expr {$x30 + 6 * $pitch - 1.145}] [expr {$xsp + 0.02}] $yd3
     M2H [expr {$x30 + 23 * $pitch - 1.145}] $xvz $yvz3
@@ -323,20 +328,20 @@ if {[catch {
     M3V $xtr $ytp $yd3
     # vz: Miz drain to the gates of Mz and Mzr
     M2H $xz $xvz $pz
-    M2H $xvz $xzr $yx
+    M2H $xvz $xzr2 $yx
     M3V $xvz $yvz3 $yx
     V2 $xvz $pz
     # out: M6 and M7 drains, Cc bottom plates
     M3V $xsp $yout1 $yd3
-    R m3 [expr {$xsp - 0.3}] 17.0 112.6 19.0
+    R m3 [expr {$xsp - 0.3}] 17.0 118.3 19.0
     # cz: Mz source to Cc top plates
     # (via stack 1.34 um or more from the MIM: capm.11)
-    set xczv 108.9
+    set xczv 114.6
     M2H [expr {$xz + 1.145}] $xczv $ycz
     V2 $xczv $ycz
     R m3 [expr {$xczv - 0.25}] [expr {$ycz - 0.25}] [expr {$xczv + 0.25}] [expr {$ycz + 0.25}]
     V3 $xczv $ycz
-    R m4 [expr {$xczv - 0.2}] [expr {$ycz - 0.3}] 113.2 [expr {$ycz + 0.3}]
+    R m4 [expr {$xczv - 0.2}] [expr {$ycz - 0.3}] 118.9 [expr {$ycz + 0.3}]
 
     # ---- Cc: 2 x 2 units; bottom plates joined on m3, top plates on m4
     PLACE larch_core_cc $xcc $ycc
@@ -355,7 +360,7 @@ if {[catch {
     LBL vbp m2 70.0 $yvbp 6
     LBL t m2 $xp $ytp
     LBL x m2 60.0 $yx
-    LBL cz m2 108.0 $ycz
+    LBL cz m2 113.7 $ycz
     LBL vz m3 $xvz 10.0
     LBL m m2 $xp $ymp
     LBL r6 m2 90.0 $yr6
