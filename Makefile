@@ -12,7 +12,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function gain loop clbw settle offset supply startup noise disabled kick
 
-.PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 $(addprefix bench-,$(BENCHES))
+.PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 schematic $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -24,7 +24,7 @@ $(VENV)/.done: requirements.txt
 
 # ---- whole circuit at tt ----
 sim: $(VENV)/.done
-	signoff sim signoff/larch.toml function --corner tt -j 1 --out build/sim | tee build/sim.log
+	mkdir -p build; set -o pipefail; signoff sim signoff/larch.toml function --corner tt -j 1 --out build/sim | tee build/sim.log
 	$(PY) scripts/plot_function.py build/sim build/sim/function.png
 
 # ---- tests and sign-off ----
@@ -51,6 +51,10 @@ char: $(VENV)/.done
 	mkdir -p build/char
 	cd build/char && ngspice -b ../../benches/char/gmid.sp > gmid.log 2>&1
 	$(PY) benches/char/gmid_table.py build/char/gmid_tt.txt
+
+# ---- every bench on the schematic (README's schematic column) ----
+schematic:
+	mkdir -p build; set -o pipefail; signoff sim signoff/larch.toml $(BENCHES) --schematic -j $(JOBS) --out build/schematic | tee build/schematic.log
 
 # ---- crossings: corners beyond the lock, recorded in doc/crossings.md ----
 CROSS_CONFIG := sweeps/larch_crossings.toml

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from netlists import cells_of, describe
+
 # printed beside the rows, not judged
 BESIDE = {
     "startup": [("i_ref_ua", "reference current", "uA", 3), ("t_ramp_us", "start-up on a 10 us supply ramp", "us", 2)],
@@ -182,8 +184,8 @@ def main(config, runs, out, benches):
     c0, b0 = crossings[0]["name"], benches[0]
     template = first.replace(f"{c0}-{b0}", "CROSSING-BENCH").replace(f"--corner {c0}", "--corner CROSSING")
     template = template.replace(f" {b0} --corner", " BENCH --corner")
-    netlist = ", ".join(sorted(netlists)) or "unknown (no values were read)"
     said_text = "; ".join(sorted(said)) or "signoff's closing line was not found"
+    netlist = "; ".join(sorted({describe(x, cells_of(config)) for x in said})) or "unknown (no closing line was read)"
 
     head = "| row | bench | limit | " + " | ".join(c["name"] for c in crossings) + " | worst | status |"
     rule = "|---|---|---|" + "---|" * len(crossings) + "---|---|"

@@ -10,6 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from netlists import cells_of, describe
+
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "larch.toml"
+
 LIMIT_MV = 6.0
 GAIN = 4.0
 FIGURES = ["vos_mv", "fit_slope", "gain_error_pct"]
@@ -71,14 +75,7 @@ def main(run, log, out, n_asked=200):
     said = [x for x in text.splitlines() if x.startswith("Not a sign-off.")]
     said_text = said[0].split("; runs in")[0].removeprefix("Not a sign-off.").strip() if said else \
         "signoff's closing line was not found"
-    netlist = set()
-    csv = Path(run) / "spec" / "values.csv"
-    if csv.exists():
-        for line in csv.read_text().splitlines()[1:]:
-            f = line.rsplit(",", 1)
-            if len(f) == 2 and line.startswith("offset,"):
-                netlist.add(f[1])
-    netlist_text = ", ".join(sorted(netlist)) or "unknown (values.csv not read)"
+    netlist_text = describe(said_text, cells_of(CONFIG))
     stamp = Path(log).stat().st_mtime if Path(log).exists() else None
     date = (datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).date().isoformat()
             if stamp else "no log found")

@@ -2,12 +2,14 @@
 # test_sweep_records.py  crossing and offset records from known runs
 # ------------------------------------------------------------------
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+sys.path.insert(0, str(SCRIPTS))
 
 
 def load(name):
@@ -18,6 +20,7 @@ def load(name):
 
 
 crossings = load("crossings_table")
+netlists = load("netlists")
 offset = load("offset_stats")
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -26,7 +29,7 @@ HEADER = "row,where,value,unit,netlist\n"
 # ---- crossings: fixtures ----
 def config(tmp_path):
     base = tmp_path / "base.toml"
-    base.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+    base.write_text('[library]\ncells = ["a", "b", "c"]\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
                     '[[spec]]\nname = "lo"\nfigure = "b.lo"\nmin = 1\nunit = "us"\n'
                     '[[spec]]\nname = "hi"\nfigure = "b.hi"\nmax = 5\nunit = "us"\n'
                     '[[spec]]\nname = "mm"\nfigure = "b.lo"\nmin = 1\nsamples = 30\n')
@@ -66,7 +69,7 @@ def test_all_met_passes(tmp_path):
     assert "Every row is met at every crossing (4 figures)." in text
     assert "| mm |" not in text
     assert "ss, res and cap high, 1.62 V, -40 C" in text and "sf, typical passives, 1.62 V, 85 C" in text
-    assert "Netlist: schematic" in text
+    assert "Netlist: c extracted from its layout (Magic, capacitance only); a, b schematic" in text
 
 
 @pytest.mark.parametrize("order", [(2.0, 4.0), (4.0, 2.0)])
@@ -158,3 +161,14 @@ def test_offset_too_few_samples_stops(tmp_path):
     run_dir, log = samples(tmp_path, [0.1], [4.0])
     with pytest.raises(SystemExit):
         offset.main(run_dir, log, tmp_path / "o.md", 200)
+
+
+# ---- netlist words ----
+@pytest.mark.parametrize("said, words", [
+    ("Schematic of a, b, c", "schematic of every block"),
+    ("Schematic of a, c", "b extracted from its layout (Magic, capacitance only); a, c schematic"),
+    ("Schematic of a, z", "unknown (signoff names cells not in the configuration: z)"),
+    ("", "unknown (signoff's closing line names no schematic)"),
+])
+def test_netlist_words(said, words):
+    assert netlists.describe(said, ["a", "b", "c"]) == words

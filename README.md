@@ -7,9 +7,11 @@ to 0.1% within 12 us. It is a two-stage Miller amplifier whose nulling resistor 
 biased from the reference so that it tracks 1/gm6 over the corners, with a constant-gm
 reference that is switched off by an enable pin.
 
-This first cut is the whole amplifier as hand-written transistor netlists (schematic level),
-met at all five corners of the specification. Not built yet: the error-and-settling model, the
-core layout, the planted faults and the datasheet (see `signoff/pending`).
+The whole amplifier is met at the five corners of the specification with its core drawn in
+Magic and extracted back into every row: `larch_core` is the extraction (capacitance only),
+`larch_bias` and `larch_fb` stay schematics. Not built yet: the error-and-settling model and its
+row, the planted fault that moves a figure of the model, and the datasheet (see
+`signoff/pending`).
 
 ## Block diagram
 
@@ -41,74 +43,119 @@ bench, Icarus reset test, OpenROAD flow or logic fault.
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads; no
-layout is extracted yet), simulated by `signoff run signoff/larch.toml` (the `make test` run of
-2026-12-25) over the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (ss, res and cap high,
-1.62 V, -40 and 85 C), ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C). The
-worst, its corner and the range are copied from `build/signoff/larch/spec/table.md`, which that
-run writes.
+Two runs of 2026-12-25 over the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (ss, res and
+cap high, 1.62 V, -40 and 85 C), ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C):
 
-| row | limit | worst | at | range over corners | status |
+- *extracted*: `signoff run signoff/larch.toml -j 6`, with larch_core extracted from
+  `build/layout/larch_core.gds` (Magic, capacitance only) and larch_bias and larch_fb as
+  schematics. signoff's status column reads 'met on the schematic' for these rows because two of
+  the three blocks stay schematics; each run's netlist holds larch_core as extracted.
+- *schematic*: `make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`), every block
+  a schematic.
+
+Worst, its corner and the range are copied from each run's `spec/table.md` and `values.csv`.
+
+| row | limit | extracted: worst (at) | extracted: range | schematic: worst (at) | status |
 |---|---|---|---|---|---|
-| function_tt: worst \|out - 4 vin\|, from enable, 5 levels | <= 15 mV | 0.55 mV | tt | | met (schematic) |
-| function: the same at every corner | <= 15 mV | 0.82 mV | ff_hot | 0.36 to 0.82 | met (schematic) |
-| gain_error: endpoint fit, offset removed | <= 0.5 % | 0.055 % | ss_cold | 0.045 to 0.055 | met (schematic) |
-| phase_margin: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 72.9 deg | ff_cold | 72.9 to 75.0 | met (schematic) |
-| bandwidth: closed-loop -3 dB | >= 200 kHz | 262 kHz | ss_cold | 262 to 483 | met (schematic) |
-| settling: 0.3 to 1.3 V step to 1 mV | <= 12 us | 4.36 us | ss_cold | 2.41 to 4.36 | met (schematic) |
-| offset: \|mean\| + 3 sigma, 30 mismatch samples | <= 6 mV | 3.34 mV | tt | -3.34 to 2.68 (mean -/+ 3 sigma) | met (schematic) |
-| supply_current: 1.8 V, 27 C, each process | <= 16 uA | 14.3 uA | ff | 11.4 to 14.3 | met (schematic) |
-| startup: reference to 90% after en rises | <= 10 us | 0.77 us | ss_hot | 0.26 to 0.77 | met (schematic) |
+| function_tt: worst \|out - 4 vin\|, from enable, 5 levels | <= 15 mV | 0.64 mV (tt) | | 0.55 mV (tt) | met |
+| function: the same at every corner | <= 15 mV | 0.88 mV (ff_hot) | 0.43 to 0.88 | 0.82 mV (ff_hot) | met |
+| gain_error: endpoint fit, offset removed | <= 0.5 % | 0.054 % (ss_cold) | 0.042 to 0.054 | 0.055 % (ss_cold) | met |
+| phase_margin: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 72.7 deg (ff_cold) | 72.7 to 74.8 | 72.8 deg (ff_cold) | met |
+| bandwidth: closed-loop -3 dB | >= 200 kHz | 252 kHz (ss_cold) | 252 to 464 | 261 kHz (ss_cold) | met |
+| settling: 0.3 to 1.3 V step to 1 mV | <= 12 us | 4.72 us (ss_cold) | 2.01 to 4.72 | 4.39 us (ss_cold) | met |
+| offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 3.07 mV | -2.91 to 3.07 (mean -/+ 3 sigma) | 3.34 mV | met |
+| supply_current: 1.8 V, 27 C, each process | <= 16 uA | 14.9 uA (ff) | 11.8 to 14.9 | 14.9 uA (ff) | met |
+| startup: reference to 90% after en rises | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.79 us (ss_hot) | met |
 | model_settling: model against transistors | <= 15 % | | | | not built (pending) |
-| noise at 10 kHz (stretch) | <= 150 nV/rtHz | 147 nV/rtHz | ss_hot | 112 to 147 | met (schematic, .noise estimate) |
-| disabled_current, ff_hot (stretch) | <= 100 nA | 0.53 nA | ff_hot | | met (schematic) |
-| kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 4.02 us | ss_cold | 2.52 to 4.02 | met (schematic) |
-| phase_margin_light (project): 0.5 pF | >= 55 deg | 76.4 deg | ff_cold | 76.4 to 77.6 | met (schematic) |
-| rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.63 / 2.73 | ss_cold / ff_hot | 1.63 to 2.73 | met (schematic) |
-| open_loop_gain (project) | >= 68 dB | 76.1 dB | ff_hot | 76.1 to 81.8 | met (schematic) |
+| noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 146.9 nV/rtHz (ss_hot) | 111.3 to 146.9 | 147.2 nV/rtHz (ss_hot) | met |
+| disabled_current, ff_hot (stretch) | <= 100 nA | 0.53 nA | | 0.54 nA | met |
+| kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 4.12 us (ss_cold) | 2.66 to 4.12 | 4.04 us (ss_cold) | met |
+| phase_margin_light (project): 0.5 pF | >= 55 deg | 76.0 deg (ff_cold) | 76.0 to 77.2 | 76.3 deg (ff_cold) | met |
+| rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.59 (ss_cold) / 2.67 (ff_hot) | 1.59 to 2.67 | 1.59 / 2.67 | met |
+| open_loop_gain (project) | >= 68 dB | 75.9 dB (ff_hot) | 75.9 to 81.7 | 76.1 dB (ff_hot) | met |
+| phase_margin_mismatch (project): every one of 30 samples, tt | >= 55 deg | 73.3 deg | 73.3 to 75.1 | 73.6 deg | met |
+| rz_gm6_low_mismatch / _high_mismatch (project): mean -/+ 3 sigma, 30 samples, tt | 1.5 to 3 | 1.70 / 2.75 | | 1.59 / 2.92 | met |
 
-The sign-off's verdict on this cut is SIGNOFF OPEN: every binding row but model_settling is met,
-and that row stands in `signoff/pending`. It is not signed off.
+The extraction's own capacitance (x carries 47 fF of wiring; cz about 150 fF beside Cc) lowers
+the crossover by about 4%: bandwidth 4% lower and settling 7% longer at ss_cold than on the
+schematic. Mismatch reads smaller on the extraction because each drawn unit of M6, Miz, M5 and
+M7 draws its own mismatch, where the schematic's `m` copies share one draw.
+
+The sign-off's verdict on `signoff/larch.toml` is SIGNOFF OPEN: every binding row but
+model_settling is met, and that row stands in `signoff/pending`; the planted start-up fault is
+caught. It is not signed off.
+
+**The drawn core** (`signoff run signoff/larch_core.toml -j 2`, 2026-12-25, SIGNOFF PASS):
+DRC 0 errors in the kit's KLayout deck and in Magic's full rules; LVS match (17 devices, 6
+ports); area 7277 um^2 (162.2 x 44.9 um, reported, no limit); wiring capacitance 553 fF; the
+loop's phase margin on the extracted core 72.7 deg at ff_cold (72.7 to 74.8 over the five
+corners, project row >= 55 deg); the planted layout fault caught by LVS. The foundry's capm.10,
+which neither DRC deck runs, is checked alone by `make drc-capm`: 0 markers (a 'tool:' row in
+pending). Floorplan, nets and extraction: `doc/layout.md`.
+
+![larch_core layout](doc/larch_core_layout.png)
+
+`doc/larch_core_layout.png` is generated by `make layout-png` (`layout/plot_layout.py`) from the
+built GDS.
+
+**Beyond the lock.** `make crossings` runs startup, loop, clbw and settle at eight crossings of
+process, passives, supply and temperature (sf and fs among them) on the extracted core: every
+row met, the worst settling 5.29 us (ff with res and cap high, 1.62 V, -40 C); record in
+`doc/crossings.md`. `make offset-200` runs the offset bench over 200 fixed-seed samples at tt on the extracted
+core: |mean| + 3 sigma 2.98 mV (mean 0.05 mV, sigma 0.98 mV, worst sample 3.31 mV) against 6 mV;
+record in `doc/offset_200.md`.
 
 ![out against 4 x inp from enable, tt](doc/function_tt.png)
 
 `doc/function_tt.png` is generated: `make sim` writes it as `build/sim/function.png` with
-`scripts/plot_function.py` from the function bench's waveform at tt (schematic), and the copy is
-committed. Its small spike of out at enable is the reference's start-up kick (vbp undershoots by
-up to 0.16 V for about 0.2 us, and out peaks at 0.54 V); out is within 2 mV of 4 x inp
-3 us after en rises (read from the same waveform).
+`scripts/plot_function.py` from the function bench's waveform at tt (the schematic run of the
+first cut), and the copy is committed. Its small spike of out at enable is the reference's
+start-up kick (vbp undershoots by up to 0.16 V for about 0.2 us, and out peaks at 0.54 V); out is
+within 2 mV of 4 x inp 3 us after en rises (read from the same waveform).
 
 ## Commands
 
 The project needs the machine's sign-off command `signoff` (not part of this repository; read
-`signoff help`), ngspice and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+`signoff help`), ngspice, Magic and KLayout, and the SKY130 kit under `$PDK_ROOT`. Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+on the pending list.
 
-    make sim     # the whole circuit from enable at tt: its figures and build/sim/function.png
-    make test    # known-answer decks and pytest, signoff run on each signoff/*.toml, the pending list
+    make test         # the README's test command: layout, known-answer decks and pytest,
+                      # signoff run on each signoff/*.toml, make drc-capm, the pending list
+    make layout       # build/layout/larch_core.gds and .mag from layout/larch_core.tcl
+    make drc-capm     # the foundry's capm.10 alone on the built GDS (KLayout)
+    make layout-png   # doc/larch_core_layout.png from the built GDS
+    make sim          # the whole circuit from enable at tt: its figures and build/sim/function.png
+    make schematic    # every bench with every block a schematic (README's schematic column)
+    make crossings    # eight corners beyond the lock, recorded in doc/crossings.md
+    make offset-200   # the offset bench over 200 mismatch samples, recorded in doc/offset_200.md
+    make bench-settle CORNER=ss_cold   # one bench at one corner (any bench of signoff/larch.toml)
+    make char         # the kit's gm/Id sweep behind doc/budget.md
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
-of `requirements.txt` into `build/venv`. The whole of `.ci/run`, from a fresh clone with an empty
-HOME, took 74 s on this machine (8 cores; signoff's spec check 55 s of it) on 2026-12-25.
-The sign-off run simulates `disabled` at ff_hot only, as its row asks; `make bench-disabled
-CORNER=tt` gives 0.085 nA at tt (schematic). Single benches at one corner: `make bench-settle
-CORNER=ss_cold` (any of function gain loop clbw settle offset supply startup noise disabled kick);
-`make char` re-runs the kit's gm/Id sweep behind `doc/budget.md`.
+of `requirements.txt` into `build/venv`. The sign-off run simulates `disabled` at ff_hot only, as
+its row asks. `make crossings` and `make offset-200` are records, not gates: CI does not run them,
+and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies outside
+`signoff/` for that reason.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `ip/` | the netlists, one block a file, and the top |
+| `layout/` | `larch_core.tcl` (the Magic script that draws the core from the kit's generators), `drc_capm.py` (capm.10 alone), `plot_layout.py` (the layout PNG) |
 | `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep |
-| `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; a line of slope 4.02; garbled inputs that must fail); pytest that runs them |
-| `signoff/` | `larch.toml` (cells, benches, simulator settings, project rows), `larch.limits.toml` (an equal copy of the locked limits), `pending` |
-| `doc/` | `design.md` (the design section of the datasheet: every derivation, each figure with its run), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R18, with severity, cover and status), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), `function_tt.png` |
-| `scripts/` | the plot of `make sim` |
+| `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; a line of slope 4.02; garbled inputs that must fail); pytest that runs them and tests the record scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
+| `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows, the start-up fault), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop row, the layout fault), `pending` |
+| `sweeps/` | `larch_crossings.toml`, the corners beyond the lock (not run by CI) |
+| `doc/` | `design.md` (the design section of the datasheet: every derivation, each figure with its run), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R18), `crossings.md` and `offset_200.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), two PNGs |
+| `scripts/` | the plot of `make sim`; the record scripts of `make crossings` and `make offset-200` |
 
 ## Limits of this cut
 
-- Schematic only: estimated wire loads stand in for layout; no figure is from an extracted netlist.
+- Only the core is drawn. larch_bias and larch_fb are schematics, and the top's wire loads
+  (vbp, fb, out) stay estimates; the core's extraction is capacitance only (Magic extracts no
+  inductance, and wire resistance is not extracted).
 - The start-up acts on an event (en rising or the supply ramping). A reference that died with en
   held high would restart only at the next en edge; no run has shown such a death.
 - The gain bench's headroom margins (M1, M5, M7) are V_SD less one fixed allowance of
@@ -117,6 +164,11 @@ CORNER=ss_cold` (any of function gain loop clbw settle offset supply startup noi
 - ngspice drops res_xhigh_po's temperature coefficient: the divider's absolute resistance (its
   current and noise) is not temperature-corrected in any figure; its ratio is unaffected.
 - The noise row is an estimate from .noise and is 2% inside its stretch limit at ss_hot.
+- Gain under mismatch is not a row: over the 200 offset samples on the extracted core the gain
+  error's mean plus 3 sigma is 0.486% and its worst sample 0.40%, close to the 0.5% that the
+  nominal row holds (`doc/offset_200.md`).
 - The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
   transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
   whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.
+- Antenna and density rules are not run on the core (the sign-off does not run them on a
+  block that is not a finished tile), and no LEF view is made.

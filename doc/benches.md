@@ -14,7 +14,7 @@ extracted.
 | input | the sensor through its 10 kOhm source resistance, 100 ns edges |
 | load | the ADC's 5 pF sampling capacitor on out (kick: 0.5 pF of pin and wire, the 5 pF behind a kit transmission gate) |
 | transient start | the disabled operating point, no `uic`; `.option itl1=400` lets it converge without gmin stepping (larch design failures, entry 9) |
-| AC and noise start | `.nodeset`s near the running point (vbp one unit's V_SG below vdd, the loop at mid-range), released once found: no gmin stepping, no transient fallback |
+| AC and noise start | `.nodeset`s at each output level (alterparam of the level, then reset) on out, fb, inp, vbp, the core's labelled nets t, x, cz, vz and the reference's n1 and nr, released once found: Newton converges directly, no gmin stepping, no transient fallback (larch design failures, entry 12) |
 | tolerance | `reltol=1e-4` from the sign-off configuration; the settling runs bound the step to 20 ns |
 | probes | node voltages of labelled nets only (out, fb, vbp; t, x, cz, vz in the core; nr, n1, ns in the reference): no bench reads a device of the core by name |
 

@@ -32,6 +32,9 @@ second-stage current below are sized from that figure, not from the architecture
 | divider | 0.47 uA at out = 1.4 V | 16 x 187.5 kOhm = 3.0 MOhm |
 | **total** | **12.5 uA** | limit 16 uA: 22% margin; the reference current moves with the poly resistor's corner |
 
+Since sizing, I_z is two VBP units (1 uA) so that Rz gm6 holds under mismatch (larch design
+failures, entry 8): 13.1 uA at tt and 14.9 uA at ff, 1.8 V, 27 C (README's results).
+
 VBP unit: pfet_01v8 W/L = 10/2 at 0.5 uA, 0.1 uA per square (inversion coefficient well under
 1: gm/Id 17.1 of a ceiling near 18), so V_SD,sat is about 4 to 5 U_T ~ 0.12 V and L = 2 um keeps
 its output resistance (R1).

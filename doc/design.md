@@ -19,6 +19,7 @@ Every figure names its source in brackets:
 | S4 | `signoff sim signoff/larch.toml gain --corner ss_cold`, 2026-12-25, schematic |
 | S5 | the same gain runs at tt and ss_cold with the bench's former device probes of BSIM4's vdsat, 2026-12-25, schematic |
 | W | the function bench's waveform at tt (`make sim`), schematic |
+| S6 | `signoff sim signoff/larch.toml loop` at the five corners, and at tt with `--samples 30`, 2026-12-25, schematic, with the nulling bias of two units |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
 ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
@@ -153,11 +154,11 @@ inner node cz, bottom plates (metal 3, the larger parasitic) on out, which is dr
 Phase margin at 5 pF, out = 0.2, 0.8 and 1.4 V: 74.6 to 75.8 deg at tt (S3), 72.8 (ff_cold) to
 75.1 deg over the corners (S2); limit 55, design target 65.
 
-**Nulling resistor.** Mz (nfet_01v8_lvt 12.6/2) sits in triode with V_DS = 0: its source and
-drain at V(X) = V_GS6, its gate at V_Z = V_GS(M6r) + V_GS(Mzr). M6r is one unit of M6 at I_z, at
-M6's current density, so V_GS(M6r) = V(X) and Mz's V_GS equals that of the diode Mzr. A channel
-at V_DS = 0 conducts as its source transconductance, n_z times the g_m of a saturated device at
-the same V_GS:
+**Nulling resistor.** Mz (nfet_01v8_lvt 12.9/2) sits in triode with V_DS = 0: its source and
+drain at V(X) = V_GS6, its gate at V_Z = V_GS(M6r) + V_GS(Mzr). M6r is two units of M6 (2/2 each)
+at I_z = 1 uA, so at M6's current density, and V_GS(M6r) = V(X); Mz's V_GS then equals that of
+the diode Mzr (two units of lvt 2/2). A channel at V_DS = 0 conducts as its source
+transconductance, n_z times the g_m of a saturated device at the same V_GS:
 
     g_z = n_z k g_m,zr,   k = (W/L)_z / (W/L)_zr                        (4.5)
     g_m,zr = I_z (g_m/I_D)_zr,   g_m6 = I_6 (g_m/I_D)_6                 (4.6)
@@ -167,20 +168,34 @@ free of threshold and mobility; I_6/I_z comes from unit counts of the same VBP u
 inversion (4.7) becomes the larch architecture's sqrt((W/L)_6 I_6 (W/L)_zr / I_z) / (W/L)_z / sqrt(n_6 n_z).
 
 Given: M6 and Mzr near weak inversion, (g_m/I_D)_6 ~ (g_m/I_D)_zr ~ 20 /V (kit); n_z = 1.15 (lvt
-at V_SB = 0.6 V); I_6 / I_z = 8.2 / 0.5 = 16.4; k = 6.3.
-Then R_z g_m6 = 16.4 / (1.15 x 6.3) = 2.26 (hand); 2.22 at out = 0.8 V, R_z = 13.9 kOhm (OP, S3).
+at V_SB = 0.6 V); I_6 / I_z = 8.2 / 1.0 = 8.2; (W/L)_zr = 2 x 1 = 2, so k = 6.45 / 2 = 3.2.
+Then R_z g_m6 = 8.2 / (1.15 x 3.2) = 2.2 (hand); 1.92 to 2.46 over out = 0.2 to 1.4 V at tt (S6).
 
-- Aimed at 2.2 rather than 2.5: the product moves about x1.7 over corners and output levels
+- Centred in the 1.5 to 3 window: the product moves about x1.7 over corners and output levels
   (M6's V_GS shifts ~11 mV from out = 0.2 to 1.4 V and Mz, near weak inversion, follows
-  exponentially), and 2.2 centres it in the 1.5 to 3 window: 1.96 to 2.52 at tt (S3), 1.63
-  (ss_cold, out 1.4 V) to 2.73 (ff_hot, out 0.2 V) over the corners (S2).
-- Mzr (lvt 2/2, Mz's length, 0.25 uA per square, g_m/I_D 20 (OP)) sits near M6's inversion level
-  so that (4.7) holds over temperature; its source at V_GS(M6r) = V(X) gives it Mz's body effect.
+  exponentially): 1.59 (ss_cold, out 1.4 V) to 2.67 (ff_hot, out 0.2 V) over the corners (S6).
+- Mzr (lvt 2/2 units, Mz's length, 0.25 uA per square, g_m/I_D 20 (OP)) sits near M6's inversion
+  level so that (4.7) holds over temperature; its source at V_GS(M6r) = V(X) gives it Mz's body
+  effect.
 - lvt Mz and Mzr keep V_Z low: 1.19 V at tt (OP); V_DD - V_Z = 0.61 V at tt (S3) and >= 0.32 V at
-  ss_cold (S1), where a regular Mzr would leave ~0.1 V for the I_z unit (kit, larch design
+  ss_cold (S1), where a regular Mzr would leave ~0.1 V for the I_z units (kit, larch design
   review, R7).
 - Mz's gate (0.15 pF) sits at V_Z; half of it loads X (hand).
 - Earlier sizings missed the window (larch design failures, entry 5).
+
+**Mismatch of the nulling bias.** R_z follows the V_GS difference between Mz and Mzr and between
+M6r and M6, about 2% of R_z a millivolt near weak inversion (g_m/I_D ~ 20 /V), and the ratio
+I_6/I_z directly:
+
+    sigma(R_z)/R_z ~ sqrt( sum_i ( (g_m/I_D) A_VT,i / sqrt(W L)_i )^2 + sigma(I_z/I_6)^2 )   (4.8)
+
+Given: A_VT 5.46 mV um (nfet_01v8_lvt), 3.36 mV um (nfet_01v8), 5.86 mV um (pfet_01v8, the I_z
+units, 2.2% of current for one 10/2 unit) (kit model cards).
+Then with one unit each of Mzr, M6r and I_z (the first cut): Mzr 5.5%, M6r 3.4%, Mz 2.2%,
+I_z 2.2%, M6 0.8%: 7.2% (hand); 7.5% over 30 samples at tt, mean + 3 sigma of the greatest R_z
+g_m6 3.11 against 3 (S6). With two units each (now): Mzr 3.9%, M6r 2.4%, I_z 1.6%, Mz 2.2%:
+5.4% (hand); 6.0% over 30 samples, mean + 3 sigma 2.92 and mean - 3 sigma 1.59 (S6, schematic).
+The two extra units of I_z cost 0.5 uA (larch design failures, entry 8).
 
 ## 5 Feedback divider
 

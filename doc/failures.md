@@ -81,3 +81,25 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    each output level (alterparam of the level, reset) on out, fb, inp, vbp and the labelled core
    nets t, x, cz, vz and the reference's n1 and nr: Newton converges directly, no gmin stepping
    in any of the three benches at the five corners, figures unchanged within 0.01%.
+
+## Core layout (layout/larch_core.tcl)
+
+"Magic DRC" is Magic's drc(full) style on build/layout/larch_core.mag, run while drawing; the
+sign-off's drc check runs the same rules and the kit's KLayout deck.
+
+13. **MIM to unrelated metal 3 too close (capm.11).** Magic DRC of the first build gave 10
+   markers between cz's via stack and the nearest MIM edge. Cause: cz's via2/via3 stack sat
+   between the out spine and Cc, 0.95 um from the MIM edge, and the rule asks 1.34 um. Fix: the
+   stack moved left of the out spine, 3.1 um from the MIM; cz crosses the spine on met4 to reach
+   the top plates.
+14. **met1 spacing at the mirror's drains (met1.2).** Magic DRC of the first build gave 12
+   markers beside the mirror's end fingers. Cause: M3's drain strips (mirror regions 0 and 4)
+   ran up to the gate strap 0.05 um beside the end fingers' gate contacts, and the rule asks
+   0.14 um. Both are net m. Fix: each strip's extension widens to take in the gap.
+15. **The gain bench gave no figure on the extracted core.** Run: `signoff sim
+   signoff/larch.toml gain --corner tt` with the layout key set, before the bench's repair. It
+   stopped with "no such vector as 'gn_m1'". Cause: the bench read the headroom of M1, M5 and M7
+   through device probes of the schematic's instance names, and Magic's extraction renumbers
+   devices (design review R10). Fix: the headroom margins come from labelled node voltages (t,
+   x, out against vdd) with one fixed 0.1 V allowance; no bench reads a device of the core by
+   name.

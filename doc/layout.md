@@ -7,19 +7,19 @@ committed but the PNG below.
 
 ## Summary
 
-Figures from `signoff run signoff/larch_core.toml -j 3` (2026-12-25, SIGNOFF PASS) unless a
-line names another run.
+Figures from `signoff run signoff/larch_core.toml -j 2` (2026-12-25, SIGNOFF PASS; the layout
+with the nulling bias of two units) unless a line names another run.
 
 | item | value | source |
 |---|---|---|
-| cell size | 156.5 x 44.9 um | GDS bounding box |
-| area | 7021 um^2 (reported, no limit) | figure larch_core.area_um2, goal with no bound |
+| cell size | 162.2 x 44.9 um | GDS bounding box |
+| area | 7277 um^2 (reported, no limit) | figure larch_core.area_um2, goal with no bound |
 | DRC, KLayout deck (sky130A_mr.drc) | 0 violations | drc check |
 | DRC, Magic drc(full) | 0 violations | drc check |
 | capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers | `make drc-capm` (stand-in, below) |
-| LVS against ip/larch_core.spice | match: 15 devices, 6 ports | lvs check (netgen) |
-| wiring capacitance, all nets | 538.8 fF | pex check, figure larch_core.wiring_fF |
-| loop phase margin, 5 pF, extracted core | 72.8 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core |
+| LVS against ip/larch_core.spice | match: 17 devices, 6 ports | lvs check (netgen) |
+| wiring capacitance, all nets | 552.6 fF | pex check, figure larch_core.wiring_fF |
+| loop phase margin, 5 pF, extracted core | 72.7 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core |
 | planted layout fault | caught by LVS | faults check |
 
 Not run: antenna rules (the sign-off notes that it does not run them), density rules (run only on
@@ -31,14 +31,14 @@ Rows from the bottom, x and y in um from the cell's origin.
 
 | band | y | x | contents |
 |---|---|---|---|
-| vss rail | 0 to 0.45 | 0.5 to 108.5 | p tap, li, met1 |
-| row 1, NMOS | 1.2 up | 1.0 to 108.2 | mirror block (1.0 to 46.2), M6 row (47.2 to 101.0), Mz (102.0 to 104.6), Mzr (105.6 to 108.2) |
+| vss rail | 0 to 0.45 | 0.5 to 114.2 | p tap, li, met1 |
+| row 1, NMOS | 1.2 up | 1.0 to 113.9 | mirror block (1.0 to 46.2), M6 row (47.2 to 103.9), Mz (104.9 to 107.5), Mzr units (108.5 to 113.9) |
 | row 2, input pair | 7.8 to 17.8 | 23.7 to 48.3 | M1/M2 with end dummies; n-well on t, 22.5 to 49.5 by 7.0 to 18.9, n taps both sides |
-| row 3, VBP units | 21.0 to 31.0 | 37.2 to 108.1 | 25 units of 10/2; n-well on vdd, 36.8 to 108.6 by 20.3 to 32.45 |
-| vdd rail | 31.5 to 32.2 | 37.0 to 108.4 | n tap, li, met1 |
-| Cc | 0 to 42.7 | 112.0 to 156.9 | 2 x 2 MIM units beside the rows; MIM edges from x = 112.2 |
+| row 3, VBP units | 21.0 to 31.0 | 37.2 to 111.0 | 26 units of 10/2; n-well on vdd, 36.8 to 111.5 by 20.3 to 32.45 |
+| vdd rail | 31.5 to 32.2 | 37.0 to 111.3 | n tap, li, met1 |
+| Cc | 0 to 42.7 | 117.7 to 162.6 | 2 x 2 MIM units beside the rows; MIM edges from x = 117.9 |
 
-Mz (12.6 um tall) rises out of row 1 into the free space right of the pair. The space between
+Mz (12.9 um tall) rises out of row 1 into the free space right of the pair. The space between
 the pair and Mz (about x 50 to 100, y 4 to 20) holds only wires.
 
 Metal use: met1 for device straps and the rails, met2 for buses along the rows, met3 for risers
@@ -49,19 +49,19 @@ between rows and the out spine, met3/met4 for Cc alone.
 | device | schematic | drawn as | generator | arrangement |
 |---|---|---|---|---|
 | M3/M4 | nfet_01v8 9/7 each | 4 fingers of 4.5/7 on shared diffusion, ABBA (M3 outer, M4 inner), common source | nfet_01v8, nf 4 | a 4.5/7 dummy at each end (gate, drain, source on vss); one gate strap on m |
-| M6 | nfet_01v8 2/2, m = 16 | 16 units of 2/2 | nfet_01v8 | one row of 19 slots: dummy, 8 M6, M6r, 8 M6, dummy |
-| M6r | nfet_01v8 2/2 | one unit | the same cell | slot 9, the middle of M6's row |
-| Mz | nfet_01v8_lvt 12.6/2 | one finger at 12.6/2 | nfet_01v8_lvt | beside M6's row, bottom-aligned with it |
-| Mzr | nfet_01v8_lvt 2/2 | one finger at 2/2 | nfet_01v8_lvt | beside Mz, on M6's row axis |
+| M6 | nfet_01v8 2/2, m = 16 | 16 units of 2/2 | nfet_01v8 | one row of 20 slots: dummy, 8 M6, M6r x 2, 8 M6, dummy |
+| M6r | two nfet_01v8 2/2 | two units | the same cell | slots 9 and 10, the middle of M6's row |
+| Mz | nfet_01v8_lvt 12.9/2 | one finger at 12.9/2 | nfet_01v8_lvt | beside M6's row, bottom-aligned with it |
+| Mzr | two nfet_01v8_lvt 2/2 | two units of 2/2 | nfet_01v8_lvt | beside Mz, on M6's row axis |
 | M1/M2 | pfet_01v8 80/1 each | 16 fingers of 10/1 on shared diffusion, ABBA ABBA ABBA ABBA (A = M1, B = M2) | pfet_01v8, nf 16 | common centroid (both at finger 7.5); a 10/1 dummy at each end on t |
-| M5, M7, Miz | pfet_01v8 10/2, m = 5, 17, 1 | 23 units of 10/2 | pfet_01v8 | one row, same orientation (drain left): dummy, M5 x 5, M7 x 17, Miz, dummy |
+| M5, M7, Miz | pfet_01v8 10/2, m = 5, 17, 2 | 24 units of 10/2 | pfet_01v8 | one row, same orientation (drain left): dummy, M5 x 5, M7 x 17, Miz x 2, dummy |
 | Cc | 4 x cap_mim_m3_1 20 x 20.35 | 2 x 2 units | cap_mim_m3_1, nx 2 ny 2 | top plates (c0) on cz joined on met4; bottom plates (c1) on out joined on met3 |
 
 Sizes follow the schematic and the kit's width bins. Mz and Mzr keep their schematic widths
 (design review R15). The mirror's fingers (4.5 um) sit in another width bin than a 9 um finger.
 A kit DC sweep at tt, 1.25 uA, VDS = 0.6 V, shows VGS 4.3 mV higher for two 4.5/7 fingers than
 for one 9/7 device. Both halves of the mirror move alike, so it does not reach the input offset
-(offset row below).
+(the offset row in the README's results: 3.07 mV on the extracted core).
 
 Every dummy has gate, drain and source on one net (vss in row 1, t in row 2, vdd in row 3), so
 LVS drops it as a shorted dummy. Taps: one vss net (the p-tap rail); the pair's n-well ties to t
@@ -82,17 +82,17 @@ Routing:
   79 um long, plus a met3 riser (12 um) to the pair's drain track (21 um).
 - m: the mirror's gate strap on met1, and a met3 riser to the pair's m track.
 - t: the pair's source track on met2, and a met3 riser to the M5 drains.
-- out: M6 and M7 drain tracks on met2, joined by a met3 spine at x = 110 that also reaches Cc's
-  bottom plates.
-- cz: a met2 track from Mz's source to a via stack at x = 108.9, then met4 onto the top plates.
-- vz: a met3 riser at x = 105.2 from Miz's drain to Mz's and Mzr's gates.
-- r6: a met2 track under row 1 from M6r's drain to Mzr's source.
+- out: M6 and M7 drain tracks on met2, joined by a met3 spine at x = 115.7 that also reaches
+  Cc's bottom plates.
+- cz: a met2 track from Mz's source to a via stack at x = 114.6, then met4 onto the top plates.
+- vz: a met3 riser at x = 108.05 from the Miz drains to the gates of Mz and both Mzr units.
+- r6: a met2 track under row 1 from the M6r drains to the Mzr sources.
 
 ## Extraction
 
 Capacitance only (`parasitics = "c"`, Magic). Wiring capacitance per net, each net's sum over
 its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 2026-12-25): out
-254 fF, vss 224, vdd 173, cz 161, t 80, vbp 59, x 47, m 28, inp 18, inm 18, vz 10, r6 8 fF.
+255 fF, vss 232, vdd 180, cz 161, t 80, vbp 62, x 47, m 28, inp 18, inm 18, vz 15, r6 11 fF.
 
 - x carries 47 fF. The schematic's estimated load was 10 fF, and it is deleted now. The largest
   parts go to vss (20 fF), t (10 fF), out (6 fF) and inp (5 fF). Most of them are where the
@@ -105,46 +105,20 @@ its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 
 
 ## Results on the extracted core
 
-The core's own row, `signoff run signoff/larch_core.toml -j 3` (2026-12-25). Loop bench, out at
+The core's own row, `signoff run signoff/larch_core.toml -j 2` (2026-12-25). Loop bench, out at
 0.2, 0.8 and 1.4 V, 5 pF, extracted core with larch_bias and larch_fb as schematics:
 
 | corner | phase margin, worst (deg) | crossover (kHz) | Rz gm6 |
 |---|---|---|---|
-| tt | 74.4 | 234.4 to 236.4 | 1.97 to 2.53 |
-| ss_cold | 74.9 | 177.7 to 179.4 | 1.63 to 2.26 |
-| ss_hot | 74.5 | 198.6 to 201.3 | 2.01 to 2.55 |
-| ff_cold | 72.8 | 301.6 to 303.0 | 1.81 to 2.44 |
-| ff_hot | 73.0 | 321.2 to 327.3 | 2.23 to 2.74 |
+| tt | 74.3 | 234.4 to 236.4 | 1.92 to 2.47 |
+| ss_cold | 74.8 | 177.7 to 179.3 | 1.59 to 2.21 |
+| ss_hot | 74.4 | 198.5 to 201.3 | 1.97 to 2.49 |
+| ff_cold | 72.7 | 301.5 to 302.9 | 1.77 to 2.38 |
+| ff_hot | 72.8 | 321.2 to 327.3 | 2.18 to 2.67 |
 
-Single benches on `signoff/larch.toml` with the layout key, one corner each
-(`signoff sim signoff/larch.toml BENCH --corner C -j 1`, 2026-12-25). The output names only
-larch_bias and larch_fb as schematics, and each run's cells.spice holds larch_core "extracted by
-Magic", so the core is the extraction. The status column still reads "met on the schematic",
-because those two blocks stay schematics. The schematic figures
-beside them are from the same command with `--schematic`, or from the README's sign-off run.
-
-| bench, corner | extracted core | schematic |
-|---|---|---|
-| loop, ss_cold: phase margin | 74.88 deg | 75.10 deg (`--schematic`) |
-| loop, ss_cold: crossover at out = 0.8 V | 179.4 kHz | 186.7 kHz (`--schematic`) |
-| loop, ss_cold: phase margin at 0.5 pF | 77.32 deg | 77.64 deg (`--schematic`) |
-| loop, ss_cold: Rz gm6 | 1.630 to 2.262 | 1.628 to 2.258 (`--schematic`) |
-| loop, ss_cold: open-loop gain, least | 81.60 dB | 81.63 dB (`--schematic`) |
-| settle, ss_cold: settling to 1 mV | 4.72 us | 4.36 us (README) |
-| settle, ss_cold: least v(x) | 0.610 V | |
-| clbw, ss_cold: closed-loop -3 dB | 251.1 kHz | 262 kHz (README) |
-| kick, ss_cold: recovery | 4.12 us | 4.02 us (README) |
-| noise, ss_hot: input-referred at 10 kHz (.noise estimate) | 146.9 nV/rtHz | 147 nV/rtHz (README) |
-| offset, tt, 30 samples: \|mean\| + 3 sigma | 2.34 mV | 3.34 mV (`--schematic`) |
-
-Cc's extra 153 fF and the wiring on x lower the crossover by about 4% and move the margin by
-0.2 deg.
-
-The gain bench gives no figure on the extracted core. It reads `@m.xdut.xcore.xm1...[vdsat]`
-(and xm5, xm7), and an extraction renumbers its devices (design review R10). So `signoff sim
-signoff/larch.toml gain --corner tt` stops with "no such vector as 'gn_m1'", and the gain_error
-row has no figure until the bench reads node voltages. The whole of `signoff run
-signoff/larch.toml` was not run with the layout key.
+Every row of `signoff/larch.toml` on the extracted core, beside the schematic, is in the README's
+results (`signoff run signoff/larch.toml`, 2026-12-25). Cc's extra 153 fF and the wiring on x
+lower the crossover by about 4% and move the margin by about 0.2 deg; Rz gm6 moves by under 0.3%.
 
 ## capm.10 stand-in
 
@@ -166,16 +140,16 @@ GDS, edited in KLayout and kept out of the project, gave these results:
 | poly inside a MIM, clear of its edges | 0 | 0 |
 | capm layer removed | cannot run | 2 |
 
-Cc keeps every layer but met2 to met4 away from its edges. The nearest device is Mzr, 4 um
-away. Magic's capm.11 (MIM to unrelated met3, 1.34 um) set where cz's via stack sits (design
-failures of the core layout, entry 1).
+Cc keeps every layer but met2 to met4 away from its edges. The nearest device is the second
+Mzr unit, about 4 um away. Magic's capm.11 (MIM to unrelated met3, 1.34 um) set where cz's via stack sits (larch design
+failures, entry 13).
 
 ## Planted fault
 
 `tests/faults/layout_inm_bus_short.patch` (larch design review, R18), in signoff/larch_core.toml
 with `build = "make layout"` and `fails = "lvs"`. In a copy, it ends the inm bus one finger
 short, so M2's rightmost finger keeps its via but its gate floats. DRC stays clean. In the run
-above, LVS caught it: "pfet_01v8: 6 in the layout, 5 in the schematic".
+above, LVS caught it: "pfet_01v8: 6 in the layout, 5 in the schematic (parallel ones as one)".
 
 ## Figure
 
