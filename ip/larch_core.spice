@@ -31,7 +31,7 @@ xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.9 l=2 ad=3.74 as=3.74 pd=2
 * ---- nulling bias ----
 xmiz vz  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=2  m=2   $ two VBP units: Iz 1 uA
 xmzr1 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ Mz's length, gm/Id 20; lvt: VZ 1.19 V
-xmzr2 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit: halves its mismatch share
+xmzr2 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit: mismatch / sqrt 2
 xm6r1 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at 0.5 uA: VGS(M6r) = V(X)
 xm6r2 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
 

@@ -133,8 +133,9 @@ on the pending list.
     make char         # the kit's gm/Id sweep behind doc/budget.md
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
-of `requirements.txt` into `build/venv`. The sign-off run simulates `disabled` at ff_hot only, as
-its row asks. `make crossings` and `make offset-200` are records, not gates: CI does not run them,
+of `requirements.txt` into `build/venv`. The whole of `.ci/run`, from a fresh clone with an empty
+HOME, took 120 s on this machine (8 cores) on 2026-12-25. The sign-off run simulates `disabled`
+at ff_hot only, as its row asks. `make crossings` and `make offset-200` are records, not gates: CI does not run them,
 and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies outside
 `signoff/` for that reason.
 
