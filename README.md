@@ -78,8 +78,9 @@ Worst, its corner and the range are copied from each run's `spec/table.md` and `
 
 The extraction's own capacitance (x carries 47 fF of wiring; cz about 150 fF beside Cc) lowers
 the crossover by about 4%: bandwidth 4% lower and settling 7% longer at ss_cold than on the
-schematic. Mismatch reads smaller on the extraction because each drawn unit of M6, Miz, M5 and
-M7 draws its own mismatch, where the schematic's `m` copies share one draw.
+schematic. Mismatch reads smaller on the extraction: each drawn unit of M6, Miz, M5 and M7 is
+its own device there, where the schematic's `m` copies share one draw (the likely cause; no run
+separated it from the rest).
 
 The sign-off's verdict on `signoff/larch.toml` is SIGNOFF OPEN: every binding row but
 model_settling is met, and that row stands in `signoff/pending`; the planted start-up fault is
