@@ -1,0 +1,72 @@
+* ------------------------------------------------------------------
+* overload.sp  recovery after out is driven to a rail
+* ------------------------------------------------------------------
+.include ../../ip/larch.spice
+.param vdd=1.8
+.param ovl=0.6
+
+* ---- supply and enable ----
+vdd   vdd 0   {vdd}
+ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
+
+* ---- sensor: 0.2 V, overload 40 to 60 us ----
+vsig  sig 0   pwl(0 0.2 40u 0.2 40.1u {ovl} 60u {ovl} 60.1u 0.2)  $ 100 ns edges
+rsrc  sig inp 10k                                                 $ sensor source
+
+* ---- amplifier and load ----
+xdut  vdd 0   en inp out larch
+cload out 0   5p                $ ADC sampling capacitor
+
+* ---- disabled start, no gmin stepping ----
+.option itl1=400
+
+.control
+set num_threads=1
+set settle_quiet
+save out xdut.xcore.x
+set wr_vecnames
+set wr_singlescale
+
+* ---- case 1: inp 0.6 V, out to vdd ----
+alterparam ovl=0.6
+reset
+tran 20n 95u 0 20n
+let settle_v = v(out)
+let settle_edge = 60e-6
+.include ../inc/settle.inc
+set ov_t1 = "$&settle_t_us"
+set ov_ok1 = "$&settle_ok"
+meas tran ovl_hi_out_max_v max v(out) from=40u to=60u
+meas tran ovl_hi_x_min_v min v(xdut.xcore.x) from=40u to=95u
+wrdata overload_hi.txt v(out)
+
+* ---- case 2: inp 0 V, out to vss ----
+alterparam ovl=0
+reset
+tran 20n 95u 0 20n
+let settle_v = v(out)
+let settle_edge = 60e-6
+.include ../inc/settle.inc
+set ov_t2 = "$&settle_t_us"
+set ov_ok2 = "$&settle_ok"
+meas tran ovl_lo_out_min_v min v(out) from=40u to=60u
+meas tran ovl_lo_x_max_v max v(xdut.xcore.x) from=40u to=95u
+wrdata overload_lo.txt v(out)
+
+* ---- printed figures ----
+* -1: case not settled
+let recover_hi_us = $ov_t1
+let recover_lo_us = $ov_t2
+print recover_hi_us recover_lo_us
+let ov_oks = $ov_ok1 + $ov_ok2
+if ov_oks < 2
+  echo "overload: a case did not settle within the run; no recover_us"
+else
+  let recover_us = recover_hi_us
+  if recover_lo_us > recover_us
+    let recover_us = recover_lo_us
+  end
+  print recover_us
+end
+.endc
+.end

@@ -1,0 +1,92 @@
+* ------------------------------------------------------------------
+* psrr.sp  supply rejection, input-referred, out 0.2 to 1.4 V
+* ------------------------------------------------------------------
+.include ../../ip/larch.spice
+.param vdd=1.8
+
+* ---- supply, AC set per run ----
+vdd  vdd 0   dc {vdd} ac 0
+ven  en  0   {vdd}
+
+* ---- sensor, AC set per run ----
+.param lvl=0.2
+vin  src 0   dc {lvl} ac 1  $ DC level set per case
+rs   src inp 10k            $ sensor source
+
+* ---- amplifier and load ----
+xdut vdd 0   en inp out larch
+cl   out 0   5p                $ ADC sampling capacitor
+
+* ---- starting guess, each level ----
+* as the clbw bench
+.nodeset v(xdut.vbp)={vdd-1.1} v(out)={4*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
++ v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
++ v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
+
+.control
+set num_threads=1
+setplot new
+set ps_res = "$curplot"
+set ps_vin = ( 0.05 0.2 0.35 )
+set ps_tag = ( out0p2 out0p8 out1p4 )
+set ps_file = ( psrr_out0p2.txt psrr_out0p8.txt psrr_out1p4.txt )
+set wr_vecnames
+set wr_singlescale
+
+* ---- out at 0.2, 0.8, 1.4 V ----
+foreach psk 1 2 3
+  set ps_t = $ps_tag[$psk]
+  alterparam lvl = $ps_vin[$psk]
+  reset
+  * input to out
+  alter vin acmag = 1
+  alter vdd acmag = 0
+  ac dec 20 10 10meg
+  set ps_in = "$curplot"
+  * supply to out
+  alter vin acmag = 0
+  alter vdd acmag = 1
+  ac dec 20 10 10meg
+  let ps_hin = {$ps_in}.v(out)
+  let ps_hsup = v(out)
+  * input-referred rejection
+  let ps_db = db(ps_hin) - db(ps_hsup)
+  let ps_sup_db = db(ps_hsup)
+  meas ac ps_1k find ps_db at=1e3
+  meas ac ps_100k find ps_db at=1e5
+  meas ac ps_s1k find ps_sup_db at=1e3
+  meas ac ps_s100k find ps_sup_db at=1e5
+  wrdata $ps_file[$psk] ps_db ps_sup_db
+  set ps_ac = "$curplot"
+  setplot $ps_res
+  let psrr_1k_{$ps_t}_db = {$ps_ac}.ps_1k
+  let psrr_100k_{$ps_t}_db = {$ps_ac}.ps_100k
+  let sup_1k_{$ps_t}_db = {$ps_ac}.ps_s1k
+  let sup_100k_{$ps_t}_db = {$ps_ac}.ps_s100k
+end
+
+* ---- worst levels ----
+* missing case voids sum
+let psrr_1k_db = psrr_1k_out0p2_db + 0 * (psrr_1k_out0p8_db + psrr_1k_out1p4_db)
+if psrr_1k_out0p8_db < psrr_1k_db
+  let psrr_1k_db = psrr_1k_out0p8_db
+end
+if psrr_1k_out1p4_db < psrr_1k_db
+  let psrr_1k_db = psrr_1k_out1p4_db
+end
+let psrr_100k_db = psrr_100k_out0p2_db + 0 * (psrr_100k_out0p8_db + psrr_100k_out1p4_db)
+if psrr_100k_out0p8_db < psrr_100k_db
+  let psrr_100k_db = psrr_100k_out0p8_db
+end
+if psrr_100k_out1p4_db < psrr_100k_db
+  let psrr_100k_db = psrr_100k_out1p4_db
+end
+
+* ---- printed figures ----
+print psrr_1k_out0p2_db psrr_1k_out0p8_db psrr_1k_out1p4_db
+print psrr_100k_out0p2_db psrr_100k_out0p8_db psrr_100k_out1p4_db
+print sup_1k_out0p2_db sup_1k_out0p8_db sup_1k_out1p4_db
+print sup_100k_out0p2_db sup_100k_out0p8_db sup_100k_out1p4_db
+print psrr_1k_db psrr_100k_db
+.endc
+.end
