@@ -38,6 +38,9 @@ xpp  pre gpp adc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 .control
 set settle_quiet
 save out adc xdut.xcore.x
+* curves for the datasheet
+set wr_vecnames
+set wr_singlescale
 
 * ---- case 1: 1.3 V, cap 0 V ----
 alterparam lvl=0.325
@@ -49,6 +52,7 @@ let settle_edge = 40e-6
 .include inc/settle.inc
 set kick_t1 = "$&settle_t_us"
 set kick_ok1 = "$&settle_ok"
+wrdata kick_hi_pre0.txt v(out)
 meas tran kick_hi_pre0_min_v min v(out) from=40u to=75u
 meas tran kick_hi_pre0_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
@@ -62,6 +66,7 @@ let settle_edge = 40e-6
 .include inc/settle.inc
 set kick_t2 = "$&settle_t_us"
 set kick_ok2 = "$&settle_ok"
+wrdata kick_hi_prevdd.txt v(out)
 meas tran kick_hi_prevdd_max_v max v(out) from=40u to=75u
 meas tran kick_hi_prevdd_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
@@ -75,6 +80,7 @@ let settle_edge = 40e-6
 .include inc/settle.inc
 set kick_t3 = "$&settle_t_us"
 set kick_ok3 = "$&settle_ok"
+wrdata kick_lo_pre0.txt v(out)
 meas tran kick_lo_pre0_min_v min v(out) from=40u to=75u
 meas tran kick_lo_pre0_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
@@ -88,6 +94,7 @@ let settle_edge = 40e-6
 .include inc/settle.inc
 set kick_t4 = "$&settle_t_us"
 set kick_ok4 = "$&settle_ok"
+wrdata kick_lo_prevdd.txt v(out)
 meas tran kick_lo_prevdd_max_v max v(out) from=40u to=75u
 meas tran kick_lo_prevdd_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
