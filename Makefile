@@ -12,7 +12,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function gain loop clbw settle offset supply startup noise disabled kick
 
-.PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 schematic $(addprefix bench-,$(BENCHES))
+.PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 schematic datasheet $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -96,6 +96,24 @@ drc-capm: layout
 
 layout-png: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT_GDS) -rd png=doc/larch_core_layout.png
+
+# ---- datasheet: doc/datasheet.md tables and doc/*.png ----
+# sign-off run (extracted core), every block a schematic, the datasheet benches
+DS_JOBS ?= 3
+DS_OUT := build/datasheet
+DS_CONFIG := sweeps/larch_datasheet.toml
+DS_BENCHES := bode loopgain step psrr noise_band overload swing enable disable
+DS_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+datasheet: $(VENV)/.done layout
+	rm -rf $(DS_OUT)
+	mkdir -p $(DS_OUT)
+	set -o pipefail; signoff run signoff/larch.toml -j $(DS_JOBS) --out $(DS_OUT)/signoff | tee $(DS_OUT)/signoff.log
+	$(MAKE) schematic JOBS=$(DS_JOBS)
+	set -o pipefail; signoff sim $(DS_CONFIG) $(DS_BENCHES) --corner $(DS_CORNERS) -j $(DS_JOBS) --out $(DS_OUT)/curves | tee $(DS_OUT)/curves.log
+	set -o pipefail; signoff sim $(DS_CONFIG) supply_vt --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 \
+	  -j $(DS_JOBS) --out $(DS_OUT)/supply_vt | tee $(DS_OUT)/supply_vt.log
+	$(PY) scripts/datasheet.py $(DS_OUT) build/schematic doc
 
 # ---- build removal ----
 clean:
