@@ -103,3 +103,22 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    devices (design review R10). Fix: the headroom margins come from labelled node voltages (t,
    x, out against vdd) with one fixed 0.1 V allowance; no bench reads a device of the core by
    name.
+
+## Datasheet benches (benches/datasheet)
+
+16. **The disable bench printed no turn-off time.** Run: `signoff sim
+   sweeps/larch_datasheet.toml disable --corner tt`, the bench's first cut. ngspice stopped the
+   measure with "RHS "0.5 * vdd" invalid", so ds_ten never had a value. Cause: `vdd` is a
+   `.param` of the netlist, which the control section cannot read. Fix: en's 50% is half of en's
+   own highest value.
+17. **The disable bench's disabled out was still falling in its final window.** The same run:
+   out crossed 10 mV at 173 us of a 200 us run and read 6.7 mV in the 180 to 200 us window.
+   Cause: out falls through the divider's 3 MOhm with the 5 pF, Cc and the divider's own
+   capacitance, a time constant near 30 us rather than the 15 us of the 5 pF alone, and slower
+   still near vss. Fix: a 400 us run, out read over its last 20 us and the held copy over its
+   last 200 us; out then reads 0.67 mV at tt.
+18. **ngspice's wrdata writes past the end of a short vector.** A kit-free deck of five-point
+   vectors in a transient plot wrote the five values and then a hundred rows of stale memory
+   (the scale's length); with `wr_singlescale` set it writes nothing ("different lengths").
+   Fix: no bench writes a short vector; the transistors' points of the gain-error figure are
+   figures that the clbw bench already prints (its gain at 1 Hz at each level).
