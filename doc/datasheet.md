@@ -23,10 +23,12 @@ Features:
 - gain 4 (12.04 dB), input 0.05 to 0.35 V, output 0.2 to 1.4 V, at 1.62 to 1.98 V and -40 to 85 C;
 - at most 16 uA enabled at 1.8 V and 27 C; under 100 nA disabled;
 - settles a 1 V output step to 0.1% within 12 us into 5 pF;
-- stable into 0.5 pF to 5 pF, the ADC's sampling capacitor switched in or out;
+- phase margin of at least 55 deg into 5 pF and into 0.5 pF, the ADC's sampling capacitor
+  switched in or out;
 - output falls to vss through the divider when disabled.
 
-(The figures of this list are the specification's limits; what was simulated is in section 4.)
+The figures of this list are the limits of the sign-off's rows, not simulated figures; those
+are in section 4.
 
 Block diagram:
 
@@ -59,9 +61,9 @@ The top cell `larch` has five pins, in this order.
 |---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | supply | ground; also the substrate |
-| `en` | input | 1.8 V logic, high = on; a static pin with no internal pull |
+| `en` | input | 1.8 V logic, high = on; drives MOS gates only, with no internal pull: tie it, never leave it open |
 | `inp` | input | sensor signal, 0.05 to 0.35 V, through the sensor's own 10 kOhm |
-| `out` | output | 4 x inp, 0.2 to 1.4 V; to the ADC input; about 3 MOhm to vss when disabled |
+| `out` | output | 4 x inp, 0.2 to 1.4 V; to the ADC input; the divider to vss when disabled (section 4.2) |
 
 ## 3 Operating conditions
 
