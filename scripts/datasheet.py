@@ -259,7 +259,8 @@ class Datasheet:
         rows = [
             ("E", "`signoff run signoff/larch.toml` (make datasheet)", self.signoff,
              "larch_core extracted from its layout (Magic, capacitance only); larch_bias, larch_fb schematic",
-             "every row of section 4, its min, typ and max; the kick, function and model curves"),
+             "every row of section 4; the kick waveforms (section 6.1), the clbw points and the model's "
+             "parameters (section 5.4), the start-up row (section 6.2)"),
             ("S", "`make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`)", self.schematic,
              "every block a schematic", "the schematic column of section 4"),
             ("D", "`signoff sim sweeps/larch_datasheet.toml BENCHES --corner` five corners (make datasheet)",
@@ -294,6 +295,14 @@ class Datasheet:
             return lo, mean, hi, worst, vals[0][0]
         by_where = [(w, v) for w, v in vals]
         values = [v for _, v in by_where]
+        if not row.get("samples"):
+            want = set(row.get("corners", self.names))
+            got = {w.split()[0] for w, _ in by_where}
+            if got != want:
+                raise Missing(f"row {row['name']}: values at {', '.join(sorted(got))}, "
+                              f"not at {', '.join(sorted(want))}")
+        elif len(values) != row["samples"]:
+            raise Missing(f"row {row['name']}: {len(values)} samples, not {row['samples']}")
         if row.get("samples"):
             typ = sum(values) / len(values)
         else:
