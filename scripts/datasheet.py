@@ -405,9 +405,9 @@ class Datasheet:
         heads = {c: self.vdd[c] - v for c, v in self.over_corners("swing", ["swing_hi_v"], positive=True).items()}
         add(self.stat_line("Output swing, high end: VDD less out (1 mV from the line)", "slow ramp, 5 pF",
                            {c: 1e3 * v for c, v in heads.items()}, "mV", "swing", "max"))
-        add(self.stat_line("Output with the input overdriven, lowest", "in 0 V",
+        add(self.stat_line("Output at input 0 V (below the input range)", "source at 0 V",
                            self.over_corners("swing", ["out_min_v"], scale=1e3), "mV", "swing", "max"))
-        add(self.stat_line("Output with the input overdriven: VDD less out", "in 0.5 V",
+        add(self.stat_line("VDD less output at input 0.5 V (above the input range)", "source at 0.5 V",
                            {c: 1e3 * (self.vdd[c] - v) for c, v in self.over_corners("swing", ["out_max_v"]).items()},
                            "mV", "swing", "max"))
         add(self.stat_line("Disabled: out to 10 mV after en falls", "out 1.3 V, 5 pF",

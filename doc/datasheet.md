@@ -155,8 +155,8 @@ These figures hold no row of the specification; they come from the datasheet ben
 | Overload recovery to 1 mV, from out at vss | in 0 V for 20 us, back to 0.2 V | 2.03 | 3.24 | 4.65 | us | ss_cold | overload |
 | Output swing, low end (1 mV from the line) | slow ramp, 5 pF | 24.4 | 26.9 | 39.8 | mV | ff_hot | swing |
 | Output swing, high end: VDD less out (1 mV from the line) | slow ramp, 5 pF | 33.5 | 41.8 | 50 | mV | ff_hot | swing |
-| Output with the input overdriven, lowest | in 0 V | 5.86 | 9.77 | 18.2 | mV | ff_hot | swing |
-| Output with the input overdriven: VDD less out | in 0.5 V | 2.47 | 2.9 | 3.67 | mV | ff_cold | swing |
+| Output at input 0 V (below the input range) | source at 0 V | 5.86 | 9.77 | 18.2 | mV | ff_hot | swing |
+| VDD less output at input 0.5 V (above the input range) | source at 0.5 V | 2.47 | 2.9 | 3.67 | mV | ff_cold | swing |
 | Disabled: out to 10 mV after en falls | out 1.3 V, 5 pF | 106 | 133 | 165 | us | ss_hot | disable |
 | Disabled: resistance from out to vss | out held at 0.9 V through 1 kOhm | 2.55 | 3 | 3.45 | MOhm | ff_hot | disable |
 | Disabled: supply current | en low, out falls to vss | 0.064 | 0.0927 | 0.538 | nA | ff_hot | disable |
