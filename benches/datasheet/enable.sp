@@ -4,7 +4,7 @@
 .include ../../ip/larch.spice
 .param vdd=1.8
 
-* ---- enable, shared ----
+* ---- enable, one source for both copies ----
 ven   en   0    pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us, 100 ns edge
 
 * ---- copy 1: inp 0.05 V, out 0.2 V ----
