@@ -327,9 +327,9 @@ From the disabled state, en rising with a 100 ns edge (50 ns in the start-up ben
 <!-- end enable -->
 
 Allow the output-valid time after en rises before the first sample: the reference is up well
-before it, and the rest is out slewing and settling from vss. The supply current peaks for
-about 0.2 us at enable (section 5.7); a supply that also feeds the ADC's reference should hold
-that peak. After en falls, out is no longer driven and falls through the divider's 3 MOhm with
+before it, and the rest is out slewing and settling from vss. The supply current peaks at enable
+(the table) for about 0.25 us at half height (tt, section 5.7, run D); a supply that also feeds
+the ADC's reference should hold that peak. After en falls, out is no longer driven and falls through the divider's 3 MOhm with
 the 5 pF and Cc, so a sample taken in that time reads a decaying level.
 
 ## 7 Where each figure comes from
