@@ -43,6 +43,7 @@ ROW_TEXT = {
     "supply_current": ("Supply current, enabled", "1.8 V, 27 C, each process; worse input end"),
     "startup": ("Reference start-up from enable, to 90%", "en edge 50 ns"),
     "model_settling": ("Model against transistors, settling time", "out 0.3 to 1.3 V, same corner"),
+    "model_bandwidth": ("Model's closed-loop -3 dB bandwidth", "least of out 0.2, 0.8, 1.4 V; block runs"),
     "noise": ("Input-referred noise density at 10 kHz (.noise estimate)", "in 0.2 V; source noise removed"),
     "disabled_current": ("Supply current, disabled", "ff_hot only, en low"),
     "kick": ("Recovery to 1 mV after the ADC's 5 pF is switched on", "5 pF at 0 V or VDD; out 0.3 and 1.3 V; worst of four"),
