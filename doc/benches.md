@@ -41,6 +41,26 @@ of the hand value n U_T ln K / R at the corner, and steady; the noise bench prin
 when the divider's share exceeds 40 nV (under half its hand value at every corner), i.e. only
 with `set enable_noisy_r` read before the deck.
 
+## Datasheet benches (benches/datasheet)
+
+Run by `make datasheet` through `sweeps/larch_datasheet.toml` at the five corners, with the
+common conditions above; they hold no row and gate nothing. A case that cannot be measured
+prints -1 or no figure, and `scripts/datasheet.py` then refuses the figure. The kick bench of the
+sign-off also writes each case's out (`kick_*.txt`) for the acquisition table.
+
+| bench | stimulus | figures | written for the plots |
+|---|---|---|---|
+| bode | AC from the source, out 0.8 V, 1 Hz to 100 MHz | g0_db, bw_khz (first fall 3 dB below the 1 Hz gain), peak_db | bode.txt |
+| loopgain | the loop bench's break (inc/loopgain.inc) at out 0.8 V, 5 pF | t0_db, fc_khz, pm_deg | loopgain.txt |
+| step | inp 0.075 to 0.325 V at 40 us, then a second run 0.325 to 0.075 V (inc/settle.inc each) | settle_rise_us (the settle bench's figure), settle_fall_us, slew 20% to 80% on each edge | step_rise.txt, step_fall.txt |
+| psrr | AC on vdd, then on the source, at out 0.2, 0.8, 1.4 V; en on its own DC source | psrr at 1 kHz and 100 kHz, input-referred, each level and the least | psrr_out*.txt |
+| noise_band | .noise, 1 Hz to 100 MHz, 20 points a decade, out 0.8 V | out_noise_uv and amp_out_uv (source removed): ngspice's totals at out; only with the divider's noise audible | noise_band.txt |
+| overload | inp 0.2 V, then 0.6 V (out to vdd) or 0 V (out to vss) for 20 us, back to 0.2 V | recover_hi_us, recover_lo_us: last entry into 1 mV after the return | overload_*.txt |
+| swing | inp ramp 0 to 0.5 V over 2 ms | swing_lo_v, swing_hi_v: out where it leaves 1 mV about the line through the 0.05 and 0.35 V points; out at 0 V and 0.5 V in | - |
+| enable | two copies, inp 0.05 and 0.35 V, each on its own supply; en rises at 2 us | t_valid_us: en's 50% to the last entry into 1 mV, the later copy; supply peaks | enable_wave.txt |
+| disable | copy 1: en falls at 40 us from out 1.3 V; copy 2: en low, out held at 0.9 V through 1 kOhm | t_off_us (out to 10 mV), idd_off_na, r_out_off_mohm | disable_wave.txt |
+| supply_vt | the supply bench (`benches/supply.sp`) at each supply and temperature (`--at`) | idd_ua | - |
+
 ## Measurement includes
 
 Shared by the benches and by the known-answer decks of `tests/cases/`, so a measurement bug
