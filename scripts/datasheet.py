@@ -73,6 +73,13 @@ def num(v, digits=4):
     return text.rstrip("0").rstrip(".") if "." in text else text
 
 
+def meets(row, worst):
+    """The row's limit held by its worst figure."""
+    lo, hi = row.get("min"), row.get("max")
+    return (lo is None or worst >= lo or (hi is not None and row.get("statistic") == "3sigma")) and \
+        (hi is None or worst <= hi)
+
+
 def limit_text(row):
     lo, hi = row.get("min"), row.get("max")
     if row.get("statistic") == "3sigma" and lo is not None and hi is not None and lo == -hi:
@@ -336,12 +343,14 @@ class Datasheet:
                     s_at = s[4].split(",")[0].split()[0]
                     if row.get("at"):
                         s_at = next(c["process"] for c in self.corners if c["name"] == s_at)
-                    sch_text = f"{num(s[3])} ({s_at})"
+                    sch_text = f"{num(s[3])} ({s_at})" + ("" if meets(row, s[3]) else " **missed**")
                 elif model:
                     sch_text = "not run: the model bench is not in make schematic"
                 else:
                     raise Missing(f"row {name}: no value in {self.schematic}/spec/values.csv")
                 cells = [num(lo), typ_text, num(hi)]
+                if not meets(row, worst):
+                    cells[2 if row.get("max") is not None else 0] += " **missed**"
                 at = where.split(",")[0]
                 if row.get("at"):
                     proc = next(c["process"] for c in self.corners if c["name"] == at.split()[0])
