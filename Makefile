@@ -10,9 +10,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function gain loop clbw settle offset supply startup noise disabled kick
+BENCHES := function gain loop clbw settle offset supply startup noise disabled kick model
 
-.PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 schematic $(addprefix bench-,$(BENCHES))
+.PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 schematic model-records $(addprefix bench-,$(BENCHES))
 
 all: test
 
@@ -32,8 +32,10 @@ test: layout cases signoff drc-capm pending
 
 cases: $(VENV)/.done
 	cd tests && ../$(PY) -m pytest -q -p no:cacheprovider .
+	$(PY) -m pytest -q -p no:cacheprovider model/tests
 
-signoff: layout
+# the bench 'model' runs the venv's python
+signoff: layout $(VENV)/.done
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
@@ -43,7 +45,7 @@ pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 # ---- one bench, one corner ----
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: $(VENV)/.done
 	signoff sim signoff/larch.toml $* --corner $(CORNER) -j 1 --out build/bench/$*-$(CORNER)
 
 # ---- kit gm/Id sweep ----
@@ -69,6 +71,13 @@ crossings: $(VENV)/.done
 	done; done > build/crossings/commands.txt
 	-xargs -P 4 -d '\n' -n 1 sh -c < build/crossings/commands.txt
 	$(PY) scripts/crossings_table.py $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_BENCHES)
+
+# ---- model records: gain error at every input, settling against step size ----
+model-records: $(VENV)/.done layout
+	rm -rf build/model_records
+	mkdir -p build/model_records
+	-signoff sim signoff/larch.toml model --samples 0 -j 4 --out build/model_records/run > build/model_records/signoff.log 2>&1
+	$(PY) -m model.records build/model_records/run doc/model_records.md
 
 # ---- offset-200: 200 fixed-seed mismatch samples at tt, recorded in doc/offset_200.md ----
 offset-200: $(VENV)/.done

@@ -5,7 +5,7 @@ Every finding of the larch design review (R1 to R9 on the plan; R10 to R13 in "R
 first cut"; R14 to R18 in "Review of the plan for layout and model"), with its fix, the test or
 run that covers it and its status now. Each figure says whether it is from the schematic or
 from the extracted core (larch_core extracted, capacitance only; larch_bias and larch_fb
-schematics); none is from the model, which is not built.
+schematics) or from the model (model/larch.py, parameters from the bench ``model``).
 
 Runs named in the table:
 
@@ -22,6 +22,9 @@ Runs named in the table:
 - *schematic run*: ``make schematic``, 2026-12-25, every bench with every block a schematic,
   after the nulling bias became two units.
 - *core run*: ``signoff run signoff/larch_core.toml -j 2``, 2026-12-25, SIGNOFF PASS.
+- *model run*: ``signoff sim signoff/larch.toml model --samples 0``, 2026-12-25, extracted core,
+  five corners; its model and transistor figures side by side.
+- *fault run*: ``signoff run signoff/larch.toml --only faults -j 4``, 2026-12-25, extracted core.
 - *records*: ``make crossings`` and ``make offset-200`` on the extracted core, 2026-12-25
   (generated records in the project's documents: crossings and 200 offset samples).
 
@@ -76,8 +79,8 @@ is missing; **minor**, form or reading only.
        at the kit's cap-low Cc
      - settle bench prints min v(X), overshoot and the 90% time; model row at ss_cold
      - met on the extracted core: settling <= 4.72 us (ss_cold, extracted run); 5.29 us at
-       the worst crossing (ff with res and cap high, 1.62 V, -40 C; records). The model row is
-       not built (pending: larch:spec:model_settling)
+       the worst crossing (ff with res and cap high, 1.62 V, -40 C; records). The model row at
+       ss_cold: 4.63 us against the transistors' 4.72 us in the same run, 1.8% (model run)
    * - R5
      - noise figure false with a silent divider, 3% over at ss_hot
      - major
@@ -193,15 +196,23 @@ is missing; **minor**, form or reading only.
      - unit current as a VBP unit's drain current; a project row on a model figure; two named
        faults with one patch
      - the faults item of the sign-off run
-     - pending: the model, its row and the model-moving fault are not built (pending: model,
-       fault_model, larch:spec:model_settling)
+     - done: the bench ``model`` takes the unit current from replica VBP units with their drains
+       at V(t) and V(out); project row model_bandwidth (model.clbw_khz >= 200 kHz);
+       tests/faults/bias_k_four_units.patch (M2 of the reference with four units) under two
+       entries: bandwidth fails at 152.3 kHz (transistors) and model_bandwidth at 152.5 kHz
+       (model), both at ss_cold (fault run)
    * - R17
      - the model's linear settling 8 to 14% off before any slewing
      - major
      - beta(s) from larch_fb's AC run with its fb load; A = T / beta; closed loop
        A / (1 + A beta)
      - model bench at ss_cold; pytest with a beta pole-zero pair
-     - pending: the model is not built (pending: model, larch:spec:model_settling)
+     - done for the linear part: beta(s) is the divider ladder fitted to V(fb)/V(out) of the
+       loop break (C_u 18.4 fF, Cf 52.5 fF, Cfb 172 fF at tt), the pair's gates through the tail
+       node; the model's closed-loop bandwidth is within 0.5% of the clbw bench at every corner
+       (250.7 against 251.7 kHz at ss_cold); settling within 1.8% at ss_cold and three more
+       corners; ff_hot 26.2% stays open (pending: larch:spec:model_settling; larch design
+       failures, entry 18) (model run); pytest: beta against its flat value and the closed form
    * - R18
      - the layout fault can never be caught: kind models has no LVS
      - major

@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------
+* step.sp  the transistors' own 0.3 to 1.3 V step, both edges
+* ------------------------------------------------------------------
+* template: model/bench.py fills @HEADER@, @NETLIST@
+.include @HEADER@
+.include @NETLIST@
+
+* ---- supply and enable ----
+vdd    vdd  0    {vdd}
+ven    en   0    pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
+
+* ---- sensor: up at 40 us, down at 80 us ----
+vsig   sig  0    pwl(0 0.075 40u 0.075 40.1u 0.325 80u 0.325 80.1u 0.075)  $ 100 ns edges
+rsrc   sig  inp  10k                       $ sensor source
+
+* ---- top's wiring ----
+xbias  vdd  0    en vbp larch_bias
+xcore  vdd  0    inp fb out vbp larch_core
+xfb    out  fb   0 larch_fb
+cw_vbp vbp  0    30f                       $ top's wire loads
+cw_fb  fb   0    15f
+cw_out out  0    25f
+
+* ---- load ----
+cload  out  0    5p                        $ ADC sampling capacitor
+
+* ---- disabled start, no gmin stepping ----
+.option itl1=400
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out inp fb xcore.x xcore.t xcore.m xcore.cz
+* as the settle bench, 20 ns step
+tran 20n 115u 0 20n
+wrdata step_out.txt v(out) v(inp) v(fb) v(xcore.x) v(xcore.t) v(xcore.m) v(xcore.cz)
+echo "step: done"
+.endc
+.end

@@ -1,0 +1,277 @@
+# ------------------------------------------------------------------
+# bench.py  command bench 'model': block runs, parameters, agreement
+# ------------------------------------------------------------------
+"""Run by signoff at each corner, from the project's root.
+
+Decks: benches/model/blocks.sp (unit currents, beta(s), T(s), node
+voltages at five output levels) and benches/model/step.sp (the
+transistors' own step). Writes model_params.json in SIGNOFF_DIR and
+prints the figures as 'name = number'.
+"""
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model import larch
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+LEVELS = {"out0p2": 0.05, "out0p3": 0.075, "out0p8": 0.2, "out1p3": 0.325, "out1p4": 0.35}
+
+
+def fail(msg):
+    print(f"model: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_deck(name, work, header, netlist):
+    text = (DECKS / name).read_text()
+    text = text.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+    text = text.replace("@INC@", str(ROOT / "benches" / "inc"))
+    deck = work / name
+    deck.write_text(text)
+    log = work / (Path(name).stem + ".log")
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
+                            stderr=subprocess.STDOUT, timeout=1800).returncode
+    body = log.read_text(errors="replace")
+    done = f"{Path(name).stem}: done"
+    if rc != 0 or done not in body:
+        fail(f"ngspice run of {name} failed (exit {rc}); see {log}")
+    for bad in ("Error", "error:", "no such vector", "failed"):
+        for line in body.splitlines():
+            if bad in line and "doAnalyses" not in line:
+                fail(f"{name}: '{line.strip()}' in {log}")
+    return body
+
+
+def printed(body):
+    """'name = number' lines of an ngspice log."""
+    vals = {}
+    for line in body.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2:
+            key = parts[0].strip()
+            try:
+                vals[key] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                continue
+    return vals
+
+
+def table(path):
+    """wrdata columns by name."""
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        fail(f"{path}: {len(names)} names, {data.shape[1]} columns")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def complex_cols(t, name):
+    return t[name + "_re"] + 1j * t[name + "_im"]
+
+
+def median_in(f, y, lo, hi):
+    sel = (f >= lo) & (f <= hi)
+    return float(np.median(y[sel]))
+
+
+def mirror_tau(f, gm1c, gm1, cin, ct):
+    """tau_m: the model's first stage (tail node and mirror) against Gm1(s) of the run,
+    up to four crossovers."""
+    sel = (f >= 1e5) & (f <= 1e6)
+
+    def resid(x):
+        e = larch.first_stage(gm1, 2 * cin, ct, x[0] * 1e-8, f[sel]) / gm1c[sel] - 1
+        return np.concatenate([e.real, e.imag])
+
+    fit = least_squares(resid, [3.0], bounds=([0.01], [1e3]))
+    if not fit.success:
+        fail(f"mirror fit: {fit.message}")
+    return float(fit.x[0]) * 1e-8
+
+
+def level_params(work, tag, vals, cl, ct):
+    """One output level: unit currents, Cc, gm6, Rz, gm1 and the nodes' admittances
+    from the two runs' node voltages (KCL at x and at out)."""
+    t = table(work / f"blocks_{tag}.txt")
+    f = t["frequency"]
+    s = 2j * np.pi * f
+    o1, b1, x1, z1, f1, p1, i1 = (complex_cols(t, n + "1") for n in "obxzfpi")
+    o2, b2, x2, z2, f2, p2, i2 = (complex_cols(t, n + "2") for n in "obxzfpi")
+    tt = complex_cols(t, "t")
+    # KCL at out, both runs: i = gm6 x + s Cc (o - z) + Y_o o + s C_L o
+    a = x1 / o1 - x2 / o2
+    b = s * ((o1 - z1) / o1 - (o2 - z2) / o2)
+    r = (i1 - s * cl * o1) / o1 - (i2 - s * cl * o2) / o2
+    gm6 = np.imag(r * np.conj(b)) / np.imag(a * np.conj(b))
+    cc = np.imag(r * np.conj(a)) / np.imag(b * np.conj(a))
+    gm6 = median_in(f, gm6, 3e4, 3e5)
+    cc = median_in(f, cc, 3e4, 3e5)
+    # Cc's current; Rz from x to cz
+    ic1, ic2 = s * cc * (z1 - o1), s * cc * (z2 - o2)
+    rz = median_in(f, np.real((x2 - z2) / ic2), 3e4, 3e5)
+    # KCL at x, both runs: Gm1 (fb - inp) = Y_1 x + i_c
+    d1, d2 = f1 - p1, f2 - p2
+    det = -d1 * x2 + x1 * d2
+    gm1c = (-ic1 * x2 + x1 * ic2) / det
+    y1 = (d1 * ic2 - d2 * ic1) / det
+    w = 2 * np.pi * f
+    gm1 = median_in(f, gm1c.real, 1e3, 3e4)
+    # the pair's gates between fb and inp: inp's current through the 10 kOhm source
+    cin = median_in(f, np.imag(p1 / 10e3 / (f1 - p1)) / w, 1e3, 1e5)
+    # the mirror's pole, beside the tail node's
+    tau_m = mirror_tau(f, gm1c, gm1, cin, ct)
+    g1 = median_in(f, y1.real, 1e2, 1e4)
+    c1 = median_in(f, y1.imag / w, 1e3, 3e5)
+    # out's own admittance, less M6, Cc and C_L
+    yo = (i1 - s * cl * o1 - gm6 * x1 - s * cc * (o1 - z1)) / o1
+    go = median_in(f, yo.real, 1e1, 1e3)
+    co = median_in(f, yo.imag / w, 1e4, 3e5)
+    for name, v in (("cin", cin), ("gm6", gm6), ("cc", cc), ("rz", rz), ("gm1", gm1), ("tau_m", tau_m),
+                    ("g1", g1), ("c1", c1), ("go", go)):
+        if not (np.isfinite(v) and v > 0):
+            fail(f"level {tag}: {name} = {v} from the node voltages is not a positive number")
+    return {
+        "vout": vals[f"out_{tag}_v"],
+        "vx": vals[f"x_{tag}_v"],
+        "vin": vals[f"inp_{tag}_v"],
+        "itail": 5 * vals[f"iunit_t_{tag}_ua"] * 1e-6,   # M5: 5 units
+        "i7": 17 * vals[f"iunit_o_{tag}_ua"] * 1e-6,     # M7: 17 units
+        "idiv": -vals[f"idiv_{tag}_ua"] * 1e-6,
+        "gm1": gm1, "tau_m": tau_m, "g1": g1, "c1": c1, "cc": cc, "rz": rz,
+        "gm6": gm6, "go": go, "co": co,
+        "t0": float(abs(tt[0])), "fc_khz": vals[f"fc_{tag}_khz"], "pm_deg": vals[f"pm_{tag}_deg"],
+    }, f, f1 / b1, cin
+
+
+def divider_params(lv, f, beta_meas):
+    """R_u from the string's DC current; C_u, Cf and Cfb fitted to beta(s) of the run."""
+    r_unit = lv["vout"] / lv["idiv"] / 16
+    sel = (f >= 1e3) & (f <= 3e6)
+    beta0 = float(abs(beta_meas[0]))
+
+    def resid(x):
+        d = {"r_unit": r_unit, "c_unit": x[0] * 1e-15, "cf": x[1] * 1e-15,
+             "cfb": x[2] * 1e-15, "beta0": beta0}
+        e = larch.beta({"divider": d}, f[sel]) / beta_meas[sel] - 1
+        return np.concatenate([e.real, e.imag])
+
+    fit = least_squares(resid, [18.5, 53.0, 200.0], bounds=([0, 0, 0], [1e3, 1e3, 1e4]))
+    if not fit.success:
+        fail(f"divider fit: {fit.message}")
+    c_unit, cf, cfb = (float(v) * 1e-15 for v in fit.x)
+    err = float(np.max(np.abs(resid(fit.x))))
+    return {"r_unit": r_unit, "c_unit": c_unit, "cf": cf, "cfb": cfb, "beta0": beta0,
+            "fit_err": err}
+
+
+def tail_wiring(netlist):
+    """C_t: the extracted wiring capacitance of the core's net t to its fixed nets."""
+    text = netlist.read_text().split(".subckt larch_core", 1)
+    if len(text) < 2:
+        fail(f"{netlist}: no larch_core")
+    body = text[1].split(".ends", 1)[0]
+    fixed = {"vss", "vdd", "vbp"}
+    total = 0.0
+    for line in body.splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0].upper().startswith("C") and "t" in w[1:3]:
+            other = w[2] if w[1] == "t" else w[1]
+            if other in fixed:
+                total += float(w[3])
+    return total
+
+
+def parameters(work, vals):
+    cl = 5.025e-12  # 5 pF and the out wire
+    levels, fits = {}, {}
+    ct = tail_wiring(Path(os.environ["SIGNOFF_NETLIST"]))
+    for tag in LEVELS:
+        levels[tag], f, bm, cin = level_params(work, tag, vals, cl, ct)
+        fits[tag] = (f, bm, cin)
+    f, bm, cin = fits["out0p8"]
+    divider = divider_params(levels["out0p8"], f, bm)
+    divider["cin"] = cin
+    divider["ct"] = ct
+    # large-signal laws of the kit replicas
+    pair = table(work / "large_pair.txt")
+    i1, i2 = pair["i(vd1)"], pair["i(vd2)"]
+    m6 = table(work / "large_m6.txt")
+    i6 = np.abs(m6["i(vd6)"])
+    if np.any(i1 + i2 <= 0) or np.any(i6 <= 0):
+        fail("large.sp: a replica's current is not positive")
+    laws = {
+        # M1's law: V_SG = v(tr) - v(g1), g1 at 0.2 V plus the sweep
+        "pfet": {"vsg": list((pair["v(tr)"] - 0.2 - pair["v-sweep"])[::-1]), "ln_i": list(np.log(i1)[::-1])},
+        "m6": {"vgs": list(m6["v-sweep"]), "ln_i": list(np.log(i6))},
+    }
+    return {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+            "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+            "cl": cl, "levels": levels, "divider": divider, "laws": laws,
+            "noise": {"pair": device_noise(work / "large_noise_p.txt"),
+                      "mirror": device_noise(work / "large_noise_n.txt")}}
+
+
+def device_noise(path):
+    """White floor (at 10 MHz), 1/f^af part at 1 Hz, af from 1 to 10 Hz, A/rtHz."""
+    t = table(path)
+    f, sp = t["frequency"], t["onoise_spectrum"]
+    white = float(sp[-1])
+    p1 = float(np.interp(0.0, np.log10(f), sp)) ** 2 - white ** 2
+    p10 = float(np.interp(1.0, np.log10(f), sp)) ** 2 - white ** 2
+    if not (white > 0 and p1 > 0 and p10 > 0):
+        fail(f"{path}: no white floor or flicker part")
+    return {"white": white, "flicker_1hz": math.sqrt(p1), "af": math.log10(p1 / p10)}
+
+
+def report(p, work):
+    t = table(work / "step_out.txt")
+    time, vout = t["time"], t["v(out)"]
+    rise = (time >= 30e-6) & (time <= 75e-6)
+    tran_us = 1e6 * larch.settling_time(time[rise], vout[rise], 40e-6)
+    fall = (time >= 70e-6)
+    tran_fall_us = 1e6 * larch.settling_time(time[fall], vout[fall], 80e-6)
+    v0 = float(vout[(time > 38e-6) & (time < 40e-6)].mean())
+    v1 = float(vout[(time > 70e-6) & (time < 75e-6)].mean())
+    model_us = larch.settling_time_us(p, v0, v1)
+    model_fall_us = larch.settling_time_us(p, v1, v0)
+    err = 100 * abs(model_us - tran_us) / tran_us
+    print(f"tran_settle_us = {tran_us:.4g}")
+    print(f"model_settle_us = {model_us:.4g}")
+    print(f"tran_settle_fall_us = {tran_fall_us:.4g}")
+    print(f"model_settle_fall_us = {model_fall_us:.4g}")
+    print(f"settle_err_pct = {err:.4g}")
+    bws = [larch.bandwidth_khz(p, p["levels"][tag]["vout"]) for tag in ("out0p2", "out0p8", "out1p4")]
+    print(f"clbw_khz = {min(bws):.4g}")
+    print(f"model_noise_10k_nv = {float(larch.noise_density_nv(p, 1e4)):.4g}")
+    print(f"model_offset_sigma_mv = {larch.offset_sigma_mv(p):.4g}")
+    print(f"model_gain_error_max_pct = {max(abs(larch.gain_error_pct(p, v)) for v in np.linspace(0.05, 0.35, 31)):.4g}")
+
+
+def main():
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(key):
+            fail(f"{key} is not set; run through signoff")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    blocks = run_deck("blocks.sp", work, header, netlist)
+    run_deck("large.sp", work, header, netlist)
+    run_deck("step.sp", work, header, netlist)
+    vals = printed(blocks)
+    params = parameters(work, vals)
+    (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    p = larch.load_params(work / "model_params.json")
+    report(p, work)
+
+
+if __name__ == "__main__":
+    main()

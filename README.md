@@ -9,9 +9,10 @@ reference that is switched off by an enable pin.
 
 The whole amplifier is met at the five corners of the specification with its core drawn in
 Magic and extracted back into every row: `larch_core` is the extraction (capacitance only),
-`larch_bias` and `larch_fb` stay schematics. Not built yet: the error-and-settling model and its
-row, the planted fault that moves a figure of the model, and the datasheet (see
-`signoff/pending`).
+`larch_bias` and `larch_fb` stay schematics. The error-and-settling model (`model/`) takes its
+parameters from block simulations at each corner and follows the transistors' settling within
+1.8% at four corners; at ff_hot it misses its 15% row (26.2%), which stays open in
+`signoff/pending`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -52,6 +53,9 @@ cap high, 1.62 V, -40 and 85 C), ff_cold and ff_hot (ff, res and cap low, 1.98 V
   the three blocks stay schematics; each run's netlist holds larch_core as extracted.
 - *schematic*: `make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`), every block
   a schematic.
+- *model*: `signoff sim signoff/larch.toml model --samples 0`, the command bench `model` with the
+  extracted core: the model's figures (from its block simulations) beside the transistors' own
+  step in the same run.
 
 Worst, its corner and the range are copied from each run's `spec/table.md` and `values.csv`.
 
@@ -66,9 +70,10 @@ Worst, its corner and the range are copied from each run's `spec/table.md` and `
 | offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 3.07 mV | -2.91 to 3.07 (mean -/+ 3 sigma) | 3.34 mV | met |
 | supply_current: 1.8 V, 27 C, each process | <= 16 uA | 14.9 uA (ff) | 11.8 to 14.9 | 14.9 uA (ff) | met |
 | startup: reference to 90% after en rises | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.79 us (ss_hot) | met |
-| model_settling: model against transistors | <= 15 % | | | | not built (pending) |
+| model_settling: model against transistors, rising step (model run) | <= 15 % | 26.2 % (ff_hot) | 0.28 to 26.2 | | unmet at ff_hot (pending) |
 | noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 146.9 nV/rtHz (ss_hot) | 111.3 to 146.9 | 147.2 nV/rtHz (ss_hot) | met |
 | disabled_current, ff_hot (stretch) | <= 100 nA | 0.53 nA | | 0.54 nA | met |
+| model_bandwidth (project): the model's closed-loop -3 dB (model run) | >= 200 kHz | 250.7 kHz (ss_cold) | 250.7 to 460.6 | | met |
 | kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 4.12 us (ss_cold) | 2.66 to 4.12 | 4.04 us (ss_cold) | met |
 | phase_margin_light (project): 0.5 pF | >= 55 deg | 76.0 deg (ff_cold) | 76.0 to 77.2 | 76.3 deg (ff_cold) | met |
 | rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.59 (ss_cold) / 2.67 (ff_hot) | 1.59 to 2.67 | 1.59 / 2.67 | met |
@@ -82,9 +87,18 @@ schematic. Mismatch reads smaller on the extraction: each drawn unit of M6, Miz,
 its own device there, where the schematic's `m` copies share one draw (the likely cause; no run
 separated it from the rest).
 
+The model's times in the model run: rising 3.14 us against the transistors' 3.18 us at tt, 4.63
+against 4.72 (ss_cold), 3.36 against 3.37 (ss_hot), 2.61 against 2.65 (ff_cold) and 2.54 against
+2.01 us (ff_hot), where the transistors' overshoot peaks at 0.9 mV inside the 1 mV band and the
+model's at 1.05 mV just outside it (larch design failures, entries 16 to 18). Its closed-loop
+bandwidth is within 0.5% of the clbw bench at every corner. Records of gain error at every
+input and settling against step size, from the model: `doc/model_records.md` (generated).
+
 The sign-off's verdict on `signoff/larch.toml` is SIGNOFF OPEN: every binding row but
-model_settling is met, and that row stands in `signoff/pending`; the planted start-up fault is
-caught. It is not signed off.
+model_settling is met, and that row stands in `signoff/pending`; the planted faults are caught:
+the start-up injector opened (startup fails), and the reference's M2 with four units where eight
+are meant, under two entries, failing bandwidth (152.3 kHz, transistors) and model_bandwidth
+(152.5 kHz, model) at ss_cold. It is not signed off.
 
 **The drawn core** (`signoff run signoff/larch_core.toml -j 2`, 2026-12-25, SIGNOFF PASS):
 DRC 0 errors in the kit's KLayout deck and in Magic's full rules; LVS match (17 devices, 6
@@ -131,6 +145,7 @@ on the pending list.
     make crossings    # eight corners beyond the lock, recorded in doc/crossings.md
     make offset-200   # the offset bench over 200 mismatch samples, recorded in doc/offset_200.md
     make bench-settle CORNER=ss_cold   # one bench at one corner (any bench of signoff/larch.toml)
+    make model-records # the bench 'model' at five corners, then doc/model_records.md
     make char         # the kit's gm/Id sweep behind doc/budget.md
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
@@ -146,9 +161,10 @@ and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies o
 |---|---|
 | `ip/` | the netlists, one block a file, and the top |
 | `layout/` | `larch_core.tcl` (the Magic script that draws the core from the kit's generators), `drc_capm.py` (capm.10 alone), `plot_layout.py` (the layout PNG) |
-| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep |
+| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks |
+| `model/` | `larch.py` (the model's equations, one function a quantity), `bench.py` (the command bench `model`: its block runs, parameters and figures), `records.py` (`make model-records`), `tests/` (pytest known answers) |
 | `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; a line of slope 4.02; garbled inputs that must fail); pytest that runs them and tests the record scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
-| `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows, the start-up fault), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop row, the layout fault), `pending` |
+| `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows, the start-up and reference faults), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop row, the layout fault), `pending` |
 | `sweeps/` | `larch_crossings.toml`, the corners beyond the lock (not run by CI) |
 | `doc/` | `design.md` (the design section of the datasheet: every derivation, each figure with its run), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R18), `crossings.md` and `offset_200.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), two PNGs |
 | `scripts/` | the plot of `make sim`; the record scripts of `make crossings` and `make offset-200` |
@@ -172,5 +188,8 @@ and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies o
 - The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
   transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
   whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.
+- The model's settling misses its row at ff_hot (26.2% against 15%), where both overshoots sit
+  at the 1 mV band's edge; its first stage misses the transistors' phase above 2 MHz by up to
+  6 deg (larch design failures, entry 18).
 - Antenna and density rules are not run on the core (the sign-off does not run them on a
   block that is not a finished tile), and no LEF view is made.

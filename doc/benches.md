@@ -32,6 +32,7 @@ extracted.
 | startup | copy 1: en rises at 1 us; copy 2: supply ramps 0 to vdd in 10 us with en tied to it | t_ref_us: en's 50% to the last crossing of 90% of the final reference current (startup) | t_ramp_us, final currents, hand value, a VBP unit's current |
 | noise | .noise from the source to out, 1 to 100 kHz, 10 points a decade, at 0.2 V in | en_nv at 10 kHz, the source's own noise removed (noise, stretch) | gain, source and divider shares |
 | disabled | en held low, mean over 20 to 40 us of a transient | idd_na (disabled_current, stretch) | vdd - vbp, n1, V(R), vdd - ns, out |
+| model | command bench (model/bench.py): benches/model/blocks.sp (Tian's break at out 0.2, 0.3, 0.8, 1.3, 1.4 V, replica VBP units), large.sp (kit replicas of M1 and M6 swept, M1 and M3 .noise), step.sp (inp 0.075 to 0.325 V at 40 us and back at 80 us, as the settle bench) | settle_err_pct: 100 \|model - transistors\| / transistors on the rising step's settle time (model_settling); clbw_khz: the model's least -3 dB over out 0.2, 0.8, 1.4 V (project row model_bandwidth) | both settle times on both edges; the model's noise at 10 kHz, offset sigma and largest gain error; model_params.json in the run folder |
 | kick | the 5 pF pre-charged to 0 V or VDD, switched onto out at 1.3 V and 0.3 V at 40 us | kick_us: worst recovery to 1 mV of four cases (project row kick) | each case's time, out's excursion, X's lowest point |
 
 Figures that a bench cannot measure are not printed, so the row fails: a case without a
@@ -100,3 +101,7 @@ reported as an expected failure. `make cases` runs them with pytest.
 | fit_slope402 | 0.500 %, 3.0 mV, 0.8 mV | out = 4.02 (vin + 3 mV) at 0.05, 0.2, 0.35 V, the middle point 0.8 mV high; a swapped sign reads -3 mV |
 | fit_garbled | no figure | all three points at one input level |
 | fit_garbled_novec | no figure | fit_x never made |
+
+**model/larch.py, settling_time.** The bench `model` reads both waveforms, the transistors' and
+the model's, with settle.inc's rule in Python: the final value is the mean of the last 5 us,
+settle time the last entry into +-1 mV of it, which must come before that window.

@@ -302,3 +302,69 @@ The divider's share reads only with `set enable_noisy_r` before the deck (the ki
 body is a B-source, silent otherwise; larch design review, R5). Input-referred noise at 10 kHz,
 the source's 12.9 nV/rtHz removed: 132 nV/rtHz at tt (S3), 147 nV/rtHz at ss_hot (S1), against the
 150 nV/rtHz stretch limit. An estimate from .noise.
+
+## 9 Model
+
+The error-and-settling model (model/larch.py, numpy and scipy) in the symbols of sections 1 to
+8; its parameters come from block simulations at each corner, run by the command bench `model`
+(model/bench.py, decks in benches/model/), which writes them to `model_params.json` in its run
+folder. No device of the extracted core is read by name: currents come from kit replicas of a
+VBP unit, node voltages from the core's labelled nets.
+
+**Parameters (bench `model`).**
+
+- Unit current: a VBP unit's drain current, a replica pfet 10/2 on vbp with its drain held at
+  V(t) (tail unit) or V(out) (M7 unit); I_tail = 5 units, I_7 = 17 units. The reference's V(R)
+  is n U_T ln K whatever R is, so V(R)/R of a replica would not see a slip in R (larch design
+  review, R16).
+- Loop gain T(f) by Tian's break at out with the extracted core, out at 0.2, 0.3, 0.8, 1.3 and
+  1.4 V (benches/model/blocks.sp, the loop bench's break and nodesets).
+- beta(s) = V(fb)/V(out) of larch_fb in that same run, with its real load on fb; fitted by the
+  ladder of section 5: sixteen R_u units (R_u from the string's DC current) with C_u/2 at each
+  end, Cf across R1 and Cfb on fb; C_u, Cf and Cfb from a least-squares fit over 1 kHz to 3 MHz.
+- Cc and g_m6 from both runs' KCL at out (as the loop bench); R_z from Cc's current and
+  V(x) - V(cz); g_m1, the first stage's Y_1 = G_1 + s C_1 from both runs' KCL at x; the mirror's
+  pole tau_m from the first stage's frequency response; out's own Y_o = G_o + s C_o.
+- C_in, the pair's gates between fb and inp: inp's current through the 10 kOhm source against
+  V(fb) - V(inp). C_gs = 2 C_in sits on each side of the tail node t; C_t is the extracted
+  wiring capacitance of net t to vss, vdd and vbp, read from the netlist.
+- Large-signal laws from kit replicas at the drawn sizes (benches/model/large.sp): M1's I(V_SG)
+  at the tail's current, M6's I(V_GS) for 16 units; drain-current noise of M1 and M3 alone at
+  I_tail/2 (white floor and 1/f part).
+
+**Gain (section 5).**
+
+    G = (1/beta_0) / (1 + 1/(A_0 beta_0)),  A_0 = T_0 / beta_0 at out = 4 vin       (9.1)
+    gain error = G / 4 - 1;   sigma(G)/G = 0.43 sigma(unit)                          (9.2)
+
+**Offset and noise (sections 6 and 8).**
+
+    sigma(V_os)^2 = sigma(dVT_1)^2 + (g_m3/g_m1)^2 sigma(dVT_3)^2                     (6.1)
+    e_n^2 = 2 i_n,1^2 / g_m1^2 + 2 i_n,3^2 / g_m1^2 + 4 k T (R1 || R2)                (9.3)
+    i_n^2 = i_white^2 + i_f,1Hz^2 / f^af   (each device, from its replica's .noise)  (9.4)
+
+**Settling (sections 3 and 5).** Slew limits:
+
+    SR_rise = min( I_tail / Cc, (I_7 - I_div - I_tail) / C_L )                      (3.3)
+    SR_fall = min( I_tail / Cc, (I_6,max - I_7 - I_tail + I_div) / C_L )             (9.5)
+
+then the closed loop A / (1 + A beta(s)). The figure comes from the macromodel integrated in time
+(scipy's Radau), which holds both: states x, cz, out, the divider's fifteen inner nodes (fb the
+twelfth), the tail node t and the mirror's node m, about the operating point at the final level:
+
+    C_t dV_t/dt + C_gs d(V_t - V_inp)/dt + C_gs d(V_t - V_fb)/dt = I_tail - I_1 - I_2
+    I_k = (I_tail/2) exp( L(V_SG0 + k_d dV_SG,k) - L(V_SG0) )     (M1, M2; L = ln I of the kit pfet)
+    C_m dV_m/dt = I_2 - I_3,   I_3 = I_4 = (I_tail/2) exp(dV_m / (I_3/g_m3))
+    C_1 dV_x/dt = I_1 - I_4 - G_1 V_x - (V_x - V_cz)/R_z
+    Cc d(V_cz - V_out)/dt = (V_x - V_cz)/R_z
+    (C_L + C_o) dV_out/dt = -dI_6(V_x) - G_o V_out + Cc d(V_cz - V_out)/dt + (divider)
+    dI_6 = I_6 ( exp( L6(V_x0 + k_x dV_x) - L6(V_x0) ) - 1 )       (M6; L6 = ln I of 16 kit nfets)
+
+k_d and k_x scale the kit laws to the core's own g_m1 and g_m6/I_6 at the operating point, so
+the linearised model is the small-signal one above; I_6 = I_7 - I_div (3.2). The pair's tail
+node follows the conducting device during slewing, so the pair's gates stop loading fb; a flat
+or inp-tied C_in misses that, and with a two-pole A and flat beta the linear part alone misses
+by 8 to 14% (larch design review, R17; larch design failures, entries 16 to 18).
+
+Closed-loop bandwidth of the linearised model against the transistors' clbw bench, and the
+settling figure, per corner: doc/model_records.md (generated) and the bench's printout.

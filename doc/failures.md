@@ -103,3 +103,36 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    devices (design review R10). Fix: the headroom margins come from labelled node voltages (t,
    x, out against vdd) with one fixed 0.1 V allowance; no bench reads a device of the core by
    name.
+
+## Model (model/, bench `model`)
+
+Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, extracted core,
+2026-12-25. The figure is model_settling's: 100 |model - transistors| / transistors on the rising
+0.3 to 1.3 V step, 1 mV band; both times are printed beside it.
+
+16. **Attempt 1: closed-loop bandwidth 8% high, settling 9.7 to 33% off.** The first model
+   (tanh pair of I_tail, one mirror pole, Miller integrator, M6 exponential, the divider ladder)
+   gave clbw 358 kHz at tt against the transistors' 332 and settle_err_pct 9.7 (tt), 13.0
+   (ss_cold), 26.9 (ss_hot), 16.0 (ff_cold), 33.2 (ff_hot). Cause: the divider's fit took all of
+   fb's load in the loop break as capacitance to ground, but 150 fF of it is the pair's gates
+   through the tail node to inp, which the input drives in closed loop. Fix: that part, measured
+   from inp's current through the 10 kOhm source, hangs between fb and inp: clbw within 0.5% of
+   the transistors at every corner; settling still 8.8 to 33%.
+17. **Attempt 2: the overshoot on the wrong edge.** With the mirror's diode node m (its
+   exponential law, C_m from the first stage's pole) and the kit replicas' large-signal laws of
+   the pair and of M6, settle_err_pct was 7.2 to 32%. The transistors overshoot little on the
+   rising edge (0.2 to 1 mV) and more on the falling one (1.6 to 5.7 mV); the model did the
+   reverse. Cause: the pair's tail node t follows the conducting device while slewing, so the
+   gates stop loading fb and the divider lags less; a fixed C_in from fb to inp keeps loading it.
+   Fix: attempt 3.
+18. **Attempt 3: the tail node; four corners within 1.8%, ff_hot 26%.** M1 and M2 on an explicit
+   node t (kit pfet law, C_gs = 2 C_in to each gate, the extracted wiring C_t): 1.3 (tt), 1.8
+   (ss_cold), 0.3 (ss_hot), 1.6 (ff_cold) and 26.2% (ff_hot). At ff_hot the transistors'
+   rising overshoot peaks at 0.9 mV, inside the 1 mV band, so they settle at 2.01 us; the model's
+   follows them within 0.2 mV from 1.5 us on but peaks at 1.05 mV, just outside, so its last
+   entry comes at 2.54 us. Open: the row stays pending with this figure; the model's first
+   stage (mirror and tail) misses the transistors' phase above 2 MHz by up to 6 deg.
+19. **The model's start point did not converge on the falling step.** Cause: the linear guess
+   for fsolve had the input's sign reversed, 2 V from the answer, and the replica laws'
+   linear interpolation had no smooth slope. Fix: the guess's sign, cubic splines, and a
+   residual check of 10 pA on every node.
