@@ -80,7 +80,7 @@ is missing; **minor**, form or reading only.
      - settle bench prints min v(X), overshoot and the 90% time; model row at ss_cold
      - met on the extracted core: settling <= 4.72 us (ss_cold, extracted run); 5.29 us at
        the worst crossing (ff with res and cap high, 1.62 V, -40 C; records). The model row at
-       ss_cold: 4.63 us against the transistors' 4.72 us in the same run, 1.8% (model run)
+       ss_cold: 4.81 us against the transistors' 4.72 us in the same run, 2.0% (model run)
    * - R5
      - noise figure false with a silent divider, 3% over at ss_hot
      - major
@@ -199,20 +199,22 @@ is missing; **minor**, form or reading only.
      - done: the bench ``model`` takes the unit current from replica VBP units with their drains
        at V(t) and V(out); project row model_bandwidth (model.clbw_khz >= 200 kHz);
        tests/faults/bias_k_four_units.patch (M2 of the reference with four units) under two
-       entries: bandwidth fails at 152.3 kHz (transistors) and model_bandwidth at 152.5 kHz
-       (model), both at ss_cold (fault run)
+       entries: bandwidth fails at 152.3 kHz (transistors; fault run) and model_bandwidth at
+       151.2 kHz (model; the bench ``model`` at ss_cold on a patched copy), both at ss_cold.
+       Under the slip the model still follows the transistors' step: 8.53 against 8.50 us
    * - R17
      - the model's linear settling 8 to 14% off before any slewing
      - major
      - beta(s) from larch_fb's AC run with its fb load; A = T / beta; closed loop
        A / (1 + A beta)
      - model bench at ss_cold; pytest with a beta pole-zero pair
-     - done for the linear part: beta(s) is the divider ladder fitted to V(fb)/V(out) of the
-       loop break (C_u 18.4 fF, Cf 52.5 fF, Cfb 172 fF at tt), the pair's gates through the tail
-       node; the model's closed-loop bandwidth is within 0.5% of the clbw bench at every corner
-       (250.7 against 251.7 kHz at ss_cold); settling within 1.8% at ss_cold and three more
-       corners; ff_hot 26.2% stays open (pending: larch:spec:model_settling; larch design
-       failures, entry 18) (model run); pytest: beta against its flat value and the closed form
+     - done: beta(s) is the divider ladder fitted to V(fb)/V(out) of the loop break (C_u
+       18.4 fF, Cf 52.5 fF, Cfb 172 fF at tt), the pair's gates through the tail node, and the
+       model's closed-loop bandwidth within 2.3% of the clbw bench at every corner
+       (248.1 against 251.7 kHz at ss_cold); model_settling 2.0 (ss_cold) to 6.2% (ff_hot),
+       after the first stage's tail node and mirror were fitted to its own response (larch
+       design failures, entries 16 to 19) (model run); pytest: beta against its flat value
+       and the closed form
    * - R18
      - the layout fault can never be caught: kind models has no LVS
      - major

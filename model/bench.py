@@ -84,22 +84,23 @@ def median_in(f, y, lo, hi):
     return float(np.median(y[sel]))
 
 
-def mirror_tau(f, gm1c, gm1, cin, ct):
-    """tau_m: the model's first stage (tail node and mirror) against Gm1(s) of the run,
-    up to four crossovers."""
-    sel = (f >= 1e5) & (f <= 1e6)
+def first_stage_fit(f, gm1c, gm1, cin):
+    """tau_m and C_t: the model's first stage (tail node t and the mirror) fitted to
+    Gm1(s) of the run, 100 kHz to 5 MHz."""
+    sel = (f >= 1e5) & (f <= 5e6)
 
     def resid(x):
-        e = larch.first_stage(gm1, 2 * cin, ct, x[0] * 1e-8, f[sel]) / gm1c[sel] - 1
+        e = larch.first_stage(gm1, 2 * cin, x[1] * 1e-13, x[0] * 1e-8, f[sel]) / gm1c[sel] - 1
         return np.concatenate([e.real, e.imag])
 
-    fit = least_squares(resid, [3.0], bounds=([0.01], [1e3]))
-    if not fit.success:
-        fail(f"mirror fit: {fit.message}")
-    return float(fit.x[0]) * 1e-8
+    fit = least_squares(resid, [3.0, 1.0], bounds=([0.01, 0.0], [1e3, 1e3]))
+    err = float(np.max(np.abs(resid(fit.x))))
+    if not fit.success or err > 0.05:
+        fail(f"first-stage fit: {fit.message}; worst error {err:.3g}")
+    return float(fit.x[0]) * 1e-8, float(fit.x[1]) * 1e-13, err
 
 
-def level_params(work, tag, vals, cl, ct):
+def level_params(work, tag, vals, cl):
     """One output level: unit currents, Cc, gm6, Rz, gm1 and the nodes' admittances
     from the two runs' node voltages (KCL at x and at out)."""
     t = table(work / f"blocks_{tag}.txt")
@@ -128,8 +129,8 @@ def level_params(work, tag, vals, cl, ct):
     gm1 = median_in(f, gm1c.real, 1e3, 3e4)
     # the pair's gates between fb and inp: inp's current through the 10 kOhm source
     cin = median_in(f, np.imag(p1 / 10e3 / (f1 - p1)) / w, 1e3, 1e5)
-    # the mirror's pole, beside the tail node's
-    tau_m = mirror_tau(f, gm1c, gm1, cin, ct)
+    # the mirror's pole and the tail node's capacitance
+    tau_m, ct, fs_err = first_stage_fit(f, gm1c, gm1, cin)
     g1 = median_in(f, y1.real, 1e2, 1e4)
     c1 = median_in(f, y1.imag / w, 1e3, 3e5)
     # out's own admittance, less M6, Cc and C_L
@@ -147,7 +148,7 @@ def level_params(work, tag, vals, cl, ct):
         "itail": 5 * vals[f"iunit_t_{tag}_ua"] * 1e-6,   # M5: 5 units
         "i7": 17 * vals[f"iunit_o_{tag}_ua"] * 1e-6,     # M7: 17 units
         "idiv": -vals[f"idiv_{tag}_ua"] * 1e-6,
-        "gm1": gm1, "tau_m": tau_m, "g1": g1, "c1": c1, "cc": cc, "rz": rz,
+        "gm1": gm1, "tau_m": tau_m, "ct": ct, "first_stage_fit_err": fs_err, "g1": g1, "c1": c1, "cc": cc, "rz": rz,
         "gm6": gm6, "go": go, "co": co,
         "t0": float(abs(tt[0])), "fc_khz": vals[f"fc_{tag}_khz"], "pm_deg": vals[f"pm_{tag}_deg"],
     }, f, f1 / b1, cin
@@ -174,34 +175,15 @@ def divider_params(lv, f, beta_meas):
             "fit_err": err}
 
 
-def tail_wiring(netlist):
-    """C_t: the extracted wiring capacitance of the core's net t to its fixed nets."""
-    text = netlist.read_text().split(".subckt larch_core", 1)
-    if len(text) < 2:
-        fail(f"{netlist}: no larch_core")
-    body = text[1].split(".ends", 1)[0]
-    fixed = {"vss", "vdd", "vbp"}
-    total = 0.0
-    for line in body.splitlines():
-        w = line.split()
-        if len(w) == 4 and w[0].upper().startswith("C") and "t" in w[1:3]:
-            other = w[2] if w[1] == "t" else w[1]
-            if other in fixed:
-                total += float(w[3])
-    return total
-
-
 def parameters(work, vals):
     cl = 5.025e-12  # 5 pF and the out wire
     levels, fits = {}, {}
-    ct = tail_wiring(Path(os.environ["SIGNOFF_NETLIST"]))
     for tag in LEVELS:
-        levels[tag], f, bm, cin = level_params(work, tag, vals, cl, ct)
+        levels[tag], f, bm, cin = level_params(work, tag, vals, cl)
         fits[tag] = (f, bm, cin)
     f, bm, cin = fits["out0p8"]
     divider = divider_params(levels["out0p8"], f, bm)
     divider["cin"] = cin
-    divider["ct"] = ct
     # large-signal laws of the kit replicas
     pair = table(work / "large_pair.txt")
     i1, i2 = pair["i(vd1)"], pair["i(vd2)"]

@@ -31,9 +31,9 @@ GM3_GM1 = 0.99                # (OP), section 6
 R_MATCH = 4.64e-2 * 1e-6      # res_xhigh_po, fraction m
 WL_RUNIT = 1.41e-12 * 126.9   # one divider unit, m^2
 
-LEVEL_KEYS = ("vout", "vx", "itail", "i7", "idiv", "gm1", "tau_m", "g1", "c1",
+LEVEL_KEYS = ("vout", "vx", "itail", "i7", "idiv", "gm1", "tau_m", "ct", "g1", "c1",
               "cc", "rz", "gm6", "go", "co", "t0")
-DIVIDER_KEYS = ("r_unit", "c_unit", "cf", "cfb", "cin", "ct", "beta0")
+DIVIDER_KEYS = ("r_unit", "c_unit", "cf", "cfb", "cin", "beta0")
 
 
 # ---- parameters ----
@@ -240,7 +240,7 @@ def _network(p, lv):
     # t: C_gs of M2 to fb, C_gs of M1 to inp (driven: to ground here), C_t
     cgs = 2 * d["cin"]
     cap(t, fb, cgs)
-    cap(t, None, cgs + d["ct"])
+    cap(t, None, cgs + lv["ct"])
     return c, g, fb, t
 
 

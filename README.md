@@ -11,8 +11,8 @@ The whole amplifier is met at the five corners of the specification with its cor
 Magic and extracted back into every row: `larch_core` is the extraction (capacitance only),
 `larch_bias` and `larch_fb` stay schematics. The error-and-settling model (`model/`) takes its
 parameters from block simulations at each corner and follows the transistors' settling within
-1.8% at four corners; at ff_hot it misses its 15% row (26.2%), which stays open in
-`signoff/pending`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+2.0 to 6.2% (row model_settling, at most 15%). The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -70,10 +70,10 @@ Worst, its corner and the range are copied from each run's `spec/table.md` and `
 | offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 3.07 mV | -2.91 to 3.07 (mean -/+ 3 sigma) | 3.34 mV | met |
 | supply_current: 1.8 V, 27 C, each process | <= 16 uA | 14.9 uA (ff) | 11.8 to 14.9 | 14.9 uA (ff) | met |
 | startup: reference to 90% after en rises | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.79 us (ss_hot) | met |
-| model_settling: model against transistors, rising step (model run) | <= 15 % | 26.2 % (ff_hot) | 0.28 to 26.2 | | unmet at ff_hot (pending) |
+| model_settling: model against transistors, rising step (model run) | <= 15 % | 6.24 % (ff_hot) | 1.96 to 6.24 | | met |
 | noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 146.9 nV/rtHz (ss_hot) | 111.3 to 146.9 | 147.2 nV/rtHz (ss_hot) | met |
 | disabled_current, ff_hot (stretch) | <= 100 nA | 0.53 nA | | 0.54 nA | met |
-| model_bandwidth (project): the model's closed-loop -3 dB (model run) | >= 200 kHz | 250.7 kHz (ss_cold) | 250.7 to 460.6 | | met |
+| model_bandwidth (project): the model's closed-loop -3 dB (model run) | >= 200 kHz | 248.1 kHz (ss_cold) | 248.1 to 454.2 | | met |
 | kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 4.12 us (ss_cold) | 2.66 to 4.12 | 4.04 us (ss_cold) | met |
 | phase_margin_light (project): 0.5 pF | >= 55 deg | 76.0 deg (ff_cold) | 76.0 to 77.2 | 76.3 deg (ff_cold) | met |
 | rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.59 (ss_cold) / 2.67 (ff_hot) | 1.59 to 2.67 | 1.59 / 2.67 | met |
@@ -87,18 +87,17 @@ schematic. Mismatch reads smaller on the extraction: each drawn unit of M6, Miz,
 its own device there, where the schematic's `m` copies share one draw (the likely cause; no run
 separated it from the rest).
 
-The model's times in the model run: rising 3.14 us against the transistors' 3.18 us at tt, 4.63
-against 4.72 (ss_cold), 3.36 against 3.37 (ss_hot), 2.61 against 2.65 (ff_cold) and 2.54 against
-2.01 us (ff_hot), where the transistors' overshoot peaks at 0.9 mV inside the 1 mV band and the
-model's at 1.05 mV just outside it (larch design failures, entries 16 to 18). Its closed-loop
-bandwidth is within 0.5% of the clbw bench at every corner. Records of gain error at every
-input and settling against step size, from the model: `doc/model_records.md` (generated).
+The model's times in the model run, rising step: 3.27 us against the transistors' 3.18 us at tt,
+4.81 against 4.72 (ss_cold), 3.48 against 3.37 (ss_hot), 2.75 against 2.65 (ff_cold) and 2.14
+against 2.01 us (ff_hot); the falling step within 7% at every corner too. Its closed-loop
+bandwidth is within 2.3% of the clbw bench at every corner. It took four attempts (larch design
+failures, entries 16 to 19). Records of gain error at every input and settling against step
+size, from the model: `doc/model_records.md` (generated).
 
-The sign-off's verdict on `signoff/larch.toml` is SIGNOFF OPEN: every binding row but
-model_settling is met, and that row stands in `signoff/pending`; the planted faults are caught:
+The planted faults are caught:
 the start-up injector opened (startup fails), and the reference's M2 with four units where eight
 are meant, under two entries, failing bandwidth (152.3 kHz, transistors) and model_bandwidth
-(152.5 kHz, model) at ss_cold. It is not signed off.
+(151.2 kHz, model) at ss_cold.
 
 **The drawn core** (`signoff run signoff/larch_core.toml -j 2`, 2026-12-25, SIGNOFF PASS):
 DRC 0 errors in the kit's KLayout deck and in Magic's full rules; LVS match (17 devices, 6
@@ -188,8 +187,9 @@ and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies o
 - The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
   transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
   whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.
-- The model's settling misses its row at ff_hot (26.2% against 15%), where both overshoots sit
-  at the 1 mV band's edge; its first stage misses the transistors' phase above 2 MHz by up to
-  6 deg (larch design failures, entry 18).
+- The model's tail-node capacitance C_t (0.66 to 0.77 pF) is fitted to the first stage's
+  response, not built up from devices; no run separates the gate-to-bulk and junction parts.
+  At ff_hot both overshoots sit near the 1 mV band's edge (0.9 mV transistors), where a small
+  change of either moves the settling time by a quarter (larch design failures, entry 18).
 - Antenna and density rules are not run on the core (the sign-off does not run them on a
   block that is not a finished tile), and no LEF view is made.

@@ -326,8 +326,13 @@ VBP unit, node voltages from the core's labelled nets.
   V(x) - V(cz); g_m1, the first stage's Y_1 = G_1 + s C_1 from both runs' KCL at x; the mirror's
   pole tau_m from the first stage's frequency response; out's own Y_o = G_o + s C_o.
 - C_in, the pair's gates between fb and inp: inp's current through the 10 kOhm source against
-  V(fb) - V(inp). C_gs = 2 C_in sits on each side of the tail node t; C_t is the extracted
-  wiring capacitance of net t to vss, vdd and vbp, read from the netlist.
+  V(fb) - V(inp), 150 fF at tt. C_gs = 2 C_in sits on each side of the tail node t.
+- tau_m and C_t from the first stage's response Gm1(s) (both runs' KCL at x), fitted from 100 kHz
+  to 5 MHz to the model's first stage: the tail node t between M1 and M2 and the mirror's pole
+  (worst error 0.4 to 2.2% over corners and levels). C_t comes out 0.66 to 0.77 pF and tau_m
+  33 to 41 ns; C_t is far more than the extracted wiring on t (32 fF to vss at tt), so it
+  stands for what the response sees on t besides C_gs, the pair's gate-to-bulk capacitance
+  with the bulk (the well) on t and the junctions among it; no run separates them.
 - Large-signal laws from kit replicas at the drawn sizes (benches/model/large.sp): M1's I(V_SG)
   at the tail's current, M6's I(V_GS) for 16 units; drain-current noise of M1 and M3 alone at
   I_tail/2 (white floor and 1/f part).
@@ -362,9 +367,24 @@ twelfth), the tail node t and the mirror's node m, about the operating point at 
 
 k_d and k_x scale the kit laws to the core's own g_m1 and g_m6/I_6 at the operating point, so
 the linearised model is the small-signal one above; I_6 = I_7 - I_div (3.2). The pair's tail
-node follows the conducting device during slewing, so the pair's gates stop loading fb; a flat
-or inp-tied C_in misses that, and with a two-pole A and flat beta the linear part alone misses
-by 8 to 14% (larch design review, R17; larch design failures, entries 16 to 18).
+node follows the conducting device during slewing, so the pair's gates stop loading fb, and on
+the rising edge C_t takes C_t dV_t/dt of the tail current as t climbs with fb; a flat or
+inp-tied C_in misses both, and with a two-pole A and flat beta the linear part alone misses by
+8 to 14% (larch design review, R17; larch design failures, entries 16 to 19).
+
+Model against transistors in the same run (model run: `signoff sim signoff/larch.toml model
+--samples 0`, 2026-12-25, extracted core), settling to 1 mV in us, rising / falling:
+
+| corner | model | transistors | model_settling | model clbw | clbw bench (extracted run) |
+|---|---|---|---|---|---|
+| tt | 3.27 / 3.53 | 3.18 / 3.33 | 2.8% | 326.3 kHz | 331.8 kHz |
+| ss_cold | 4.81 / 3.88 | 4.72 / 3.79 | 2.0% | 248.1 kHz | 251.7 kHz |
+| ss_hot | 3.48 / 4.23 | 3.37 / 4.09 | 3.4% | 279.9 kHz | 283.9 kHz |
+| ff_cold | 2.75 / 3.08 | 2.65 / 2.88 | 3.9% | 425.9 kHz | 436.0 kHz |
+| ff_hot | 2.14 / 2.66 | 2.01 / 2.54 | 6.2% | 454.2 kHz | 464.5 kHz |
+
+The model's input-referred noise at 10 kHz is 130.8 nV/rtHz at tt (the noise bench: 132 with the
+source removed, S3) and its offset sigma 0.78 mV (6.1, hand).
 
 Closed-loop bandwidth of the linearised model against the transistors' clbw bench, and the
 settling figure, per corner: doc/model_records.md (generated) and the bench's printout.

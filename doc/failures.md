@@ -130,9 +130,15 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    (ss_cold), 0.3 (ss_hot), 1.6 (ff_cold) and 26.2% (ff_hot). At ff_hot the transistors'
    rising overshoot peaks at 0.9 mV, inside the 1 mV band, so they settle at 2.01 us; the model's
    follows them within 0.2 mV from 1.5 us on but peaks at 1.05 mV, just outside, so its last
-   entry comes at 2.54 us. Open: the row stays pending with this figure; the model's first
-   stage (mirror and tail) misses the transistors' phase above 2 MHz by up to 6 deg.
-19. **The model's start point did not converge on the falling step.** Cause: the linear guess
+   entry comes at 2.54 us. Cause: the model's first stage (mirror and tail, C_t from the
+   extracted wiring alone, 48 fF) missed the run's Gm1(s) above 2 MHz by up to 6 deg and 6% of
+   magnitude. Fix: attempt 4.
+19. **Attempt 4: C_t from the first stage's response; met.** tau_m and C_t fitted together to
+   Gm1(s) from 100 kHz to 5 MHz (worst error 0.4 to 2.2%): C_t 0.66 to 0.77 pF. settle_err_pct
+   2.8 (tt), 2.0 (ss_cold), 3.4 (ss_hot), 3.9 (ff_cold), 6.2% (ff_hot), and the falling edge
+   within 7% at every corner too: the rising slew loses C_t dV_t/dt of the tail current as t
+   climbs with fb, which is the rising edge's smaller overshoot.
+20. **The model's start point did not converge on the falling step.** Cause: the linear guess
    for fsolve had the input's sign reversed, 2 V from the answer, and the replica laws'
    linear interpolation had no smooth slope. Fix: the guess's sign, cubic splines, and a
    residual check of 10 pA on every node.
