@@ -18,7 +18,6 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import fsolve
 
 K_B = 1.380649e-23
-Q_E = 1.602176634e-19
 N_TOP, N_BOT = 12, 4          # R1, R2 in units (section 5)
 GAIN_IDEAL = 1 + N_TOP / N_BOT
 
