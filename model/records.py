@@ -13,10 +13,17 @@ import numpy as np
 
 from model import larch
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 VINS = np.round(np.arange(0.05, 0.3501, 0.01), 3)
 STEPS = ((0.3, 1.3), (0.2, 1.4), (0.2, 0.4), (0.3, 0.8), (0.8, 1.3), (0.79, 0.81),
          (1.3, 0.3), (1.4, 0.2), (0.4, 0.2), (1.3, 0.8), (0.81, 0.79))
+
+
+def section(title, sentence, keys, rows):
+    """A numbered section: a sentence, then a table over the corners."""
+    head = "| " + " | ".join(keys + CORNERS) + " |"
+    rule = "|" + "---|" * (len(keys) + len(CORNERS))
+    return ["", title, "", sentence, "", head, rule] + ["| " + " | ".join(r) + " |" for r in rows]
 
 
 def main(run, out):
@@ -31,29 +38,17 @@ def main(run, out):
         f"Made by `make model-records`: the command bench `model` at the five locked corners (extracted",
         f"core, schematic bias and divider; `signoff sim signoff/larch.toml model`), then model/records.py",
         "on its parameter files. Every figure below is the model's, not a transistor run's.",
-        "",
-        "## 1 Gain error over the input range",
-        "",
-        "Closed-loop gain against 4 from A(out) at the output level and the divider's ratio, in %.",
-        "",
-        "| in (V) | " + " | ".join(CORNERS) + " |",
-        "|---|" + "---|" * len(CORNERS),
     ]
-    for v in VINS:
-        row = [f"{larch.gain_error_pct(params[c], v):.4f}" for c in CORNERS]
-        lines.append(f"| {v:.2f} | " + " | ".join(row) + " |")
-    lines += ["", f"Divider mismatch, one sigma (5.2): {larch.gain_sigma_pct():.3f}% of gain, the same at every corner.", ""]
-    lines += [
-        "## 2 Settling against step size",
-        "",
-        "Time to the 1 mV band of the final value after a 100 ns input edge, 5 pF load, in us.",
-        "",
-        "| out from (V) | to (V) | " + " | ".join(CORNERS) + " |",
-        "|---|---|" + "---|" * len(CORNERS),
-    ]
-    for v0, v1 in STEPS:
-        row = [f"{larch.settling_time_us(params[c], v0, v1):.3f}" for c in CORNERS]
-        lines.append(f"| {v0:.2f} | {v1:.2f} | " + " | ".join(row) + " |")
+    lines += section("## 1 Gain error over the input range",
+                     "Closed-loop gain against 4 from A(out) at the output level and the divider's ratio, in %.",
+                     ["in (V)"],
+                     [[f"{v:.2f}"] + [f"{larch.gain_error_pct(params[c], v):.4f}" for c in CORNERS] for v in VINS])
+    lines += ["", f"Divider mismatch, one sigma (5.2): {larch.gain_sigma_pct():.3f}% of gain, the same at every corner."]
+    lines += section("## 2 Settling against step size",
+                     "Time to the 1 mV band of the final value after a 100 ns input edge, 5 pF load, in us.",
+                     ["out from (V)", "to (V)"],
+                     [[f"{v0:.2f}", f"{v1:.2f}"] + [f"{larch.settling_time_us(params[c], v0, v1):.3f}" for c in CORNERS]
+                      for v0, v1 in STEPS])
     lines += ["", "## 3 Offset and noise", "",
               f"Offset sigma (6.1): {larch.offset_sigma_mv():.3f} mV at every corner (kit matching, hand).", "",
               "| corner | e_n at 10 Hz | 1 kHz | 10 kHz | 100 kHz (nV/rtHz, input-referred) |",
