@@ -104,20 +104,59 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    x, out against vdd) with one fixed 0.1 V allowance; no bench reads a device of the core by
    name.
 
+## Model (model/, bench `model`)
+
+Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, extracted core,
+2026-12-25. The figure is model_settling's: 100 |model - transistors| / transistors on the rising
+0.3 to 1.3 V step, 1 mV band; both times are printed beside it.
+
+16. **Attempt 1: closed-loop bandwidth 8% high, settling 9.7 to 33% off.** The first model
+   (tanh pair of I_tail, one mirror pole, Miller integrator, M6 exponential, the divider ladder)
+   gave clbw 358 kHz at tt against the transistors' 332 and settle_err_pct 9.7 (tt), 13.0
+   (ss_cold), 26.9 (ss_hot), 16.0 (ff_cold), 33.2 (ff_hot). Cause: the divider's fit took all of
+   fb's load in the loop break as capacitance to ground, but 150 fF of it is the pair's gates
+   through the tail node to inp, which the input drives in closed loop. Fix: that part, measured
+   from inp's current through the 10 kOhm source, hangs between fb and inp: clbw within 0.5% of
+   the transistors at every corner; settling still 8.8 to 33%.
+17. **Attempt 2: the overshoot on the wrong edge.** With the mirror's diode node m (its
+   exponential law, C_m from the first stage's pole) and the kit replicas' large-signal laws of
+   the pair and of M6, settle_err_pct was 7.2 to 32%. The transistors overshoot little on the
+   rising edge (0.2 to 1 mV) and more on the falling one (1.6 to 5.7 mV); the model did the
+   reverse. Cause: the pair's tail node t follows the conducting device while slewing, so the
+   gates stop loading fb and the divider lags less; a fixed C_in from fb to inp keeps loading it.
+   Fix: attempt 3.
+18. **Attempt 3: the tail node; four corners within 1.8%, ff_hot 26%.** M1 and M2 on an explicit
+   node t (kit pfet law, C_gs = 2 C_in to each gate, the extracted wiring C_t): 1.3 (tt), 1.8
+   (ss_cold), 0.3 (ss_hot), 1.6 (ff_cold) and 26.2% (ff_hot). At ff_hot the transistors'
+   rising overshoot peaks at 0.9 mV, inside the 1 mV band, so they settle at 2.01 us; the model's
+   follows them within 0.2 mV from 1.5 us on but peaks at 1.05 mV, just outside, so its last
+   entry comes at 2.54 us. Cause: the model's first stage (mirror and tail, C_t from the
+   extracted wiring alone, 48 fF) missed the run's Gm1(s) above 2 MHz by up to 6 deg and 6% of
+   magnitude. Fix: attempt 4.
+19. **Attempt 4: C_t from the first stage's response; met.** tau_m and C_t fitted together to
+   Gm1(s) from 100 kHz to 5 MHz (worst error 0.4 to 2.2%): C_t 0.66 to 0.77 pF. settle_err_pct
+   2.8 (tt), 2.0 (ss_cold), 3.4 (ss_hot), 3.9 (ff_cold), 6.2% (ff_hot), and the falling edge
+   within 7% at every corner too: the rising slew loses C_t dV_t/dt of the tail current as t
+   climbs with fb, which is the rising edge's smaller overshoot.
+20. **The model's start point did not converge on the falling step.** Cause: the linear guess
+   for fsolve had the input's sign reversed, 2 V from the answer, and the replica laws'
+   linear interpolation had no smooth slope. Fix: the guess's sign, cubic splines, and a
+   residual check of 10 pA on every node.
+
 ## Datasheet benches (benches/datasheet)
 
-16. **The disable bench printed no turn-off time.** Run: `signoff sim
+21. **The disable bench printed no turn-off time.** Run: `signoff sim
    sweeps/larch_datasheet.toml disable --corner tt`, the bench's first cut. ngspice stopped the
    measure with "RHS "0.5 * vdd" invalid", so ds_ten never had a value. Cause: `vdd` is a
    `.param` of the netlist, which the control section cannot read. Fix: en's 50% is half of en's
    own highest value.
-17. **The disable bench's disabled out was still falling in its final window.** The same run:
+22. **The disable bench's disabled out was still falling in its final window.** The same run:
    out crossed 10 mV at 173 us of a 200 us run and read 6.7 mV in the 180 to 200 us window.
    Cause: out falls through the divider's 3 MOhm with the 5 pF, Cc and the divider's own
    capacitance, a time constant near 30 us rather than the 15 us of the 5 pF alone, and slower
    still near vss. Fix: a 400 us run, out read over its last 20 us and the held copy over its
    last 200 us; out then reads 0.67 mV at tt.
-18. **ngspice's wrdata writes past the end of a short vector.** A kit-free deck of five-point
+23. **ngspice's wrdata writes past the end of a short vector.** A kit-free deck of five-point
    vectors in a transient plot wrote the five values and then a hundred rows of stale memory
    (the scale's length); with `wr_singlescale` set it writes nothing ("different lengths").
    Fix: no bench writes a short vector; the transistors' points of the gain-error figure are
