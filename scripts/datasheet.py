@@ -358,7 +358,7 @@ class Datasheet:
             except Missing as err:
                 self.errors.append(str(err))
                 cells, at, sch_text = ["**not generated**"] * 3, str(err), "-"
-            src = "model, against run E's transistors" if model else "E (extracted core)"
+            src = "model (bench model of run E)" if model else "E (extracted core)"
             lines.append(f"| {name} ({kind}) | {param} | {cond} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {row.get('unit', '') or '-'} | {at} | {sch_text} | {src} |")
         return lines

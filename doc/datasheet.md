@@ -114,7 +114,7 @@ from the model are marked model.
 | offset (spec) | Input offset voltage, untrimmed | tt, 30 mismatch samples: mean - 3 sigma, mean, mean + 3 sigma | \|mean\| + 3 sigma <= 6 | -2.912 | 0.0784 | 3.069 | mV | tt | 3.336 (tt) | E (extracted core) |
 | supply_current (spec) | Supply current, enabled | 1.8 V, 27 C, each process; worse input end | <= 16 | 11.81 | 13.08 | 14.91 | uA | ff at vdd 1.8, temp 27 | 14.91 (ff) | E (extracted core) |
 | startup (spec) | Reference start-up from enable, to 90% | en edge 50 ns | <= 10 | 0.284 | 0.4954 | 0.825 | us | ss_hot | 0.7917 (ss_hot) | E (extracted core) |
-| model_settling (spec) | Model against transistors, settling time | out 0.3 to 1.3 V, same corner | <= 15 | 1.955 | 2.812 | 6.244 | % | ff_hot | 15.93 (ff_hot) **missed** | model, against run E's transistors |
+| model_settling (spec) | Model against transistors, settling time | out 0.3 to 1.3 V, same corner | <= 15 | 1.955 | 2.812 | 6.244 | % | ff_hot | 15.93 (ff_hot) **missed** | model (bench model of run E) |
 | noise (stretch) | Input-referred noise density at 10 kHz (.noise estimate) | in 0.2 V; source noise removed | <= 150 | 111.3 | 131.9 | 146.9 | nV/rtHz | ss_hot | 147.2 (ss_hot) | E (extracted core) |
 | disabled_current (stretch) | Supply current, disabled | ff_hot only, en low | <= 100 | 0.5339 | n/a (ff_hot only) | 0.5339 | nA | ff_hot | 0.5406 (ff_hot) | E (extracted core) |
 | kick (project) | Recovery to 1 mV after the ADC's 5 pF is switched on | 5 pF at 0 V or VDD; out 0.3 and 1.3 V; worst of four | <= 12 | 2.663 | 2.966 | 4.122 | us | ss_cold | 4.043 (ss_cold) | E (extracted core) |
@@ -125,13 +125,16 @@ from the model are marked model.
 | phase_margin_mismatch (project) | Loop phase margin under mismatch | tt, 30 samples: least, mean, greatest | >= 55 | 73.34 | 74.21 | 75.08 | deg | tt sample 18 | 73.61 (tt) | E (extracted core) |
 | rz_gm6_low_mismatch (project) | Rz gm6 under mismatch, least of three levels | tt, 30 samples: mean - 3 sigma, mean, mean + 3 sigma | >= 1.5 | 1.702 | 1.924 | 2.146 | - | tt | 1.593 (tt) | E (extracted core) |
 | rz_gm6_high_mismatch (project) | Rz gm6 under mismatch, greatest of three levels | tt, 30 samples: mean - 3 sigma, mean, mean + 3 sigma | <= 3 | 2.191 | 2.468 | 2.745 | - | tt | 2.917 (tt) | E (extracted core) |
-| model_bandwidth (project) | Model's closed-loop -3 dB bandwidth | least of out 0.2, 0.8, 1.4 V; block runs | >= 200 | 248.1 | 326.3 | 454.2 | kHz | ss_cold | 257.8 (ss_cold) | model, against run E's transistors |
+| model_bandwidth (project) | Model's closed-loop -3 dB bandwidth | least of out 0.2, 0.8, 1.4 V; block runs | >= 200 | 248.1 | 326.3 | 454.2 | kHz | ss_cold | 257.8 (ss_cold) | model (bench model of run E) |
 <!-- end electrical -->
 
 Notes: mismatch rows (offset and the rows ending in _mismatch) are drawn at tt over 30
 fixed-seed samples, and their min and max are the mean less and plus three sigma, or the least
 and greatest sample where every sample must hold; supply_current is simulated at 1.8 V and 27 C
-at each process corner; disabled_current at ff_hot only.
+at each process corner; disabled_current at ff_hot only. The model's rows are the model's
+figures, with its parameters from block runs on the same netlists as the run: model_settling
+compares its settling time with the transistors' at the same corner. On the schematic (run S)
+that row misses its limit at ff_hot; on the extracted core, which the row holds, it is met.
 
 ### 4.2 Figures for the ADC driver
 
