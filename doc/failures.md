@@ -142,3 +142,22 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    for fsolve had the input's sign reversed, 2 V from the answer, and the replica laws'
    linear interpolation had no smooth slope. Fix: the guess's sign, cubic splines, and a
    residual check of 10 pA on every node.
+
+## Datasheet benches (benches/datasheet)
+
+21. **The disable bench printed no turn-off time.** Run: `signoff sim
+   sweeps/larch_datasheet.toml disable --corner tt`, the bench's first cut. ngspice stopped the
+   measure with "RHS "0.5 * vdd" invalid", so ds_ten never had a value. Cause: `vdd` is a
+   `.param` of the netlist, which the control section cannot read. Fix: en's 50% is half of en's
+   own highest value.
+22. **The disable bench's disabled out was still falling in its final window.** The same run:
+   out crossed 10 mV at 173 us of a 200 us run and read 6.7 mV in the 180 to 200 us window.
+   Cause: out falls through the divider's 3 MOhm with the 5 pF, Cc and the divider's own
+   capacitance, a time constant near 30 us rather than the 15 us of the 5 pF alone, and slower
+   still near vss. Fix: a 400 us run, out read over its last 20 us and the held copy over its
+   last 200 us; out then reads 0.67 mV at tt.
+23. **ngspice's wrdata writes past the end of a short vector.** A kit-free deck of five-point
+   vectors in a transient plot wrote the five values and then a hundred rows of stale memory
+   (the scale's length); with `wr_singlescale` set it writes nothing ("different lengths").
+   Fix: no bench writes a short vector; the transistors' points of the gain-error figure are
+   figures that the clbw bench already prints (its gain at 1 Hz at each level).
