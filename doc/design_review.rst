@@ -24,7 +24,8 @@ Runs named in the table:
 - *core run*: ``signoff run signoff/larch_core.toml -j 2``, 2026-12-25, SIGNOFF PASS.
 - *model run*: ``signoff sim signoff/larch.toml model --samples 0``, 2026-12-25, extracted core,
   five corners; its model and transistor figures side by side.
-- *fault run*: ``signoff run signoff/larch.toml --only faults -j 4``, 2026-12-25, extracted core.
+- *datasheet sign-off run*: ``signoff run signoff/larch.toml -j 7`` within ``make datasheet``,
+  2026-12-25, extracted core, SIGNOFF PASS, its faults item 3 of 3 caught.
 - *records*: ``make crossings`` and ``make offset-200`` on the extracted core, 2026-12-25
   (generated records in the project's documents: crossings and 200 offset samples).
 
@@ -199,9 +200,10 @@ is missing; **minor**, form or reading only.
      - done: the bench ``model`` takes the unit current from replica VBP units with their drains
        at V(t) and V(out); project row model_bandwidth (model.clbw_khz >= 200 kHz);
        tests/faults/bias_k_four_units.patch (M2 of the reference with four units) under two
-       entries: bandwidth fails at 152.3 kHz (transistors; fault run) and model_bandwidth at
-       151.2 kHz (model; the bench ``model`` at ss_cold on a patched copy), both at ss_cold.
-       Under the slip the model still follows the transistors' step: 8.53 against 8.50 us
+       entries: bandwidth fails at 152.3 kHz (transistors) and model_bandwidth at 151.2 kHz
+       (model), both at ss_cold (datasheet sign-off run, faults item). Under the slip the
+       model still follows the transistors' step: 8.53 against 8.50 us at ss_cold (the bench
+       ``model`` on a patched copy)
    * - R17
      - the model's linear settling 8 to 14% off before any slewing
      - major

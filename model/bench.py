@@ -150,7 +150,7 @@ def level_params(work, tag, vals, cl):
         "idiv": -vals[f"idiv_{tag}_ua"] * 1e-6,
         "gm1": gm1, "tau_m": tau_m, "ct": ct, "first_stage_fit_err": fs_err, "g1": g1, "c1": c1, "cc": cc, "rz": rz,
         "gm6": gm6, "go": go, "co": co,
-        "t0": float(abs(tt[0])), "fc_khz": vals[f"fc_{tag}_khz"], "pm_deg": vals[f"pm_{tag}_deg"],
+        "t0": float(abs(tt[0])), "beta0": float(abs(f1[0] / b1[0])), "fc_khz": vals[f"fc_{tag}_khz"], "pm_deg": vals[f"pm_{tag}_deg"],
     }, f, f1 / b1, cin
 
 

@@ -31,7 +31,7 @@ R_MATCH = 4.64e-2 * 1e-6      # res_xhigh_po, fraction m
 WL_RUNIT = 1.41e-12 * 126.9   # one divider unit, m^2
 
 LEVEL_KEYS = ("vout", "vx", "itail", "i7", "idiv", "gm1", "tau_m", "ct", "g1", "c1",
-              "cc", "rz", "gm6", "go", "co", "t0")
+              "cc", "rz", "gm6", "go", "co", "t0", "beta0")
 DIVIDER_KEYS = ("r_unit", "c_unit", "cf", "cfb", "cin", "beta0")
 
 
@@ -90,11 +90,11 @@ def gain_sigma_pct(sigma_unit=R_MATCH / math.sqrt(WL_RUNIT)):
 
 
 def gain_error_pct(p, vin):
-    """Closed-loop gain against 4, %: divider ratio and A(out) at out ~ 4 vin."""
-    beta0 = p["divider"]["beta0"]
+    """Closed-loop gain against 4, %: the divider's ratio beta_0 and A(out) at out ~ 4 vin,
+    both at that output level (the ratio moves with it by the kit's voltage coefficients)."""
     lv = level(p, GAIN_IDEAL * vin)
-    a0 = lv["t0"] / beta0
-    return 100 * (closed_loop_dc(a0, beta0) / GAIN_IDEAL - 1)
+    a0 = lv["t0"] / lv["beta0"]
+    return 100 * (closed_loop_dc(a0, lv["beta0"]) / GAIN_IDEAL - 1)
 
 
 # ---- offset, section 6 ----
@@ -419,13 +419,21 @@ def settle_response(p, v0, v1, t_s, edge_s=100e-9, states=False):
 
 def settling_time(t, v, t_edge, band=1e-3, window=5e-6):
     """Last entry into the band about the final value (the mean of the last window),
-    after t_edge; as the settle bench reads the transistors."""
+    after t_edge, s; settle.inc's rule: a run of 30 us or more after the edge, a final
+    value drifting under a tenth of the band, the last entry before the window."""
     t = np.asarray(t)
     v = np.asarray(v)
-    final = v[t >= t[-1] - window].mean()
+    last = t >= t[-1] - window
+    if t[-1] - t_edge < 30e-6 or last.sum() < 2:
+        raise ValueError("settling: the run lasts under 30 us after the edge")
+    final = v[last].mean()
+    half = t >= t[-1] - window / 2
+    drift = 2 * (v[half].mean() - v[last & ~half].mean())
+    if abs(drift) >= band / 10:
+        raise ValueError(f"settling: the final value drifts {1e3 * drift:.3f} mV, a tenth of the band or more")
     out = np.nonzero((np.abs(v - final) >= band) & (t >= t_edge))[0]
     if len(out) == 0:
-        return 0.0
+        raise ValueError("settling: the signal never leaves the band after the edge")
     k = out[-1]
     if k + 1 >= len(t) or t[k + 1] > t[-1] - window:
         raise ValueError("settling: the last entry into the band falls inside the final window")

@@ -174,25 +174,14 @@ def run_date(folder):
 
 # ---- settling to a band ----
 def settle_time(t, v, t_edge, band, window=5e-6):
-    """Edge to the last entry into +-band of the final value, the mean of the last
-    window; as benches/inc/settle.inc reads it, for any band."""
-    t, v = np.asarray(t), np.asarray(v)
-    last = t >= t[-1] - window
-    if t[-1] - t_edge < 30e-6 or last.sum() < 2:
-        raise Missing("settle: the run lasts under 30 us after the edge")
-    final = v[last].mean()
-    half = t >= t[-1] - window / 2
-    drift = 2 * (v[half].mean() - v[last & ~half].mean())
-    if abs(drift) >= band / 10:
-        raise Missing(f"settle: the final value drifts {1e3 * drift:.3f} mV, over a tenth of the band")
-    out = np.nonzero((np.abs(v - final) >= band) & (t >= t_edge))[0]
-    if len(out) == 0:
-        raise Missing("settle: the signal never leaves the band after the edge")
-    k = out[-1]
-    if k + 1 >= len(t) or t[k + 1] > t[-1] - window:
-        raise Missing("settle: the last entry into the band falls inside the final window")
-    e0, e1 = abs(v[k] - final), abs(v[k + 1] - final)
-    return 1e6 * (t[k] + (e0 - band) / (e0 - e1) * (t[k + 1] - t[k]) - t_edge)
+    """Edge to the last entry into +-band of the final value, us: the model's
+    settling_time (settle.inc's rule, for any band)."""
+    sys.path.insert(0, str(ROOT))
+    from model import larch
+    try:
+        return 1e6 * larch.settling_time(t, v, t_edge, band, window)
+    except ValueError as err:
+        raise Missing(str(err)) from None
 
 
 def check_settle():
@@ -448,27 +437,22 @@ class Datasheet:
 
     # ---- block: acquisition ----
     def acquisition(self):
-        """{corner: {case: (t, v, edge)}} of the step and kick waveforms."""
+        """{corner: {case: (t, v, edge)}} of the step and kick waveforms, each read at 1 mV
+        against the figure its bench prints."""
         cases = {}
         for c in self.names:
             cases[c] = {}
-            d = self.curve_dir("step", c)
-            for edge in ("rise", "fall"):
-                w = table(d / f"step_{edge}.txt", ["time", "v(out)"])
-                cases[c][f"step_{edge}"] = (w["time"], w["v(out)"], 40e-6)
-                # the same waveform as the bench's 1 mV figure
+            step = self.curve_dir("step", c)
+            kick = self.spec_dir(self.signoff, "kick", c)
+            waves = [(step, f"step_{e}", f"settle_{e}_us") for e in ("rise", "fall")]
+            waves += [(kick, f"kick_{k}", f"kick_{k}_us") for k in ("hi_pre0", "hi_prevdd", "lo_pre0", "lo_prevdd")]
+            for d, case, printed_name in waves:
+                w = table(d / f"{case}.txt", ["time", "v(out)"])
+                cases[c][case] = (w["time"], w["v(out)"], 40e-6)
                 own = settle_time(w["time"], w["v(out)"], 40e-6, 1e-3)
-                bench = figure(d, f"settle_{edge}_us", positive=True)
+                bench = figure(d, printed_name, positive=True)
                 if abs(own - bench) > 0.02 * bench + 0.02:
                     raise Missing(f"{d}: settle_time reads {own:.3f} us where the bench prints {bench:.3f} us")
-            d = self.spec_dir(self.signoff, "kick", c)
-            for case in ("hi_pre0", "hi_prevdd", "lo_pre0", "lo_prevdd"):
-                w = table(d / f"kick_{case}.txt", ["time", "v(out)"])
-                cases[c][f"kick_{case}"] = (w["time"], w["v(out)"], 40e-6)
-                own = settle_time(w["time"], w["v(out)"], 40e-6, 1e-3)
-                bench = figure(d, f"kick_{case}_us", positive=True)
-                if abs(own - bench) > 0.02 * bench + 0.02:
-                    raise Missing(f"{d}: settle_time reads {own:.3f} us where the kick bench prints {bench:.3f} us")
         return cases
 
     def bands(self, corner):
@@ -530,12 +514,8 @@ class Datasheet:
         a1.axhline(20 * math.log10(4) - 3, color="0.6", lw=0.8, ls=":")
         a2.set_ylabel("phase (deg)")
         a2.set_xlabel("frequency (Hz)")
-        a1.set_title("Closed loop, source to out, out 0.8 V, 10 kOhm source, 5 pF (extracted core)", fontsize=9)
-        a1.legend(fontsize=7, loc="lower left")
-        for a in (a1, a2):
-            a.grid(alpha=0.3, which="both")
-        self.finish(fig, "larch_closed_loop.png", "bode (run D)", "closed-loop response at out 0.8 V",
-                    "tt, ss_cold, ff_hot")
+        self.finish_pair(fig, a1, a2, "Closed loop, source to out, out 0.8 V, 10 kOhm source, 5 pF (extracted core)",
+                         "larch_closed_loop.png", "bode (run D)", "closed-loop response at out 0.8 V")
 
     def plot_loop(self):
         w = self.corners_of_curve("loopgain", "loopgain.txt", ["frequency", "lg_db", "lg_deg"])
@@ -553,12 +533,16 @@ class Datasheet:
         a2.set_ylim(-270, 10)
         a2.set_xlabel("frequency (Hz)")
         a2.set_xlim(1, 1e8)
-        a1.set_title("Loop gain T, Tian's break at out, out 0.8 V, 5 pF (extracted core)", fontsize=9)
+        self.finish_pair(fig, a1, a2, "Loop gain T, Tian's break at out, out 0.8 V, 5 pF (extracted core)",
+                         "larch_loop_gain.png", "loopgain (run D)", "loop gain and phase at out 0.8 V")
+
+    def finish_pair(self, fig, a1, a2, title, name, run, what):
+        """Magnitude over phase at the three plotted corners: title, legend, grid."""
+        a1.set_title(title, fontsize=9)
         a1.legend(fontsize=7, loc="lower left")
         for a in (a1, a2):
             a.grid(alpha=0.3, which="both")
-        self.finish(fig, "larch_loop_gain.png", "loopgain (run D)", "loop gain and phase at out 0.8 V",
-                    "tt, ss_cold, ff_hot")
+        self.finish(fig, name, run, what, ", ".join(PLOT_CORNERS))
 
     def plot_settling(self):
         fig, (a1, a2) = new_figure(2)

@@ -17,11 +17,13 @@ def divider(c_unit=0.0, cf=0.0, cfb=0.0):
 
 # ---- settling ----
 def test_single_pole_settles_in_6p908_tau():
-    tau = 0.5e-6
+    tau = 1e-6
     assert larch.single_pole_settle(tau, 1e-3) == pytest.approx(6.908 * tau, rel=1e-4)
     t = np.linspace(0, 40 * tau, 400001)
-    v = 1 - np.exp(-t / tau)
-    assert larch.settling_time(t, v, 0.0, band=1e-3, window=5 * tau) == pytest.approx(6.908 * tau, rel=1e-3)
+    # both edges
+    for sign in (1, -1):
+        v = sign * (1 - np.exp(-t / tau))
+        assert larch.settling_time(t, v, 0.0, band=1e-3) == pytest.approx(6.908 * tau, rel=1e-3)
 
 
 def test_slew_ramp_takes_dv_over_sr():
@@ -29,16 +31,20 @@ def test_slew_ramp_takes_dv_over_sr():
     assert larch.slew_time(-1.0, 0.76e6) == pytest.approx(1.3158e-6, rel=1e-4)
     # a ramp at SR to 1 V, then flat: settled to 1 mV at (1 V - 1 mV) / SR
     sr = 0.5e6
-    t = np.linspace(0, 10e-6, 100001)
+    t = np.linspace(0, 40e-6, 400001)
     v = np.minimum(sr * t, 1.0)
-    assert larch.settling_time(t, v, 0.0, band=1e-3, window=2e-6) == pytest.approx(0.999 / sr, rel=1e-4)
+    assert larch.settling_time(t, v, 0.0, band=1e-3) == pytest.approx(0.999 / sr, rel=1e-4)
 
 
 def test_settling_time_refuses_an_unsettled_end():
-    t = np.linspace(0, 10e-6, 1001)
-    v = np.sin(2 * np.pi * 1e6 * t)
+    t = np.linspace(0, 40e-6, 40001)
+    ring = 1 + 5e-3 * np.sin(2 * np.pi * 4e5 * t)
     with pytest.raises(ValueError, match="final window"):
-        larch.settling_time(t, v, 0.0, band=1e-3, window=2e-6)
+        larch.settling_time(t, ring, 0.0, band=1e-3)
+    with pytest.raises(ValueError, match="under 30 us"):
+        larch.settling_time(t[:20001], ring[:20001], 0.0, band=1e-3)
+    with pytest.raises(ValueError, match="drifts"):
+        larch.settling_time(t, 1 + 1e3 * t, 0.0, band=1e-3)
 
 
 # ---- gain ----
@@ -49,9 +55,13 @@ def test_loop_error_a1000_beta_quarter():
 
 def test_gain_error_is_low_with_finite_gain():
     lv = {k: 1.0 for k in larch.LEVEL_KEYS}
-    p = {"divider": {"beta0": 0.25},
-         "levels": {"a": dict(lv, vout=0.2, t0=250.0), "b": dict(lv, vout=1.4, t0=250.0)}}
+    p = {"levels": {"a": dict(lv, vout=0.2, t0=250.0, beta0=0.25),
+                    "b": dict(lv, vout=1.4, t0=250.0, beta0=0.25)}}
     assert larch.gain_error_pct(p, 0.2) == pytest.approx(-0.398, abs=5e-4)
+    # a ratio 0.1% high reads 0.1% low
+    q = {"levels": {"a": dict(lv, vout=0.2, t0=1e12, beta0=0.25025),
+                    "b": dict(lv, vout=1.4, t0=1e12, beta0=0.25025)}}
+    assert larch.gain_error_pct(q, 0.2) == pytest.approx(-0.0999, abs=5e-4)
 
 
 def test_divider_mismatch_eq_5_2():

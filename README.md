@@ -70,10 +70,10 @@ Worst, its corner and the range are copied from each run's `spec/table.md` and `
 | offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 3.07 mV | -2.91 to 3.07 (mean -/+ 3 sigma) | 3.34 mV | met |
 | supply_current: 1.8 V, 27 C, each process | <= 16 uA | 14.9 uA (ff) | 11.8 to 14.9 | 14.9 uA (ff) | met |
 | startup: reference to 90% after en rises | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.79 us (ss_hot) | met |
-| model_settling: model against transistors, rising step (model run) | <= 15 % | 6.24 % (ff_hot) | 1.96 to 6.24 | | met |
+| model_settling: model against transistors, rising step (model run) | <= 15 % | 6.24 % (ff_hot) | 1.96 to 6.24 | 15.9 % (ff_hot), missed | met on the extracted core |
 | noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 146.9 nV/rtHz (ss_hot) | 111.3 to 146.9 | 147.2 nV/rtHz (ss_hot) | met |
 | disabled_current, ff_hot (stretch) | <= 100 nA | 0.53 nA | | 0.54 nA | met |
-| model_bandwidth (project): the model's closed-loop -3 dB (model run) | >= 200 kHz | 248.1 kHz (ss_cold) | 248.1 to 454.2 | | met |
+| model_bandwidth (project): the model's closed-loop -3 dB (model run) | >= 200 kHz | 248.1 kHz (ss_cold) | 248.1 to 454.2 | 257.8 kHz (ss_cold) | met |
 | kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 4.12 us (ss_cold) | 2.66 to 4.12 | 4.04 us (ss_cold) | met |
 | phase_margin_light (project): 0.5 pF | >= 55 deg | 76.0 deg (ff_cold) | 76.0 to 77.2 | 76.3 deg (ff_cold) | met |
 | rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.59 (ss_cold) / 2.67 (ff_hot) | 1.59 to 2.67 | 1.59 / 2.67 | met |
@@ -94,10 +94,14 @@ bandwidth is within 2.3% of the clbw bench at every corner. It took four attempt
 failures, entries 16 to 19). Records of gain error at every input and settling against step
 size, from the model: `doc/model_records.md` (generated).
 
-The planted faults are caught:
-the start-up injector opened (startup fails), and the reference's M2 with four units where eight
-are meant, under two entries, failing bandwidth (152.3 kHz, transistors) and model_bandwidth
-(151.2 kHz, model) at ss_cold.
+The sign-off's verdict on `signoff/larch.toml` is SIGNOFF PASS (`make datasheet`'s sign-off run,
+`signoff run signoff/larch.toml -j 7`, 2026-12-25): every row is met on the extracted core and
+the three planted faults are caught: the start-up injector opened (startup fails), and the
+reference's M2 with four units where eight are meant, under two entries, failing bandwidth
+(152.3 kHz, transistors) and model_bandwidth (151.2 kHz, model) at ss_cold. What
+`signoff/pending` still lists lies outside signoff's rows: the later work that the
+specification names (a second gain setting, a rail-to-rail output) and the capm.10 check that
+the sign-off's DRC decks do not run ('tool:').
 
 **The drawn core** (`signoff run signoff/larch_core.toml -j 2`, 2026-12-25, SIGNOFF PASS):
 DRC 0 errors in the kit's KLayout deck and in Magic's full rules; LVS match (17 devices, 6
@@ -145,14 +149,16 @@ on the pending list.
     make offset-200   # the offset bench over 200 mismatch samples, recorded in doc/offset_200.md
     make bench-settle CORNER=ss_cold   # one bench at one corner (any bench of signoff/larch.toml)
     make model-records # the bench 'model' at five corners, then doc/model_records.md
+    make datasheet    # the sign-off run, make schematic, the datasheet benches and the supply
+                      # sweep, then scripts/datasheet.py: doc/datasheet.md's tables and PNGs
     make char         # the kit's gm/Id sweep behind doc/budget.md
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
 of `requirements.txt` into `build/venv`. The whole of `.ci/run`, from a fresh clone with an empty
 HOME, took 120 s on this machine (8 cores) on 2026-12-25. The sign-off run simulates `disabled`
-at ff_hot only, as its row asks. `make crossings` and `make offset-200` are records, not gates: CI does not run them,
-and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies outside
-`signoff/` for that reason.
+at ff_hot only, as its row asks. `make crossings`, `make offset-200`, `make model-records` and `make datasheet` are records, not
+gates: CI does not run them, and their configurations (`sweeps/larch_crossings.toml`,
+`sweeps/larch_datasheet.toml`) lie outside `signoff/` for that reason.
 
 ## Layout of the repository
 
@@ -160,13 +166,13 @@ and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies o
 |---|---|
 | `ip/` | the netlists, one block a file, and the top |
 | `layout/` | `larch_core.tcl` (the Magic script that draws the core from the kit's generators), `drc_capm.py` (capm.10 alone), `plot_layout.py` (the layout PNG) |
-| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks |
+| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks; `benches/datasheet/` the datasheet's own decks (supply rejection, integrated noise, overload, swing, enable and disable timing, curves) |
 | `model/` | `larch.py` (the model's equations, one function a quantity), `bench.py` (the command bench `model`: its block runs, parameters and figures), `records.py` (`make model-records`), `tests/` (pytest known answers) |
 | `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; a line of slope 4.02; garbled inputs that must fail); pytest that runs them and tests the record scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
 | `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows, the start-up and reference faults), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop row, the layout fault), `pending` |
-| `sweeps/` | `larch_crossings.toml`, the corners beyond the lock (not run by CI) |
-| `doc/` | `design.md` (the design section of the datasheet: every derivation, each figure with its run), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R18), `crossings.md` and `offset_200.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), two PNGs |
-| `scripts/` | the plot of `make sim`; the record scripts of `make crossings` and `make offset-200` |
+| `sweeps/` | `larch_crossings.toml`, the corners beyond the lock, and `larch_datasheet.toml`, the datasheet's own benches (not run by CI) |
+| `doc/` | `datasheet.md` (the datasheet; its tables between marker lines and `larch_*.png` generated by `scripts/datasheet.py`), `design.md` (the design section of the datasheet: every derivation, each figure with its run; section 9 the model), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R18), `crossings.md`, `offset_200.md` and `model_records.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), the PNGs |
+| `scripts/` | the plot of `make sim`; the record scripts of `make crossings` and `make offset-200`; `datasheet.py` (`make datasheet`) |
 
 ## Limits of this cut
 
@@ -187,9 +193,13 @@ and their configuration for the crossings (`sweeps/larch_crossings.toml`) lies o
 - The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
   transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
   whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.
+- Supply current is met where the specification's row sets it (1.8 V, 27 C, each process) but
+  reaches 16.9 to 17.5 uA at ff with low passives and 85 C over the whole supply range: the
+  reference is PTAT, so every branch grows with temperature (datasheet, section 4.3).
 - The model's tail-node capacitance C_t (0.66 to 0.77 pF) is fitted to the first stage's
   response, not built up from devices; no run separates the gate-to-bulk and junction parts.
   At ff_hot both overshoots sit near the 1 mV band's edge (0.9 mV transistors), where a small
-  change of either moves the settling time by a quarter (larch design failures, entry 18).
+  change of either moves the settling time by a quarter (larch design failures, entry 18); on
+  the all-schematic run the row misses there (15.9%; larch design failures, entry 24).
 - Antenna and density rules are not run on the core (the sign-off does not run them on a
   block that is not a finished tile), and no LEF view is made.

@@ -249,12 +249,14 @@ gain_error is another figure: the slope of the line through the two end levels.
 ![gain error over the input range](larch_gain_error.png)
 <!-- end plot_gain_error -->
 
-Both stay within 0.1% of 4, a fifth of the gain-error limit, but their shapes differ: at tt the
-model reads -0.074% at 0.05 V in and -0.052% at 0.35 V, the transistors -0.049% and -0.072%
-(run E). The model's error grows at the low end, where the loop gain is about 6 dB lower
-(loop bench, run E); the transistors' does not, and grows at the high end instead. A divider
-ratio that moves with the output level, which the model holds at one value, would do this; no
-run has separated the divider's ratio from the loop gain.
+Both stay within 0.1% of 4, a fifth of the gain-error limit. The error grows towards the high
+end because the divider's ratio moves with the output level (beta_0 0.25002 at out 0.2 V to
+0.25014 at 1.4 V, tt, by the kit's voltage coefficients of res_xhigh_po), and towards the low end
+where the loop gain is lowest; the model takes both at each level. At tt and ss_cold it follows
+the transistors' points within 0.005% of gain (tt: model -0.051, -0.052 and -0.076% at 0.05, 0.2
+and 0.35 V in; transistors -0.049, -0.049 and -0.072%). At ff_hot it reads 0.008 to 0.028% lower
+(-0.072, -0.053 and -0.075% against -0.044, -0.041 and -0.067%), most at the low end; no run has
+separated the cause (run E).
 
 ### 5.5 Noise density
 

@@ -339,7 +339,11 @@ VBP unit, node voltages from the core's labelled nets.
 
 **Gain (section 5).**
 
-    G = (1/beta_0) / (1 + 1/(A_0 beta_0)),  A_0 = T_0 / beta_0 at out = 4 vin       (9.1)
+    G = (1/beta_0) / (1 + 1/(A_0 beta_0)),  A_0 = T_0 / beta_0, both at out = 4 vin (9.1)
+
+beta_0 is V(fb)/V(out) at 1 Hz in the loop break at each level: 0.25002 at out = 0.2 V to
+0.25014 at 1.4 V (tt, model run); the kit's voltage coefficients of res_xhigh_po (body and
+substrate) move the ratio with the level.
     gain error = G / 4 - 1;   sigma(G)/G = 0.43 sigma(unit)                          (9.2)
 
 **Offset and noise (sections 6 and 8).**

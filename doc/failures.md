@@ -161,3 +161,10 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    (the scale's length); with `wr_singlescale` set it writes nothing ("different lengths").
    Fix: no bench writes a short vector; the transistors' points of the gain-error figure are
    figures that the clbw bench already prints (its gain at 1 Hz at each level).
+24. **model_settling misses on the all-schematic run at ff_hot.** Run: `make schematic`
+   (`signoff sim signoff/larch.toml BENCHES --schematic`), 2026-12-25, every block a schematic:
+   15.9% at ff_hot (model 2.03 us, transistors 2.42 us), 5.2 to 9.1% at the other corners.
+   Cause: the schematic core's rising overshoot peaks at 1.53 mV, outside the 1 mV band, so its
+   settling time is the decay of that overshoot; the model's peaks at 0.74 mV, inside. The
+   extracted core, which the sign-off simulates, peaks at 0.9 mV (entry 18). Not fixed: the row
+   is met on the extracted core at every corner; the schematic column shows the miss.
