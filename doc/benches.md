@@ -123,5 +123,7 @@ reported as an expected failure. `make cases` runs them with pytest.
 | fit_garbled_novec | no figure | fit_x never made |
 
 **model/larch.py, settling_time.** The bench `model` reads both waveforms, the transistors' and
-the model's, with settle.inc's rule in Python: the final value is the mean of the last 5 us,
-settle time the last entry into +-1 mV of it, which must come before that window.
+the model's, with settle.inc's rule in Python: a run of 30 us or more after the edge, the final
+value the mean of the last 5 us and drifting under 0.1 mV over it, settle time the last entry
+into +-1 mV of it, which must come before that window. scripts/datasheet.py uses the same
+function for its other bands.

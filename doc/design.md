@@ -1,8 +1,9 @@
 # larch — design
 
 The design section of the larch datasheet: how each block's sizes follow from the two-stage
-equations and the kit's devices. Schematic level only: no figure here is from an extracted
-layout. Equations are set out as in the Electronic Circuits 2 course notes, sections 7.2
+equations and the kit's devices. Sections 1 to 8 are at schematic level: none of their
+figures is from an extracted layout. Section 9, the model, runs with the extracted core and
+says so beside each figure. Equations are set out as in the Electronic Circuits 2 course notes, sections 7.2
 (two-stage op amp), 9.5 (pole splitting) and 9.6 (lead compensation). Limits are the larch
 specification's.
 
