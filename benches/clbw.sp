@@ -25,6 +25,8 @@ cl   out 0   5p                $ ADC sampling capacitor
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 * own plot for figures
 setplot new
 set cb_res = "$curplot"
@@ -39,6 +41,9 @@ foreach cbk 1 2 3
   ac dec 40 1 100meg
   set cb_ac = "$curplot"
   let cb_db = vdb(out)
+  let cb_deg = cph(v(out)) * 180 / pi
+  * curve for the datasheet
+  wrdata clbw_{$cb_t}.txt cb_db cb_deg
   let cb_g0 = cb_db[0]
   let cb_pk = vecmax(cb_db) - cb_g0
   meas ac cb_bw when cb_db=cb_g0-3 fall=1

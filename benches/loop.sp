@@ -36,6 +36,8 @@ cl     lg_a 0    {cload}  $ 5 pF; 0.5 pF light cases
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 * own plot for figures
 setplot new
 set lb_res = "$curplot"
@@ -53,6 +55,8 @@ foreach lbk 1 2 3
   let lb_vzh = v(vdd) - v(xcore.vz)
   set lb_op = "$curplot"
   .include inc/loopgain.inc
+  * curve for the datasheet
+  wrdata loop_{$lb_t}.txt lg_db lg_deg
   * Rz gm6 from node voltages
   * two runs' KCL at out: gm6, Cc
   * CL: 5 pF plus out wire

@@ -4,8 +4,9 @@
 """Run by signoff at each corner, from the project's root.
 
 Decks: benches/model/blocks.sp (unit currents, beta(s), T(s), node
-voltages at five output levels) and benches/model/step.sp (the
-transistors' own step). Writes model_params.json in SIGNOFF_DIR and
+voltages at five output levels), benches/model/large.sp (kit replicas'
+large-signal laws and device noise) and benches/model/step.sp (the
+transistors' own step, both edges; the datasheet plots it). Writes model_params.json in SIGNOFF_DIR and
 prints the figures as 'name = number'.
 """
 import json
@@ -46,7 +47,7 @@ def run_deck(name, work, header, netlist):
         fail(f"ngspice run of {name} failed (exit {rc}); see {log}")
     for bad in ("Error", "error:", "no such vector", "failed"):
         for line in body.splitlines():
-            if bad in line and "doAnalyses" not in line:
+            if bad in line:
                 fail(f"{name}: '{line.strip()}' in {log}")
     return body
 
@@ -230,6 +231,8 @@ def report(p, work):
     print(f"tran_settle_us = {tran_us:.4g}")
     print(f"model_settle_us = {model_us:.4g}")
     print(f"tran_settle_fall_us = {tran_fall_us:.4g}")
+    print(f"tran_slew_rise_v_us = {1e-6 * larch.slew_20_80(time[rise], vout[rise], 40e-6):.4g}")
+    print(f"tran_slew_fall_v_us = {1e-6 * larch.slew_20_80(time[fall], vout[fall], 80e-6):.4g}")
     print(f"model_settle_fall_us = {model_fall_us:.4g}")
     print(f"settle_err_pct = {err:.4g}")
     bws = [larch.bandwidth_khz(p, p["levels"][tag]["vout"]) for tag in ("out0p2", "out0p8", "out1p4")]

@@ -442,6 +442,28 @@ def settling_time(t, v, t_edge, band=1e-3, window=5e-6):
     return tk - t_edge
 
 
+def slew_20_80(t, v, t_edge, window=5e-6):
+    """0.6 of the step over the time from its 20% to its 80% crossing after t_edge, V/s;
+    the step from the mean before the edge (2 us) to that of the last window."""
+    t = np.asarray(t)
+    v = np.asarray(v)
+    v0 = v[(t >= t_edge - 2e-6) & (t < t_edge)].mean()
+    v1 = v[t >= t[-1] - window].mean()
+    after = t >= t_edge
+    sign = np.sign(v1 - v0)
+    cross = []
+    for frac in (0.2, 0.8):
+        level = v0 + frac * (v1 - v0)
+        k = np.nonzero(after & (sign * (v - level) >= 0))[0]
+        if len(k) == 0 or k[0] == 0:
+            raise ValueError(f"slew: the step never reaches {100 * frac:.0f}%")
+        k = k[0]
+        cross.append(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+    if cross[1] <= cross[0]:
+        raise ValueError("slew: the 80% crossing is not after the 20% one")
+    return 0.6 * abs(v1 - v0) / (cross[1] - cross[0])
+
+
 def settling_time_us(p, v0, v1, band_v=1e-3, run_s=35e-6):
     """Model settling of out from v0 to v1 into band_v, us."""
     t = np.linspace(0, run_s, int(run_s / 5e-9) + 1)

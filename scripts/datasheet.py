@@ -25,6 +25,8 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "larch.toml"
 PLOT_CORNERS = ("tt", "ss_cold", "ff_hot")
+# curves written by the sign-off's own benches (run E)
+SIGNOFF_CURVES = ("clbw", "loop", "model", "kick")
 PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 EXTRACTED_MARK = "* larch_core, extracted by Magic"
 PNG_SIZE = (6.4, 4.0)
@@ -119,13 +121,19 @@ def values_csv(folder):
     return out
 
 
+def log_of(run_dir):
+    """A deck's run.log, or a command bench's command.log."""
+    for name in ("run.log", "command.log"):
+        log = Path(run_dir) / name
+        if log.is_file():
+            return log
+    raise Missing(f"{Path(run_dir) / 'run.log'} is missing: the bench did not run there")
+
+
 def printed(run_dir):
-    """'name = number' lines of one run.log, the last of each name."""
-    log = Path(run_dir) / "run.log"
-    if not log.is_file():
-        raise Missing(f"{log} is missing: the bench did not run there")
+    """'name = number' lines of one run's log, the last of each name."""
     vals = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in log_of(run_dir).read_text(errors="replace").splitlines():
         m = PRINTED.match(line.strip())
         if m:
             vals[m.group(1)] = float(m.group(2))
@@ -135,9 +143,9 @@ def printed(run_dir):
 def figure(run_dir, name, positive=False):
     vals = printed(run_dir)
     if name not in vals:
-        raise Missing(f"{Path(run_dir) / 'run.log'} prints no {name}")
+        raise Missing(f"{log_of(run_dir)} prints no {name}")
     if positive and vals[name] <= 0:
-        raise Missing(f"{Path(run_dir) / 'run.log'}: {name} = {vals[name]} marks a failed case")
+        raise Missing(f"{log_of(run_dir)}: {name} = {vals[name]} marks a failed case")
     return vals[name]
 
 
@@ -246,7 +254,9 @@ class Datasheet:
         return d
 
     def curve_dir(self, bench, corner):
-        d = self.spec_dir(self.curves, bench, corner)
+        """A bench's folder: the sign-off run's for its own benches, run D's otherwise."""
+        run = self.signoff if bench in SIGNOFF_CURVES else self.curves
+        d = self.spec_dir(run, bench, corner)
         if netlist_of(d) != "extracted":
             raise Missing(f"{d}: larch_core is not the extraction")
         return d
@@ -256,13 +266,14 @@ class Datasheet:
         rows = [
             ("E", "`signoff run signoff/larch.toml` (make datasheet)", self.signoff,
              "larch_core extracted from its layout (Magic, capacitance only); larch_bias, larch_fb schematic",
-             "every row of section 4; the kick waveforms (section 6.1), the clbw points and the model's "
-             "parameters (section 5.4), the start-up row (section 6.2)"),
+             "every row of section 4; the closed-loop and loop-gain curves (clbw, loop), the transistors' "
+             "step on both edges (bench model) and the kick waveforms (sections 5 and 6.1), the clbw points "
+             "and the model's parameters (section 5.4), the start-up row (section 6.2)"),
             ("S", "`make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`)", self.schematic,
              "every block a schematic", "the schematic column of section 4"),
             ("D", "`signoff sim sweeps/larch_datasheet.toml BENCHES --corner` five corners (make datasheet)",
              self.curves, "larch_core extracted; larch_bias, larch_fb schematic",
-             "the curves of section 5 and the figures of sections 4.2 and 6"),
+             "the other curves of section 5 and figures of sections 4.2 and 6"),
             ("V", "`signoff sim sweeps/larch_datasheet.toml supply_vt` at tt, ss_cold, ff_hot with "
                   "`--at vdd=1.62,1.8,1.98 --at temp=-40,27,85` (make datasheet)", self.supply,
              "larch_core extracted; larch_bias, larch_fb schematic", "supply current over supply and temperature"),
@@ -373,14 +384,14 @@ class Datasheet:
         lines = ["| parameter | conditions | min | typ | max | unit | worst at | bench |",
                  "|---|---|---|---|---|---|---|---|"]
         add = lines.append
-        gain = {c: 10 ** (g / 20) for c, g in self.over_corners("bode", ["g0_db"]).items()}
-        add(self.stat_line("Closed-loop gain at 1 Hz", "out 0.8 V", gain, "V/V", "bode", digits=5))
+        gain = {c: 10 ** (g / 20) for c, g in self.over_corners("clbw", ["g0_out0p8_db"]).items()}
+        add(self.stat_line("Closed-loop gain at 1 Hz", "out 0.8 V", gain, "V/V", "clbw", digits=5))
         add(self.stat_line("Closed-loop -3 dB bandwidth", "out 0.8 V, 5 pF",
-                           self.over_corners("bode", ["bw_khz"], positive=True), "kHz", "bode"))
+                           self.over_corners("clbw", ["bw_out0p8_khz"], positive=True), "kHz", "clbw"))
         add(self.stat_line("Loop crossover", "out 0.8 V, 5 pF",
-                           self.over_corners("loopgain", ["fc_khz"], positive=True), "kHz", "loopgain"))
+                           self.over_corners("loop", ["fc_out0p8_khz"], positive=True), "kHz", "loop"))
         add(self.stat_line("Loop phase margin", "out 0.8 V, 5 pF",
-                           self.over_corners("loopgain", ["pm_deg"]), "deg", "loopgain"))
+                           self.over_corners("loop", ["pm_out0p8_deg"]), "deg", "loop"))
         add(self.stat_line("Supply rejection, input-referred, 1 kHz", "least of out 0.2, 0.8, 1.4 V",
                            self.over_corners("psrr", ["psrr_1k_db"]), "dB", "psrr"))
         add(self.stat_line("Supply rejection, input-referred, 100 kHz", "least of out 0.2, 0.8, 1.4 V",
@@ -390,11 +401,11 @@ class Datasheet:
         add(self.stat_line("Output noise, 1 Hz to 100 MHz, with the 10 kOhm source", "out 0.8 V",
                            self.over_corners("noise_band", ["out_noise_uv"], positive=True), "uV rms", "noise_band", "max"))
         add(self.stat_line("Settling to 1 mV, falling step", "out 1.3 to 0.3 V",
-                           self.over_corners("step", ["settle_fall_us"], positive=True), "us", "step", "max"))
+                           self.over_corners("model", ["tran_settle_fall_us"], positive=True), "us", "model", "max"))
         add(self.stat_line("Slew rate, rising, 20% to 80%", "out 0.3 to 1.3 V",
-                           self.over_corners("step", ["slew_rise_v_us"], positive=True), "V/us", "step"))
+                           self.over_corners("model", ["tran_slew_rise_v_us"], positive=True), "V/us", "model"))
         add(self.stat_line("Slew rate, falling, 80% to 20%", "out 1.3 to 0.3 V",
-                           self.over_corners("step", ["slew_fall_v_us"], positive=True), "V/us", "step"))
+                           self.over_corners("model", ["tran_slew_fall_v_us"], positive=True), "V/us", "model"))
         add(self.stat_line("Overload recovery to 1 mV, from out at VDD", "in 0.6 V for 20 us, back to 0.2 V",
                            self.over_corners("overload", ["recover_hi_us"], positive=True), "us", "overload", "max"))
         add(self.stat_line("Overload recovery to 1 mV, from out at vss", "in 0 V for 20 us, back to 0.2 V",
@@ -442,18 +453,30 @@ class Datasheet:
         cases = {}
         for c in self.names:
             cases[c] = {}
-            step = self.curve_dir("step", c)
+            step = self.curve_dir("model", c)
             kick = self.spec_dir(self.signoff, "kick", c)
-            waves = [(step, f"step_{e}", f"settle_{e}_us") for e in ("rise", "fall")]
-            waves += [(kick, f"kick_{k}", f"kick_{k}_us") for k in ("hi_pre0", "hi_prevdd", "lo_pre0", "lo_prevdd")]
-            for d, case, printed_name in waves:
-                w = table(d / f"{case}.txt", ["time", "v(out)"])
-                cases[c][case] = (w["time"], w["v(out)"], 40e-6)
-                own = settle_time(w["time"], w["v(out)"], 40e-6, 1e-3)
+            edges = self.step_edges(c)
+            waves = [(step, f"step_{e}", n, edges[e]) for e, n in (("rise", "tran_settle_us"), ("fall", "tran_settle_fall_us"))]
+            waves += [(kick, f"kick_{k}", f"kick_{k}_us", None) for k in ("hi_pre0", "hi_prevdd", "lo_pre0", "lo_prevdd")]
+            for d, case, printed_name, wave in waves:
+                if wave is None:
+                    w = table(d / f"{case}.txt", ["time", "v(out)"])
+                    wave = (w["time"], w["v(out)"])
+                cases[c][case] = (wave[0], wave[1], 40e-6)
+                own = settle_time(wave[0], wave[1], 40e-6, 1e-3)
                 bench = figure(d, printed_name, positive=True)
                 if abs(own - bench) > 0.02 * bench + 0.02:
                     raise Missing(f"{d}: settle_time reads {own:.3f} us where the bench prints {bench:.3f} us")
         return cases
+
+    def step_edges(self, corner):
+        """The bench model's transistor step (up at 40 us, down at 80 us), each edge cut
+        out and set at 40 us, 35 us after it."""
+        w = table(self.curve_dir("model", corner) / "step_out.txt", ["time", "v(out)"])
+        t, v = w["time"], w["v(out)"]
+        rise = (t >= 30e-6) & (t <= 75e-6)
+        fall = t >= 70e-6
+        return {"rise": (t[rise], v[rise]), "fall": (t[fall] - 40e-6, v[fall])}
 
     def bands(self, corner):
         v = self.vdd[corner]
@@ -503,26 +526,26 @@ class Datasheet:
         return {c: table(self.curve_dir(bench, c) / name, cols) for c in PLOT_CORNERS}
 
     def plot_bode(self):
-        w = self.corners_of_curve("bode", "bode.txt", ["frequency", "bd_db", "bd_deg"])
+        w = self.corners_of_curve("clbw", "clbw_out0p8.txt", ["frequency", "cb_db", "cb_deg"])
         fig, (a1, a2) = new_figure(2)
         for c, d in w.items():
-            bw = figure(self.curve_dir("bode", c), "bw_khz", positive=True)
-            a1.semilogx(d["frequency"], d["bd_db"], label=f"{c}: -3 dB at {num(bw, 3)} kHz")
-            a2.semilogx(d["frequency"], d["bd_deg"])
+            bw = figure(self.curve_dir("clbw", c), "bw_out0p8_khz", positive=True)
+            a1.semilogx(d["frequency"], d["cb_db"], label=f"{c}: -3 dB at {num(bw, 3)} kHz")
+            a2.semilogx(d["frequency"], d["cb_deg"])
         a1.set_ylabel("gain (dB)")
         a1.set_ylim(-30, 16)
         a1.axhline(20 * math.log10(4) - 3, color="0.6", lw=0.8, ls=":")
         a2.set_ylabel("phase (deg)")
         a2.set_xlabel("frequency (Hz)")
         self.finish_pair(fig, a1, a2, "Closed loop, source to out, out 0.8 V, 10 kOhm source, 5 pF (extracted core)",
-                         "larch_closed_loop.png", "bode (run D)", "closed-loop response at out 0.8 V")
+                         "larch_closed_loop.png", "clbw (run E)", "closed-loop response at out 0.8 V")
 
     def plot_loop(self):
-        w = self.corners_of_curve("loopgain", "loopgain.txt", ["frequency", "lg_db", "lg_deg"])
+        w = self.corners_of_curve("loop", "loop_out0p8.txt", ["frequency", "lg_db", "lg_deg"])
         fig, (a1, a2) = new_figure(2)
         for c, d in w.items():
-            dd = self.curve_dir("loopgain", c)
-            pm, fc = figure(dd, "pm_deg"), figure(dd, "fc_khz", positive=True)
+            dd = self.curve_dir("loop", c)
+            pm, fc = figure(dd, "pm_out0p8_deg"), figure(dd, "fc_out0p8_khz", positive=True)
             a1.semilogx(d["frequency"], d["lg_db"], label=f"{c}: crossover {num(fc, 3)} kHz, margin {num(pm, 3)} deg")
             a2.semilogx(d["frequency"], d["lg_deg"])
         a1.axhline(0, color="0.6", lw=0.8, ls=":")
@@ -534,7 +557,7 @@ class Datasheet:
         a2.set_xlabel("frequency (Hz)")
         a2.set_xlim(1, 1e8)
         self.finish_pair(fig, a1, a2, "Loop gain T, Tian's break at out, out 0.8 V, 5 pF (extracted core)",
-                         "larch_loop_gain.png", "loopgain (run D)", "loop gain and phase at out 0.8 V")
+                         "larch_loop_gain.png", "loop (run E)", "loop gain and phase at out 0.8 V")
 
     def finish_pair(self, fig, a1, a2, title, name, run, what):
         """Magnitude over phase at the three plotted corners: title, legend, grid."""
@@ -547,15 +570,14 @@ class Datasheet:
     def plot_settling(self):
         fig, (a1, a2) = new_figure(2)
         for c in PLOT_CORNERS:
-            d = self.curve_dir("step", c)
+            edges = self.step_edges(c)
             for edge, ls in (("rise", "-"), ("fall", "--")):
-                w = table(d / f"step_{edge}.txt", ["time", "v(out)"])
-                t = (w["time"] - 40e-6) * 1e6
+                tw, vw = edges[edge]
+                t = (tw - 40e-6) * 1e6
                 keep = t >= -2
-                final = w["v(out)"][w["time"] >= w["time"][-1] - 5e-6].mean()
-                a1.plot(t[keep], w["v(out)"][keep], ls, lw=1, color=f"C{PLOT_CORNERS.index(c)}",
-                        label=f"{c} {edge}" if edge == "rise" else f"{c} fall")
-                a2.plot(t[keep], 1e3 * (w["v(out)"][keep] - final), ls, lw=1, color=f"C{PLOT_CORNERS.index(c)}")
+                final = vw[tw >= tw[-1] - 5e-6].mean()
+                a1.plot(t[keep], vw[keep], ls, lw=1, color=f"C{PLOT_CORNERS.index(c)}", label=f"{c} {edge}")
+                a2.plot(t[keep], 1e3 * (vw[keep] - final), ls, lw=1, color=f"C{PLOT_CORNERS.index(c)}")
         for y in (-1, 1):
             a2.axhline(y, color="0.5", lw=0.8, ls=":")
         a1.set_ylabel("out (V)")
@@ -567,7 +589,8 @@ class Datasheet:
         a1.legend(fontsize=7, ncol=3, loc="center right")
         for a in (a1, a2):
             a.grid(alpha=0.3)
-        self.finish(fig, "larch_settling.png", "step (run D)", "settling on both edges", "tt, ss_cold, ff_hot")
+        self.finish(fig, "larch_settling.png", "model's transistor step (run E)", "settling on both edges",
+                    "tt, ss_cold, ff_hot")
 
     def plot_noise(self):
         fig, (a1,) = new_figure(1)
@@ -636,7 +659,7 @@ class Datasheet:
         a1.set_title("Acquisition time against the error wanted, 5 pF (extracted core)", fontsize=9)
         a1.legend(fontsize=7)
         a1.grid(alpha=0.3, which="both")
-        self.finish(fig, "larch_acquisition.png", "step (run D), kick (run E)",
+        self.finish(fig, "larch_acquisition.png", "model's step and kick (run E)",
                     "acquisition time against the error band", "tt, ss_cold")
 
     def plot_gain_error(self):

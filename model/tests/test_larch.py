@@ -36,6 +36,14 @@ def test_slew_ramp_takes_dv_over_sr():
     assert larch.settling_time(t, v, 0.0, band=1e-3) == pytest.approx(0.999 / sr, rel=1e-4)
 
 
+def test_slew_20_80_of_a_ramp_both_edges():
+    sr = 0.5e6
+    t = np.linspace(0, 40e-6, 400001)
+    up = np.where(t < 10e-6, 0.0, np.minimum(sr * (t - 10e-6), 1.0))
+    assert larch.slew_20_80(t, up, 10e-6) == pytest.approx(sr, rel=1e-3)
+    assert larch.slew_20_80(t, 1 - up, 10e-6) == pytest.approx(sr, rel=1e-3)
+
+
 def test_settling_time_refuses_an_unsettled_end():
     t = np.linspace(0, 40e-6, 40001)
     ring = 1 + 5e-3 * np.sin(2 * np.pi * 4e5 * t)

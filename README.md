@@ -166,7 +166,7 @@ gates: CI does not run them, and their configurations (`sweeps/larch_crossings.t
 |---|---|
 | `ip/` | the netlists, one block a file, and the top |
 | `layout/` | `larch_core.tcl` (the Magic script that draws the core from the kit's generators), `drc_capm.py` (capm.10 alone), `plot_layout.py` (the layout PNG) |
-| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks; `benches/datasheet/` the datasheet's own decks (supply rejection, integrated noise, overload, swing, enable and disable timing, curves) |
+| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks; `benches/datasheet/` the datasheet's own decks (supply rejection, integrated noise, overload, swing, enable and disable timing) |
 | `model/` | `larch.py` (the model's equations, one function a quantity), `bench.py` (the command bench `model`: its block runs, parameters and figures), `records.py` (`make model-records`), `tests/` (pytest known answers) |
 | `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; a line of slope 4.02; garbled inputs that must fail); pytest that runs them and tests the record scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
 | `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows, the start-up and reference faults), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop row, the layout fault), `pending` |

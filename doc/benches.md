@@ -32,7 +32,7 @@ extracted.
 | startup | copy 1: en rises at 1 us; copy 2: supply ramps 0 to vdd in 10 us with en tied to it | t_ref_us: en's 50% to the last crossing of 90% of the final reference current (startup) | t_ramp_us, final currents, hand value, a VBP unit's current |
 | noise | .noise from the source to out, 1 to 100 kHz, 10 points a decade, at 0.2 V in | en_nv at 10 kHz, the source's own noise removed (noise, stretch) | gain, source and divider shares |
 | disabled | en held low, mean over 20 to 40 us of a transient | idd_na (disabled_current, stretch) | vdd - vbp, n1, V(R), vdd - ns, out |
-| model | command bench (model/bench.py): benches/model/blocks.sp (Tian's break at out 0.2, 0.3, 0.8, 1.3, 1.4 V, replica VBP units), large.sp (kit replicas of M1 and M6 swept, M1 and M3 .noise), step.sp (inp 0.075 to 0.325 V at 40 us and back at 80 us, as the settle bench) | settle_err_pct: 100 \|model - transistors\| / transistors on the rising step's settle time (model_settling); clbw_khz: the model's least -3 dB over out 0.2, 0.8, 1.4 V (project row model_bandwidth) | both settle times on both edges; the model's noise at 10 kHz, offset sigma and largest gain error; model_params.json in the run folder |
+| model | command bench (model/bench.py): benches/model/blocks.sp (Tian's break at out 0.2, 0.3, 0.8, 1.3, 1.4 V, replica VBP units), large.sp (kit replicas of M1 and M6 swept, M1 and M3 .noise), step.sp (inp 0.075 to 0.325 V at 40 us and back at 80 us, as the settle bench) | settle_err_pct: 100 \|model - transistors\| / transistors on the rising step's settle time (model_settling); clbw_khz: the model's least -3 dB over out 0.2, 0.8, 1.4 V (project row model_bandwidth) | both settle times on both edges, the transistors' 20% to 80% slew on each; the model's noise at 10 kHz, offset sigma and largest gain error; model_params.json in the run folder |
 | kick | the 5 pF pre-charged to 0 V or VDD, switched onto out at 1.3 V and 0.3 V at 40 us | kick_us: worst recovery to 1 mV of four cases (project row kick) | each case's time, out's excursion, X's lowest point |
 
 Figures that a bench cannot measure are not printed, so the row fails: a case without a
@@ -46,14 +46,15 @@ with `set enable_noisy_r` read before the deck.
 
 Run by `make datasheet` through `sweeps/larch_datasheet.toml` at the five corners, with the
 common conditions above; they hold no row and gate nothing. A case that cannot be measured
-prints -1 or no figure, and `scripts/datasheet.py` then refuses the figure. The kick bench of the
-sign-off also writes each case's out (`kick_*.txt`) for the acquisition table.
+prints -1 or no figure, and `scripts/datasheet.py` then refuses the figure. The sign-off's own
+benches write the other curves, in the sign-off run of `make datasheet`, with no printed figure
+changed: clbw writes `clbw_out*.txt` (gain and phase), loop `loop_out*.txt` (|T| and its phase),
+kick each case's out (`kick_*.txt`), and the bench model the transistors' step on both edges
+(`step_out.txt`) with its settling times and 20% to 80% slew rates (tran_settle_us,
+tran_settle_fall_us, tran_slew_rise_v_us, tran_slew_fall_v_us).
 
 | bench | stimulus | figures | written for the plots |
 |---|---|---|---|
-| bode | AC from the source, out 0.8 V, 1 Hz to 100 MHz | g0_db, bw_khz (first fall 3 dB below the 1 Hz gain), peak_db | bode.txt |
-| loopgain | the loop bench's break (inc/loopgain.inc) at out 0.8 V, 5 pF | t0_db, fc_khz, pm_deg | loopgain.txt |
-| step | inp 0.075 to 0.325 V at 40 us, then a second run 0.325 to 0.075 V (inc/settle.inc each) | settle_rise_us (the settle bench's figure), settle_fall_us, slew 20% to 80% on each edge | step_rise.txt, step_fall.txt |
 | psrr | AC on vdd, then on the source, at out 0.2, 0.8, 1.4 V; en on its own DC source | psrr at 1 kHz and 100 kHz, input-referred, each level and the least | psrr_out*.txt |
 | noise_band | .noise, 1 Hz to 100 MHz, 20 points a decade, out 0.8 V | out_noise_uv and amp_out_uv (source removed): ngspice's totals at out; only with the divider's noise audible | noise_band.txt |
 | overload | inp 0.2 V, then 0.6 V (out to vdd) or 0 V (out to vss) for 20 us, back to 0.2 V | recover_hi_us, recover_lo_us: last entry into 1 mV after the return | overload_*.txt |

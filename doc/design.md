@@ -336,7 +336,7 @@ VBP unit, node voltages from the core's labelled nets.
   with the bulk (the well) on t and the junctions among it; no run separates them.
 - Large-signal laws from kit replicas at the drawn sizes (benches/model/large.sp): M1's I(V_SG)
   at the tail's current, M6's I(V_GS) for 16 units; drain-current noise of M1 and M3 alone at
-  I_tail/2 (white floor and 1/f part).
+  the nominal I_tail/2, 1.25 uA (white floor and 1/f part).
 
 **Gain (section 5).**
 
