@@ -3,10 +3,16 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply and enable ----
 vdd  vdd 0   {vdd}
 ven  en  0   {vdd}
+
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
 
 * ---- sensor, AC ----
 .param lvl=0.2
@@ -14,13 +20,13 @@ vin  src 0   dc {lvl} ac 1  $ DC level set per case
 rs   src inp 10k          $ sensor source
 
 * ---- amplifier and load ----
-xdut vdd 0   en inp out larch
+xdut vdd 0   en g8 inp out larch
 cl   out 0   5p                $ ADC sampling capacitor
 
 * ---- starting guess, each level ----
 * Newton from here, no gmin stepping
-.nodeset v(xdut.vbp)={vdd-1.1} v(out)={4*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
-+ v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
+.nodeset v(xdut.vbp)={vdd-1.1} v(out)={gain*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
++ v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.cz2)={0.6 + g8 * (gain * lvl - 0.6)} v(xdut.xcore.vz)=1.2
 + v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 
 .control
@@ -30,13 +36,15 @@ set wr_singlescale
 * own plot for figures
 setplot new
 set cb_res = "$curplot"
-set cb_vin = ( 0.05 0.2 0.35 )
+* inputs for out 0.2, 0.8, 1.4 V
+set cb_out = ( 0.2 0.8 1.4 )
 set cb_tag = ( out0p2 out0p8 out1p4 )
 
 * ---- out at 0.2, 0.8, 1.4 V ----
 foreach cbk 1 2 3
   set cb_t = $cb_tag[$cbk]
-  alterparam lvl = $cb_vin[$cbk]
+  let cb_l = $cb_out[$cbk] / gn
+  alterparam lvl = $&cb_l
   reset
   ac dec 40 1 100meg
   set cb_ac = "$curplot"

@@ -3,17 +3,23 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply, enable low ----
 vdd  vdd 0   {vdd}
 ven  en  0   0
+
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
 
 * ---- sensor source ----
 vin  src 0   0.2
 rs   src inp 10k  $ sensor source
 
 * ---- amplifier and load ----
-xdut vdd 0   en inp out larch
+xdut vdd 0   en g8 inp out larch
 cl   out 0   5p                $ ADC sampling capacitor
 
 * ---- transient, not the op ----

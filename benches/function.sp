@@ -3,18 +3,24 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
 ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
-* ---- sensor, five levels ----
-vsig  sig 0   pwl(0 0.05 40u 0.05 40.1u 0.35 65u 0.35 65.1u 0.125 90u 0.125 90.1u 0.275
-+ 115u 0.275 115.1u 0.2 140u 0.2)
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
+
+* ---- sensor, five levels: out 0.2, 1.4, 0.5, 1.1, 0.8 V ----
+vsig  sig 0   pwl(0 {0.2 / gain} 40u {0.2 / gain} 40.1u {1.4 / gain} 65u {1.4 / gain} 65.1u {0.5 / gain}
++ 90u {0.5 / gain} 90.1u {1.1 / gain} 115u {1.1 / gain} 115.1u {0.8 / gain} 140u {0.8 / gain})
 rsrc  sig inp 10k                                                                        $ sensor source
 
 * ---- amplifier and load ----
-xdut  vdd 0   en inp out larch
+xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
@@ -36,12 +42,12 @@ meas tran fn_vin3 avg v(sig) from=88u to=90u
 meas tran fn_vin4 avg v(sig) from=113u to=115u
 meas tran fn_vin5 avg v(sig) from=138u to=140u
 
-* ---- level errors ----
-let err1_mv = 1e3 * (fn_out1 - 4 * fn_vin1)
-let err2_mv = 1e3 * (fn_out2 - 4 * fn_vin2)
-let err3_mv = 1e3 * (fn_out3 - 4 * fn_vin3)
-let err4_mv = 1e3 * (fn_out4 - 4 * fn_vin4)
-let err5_mv = 1e3 * (fn_out5 - 4 * fn_vin5)
+* ---- level errors, gain gn ----
+let err1_mv = 1e3 * (fn_out1 - gn * fn_vin1)
+let err2_mv = 1e3 * (fn_out2 - gn * fn_vin2)
+let err3_mv = 1e3 * (fn_out3 - gn * fn_vin3)
+let err4_mv = 1e3 * (fn_out4 - gn * fn_vin4)
+let err5_mv = 1e3 * (fn_out5 - gn * fn_vin5)
 print err1_mv err2_mv err3_mv err4_mv err5_mv
 let fn_err = vector(5)
 let fn_err[0] = err1_mv

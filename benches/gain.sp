@@ -3,18 +3,24 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
 ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
-* ---- sensor, five levels ----
-vsig  sig 0   pwl(0 0.05 40u 0.05 40.1u 0.125 65u 0.125 65.1u 0.2 90u 0.2 90.1u 0.275
-+ 115u 0.275 115.1u 0.35 140u 0.35)
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
+
+* ---- sensor, five levels: out 0.2 to 1.4 V ----
+vsig  sig 0   pwl(0 {0.2 / gain} 40u {0.2 / gain} 40.1u {0.5 / gain} 65u {0.5 / gain} 65.1u {0.8 / gain}
++ 90u {0.8 / gain} 90.1u {1.1 / gain} 115u {1.1 / gain} 115.1u {1.4 / gain} 140u {1.4 / gain})
 rsrc  sig inp 10k                                                                      $ sensor source
 
 * ---- amplifier and load ----
-xdut  vdd 0   en inp out larch
+xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
@@ -49,6 +55,7 @@ let fit_y[1] = gn_out2
 let fit_y[2] = gn_out3
 let fit_y[3] = gn_out4
 let fit_y[4] = gn_out5
+let fit_g = gn
 .include inc/fit.inc
 
 * ---- headroom, labelled nets only ----

@@ -3,19 +3,25 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
-.param lvl=0.325
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
+.param lvl=1.3
 .param prek=0
 
 * ---- supply and enable ----
 vdd  vdd 0   {vdd}
 ven  en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
+
 * ---- sensor source ----
-vsig sig 0   {lvl}  $ 0.325 or 0.075 V
+vsig sig 0   {lvl / gain}  $ out 1.3 or 0.3 V
 rsrc sig inp 10k    $ sensor source
 
 * ---- amplifier, pin load ----
-xdut vdd 0   en inp out larch
+xdut vdd 0   en g8 inp out larch
 cpin out 0   0.5p              $ pin and wire
 
 * ---- sampling gate, closes at 40 us ----
@@ -38,12 +44,13 @@ xpp  pre gpp adc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 .control
 set settle_quiet
 save out adc xdut.xcore.x
+print gn
 * curves for the datasheet
 set wr_vecnames
 set wr_singlescale
 
 * ---- case 1: 1.3 V, cap 0 V ----
-alterparam lvl=0.325
+alterparam lvl=1.3
 alterparam prek=0
 reset
 tran 20n 75u 0 20n
@@ -57,7 +64,7 @@ meas tran kick_hi_pre0_min_v min v(out) from=40u to=75u
 meas tran kick_hi_pre0_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
 * ---- case 2: 1.3 V, cap VDD ----
-alterparam lvl=0.325
+alterparam lvl=1.3
 alterparam prek=1
 reset
 tran 20n 75u 0 20n
@@ -71,7 +78,7 @@ meas tran kick_hi_prevdd_max_v max v(out) from=40u to=75u
 meas tran kick_hi_prevdd_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
 * ---- case 3: 0.3 V, cap 0 V ----
-alterparam lvl=0.075
+alterparam lvl=0.3
 alterparam prek=0
 reset
 tran 20n 75u 0 20n
@@ -85,7 +92,7 @@ meas tran kick_lo_pre0_min_v min v(out) from=40u to=75u
 meas tran kick_lo_pre0_xmin_v min v(xdut.xcore.x) from=40u to=75u
 
 * ---- case 4: 0.3 V, cap VDD ----
-alterparam lvl=0.075
+alterparam lvl=0.3
 alterparam prek=1
 reset
 tran 20n 75u 0 20n

@@ -3,20 +3,26 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply and enable ----
 vdd    vdd  0    {vdd}
 ven    en   0    {vdd}
 
+* ---- gain pin ----
+vg8    g8   0    {g8 * vdd}  $ high = gain 8
+
 * ---- sensor source ----
 .param lvl=0.2 cload=5p
-vin    src  0    dc {lvl}  $ out = 4 inp, set per case
+vin    src  0    dc {lvl}  $ out = gain inp, set per case
 rs     src  inp  10k     $ sensor source
 
 * ---- top's wiring, broken at out ----
 xbias  vdd  0    en vbp larch_bias
-xcore  vdd  0    inp fb lg_a vbp larch_core
-xfb    lg_b fb   0 larch_fb
+xcore  vdd  0    inp fb lg_a vbp g8 larch_core
+xfb    lg_b fb   g8 vdd 0 larch_fb
 cw_vbp vbp  0    30f                         $ top's wire loads
 cw_fb  fb   0    15f
 cw_out lg_a 0    25f
@@ -30,8 +36,9 @@ cl     lg_a 0    {cload}  $ 5 pF; 0.5 pF light cases
 
 * ---- starting guess, each level ----
 * Newton from here, no gmin stepping
-.nodeset v(vbp)={vdd-1.1} v(lg_a)={4*lvl} v(lg_b)={4*lvl} v(fb)={lvl} v(inp)={lvl}
+.nodeset v(vbp)={vdd-1.1} v(lg_a)={gain*lvl} v(lg_b)={gain*lvl} v(fb)={lvl} v(inp)={lvl}
 + v(xcore.t)={lvl+0.95} v(xcore.x)=0.6 v(xcore.cz)=0.6 v(xcore.vz)=1.2
++ v(xcore.cz2)={0.6 + g8 * (gain * lvl - 0.6)}
 + v(xbias.n1)=0.55 v(xbias.nr)=0.06
 
 .control
@@ -41,14 +48,16 @@ set wr_singlescale
 * own plot for figures
 setplot new
 set lb_res = "$curplot"
-let gbeta_db = 20 * log10(4)
-set lb_vin = ( 0.05 0.2 0.35 )
+let gbeta_db = 20 * log10(gn)
+* inputs for out 0.2, 0.8, 1.4 V
+set lb_out = ( 0.2 0.8 1.4 )
 set lb_tag = ( out0p2 out0p8 out1p4 )
 
 * ---- 5 pF, out at 0.2, 0.8, 1.4 V ----
 foreach lbk 1 2 3
   set lb_t = $lb_tag[$lbk]
-  alterparam lvl = $lb_vin[$lbk]
+  let lb_l = $lb_out[$lbk] / gn
+  alterparam lvl = $&lb_l
   alterparam cload = 5p
   reset
   op
@@ -91,7 +100,8 @@ end
 * ---- 0.5 pF, same levels ----
 foreach lbk 1 2 3
   set lb_t = $lb_tag[$lbk]
-  alterparam lvl = $lb_vin[$lbk]
+  let lb_l = $lb_out[$lbk] / gn
+  alterparam lvl = $&lb_l
   alterparam cload = 0.5p
   reset
   .include inc/loopgain.inc

@@ -3,22 +3,29 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
 ven   en  0   {vdd}
 
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
+
 * ---- sensor, mid-range ----
-vsig  sig 0   dc 0.2 ac 1  $ out 0.8 V
+vsig  sig 0   dc {0.8 / gain} ac 1  $ out 0.8 V
 rsrc  sig inp 10k          $ sensor source
 
 * ---- amplifier and load ----
-xdut  vdd 0   en inp out larch
+xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- starting guess, released ----
-.nodeset v(out)=0.8 v(xdut.fb)=0.2 v(inp)=0.2 v(xdut.vbp)={vdd-1.1}
-+ v(xdut.xcore.t)=1.15 v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
+.nodeset v(out)=0.8 v(xdut.fb)={0.8 / gain} v(inp)={0.8 / gain} v(xdut.vbp)={vdd-1.1}
++ v(xdut.xcore.t)={0.8 / gain + 0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
++ v(xdut.xcore.cz2)={0.6 + g8 * 0.2}
 + v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 .option itl1=400
 

@@ -3,17 +3,23 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
 ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
-* ---- sensor, two ends ----
-vsig  sig 0   pwl(0 0.05 40u 0.05 40.1u 0.35 70u 0.35)
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
+
+* ---- sensor, two ends: out 0.2 and 1.4 V ----
+vsig  sig 0   pwl(0 {0.2 / gain} 40u {0.2 / gain} 40.1u {1.4 / gain} 70u {1.4 / gain})
 rsrc  sig inp 10k                                       $ sensor source
 
 * ---- amplifier and load ----
-xdut  vdd 0   en inp out larch
+xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
@@ -36,6 +42,7 @@ let fit_x[0] = os_vin_lo
 let fit_x[1] = os_vin_hi
 let fit_y[0] = os_out_lo
 let fit_y[1] = os_out_hi
+let fit_g = gn
 .include inc/fit.inc
 .endc
 .end

@@ -3,13 +3,16 @@
 * ------------------------------------------------------------------
 .include ../ip/larch.spice
 .param vdd=1.8
+.param g8=0
+.param gain={4 + 4 * g8}
 
 * ---- copy 1: en rises at 1 us ----
 vdd   vdd  0        {vdd}
 ven   en   0        pwl(0 0 1u 0 1.05u {vdd})  $ 50 ns edge
-vin   src  0        0.2
+vin   src  0        {0.8 / gain}                 $ out 0.8 V
 rs    src  inp      10k                        $ sensor source
-xdut  vdd  0        en inp out larch
+vg8   g8   0        {g8 * vdd}                 $ gain pin, high = gain 8
+xdut  vdd  0        en g8 inp out larch
 cl    out  0        5p                         $ ADC sampling capacitor
 
 * ---- VBP unit on vbp ----
@@ -18,17 +21,18 @@ vpu   npu  0        {vdd/2}                                                     
 
 * ---- copy 2: supply ramp, en tied ----
 vdd2  vdd2 0        pwl(0 0 1u 0 11u {vdd})  $ 0 to vdd in 10 us
-vin2  src2 0        0.2
+vin2  src2 0        {0.8 / gain}                 $ out 0.8 V
 rs2   src2 inp2     10k                      $ sensor source
-xdut2 vdd2 0        vdd2 inp2 out2 larch
+eg82  g82  0        vdd2 0 {g8}                $ gain pin follows the supply
+xdut2 vdd2 0        vdd2 g82 inp2 out2 larch
 cl2   out2 0        5p                       $ ADC sampling capacitor
 
 * ---- replica of R, fed 0.5 uA ----
 irep  0    rp       0.5u
-xrp1  rp   rp1      0 sky130_fd_pr__res_high_po w=0.35 l=34.5  $ as in larch_bias
-xrp2  rp1  rp2      0 sky130_fd_pr__res_high_po w=0.35 l=34.5
-xrp3  rp2  rp3      0 sky130_fd_pr__res_high_po w=0.35 l=34.5
-xrp4  rp3  0        0 sky130_fd_pr__res_high_po w=0.35 l=34.5
+xrp1  rp   rp1      0 sky130_fd_pr__res_high_po w=0.35 l=38.45  $ as in larch_bias
+xrp2  rp1  rp2      0 sky130_fd_pr__res_high_po w=0.35 l=38.45
+xrp3  rp2  rp3      0 sky130_fd_pr__res_high_po w=0.35 l=38.45
+xrp4  rp3  0        0 sky130_fd_pr__res_high_po w=0.35 l=38.45
 
 * ---- temperature in kelvin ----
 btk   tk   0        v = temper + 273.15

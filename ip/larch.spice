@@ -5,12 +5,12 @@
 .include larch_core.spice
 .include larch_fb.spice
 
-.subckt larch vdd vss en inp out
+.subckt larch vdd vss en g8 inp out
 
 * ---- three blocks ----
 xbias vdd vss en vbp larch_bias  $ reference, start-up, enable
-xcore vdd vss inp fb out vbp larch_core  $ two-stage core, inm = fb
-xfb out fb vss larch_fb  $ fb = out / 4, with Cf
+xcore vdd vss inp fb out vbp g8 larch_core  $ two-stage core, inm = fb
+xfb out fb g8 vdd vss larch_fb  $ fb = out / 4 or out / 8, with Cf
 
 * ---- wire loads, estimated ----
 cw_vbp vbp vss 30f  $ vbp: ~150 um met1

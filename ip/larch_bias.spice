@@ -20,11 +20,11 @@ xm2f vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.
 xm2g vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ K unit
 xm2h vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ K unit
 
-* ---- R, 140 kOhm ----
-xr1 nr  nr1 vss sky130_fd_pr__res_high_po w=0.35 l=34.5  $ n U_T ln K / 0.5 uA
-xr2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=34.5  $ four segments, body at vss
-xr3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=34.5  $ 141 kOhm with heads
-xr4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=34.5  $ fourth segment
+* ---- R, 157 kOhm ----
+xr1 nr  nr1 vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ n U_T ln K / 0.45 uA: supply <= 16 uA at ff_hot
+xr2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ four segments, body at vss
+xr3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ 157 kOhm with heads
+xr4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ fourth segment
 
 * ---- start-up branch ----
 xsi  vbp ns  si  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ injector, long: vbp undershoot <= 0.16 V

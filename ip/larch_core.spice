@@ -4,35 +4,42 @@
 * sizing: larch design, sections 2 to 4
 * matched pairs: separate instances
 
-.subckt larch_core vdd vss inp inm out vbp
+.subckt larch_core vdd vss inp inm out vbp g8
 
 * ---- tail current ----
-xm5  t   vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=5  m=5   $ 5 VBP units: 2.5 uA
+xm5  t   vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=5  m=5   $ 5 VBP units: 2.25 uA
 
 * ---- input pair ----
 xm1  x   inp t   t   sky130_fd_pr__pfet_01v8     w=80   l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1 mult=1  m=1   $ 80 um^2: sigma(dVT) 0.66 mV; L = 1: VSG ~0.9 V
 xm2  m   inm t   t   sky130_fd_pr__pfet_01v8     w=80   l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1 mult=1  m=1   $ as M1: gm/Id 17.6
 
 * ---- NMOS mirror ----
-xm3  m   m   vss vss sky130_fd_pr__nfet_01v8     w=9    l=7 ad=2.61 as=2.61 pd=18.58  ps=18.58  nf=1 mult=1  m=1   $ 63 um^2: sigma(dVT) 0.42 mV
-xm4  x   m   vss vss sky130_fd_pr__nfet_01v8     w=9    l=7 ad=2.61 as=2.61 pd=18.58  ps=18.58  nf=1 mult=1  m=1   $ density: VGS3 = VGS6, pole 4.7 MHz
+xm3  m   m   vss vss sky130_fd_pr__nfet_01v8     w=12.7 l=9.9 ad=3.68 as=3.68 pd=25.98  ps=25.98  nf=1 mult=1  m=1   $ 126 um^2: flicker -3 dB, sigma(dVT) 0.30 mV
+xm4  x   m   vss vss sky130_fd_pr__nfet_01v8     w=12.7 l=9.9 ad=3.68 as=3.68 pd=25.98  ps=25.98  nf=1 mult=1  m=1   $ W/L as 9/7: VGS3 = VGS6, pole 2.4 MHz
 
 * ---- second stage ----
 xm6  out x   vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=16 m=16  $ 16 units of M6r: gm6 161 uS, gate 0.32 pF
-xm7  out vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=17 m=17  $ 17 VBP units, 8.5 uA: rising slew rule
+xm7  out vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=17 m=17  $ 17 VBP units, 7.65 uA: rising slew rule
 
 * ---- Miller compensation ----
-xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ Cc 3.30 pF: four units
-xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ top plate on cz
-xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ bottom plate on out
-xcc4 cz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20.35 mult=1 m=1  $ under 30 um a side
+xcc1 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ Cc 2.00 pF: four units of 0.50 pF
+xcc2 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ top plate on cz, bottom on out
+xcc3 cz2 out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ switched pair: Cc/2 at gain 8
+xcc4 cz2 out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ beta gm1 / Cc the same at both gains
 xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.9 l=2 ad=3.74 as=3.74 pd=26.38  ps=26.38  nf=1 mult=1  m=1   $ 3.2 x Mzr pair, triode: Rz gm6 2.2
 
 * ---- nulling bias ----
-xmiz vz  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=2  m=2   $ two VBP units: Iz 1 uA
+xmiz vz  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=2  m=2   $ two VBP units: Iz 0.9 uA
 xmzr1 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ Mz's length, gm/Id 20; lvt: VZ 1.19 V
 xmzr2 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit: mismatch / sqrt 2
 xm6r1 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at 0.5 uA: VGS(M6r) = V(X)
 xm6r2 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
+
+* ---- gain 8: Cc halved ----
+xsw  cz2 g8b cz  vss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=1  m=1   $ on at gain 4: 0.4 kOhm at ss_cold, Rz + Ron/4
+xtn  cz2 g8  out vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ gate to out at gain 8: no charge held
+xtp  cz2 g8b out vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ pfet half: out up to vdd
+xi1  g8b g8  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ g8 inverter, minimum width
+xi2  g8b g8  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ l = 0.5
 
 .ends larch_core

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------
 .include ../../ip/larch.spice
 .param vdd=1.8
+.param g8=0
 
 * ---- enable, one source for both copies ----
 ven   en   0    pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us, 100 ns edge
@@ -11,14 +12,15 @@ ven   en   0    pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us, 100 ns edge
 vdd1  vdd1 0    {vdd}               $ own supply: own current
 vsg1  sg1  0    0.05
 rs1   sg1  inp1 10k                 $ sensor source
-xdut1 vdd1 0    en inp1 out1 larch
+vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
+xdut1 vdd1 0    en g8 inp1 out1 larch
 cl1   out1 0    5p                  $ ADC sampling capacitor
 
 * ---- copy 2: inp 0.35 V, out 1.4 V ----
 vdd2  vdd2 0    {vdd}               $ own supply: own current
 vsg2  sg2  0    0.35
 rs2   sg2  inp2 10k                 $ sensor source
-xdut2 vdd2 0    en inp2 out2 larch
+xdut2 vdd2 0    en g8 inp2 out2 larch
 cl2   out2 0    5p                  $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----

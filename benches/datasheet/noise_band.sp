@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------
 .include ../../ip/larch.spice
 .param vdd=1.8
+.param g8=0
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
@@ -13,7 +14,8 @@ vsig  sig 0   dc 0.2 ac 1  $ out 0.8 V
 rsrc  sig inp 10k          $ sensor source
 
 * ---- amplifier and load ----
-xdut  vdd 0   en inp out larch
+vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
+xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- starting guess, released ----

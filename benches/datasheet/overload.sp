@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------
 .include ../../ip/larch.spice
 .param vdd=1.8
+.param g8=0
 .param ovl=0.6
 
 * ---- supply and enable ----
@@ -14,7 +15,8 @@ vsig  sig 0   pwl(0 0.2 40u 0.2 40.1u {ovl} 60u {ovl} 60.1u 0.2)  $ 100 ns edges
 rsrc  sig inp 10k                                                 $ sensor source
 
 * ---- amplifier and load ----
-xdut  vdd 0   en inp out larch
+vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
+xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----

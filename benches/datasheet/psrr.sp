@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------
 .include ../../ip/larch.spice
 .param vdd=1.8
+.param g8=0
 
 * ---- supply, AC set per run ----
 vdd  vdd 0   dc {vdd} ac 0
@@ -14,7 +15,8 @@ vin  src 0   dc {lvl} ac 1  $ DC level set per case
 rs   src inp 10k            $ sensor source
 
 * ---- amplifier and load ----
-xdut vdd 0   en inp out larch
+vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
+xdut vdd 0   en g8 inp out larch
 cl   out 0   5p                $ ADC sampling capacitor
 
 * ---- starting guess, each level ----

@@ -1,10 +1,11 @@
 * ------------------------------------------------------------------
-* fit.inc  endpoint fit of a gain-of-four transfer
+* fit.inc  endpoint fit of a gain-of-four or -eight transfer
 * ------------------------------------------------------------------
 * control lines, inside .control
 * reads: fit_x, fit_y (V, in input order)
+* reads: fit_g, the nominal gain
 * prints: fit_slope, fit_intercept, fit_inl_mv
-* prints: gain_error_pct, vos_mv
+* prints: gain_error_pct, gain_dev_pct, vos_mv
 * leaves: fit_ok (1 when printed)
 let fit_ok = 0
 let fit_n = length(fit_y)
@@ -21,8 +22,10 @@ else
     let fit_intercept = fit_y[0] - fit_slope * fit_x[0]
     * INL at the output
     let fit_inl_mv = 1e3 * vecmax(abs(fit_y - fit_slope * fit_x - fit_intercept))
-    let gain_error_pct = 100 * abs(fit_slope / 4 - 1)
-    print fit_slope fit_intercept fit_inl_mv gain_error_pct
+    * signed: mismatch statistics
+    let gain_dev_pct = 100 * (fit_slope / fit_g - 1)
+    let gain_error_pct = abs(gain_dev_pct)
+    print fit_slope fit_intercept fit_inl_mv gain_error_pct gain_dev_pct
     if abs(fit_slope) < 0.1
       echo "fit: the slope is under 0.1, so the offset is not meaningful; no vos_mv"
     else

@@ -5,9 +5,10 @@
 .include @HEADER@
 .include @NETLIST@
 
-* ---- supply and enable ----
+* ---- supply, enable, gain pin ----
 vdd    vdd  0    {vdd}
 ven    en   0    {vdd}
+vg8    g8   0    0        $ gain 4
 
 * ---- sensor source ----
 .param lvl=0.2
@@ -16,8 +17,8 @@ rs     src  inp  10k     $ sensor source
 
 * ---- top's wiring, broken at out ----
 xbias  vdd  0    en vbp larch_bias
-xcore  vdd  0    inp fb lg_a vbp larch_core
-xfb    lg_b fb   0 larch_fb
+xcore  vdd  0    inp fb lg_a vbp g8 larch_core
+xfb    lg_b fb   g8 vdd 0 larch_fb
 cw_vbp vbp  0    30f                         $ top's wire loads
 cw_fb  fb   0    15f
 cw_out lg_a 0    25f

@@ -8,6 +8,7 @@
 * ---- supply and enable ----
 vdd    vdd  0    {vdd}
 ven    en   0    pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
+vg8    g8   0    0                         $ gain 4
 
 * ---- sensor: up at 40 us, down at 80 us ----
 vsig   sig  0    pwl(0 0.075 40u 0.075 40.1u 0.325 80u 0.325 80.1u 0.075)  $ 100 ns edges
@@ -15,8 +16,8 @@ rsrc   sig  inp  10k                       $ sensor source
 
 * ---- top's wiring ----
 xbias  vdd  0    en vbp larch_bias
-xcore  vdd  0    inp fb out vbp larch_core
-xfb    out  fb   0 larch_fb
+xcore  vdd  0    inp fb out vbp g8 larch_core
+xfb    out  fb   g8 vdd 0 larch_fb
 cw_vbp vbp  0    30f                       $ top's wire loads
 cw_fb  fb   0    15f
 cw_out out  0    25f

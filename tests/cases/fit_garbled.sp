@@ -16,6 +16,7 @@ let fit_x[2] = 0.2
 let fit_y[0] = 0.81
 let fit_y[1] = 0.81
 let fit_y[2] = 0.81
+let fit_g = 4
 .include ../../benches/inc/fit.inc
 .endc
 .end

@@ -10,6 +10,7 @@ rnone none 0 1k
 op
 let fit_y = vector(1)
 let fit_y[0] = 0.81
+let fit_g = 4
 .include ../../benches/inc/fit.inc
 .endc
 .end

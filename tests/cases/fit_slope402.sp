@@ -19,6 +19,7 @@ let fit_x[2] = 0.35
 let fit_y[0] = 4.02 * (0.05 + 0.003)
 let fit_y[1] = 4.02 * (0.2 + 0.003) + 0.0008
 let fit_y[2] = 4.02 * (0.35 + 0.003)
+let fit_g = 4
 .include ../../benches/inc/fit.inc
 .endc
 .end
