@@ -103,6 +103,12 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    devices (design review R10). Fix: the headroom margins come from labelled node voltages (t,
    x, out against vdd) with one fixed 0.1 V allowance; no bench reads a device of the core by
    name.
+25. **Via stack of cz too near the out spine's wide metal 3 (met3.3d).** Magic DRC of the first
+   gain-8 build gave 4 markers at cz's via stack. Cause: the new floorplan put the stack at
+   x = 114.9, y = 13.6, level with the left column's neck. There its met3 stood 0.35 um from the
+   out spine, which merges with the left column's bottom plates into met3 wider than 3 um, and
+   the rule asks 0.4 um. Fix: the stack moved 0.15 um left, to x = 114.75. It now stands 0.5 um
+   from the spine and 2.16 um from the MIM (capm.11).
 
 ## Model (model/, bench `model`)
 

@@ -1,25 +1,27 @@
 # larch — core layout
 
-The drawn amplifier core `larch_core` (SKY130, 1.8 V devices): one Magic script,
-`layout/larch_core.tcl`, places the kit's device generators and writes every wire. `make layout`
-builds `build/layout/larch_core.gds` and its `.mag` cells from source; nothing built is
-committed but the PNG below.
+The drawn amplifier core `larch_core` (SKY130, 1.8 V devices), with both gain settings: one Magic
+script, `layout/larch_core.tcl`, places the kit's device generators and writes every wire.
+`make layout` builds `build/layout/larch_core.gds` and its `.mag` cells from source; nothing built
+is committed but the PNG below.
 
 ## Summary
 
-Figures from `signoff run signoff/larch_core.toml -j 2` (2026-12-25, SIGNOFF PASS; the layout
-with the nulling bias of two units) unless a line names another run.
+Figures from `signoff run signoff/larch_core.toml -j 2` (2026-12-25, SIGNOFF PASS; the gain-8
+drawing: Cc of four 20 x 12.26 um units, xsw, the transmission gate and the g8 inverter) unless a
+line names another run.
 
 | item | value | source |
 |---|---|---|
-| cell size | 162.2 x 44.9 um | GDS bounding box |
-| area | 7277 um^2 (reported, no limit) | figure larch_core.area_um2, goal with no bound |
+| cell size | 181.3 x 34.6 um | GDS bounding box |
+| area | 6266 um^2 (reported, no limit) | figure larch_core.area_um2, goal with no bound |
 | DRC, KLayout deck (sky130A_mr.drc) | 0 violations | drc check |
 | DRC, Magic drc(full) | 0 violations | drc check |
-| capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers | `make drc-capm` (stand-in, below) |
-| LVS against ip/larch_core.spice | match: 17 devices, 6 ports | lvs check (netgen) |
-| wiring capacitance, all nets | 552.6 fF | pex check, figure larch_core.wiring_fF |
-| loop phase margin, 5 pF, extracted core | 72.7 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core |
+| capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers (4 capm shapes, 16 edges) | `make drc-capm` (stand-in, below) |
+| LVS against ip/larch_core.spice | match: 22 devices, 7 ports | lvs check (netgen) |
+| wiring capacitance, all nets | 518.3 fF | pex check, figure larch_core.wiring_fF |
+| loop phase margin, gain 4, 5 pF, extracted core | 91.3 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core |
+| loop phase margin, gain 8, 5 pF, extracted core | 86.6 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core_g8 |
 | planted layout fault | caught by LVS | faults check |
 
 Not run: antenna rules (the sign-off notes that it does not run them), density rules (run only on
@@ -27,98 +29,162 @@ a finished tile), a LEF view (none is handed over).
 
 ## Floorplan
 
-Rows from the bottom, x and y in um from the cell's origin.
+Rows from the bottom, x and y in um from the cell's origin. The mirror block grows to the left of
+the origin, so x is negative there.
 
 | band | y | x | contents |
 |---|---|---|---|
-| vss rail | 0 to 0.45 | 0.5 to 114.2 | p tap, li, met1 |
-| row 1, NMOS | 1.2 up | 1.0 to 113.9 | mirror block (1.0 to 46.2), M6 row (47.2 to 103.9), Mz (104.9 to 107.5), Mzr units (108.5 to 113.9) |
-| row 2, input pair | 7.8 to 17.8 | 23.7 to 48.3 | M1/M2 with end dummies; n-well on t, 22.5 to 49.5 by 7.0 to 18.9, n taps both sides |
-| row 3, VBP units | 21.0 to 31.0 | 37.2 to 111.0 | 26 units of 10/2; n-well on vdd, 36.8 to 111.5 by 20.3 to 32.45 |
-| vdd rail | 31.5 to 32.2 | 37.0 to 111.3 | n tap, li, met1 |
-| Cc | 0 to 42.7 | 117.7 to 162.6 | 2 x 2 MIM units beside the rows; MIM edges from x = 117.9 |
+| vss rail | 0 to 0.45 | -16.4 to 138.2 | p tap, li, met1; it ends in a p-tap column in Cc's gap (x 137.8 to 138.2, up to y 27.5) |
+| row 1, NMOS | 1.0 up | -16.4 to 113.9 | mirror block (-16.4 to 46.2), M6 row (47.2 to 103.9), Mz (104.9 to 107.5), Mzr units (108.5 to 113.9) |
+| row 2, input pair | 9.8 to 19.8 | 23.7 to 48.3 | M1/M2 with end dummies; n-well on t, 22.5 to 49.5 by 9.0 to 20.9, n taps both sides |
+| row 3, VBP units | 23.0 to 33.0 | 37.2 to 111.0 | 26 units of 10/2; n-well on vdd, 36.8 to 111.5 by 22.3 to 34.45 |
+| vdd rail | 33.5 to 34.2 | 37.0 to 146.0 | n tap, li, met1; its n-well goes on above Cc to x 146.2 (from y 33.0) |
+| Cc | 1.27 to 28.93 | 115.5 to 164.8 | four MIM units in two columns; MIM edges at x 117.16 to 137.16 and 143.16 to 163.16, y 1.47 to 13.73 and 15.47 to 27.73 |
+| Cc's gap | 1.47 to 27.73 | 137.16 to 143.16 | xsw (diffusion y 2.0 to 12.0) and its via stacks, the vss tap column, the g8b wire |
+| switch row | 29.2 to 30.5 | 138.5 to 144.5 | xi2 and xtn (nfet), xtp and xi1 (pfet, in an n-well joined to the rail's), above Cc |
 
-Mz (12.9 um tall) rises out of row 1 into the free space right of the pair. The space between
-the pair and Mz (about x 50 to 100, y 4 to 20) holds only wires.
+The mirror (12.7/9.9 a side) is 62.6 um long. Its right end stays at x = 46.2 and it grows to
+the left. Rows 2 and 3 sit 2 um higher than in the gain-4 drawing, clear of the mirror's gate
+strap (y 7.8). Mz (12.9 um tall) rises out of row 1 into the free space right of the pair. The
+space between the pair and Mz (about x 50 to 100, y 4 to 22) holds only wires.
+
+Cc's left column holds xcc1 (lower) and xcc2 (upper), on cz. They are flipped, so that their
+bottom-plate contacts face the out spine. The right column holds xcc3 and xcc4, on cz2. Each
+column's units stand 14 um apart, and the 6 um gap between the columns holds xsw. There, each of
+its two source/drain strips is 2.8 um from its own column's top plates.
 
 Metal use: met1 for device straps and the rails, met2 for buses along the rows, met3 for risers
-between rows and the out spine, met3/met4 for Cc alone.
+between rows and the out spine, met3/met4 for Cc and the via stacks of its switches.
 
 ## Device arrangement
 
 | device | schematic | drawn as | generator | arrangement |
 |---|---|---|---|---|
-| M3/M4 | nfet_01v8 9/7 each | 4 fingers of 4.5/7 on shared diffusion, ABBA (M3 outer, M4 inner), common source | nfet_01v8, nf 4 | a 4.5/7 dummy at each end (gate, drain, source on vss); one gate strap on m |
+| M3/M4 | nfet_01v8 12.7/9.9 each | 4 fingers of 6.35/9.9 on shared diffusion, ABBA (M3 outer, M4 inner), common source | nfet_01v8, nf 4 | a 6.35/9.9 dummy at each end (gate, drain, source on vss); one gate strap on m |
 | M6 | nfet_01v8 2/2, m = 16 | 16 units of 2/2 | nfet_01v8 | one row of 20 slots: dummy, 8 M6, M6r x 2, 8 M6, dummy |
 | M6r | two nfet_01v8 2/2 | two units | the same cell | slots 9 and 10, the middle of M6's row |
 | Mz | nfet_01v8_lvt 12.9/2 | one finger at 12.9/2 | nfet_01v8_lvt | beside M6's row, bottom-aligned with it |
 | Mzr | two nfet_01v8_lvt 2/2 | two units of 2/2 | nfet_01v8_lvt | beside Mz, on M6's row axis |
 | M1/M2 | pfet_01v8 80/1 each | 16 fingers of 10/1 on shared diffusion, ABBA ABBA ABBA ABBA (A = M1, B = M2) | pfet_01v8, nf 16 | common centroid (both at finger 7.5); a 10/1 dummy at each end on t |
 | M5, M7, Miz | pfet_01v8 10/2, m = 5, 17, 2 | 24 units of 10/2 | pfet_01v8 | one row, same orientation (drain left): dummy, M5 x 5, M7 x 17, Miz x 2, dummy |
-| Cc | 4 x cap_mim_m3_1 20 x 20.35 | 2 x 2 units | cap_mim_m3_1, nx 2 ny 2 | top plates (c0) on cz joined on met4; bottom plates (c1) on out joined on met3 |
+| Cc | 4 x cap_mim_m3_1 20 x 12.26 | 4 units | cap_mim_m3_1, one unit a cell | xcc1, xcc2 (top plates on cz) left, flipped; xcc3, xcc4 (top plates on cz2) right; bottom plates on out |
+| xsw | nfet_01v8 10/0.5 | one finger of 10/0.5 | nfet_01v8 | in Cc's gap, upright: the cz strip faces the left column, the cz2 strip the right one; gate contact above |
+| xtn, xtp | nfet_01v8, pfet_01v8 0.42/0.5 | one device each | nfet_01v8, pfet_01v8 | switch row, side by side; out on the outer strips, cz2 on the inner ones |
+| xi2, xi1 | nfet_01v8, pfet_01v8 0.42/0.5 | one device each | nfet_01v8, pfet_01v8 | the switch row's ends: xi2 left of xtn, xi1 right of xtp |
 
 Sizes follow the schematic and the kit's width bins. Mz and Mzr keep their schematic widths
-(design review R15). The mirror's fingers (4.5 um) sit in another width bin than a 9 um finger.
-A kit DC sweep at tt, 1.25 uA, VDS = 0.6 V, shows VGS 4.3 mV higher for two 4.5/7 fingers than
-for one 9/7 device. Both halves of the mirror move alike, so it does not reach the input offset
-(the offset row in the README's results: 3.07 mV on the extracted core).
+(design review R15). The mirror's fingers (6.35 um) may fall in another width bin than one
+12.7 um device. A kit DC sweep (plain ngspice, tt, 27 C, 1.125 uA a side, VDS = 0.6 V) gives VGS
+1.4 mV higher for two 6.35/9.9 fingers than for one 12.7/9.9 device. Both halves of the mirror
+move alike, so this does not reach the input offset. The offset was not rerun on this drawing.
 
 Every dummy has gate, drain and source on one net (vss in row 1, t in row 2, vdd in row 3), so
-LVS drops it as a shorted dummy. Taps: one vss net (the p-tap rail); the pair's n-well ties to t
-through two vertical n-tap strips; row 3's n-well ties to vdd through the top rail.
+LVS drops it as a shorted dummy. Taps: one vss net, the p-tap rail and its column in Cc's gap,
+which ties xsw's, xtn's and xi2's substrate. The pair's n-well ties to t through two vertical
+n-tap strips. Row 3's n-well and the switch row's n-well (the bodies of xtp and xi1) tie to vdd
+through the top rail.
 
 ## Nets
 
 Labels on metal in the top cell. Ports, in the schematic's order: vdd (met1 rail), vss (met1
 rail), inp (met2 bus on M1's gates), inm (met2 bus on M2's gates), out (met3 spine beside Cc), vbp
-(met2 bus on row 3's gates). Inner nets that benches probe: t (met2 track of the pair's
-sources), x (met2 bus), cz (met2 track from Mz to Cc), vz (met3 riser from Miz to Mz and Mzr).
-m and r6 are labelled too. `build/extracted/larch_core.spice` (`signoff extract
-signoff/larch_core.toml larch_core`) keeps the port order vdd vss inp inm out vbp and names x, cz,
-vz, t, m and r6.
+(met2 bus on row 3's gates), g8 (met1 gate wire of the switch row). Inner nets that benches probe:
+t (met2 track of the pair's sources), x (met2 bus), cz (met2 track from Mz to Cc), cz2 (met2 of
+xsw's cz2 via stacks), vz (met3 riser from Miz to Mz and Mzr). m and r6 are labelled too.
+`build/extracted/larch_core.spice` (`signoff extract signoff/larch_core.toml larch_core`) keeps
+the port order vdd vss inp inm out vbp g8 and names x, cz, cz2, vz, t, m and r6.
 
 Routing:
-- x: one met2 bus at y = 3.475 from M4's drain (mirror centre) over M6's gates to Mz's drain,
-  79 um long, plus a met3 riser (12 um) to the pair's drain track (21 um).
+- x: one met2 bus at y = 3.475 from M4's drain (mirror centre, x = 14.9) over M6's gates to Mz's
+  drain, 90 um long, plus a met3 riser (14 um) to the pair's drain track (21 um).
 - m: the mirror's gate strap on met1, and a met3 riser to the pair's m track.
 - t: the pair's source track on met2, and a met3 riser to the M5 drains.
-- out: M6 and M7 drain tracks on met2, joined by a met3 spine at x = 115.7 that also reaches
-  Cc's bottom plates.
-- cz: a met2 track from Mz's source to a via stack at x = 114.6, then met4 onto the top plates.
+- out: M6 and M7 drain tracks on met2, joined by a met3 spine at x = 115.7 that runs on the left
+  column's bottom plates. Each column's two bottom plates are joined by met3 across the gap
+  between its units (its neck), and the two columns by a met3 bar over the top of the gap. The
+  transmission gate's out strips reach that bar on met3.
+- cz: a met2 track at y = 13.6 from Mz's source to a via stack at x = 114.75, then met4 over the
+  spine, between the left column's bottom-plate contacts, onto both left top plates (about 5 um
+  of met4 from the stack to the plates). xsw's cz strip: via1 at seven points, met2, seven via2/via3
+  stacks 0.6 um left of it, then 2.2 um of met4 onto the lower left top plate.
+- cz2: xsw's cz2 strip the same way, mirrored, onto the lower right top plate; the two right top
+  plates are joined by met4 across the neck. The transmission gate's cz2 strips join on met1,
+  then met2, a via stack above the switch row, and met4 down onto the upper right top plate.
+- g8: one met1 wire on the gate contacts of xi2, xtn and xi1.
+- g8b: a met1 wire under the switch row (the drains of xi2 and xi1, xtp's gate), and a met1 wire
+  down the middle of Cc's gap to xsw's gate contact (17 um).
 - vz: a met3 riser at x = 108.05 from the Miz drains to the gates of Mz and both Mzr units.
 - r6: a met2 track under row 1 from the M6r drains to the Mzr sources.
 
 ## Extraction
 
 Capacitance only (`parasitics = "c"`, Magic). Wiring capacitance per net, each net's sum over
-its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 2026-12-25): out
-255 fF, vss 232, vdd 180, cz 161, t 80, vbp 62, x 47, m 28, inp 18, inm 18, vz 15, r6 11 fF.
+its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 2026-12-25):
+vss 247 fF, vdd 193, out 192, t 80, vbp 62, cz 59, cz2 56, x 49, m 33, inp 18, inm 18, vz 15,
+r6 11, g8b 4.2, g8 1.5 fF.
 
-- x carries 47 fF. The schematic's estimated load was 10 fF, and it is deleted now. The largest
-  parts go to vss (20 fF), t (10 fF), out (6 fF) and inp (5 fF). Most of them are where the
-  pair's drain track crosses the pair.
-- Of cz's 161 fF, 153 fF lie between cz and out, in parallel with Cc (+4.6%). A separate Magic
-  extraction of one generator unit of 20 x 20.35 um alone (`ext2spice cthresh 0`) gives 36.5 fF
-  between its plates beside the MIM device, so the four units account for 146 fF of it. The
-  kit's MIM model carries its own perimeter term too, so part of this may be counted twice. It
-  is kept as extracted: the sign-off simulates this netlist.
+- Of cz's 59 fF, 48.3 fF lie between cz and out, in parallel with xcc1 and xcc2 (1.0 pF, +4.8%).
+  Of cz2's 56 fF, 48.2 fF lie between cz2 and out, beside xcc3 and xcc4. A separate Magic
+  extraction of one generator unit of 20 x 12.26 um alone (`ext2spice cthresh 0`) gives 22.1 fF
+  between its plates beside the MIM device. The two units of each pair then account for 44 fF.
+  The kit's MIM model carries its own perimeter term too, so part of this may be counted twice.
+  It is kept as extracted, because the sign-off simulates this netlist.
+- cz to cz2: 2.8 fF, across xsw. cz to vss: 5.3 fF.
+- x carries 49 fF. The largest parts go to vss (21 fF), t (10 fF), out (6 fF) and inp (5 fF).
 
 ## Results on the extracted core
 
-The core's own row, `signoff run signoff/larch_core.toml -j 2` (2026-12-25). Loop bench, out at
+The core's own rows, `signoff run signoff/larch_core.toml -j 2` (2026-12-25). Loop bench, out at
 0.2, 0.8 and 1.4 V, 5 pF, extracted core with larch_bias and larch_fb as schematics:
 
-| corner | phase margin, worst (deg) | crossover (kHz) | Rz gm6 |
-|---|---|---|---|
-| tt | 74.3 | 234.4 to 236.4 | 1.92 to 2.47 |
-| ss_cold | 74.8 | 177.7 to 179.3 | 1.59 to 2.21 |
-| ss_hot | 74.4 | 198.5 to 201.3 | 1.97 to 2.49 |
-| ff_cold | 72.7 | 301.5 to 302.9 | 1.77 to 2.38 |
-| ff_hot | 72.8 | 321.2 to 327.3 | 2.18 to 2.67 |
+| corner | gain | phase margin, worst (deg) | crossover (kHz) | Rz gm6 |
+|---|---|---|---|---|
+| tt | 4 | 95.9 | 334.4 to 339.4 | 1.92 to 2.50 |
+| tt | 8 | 91.3 | 353.4 to 363.5 | 1.86 to 2.42 |
+| ss_cold | 4 | 96.4 | 244.0 to 246.9 | 1.58 to 2.24 |
+| ss_cold | 8 | 92.9 | 258.5 to 262.2 | 1.54 to 2.17 |
+| ss_hot | 4 | 100.6 | 290.1 to 297.7 | 1.96 to 2.51 |
+| ss_hot | 8 | 95.0 | 306.8 to 321.3 | 1.91 to 2.44 |
+| ff_cold | 4 | 91.3 | 438.3 to 441.2 | 1.77 to 2.43 |
+| ff_cold | 8 | 86.6 | 468.3 to 477.0 | 1.71 to 2.34 |
+| ff_hot | 4 | 93.7 | 482.2 to 496.7 | 2.18 to 2.71 |
+| ff_hot | 8 | 87.2 | 512.8 to 539.6 | 2.12 to 2.62 |
 
-Every row of `signoff/larch.toml` on the extracted core, beside the schematic, is in the README's
-results (`signoff run signoff/larch.toml`, 2026-12-25). Cc's extra 153 fF and the wiring on x
-lower the crossover by about 4% and move the margin by about 0.2 deg; Rz gm6 moves by under 0.3%.
+The whole amplifier at the two cold corners, both gains, on the extracted core beside the
+schematic: `signoff sim signoff/larch.toml loop clbw settle kick --corner C --at g8=0,1 -j 2`,
+without and with `--schematic` (2026-12-25). Figures in the benches' units; the change is that of
+the extracted core against the schematic.
+
+| figure | corner | gain 4: extracted | schematic | change | gain 8: extracted | schematic | change |
+|---|---|---|---|---|---|---|---|
+| phase margin, 5 pF (deg) | ss_cold | 96.37 | 98.09 | -1.7 deg | 92.88 | 94.01 | -1.1 deg |
+| | ff_cold | 91.29 | 92.79 | -1.5 deg | 86.56 | 87.19 | -0.6 deg |
+| phase margin, 0.5 pF (deg) | ss_cold | 100.67 | 102.64 | -2.0 deg | 98.30 | 99.75 | -1.4 deg |
+| | ff_cold | 97.54 | 99.49 | -1.9 deg | 94.61 | 95.79 | -1.2 deg |
+| crossover at out = 0.8 V (kHz) | ss_cold | 246.9 | 262.5 | -5.9% | 262.2 | 279.7 | -6.2% |
+| | ff_cold | 441.2 | 475.1 | -7.1% | 477.0 | 515.0 | -7.4% |
+| Rz gm6, least | ss_cold | 1.580 | 1.576 | +0.2% | 1.539 | 1.536 | +0.15% |
+| | ff_cold | 1.767 | 1.762 | +0.3% | 1.714 | 1.710 | +0.3% |
+| open-loop gain, least (dB) | ss_cold | 81.37 | 81.43 | -0.06 dB | 81.22 | 81.29 | -0.07 dB |
+| | ff_cold | 81.59 | 81.65 | -0.07 dB | 81.43 | 81.51 | -0.08 dB |
+| closed-loop bandwidth (kHz) | ss_cold | 236.1 | 240.6 | -1.9% | 250.3 | 256.3 | -2.3% |
+| | ff_cold | 393.8 | 403.3 | -2.4% | 422.6 | 435.3 | -2.9% |
+| settling, rising step (us) | ss_cold | 6.71 | 6.54 | +2.6% | 6.11 | 5.96 | +2.4% |
+| | ff_cold | 3.82 | 3.73 | +2.3% | 3.37 | 3.32 | +1.6% |
+| settling, falling step (us) | ss_cold | 6.49 | 6.44 | +0.9% | 6.09 | 6.03 | +1.1% |
+| | ff_cold | 3.76 | 3.73 | +0.7% | 3.46 | 3.45 | +0.3% |
+| kick recovery (us) | ss_cold | 6.95 | 6.68 | +4.0% | 7.33 | 7.19 | +2.0% |
+| | ff_cold | 4.37 | 4.27 | +2.4% | 4.24 | 4.17 | +1.9% |
+
+The extracted core's crossover is 6 to 7% lower. Cc's extra 48 fF a pair (+4.8% at both gains)
+would account for 4.6% of it, and the other nets' wiring for the rest. The margin moves by under
+2 deg and Rz gm6 by under 0.4%. Every row of those four benches is
+met at both corners and both gains, extracted and schematic, but one. The project row
+rz_gm6_low_mismatch is held at tt alone (its `corners`), and these runs at the cold corners print
+it as missed against 1.5. Mean less three sigma over 30 samples, gain 4 and gain 8: 1.26 and 1.22
+extracted, 1.23 and 1.19 schematic at ss_cold; 1.42 and 1.38 extracted, 1.39 and 1.35 schematic
+at ff_cold. Its tt figure was not rerun on this drawing, and neither were the other rows of
+`signoff/larch.toml`.
 
 ## capm.10 stand-in
 
@@ -129,27 +195,29 @@ capm 89/44, nwell 64/20, diff 65/20, tap 65/44, poly 66/20, li1 67/20 and met1 6
 one line for each capm edge that interacts with one of them, and the count. It exits 1 on any
 marker, and 2 when it cannot run (no GDS, a missing layer, no capm).
 
-On the built GDS it finds 4 capm shapes, 16 edges and 0 markers. Scratch copies of the built
+On the built GDS it finds 4 capm shapes, 16 edges and 0 markers. Scratch copies of this drawing's
 GDS, edited in KLayout and kept out of the project, gave these results:
 
 | copy | markers | exit |
 |---|---|---|
 | Cc moved 70 um left, over the rows | 66 | 1 |
-| a met1 box touching one MIM edge from outside | 1 | 1 |
+| a met1 box touching the lower left MIM's left edge from outside | 1 | 1 |
 | the same box 0.5 um clear of the edge | 0 | 0 |
 | poly inside a MIM, clear of its edges | 0 | 0 |
 | capm layer removed | cannot run | 2 |
 
-Cc keeps every layer but met2 to met4 away from its edges. The nearest device is the second
-Mzr unit, about 4 um away. Magic's capm.11 (MIM to unrelated met3, 1.34 um) set where cz's via stack sits (larch design
-failures, entry 13).
+Nothing of those layers reaches a MIM edge. The nearest are the p-tap column in Cc's gap, 0.64 um
+from the left column's inner edges, and the vss rail, 1.02 um below the lower units. The switch
+row's n-well starts 1.4 um above the upper units. Magic's capm.11 (MIM to unrelated met3,
+1.34 um) sets where the via stacks sit: cz's 2.16 um from the MIM, xsw's 1.75 um, the
+transmission gate's cz2 stack 3.6 um (larch design failures, entries 13 and 25).
 
 ## Planted fault
 
 `tests/faults/layout_inm_bus_short.patch` (larch design review, R18), in signoff/larch_core.toml
 with `build = "make layout"` and `fails = "lvs"`. In a copy, it ends the inm bus one finger
-short, so M2's rightmost finger keeps its via but its gate floats. DRC stays clean. In the run
-above, LVS caught it: "pfet_01v8: 6 in the layout, 5 in the schematic (parallel ones as one)".
+short, so M2's rightmost finger keeps its via but its gate floats. Magic's DRC of a patched copy
+of this drawing gave no error (the KLayout deck was not run on it). In the run above, LVS caught it: "pfet_01v8: 8 in the layout, 7 in the schematic (parallel ones as one)".
 
 ## Figure
 
@@ -158,4 +226,4 @@ above, LVS caught it: "pfet_01v8: 6 in the layout, 5 in the schematic (parallel 
 Generated: `make layout-png` draws `doc/larch_core_layout.png` with `layout/plot_layout.py`
 (KLayout, the kit's layer colours) from the GDS that `make layout` builds. Left to right: the
 mirror block and M6's row with Mz and Mzr (bottom), the input pair (middle), the VBP units (top),
-and Cc (right).
+and Cc (right), with xsw in the gap between its columns and the switch row above it.
