@@ -9,7 +9,7 @@
 
 * ---- three blocks ----
 xbias vdd vss en vbp larch_bias  $ reference, start-up, enable
-xcore vdd vss inp fb out vbp g8 larch_core  $ two-stage core, inm = fb
+xcore vdd vss inp fb out vbp g8 en larch_core  $ two-stage core, inm = fb
 xfb out fb g8 vdd vss larch_fb  $ fb = out / 4 or out / 8, with Cf
 
 * ---- wire loads, estimated ----

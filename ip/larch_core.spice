@@ -4,7 +4,7 @@
 * sizing: larch design, sections 2 to 4
 * matched pairs: separate instances
 
-.subckt larch_core vdd vss inp inm out vbp g8
+.subckt larch_core vdd vss inp inm out vbp g8 en
 
 * ---- tail current ----
 xm5  t   vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=5  m=5   $ 5 VBP units: 2.25 uA
@@ -41,5 +41,10 @@ xtn  cz2 g8  out vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xtp  cz2 g8b out vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ pfet half: out up to vdd
 xi1  g8b g8  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ g8 inverter, minimum width
 xi2  g8b g8  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ l = 0.5
+
+* ---- disabled: M6 held off ----
+xd1  enb en  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ en inverter, minimum width
+xd2  enb en  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ l = 0.5
+xdx  x   enb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ x to vss while en is low: out not sunk
 
 .ends larch_core

@@ -17,7 +17,7 @@ rs     src  inp  10k     $ sensor source
 
 * ---- top's wiring, broken at out ----
 xbias  vdd  0    en vbp larch_bias
-xcore  vdd  0    inp fb lg_a vbp g8 larch_core
+xcore  vdd  0    inp fb lg_a vbp g8 en larch_core
 xfb    lg_b fb   g8 vdd 0 larch_fb
 cw_vbp vbp  0    30f                         $ top's wire loads
 cw_fb  fb   0    15f
