@@ -8,6 +8,9 @@ voltages at five output levels), benches/model/large.sp (kit replicas'
 large-signal laws and device noise) and benches/model/step.sp (the
 transistors' own step, both edges; the datasheet plots it). Writes model_params.json in SIGNOFF_DIR and
 prints the figures as 'name = number'.
+
+The gain: SIGNOFF_G8, which signoff sets for a row with at = {g8 = 1};
+unset is gain 4, 0 gain 4, 1 gain 8, anything else fails the bench.
 """
 import json
 import math
@@ -23,7 +26,7 @@ from model import larch
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-LEVELS = {"out0p2": 0.05, "out0p3": 0.075, "out0p8": 0.2, "out1p3": 0.325, "out1p4": 0.35}
+LEVELS = ("out0p2", "out0p3", "out0p8", "out1p3", "out1p4")  # blocks.sp's output levels
 
 
 def fail(msg):
@@ -31,10 +34,24 @@ def fail(msg):
     sys.exit(1)
 
 
-def run_deck(name, work, header, netlist):
+def gain_setting(env):
+    """g8 from signoff's SIGNOFF_G8: 0 (gain 4, also when unset) or 1 (gain 8)."""
+    raw = env.get("SIGNOFF_G8")
+    if raw is None:
+        return 0
+    try:
+        g8 = float(raw)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_G8 = '{raw}' is not a number") from None
+    if g8 not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_G8 = '{raw}' is neither 0 (gain 4) nor 1 (gain 8)")
+    return int(g8)
+
+
+def run_deck(name, work, header, netlist, g8):
     text = (DECKS / name).read_text()
     text = text.replace("@HEADER@", header).replace("@NETLIST@", netlist)
-    text = text.replace("@INC@", str(ROOT / "benches" / "inc"))
+    text = text.replace("@INC@", str(ROOT / "benches" / "inc")).replace("@G8@", str(g8))
     deck = work / name
     deck.write_text(text)
     log = work / (Path(name).stem + ".log")
@@ -155,19 +172,21 @@ def level_params(work, tag, vals, cl):
     }, f, f1 / b1, cin
 
 
-def divider_params(lv, f, beta_meas):
-    """R_u from the string's DC current; C_u, Cf and Cfb fitted to beta(s) of the run."""
-    r_unit = lv["vout"] / lv["idiv"] / 16
+def divider_params(gain, lv, f, beta_meas):
+    """R_u from the string's DC current; C_u, Cf (out to the 12th node) and Cfb (on the
+    active tap) fitted to beta(s) of the run."""
+    r_unit = lv["vout"] / lv["idiv"] / larch.N_UNITS
     sel = (f >= 1e3) & (f <= 3e6)
     beta0 = float(abs(beta_meas[0]))
 
     def resid(x):
         d = {"r_unit": r_unit, "c_unit": x[0] * 1e-15, "cf": x[1] * 1e-15,
              "cfb": x[2] * 1e-15, "beta0": beta0}
-        e = larch.beta({"divider": d}, f[sel]) / beta_meas[sel] - 1
+        e = larch.beta({"gain": gain, "divider": d}, f[sel]) / beta_meas[sel] - 1
         return np.concatenate([e.real, e.imag])
 
-    fit = least_squares(resid, [18.5, 53.0, 200.0], bounds=([0, 0, 0], [1e3, 1e3, 1e4]))
+    # start: the drawn unit (78 fF), Cf (400 fF) and the pair's gates with the wire
+    fit = least_squares(resid, [78.0, 400.0, 200.0], bounds=([0, 0, 0], [1e3, 1e4, 1e4]))
     if not fit.success:
         fail(f"divider fit: {fit.message}")
     c_unit, cf, cfb = (float(v) * 1e-15 for v in fit.x)
@@ -176,14 +195,15 @@ def divider_params(lv, f, beta_meas):
             "fit_err": err}
 
 
-def parameters(work, vals):
+def parameters(work, vals, g8):
     cl = 5.025e-12  # 5 pF and the out wire
+    gain = 4 + 4 * g8
     levels, fits = {}, {}
     for tag in LEVELS:
         levels[tag], f, bm, cin = level_params(work, tag, vals, cl)
         fits[tag] = (f, bm, cin)
     f, bm, cin = fits["out0p8"]
-    divider = divider_params(levels["out0p8"], f, bm)
+    divider = divider_params(gain, levels["out0p8"], f, bm)
     divider["cin"] = cin
     # large-signal laws of the kit replicas
     pair = table(work / "large_pair.txt")
@@ -199,7 +219,7 @@ def parameters(work, vals):
     }
     return {"corner": os.environ.get("SIGNOFF_CORNER", ""),
             "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
-            "cl": cl, "levels": levels, "divider": divider, "laws": laws,
+            "gain": gain, "cl": cl, "levels": levels, "divider": divider, "laws": laws,
             "noise": {"pair": device_noise(work / "large_noise_p.txt"),
                       "mirror": device_noise(work / "large_noise_n.txt")}}
 
@@ -239,20 +259,26 @@ def report(p, work):
     print(f"clbw_khz = {min(bws):.4g}")
     print(f"model_noise_10k_nv = {float(larch.noise_density_nv(p, 1e4)):.4g}")
     print(f"model_offset_sigma_mv = {larch.offset_sigma_mv(p):.4g}")
-    print(f"model_gain_error_max_pct = {max(abs(larch.gain_error_pct(p, v)) for v in np.linspace(0.05, 0.35, 31)):.4g}")
+    # over out 0.2 to 1.4 V: inputs 0.05 to 0.35 V at gain 4, 0.025 to 0.175 V at gain 8
+    vins = np.linspace(0.2, 1.4, 31) / larch.gain_ideal(p)
+    print(f"model_gain_error_max_pct = {max(abs(larch.gain_error_pct(p, v)) for v in vins):.4g}")
 
 
 def main():
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(key):
             fail(f"{key} is not set; run through signoff")
+    try:
+        g8 = gain_setting(os.environ)
+    except ValueError as err:
+        fail(str(err))
     work = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    blocks = run_deck("blocks.sp", work, header, netlist)
-    run_deck("large.sp", work, header, netlist)
-    run_deck("step.sp", work, header, netlist)
+    blocks = run_deck("blocks.sp", work, header, netlist, g8)
+    run_deck("large.sp", work, header, netlist, g8)
+    run_deck("step.sp", work, header, netlist, g8)
     vals = printed(blocks)
-    params = parameters(work, vals)
+    params = parameters(work, vals, g8)
     (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     p = larch.load_params(work / "model_params.json")
     report(p, work)

@@ -18,17 +18,18 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import fsolve
 
 K_B = 1.380649e-23
-N_TOP, N_BOT = 12, 4          # R1, R2 in units (section 5)
-GAIN_IDEAL = 1 + N_TOP / N_BOT
+N_UNITS = 16                  # divider units, out to vss (section 5)
+CF_NODE = 12                  # Cf from out to the 12th node (fb4) at both gains
+TAPS = {4: 12, 8: 14}         # gain: the active tap's node, R1 = tap units, R2 = 16 - tap
 
 # ---- matching, section 6 and 5 (kit model cards, hand) ----
 AVT_P = 5.86e-3 * 1e-6        # pfet_01v8, V m
 AVT_N = 3.36e-3 * 1e-6        # nfet_01v8, V m
 WL_PAIR = 80e-12              # M1, M2: 80/1
-WL_MIRROR = 63e-12            # M3, M4: 9/7
-GM3_GM1 = 0.99                # (OP), section 6
+WL_MIRROR = 12.7e-6 * 9.9e-6  # M3, M4: 12.7/9.9
+GM3_GM1 = 1.01                # operating point: tt, out 0.8 V, gain-8 schematic
 R_MATCH = 4.64e-2 * 1e-6      # res_xhigh_po, fraction m
-WL_RUNIT = 1.41e-12 * 126.9   # one divider unit, m^2
+WL_RUNIT = 2.85e-12 * 261.86  # one divider unit, m^2
 
 LEVEL_KEYS = ("vout", "vx", "itail", "i7", "idiv", "gm1", "tau_m", "ct", "g1", "c1",
               "cc", "rz", "gm6", "go", "co", "t0", "beta0")
@@ -45,9 +46,11 @@ def load_params(path):
         p = json.loads(path.read_text())
     except json.JSONDecodeError as err:
         raise ValueError(f"model parameters: {path} is not JSON ({err})") from None
-    for key in ("cl", "temp", "levels", "divider", "noise", "laws"):
+    for key in ("cl", "temp", "gain", "levels", "divider", "noise", "laws"):
         if key not in p:
             raise ValueError(f"model parameters: {path} has no '{key}'")
+    if p["gain"] not in TAPS:
+        raise ValueError(f"model parameters: {path}: gain {p['gain']!r} is neither 4 nor 8")
     if len(p["levels"]) < 2:
         raise ValueError(f"model parameters: {path} holds under two output levels")
     for tag, lv in p["levels"].items():
@@ -63,6 +66,21 @@ def load_params(path):
         if len(cols[0]) < 10 or len(cols[0]) != len(cols[1]) or np.any(np.diff(cols[0]) <= 0):
             raise ValueError(f"model parameters: {path}: the law '{law}' is not a rising table")
     return p
+
+
+# ---- gain setting, section 5 ----
+def taps(p):
+    """R1 and R2 in units at the parameters' gain (4: 12 and 4, 8: 14 and 2)."""
+    gain = p.get("gain")
+    if gain not in TAPS:
+        raise ValueError(f"model: gain {gain!r} is neither 4 nor 8")
+    return TAPS[gain], N_UNITS - TAPS[gain]
+
+
+def gain_ideal(p):
+    """1 + R1/R2: 4 or 8."""
+    n_top, n_bot = taps(p)
+    return 1 + n_top / n_bot
 
 
 def level(p, vout):
@@ -84,17 +102,21 @@ def loop_error(a0, beta0):
     return 1 / (1 + a0 * beta0)
 
 
-def gain_sigma_pct(sigma_unit=R_MATCH / math.sqrt(WL_RUNIT)):
-    """(5.2): sigma(gain)/gain = sqrt(12 + 4 x 9)/16 sigma(unit), %."""
-    return 100 * math.sqrt(N_TOP + N_BOT * 9) / 16 * sigma_unit
+def gain_sigma_pct(sigma_unit=R_MATCH / math.sqrt(WL_RUNIT), gain=4):
+    """(9.2): sigma(G)/G = sqrt(R1 + R2 (R1/R2)^2)/16 sigma(unit), R1, R2 in units, %:
+    sqrt(12 + 4 x 9)/16 = 0.433 at gain 4, sqrt(14 + 2 x 49)/16 = 0.661 at gain 8."""
+    n_top, n_bot = taps({"gain": gain})
+    return 100 * math.sqrt(n_top + n_bot * (n_top / n_bot) ** 2) / N_UNITS * sigma_unit
 
 
 def gain_error_pct(p, vin):
-    """Closed-loop gain against 4, %: the divider's ratio beta_0 and A(out) at out ~ 4 vin,
-    both at that output level (the ratio moves with it by the kit's voltage coefficients)."""
-    lv = level(p, GAIN_IDEAL * vin)
+    """Closed-loop gain against 4 or 8, %: the divider's ratio beta_0 and A(out) at
+    out ~ G vin, both at that output level (the ratio moves with it by the kit's voltage
+    coefficients)."""
+    g = gain_ideal(p)
+    lv = level(p, g * vin)
     a0 = lv["t0"] / lv["beta0"]
-    return 100 * (closed_loop_dc(a0, lv["beta0"]) / GAIN_IDEAL - 1)
+    return 100 * (closed_loop_dc(a0, lv["beta0"]) / g - 1)
 
 
 # ---- offset, section 6 ----
@@ -129,7 +151,8 @@ def noise_density_nv(p, f_hz, vout=0.8):
     pair = np.sqrt(2) * device_noise(n["pair"], f_hz) / gm1
     mirror = np.sqrt(2) * device_noise(n["mirror"], f_hz) / gm1
     r_u = p["divider"]["r_unit"]
-    div = divider_noise(p["temp"], N_TOP * r_u, N_BOT * r_u)
+    n_top, n_bot = taps(p)
+    div = divider_noise(p["temp"], n_top * r_u, n_bot * r_u)
     return 1e9 * np.sqrt(pair ** 2 + mirror ** 2 + div ** 2)
 
 
@@ -161,16 +184,18 @@ def single_pole_settle(tau, band):
 
 
 # ---- feedback factor, section 5 ----
-def ladder_nodes():
-    """Divider nodes below out: n1..n15, fb is the 12th."""
-    return N_TOP + N_BOT - 1, N_TOP - 1
+def ladder_nodes(p):
+    """Divider nodes below out, n1..n15 (indices 0..14): their number, the active tap's
+    index (the 12th node at gain 4, the 14th at gain 8) and Cf's (the 12th)."""
+    n_top, _ = taps(p)
+    return N_UNITS - 1, n_top - 1, CF_NODE - 1
 
 
 def beta(p, f_hz):
-    """beta(s) = V(fb)/V(out) of the 16 units, each with C_u/2 at each end, Cf across
-    R1 and Cfb on fb (the pair's gate and the wire)."""
+    """beta(s) = V(fb)/V(out) of the 16 units, each with C_u/2 at each end, Cf from out
+    to the 12th node and Cfb on the active tap (the pair's gate, the switch and the wire)."""
     d = p["divider"]
-    nn, kfb = ladder_nodes()
+    nn, kfb, kcf = ladder_nodes(p)
     g = 1 / d["r_unit"]
     out = []
     for f in np.atleast_1d(f_hz):
@@ -184,24 +209,26 @@ def beta(p, f_hz):
             if k < nn - 1:
                 y[k, k + 1] = -g
         b[0] = g
-        y[kfb, kfb] += s * (d["cf"] + d["cfb"])
-        b[kfb] += s * d["cf"]
+        y[kcf, kcf] += s * d["cf"]
+        b[kcf] += s * d["cf"]
+        y[kfb, kfb] += s * d["cfb"]
         out.append(np.linalg.solve(y, b)[kfb])
     return np.array(out)
 
 
 def beta_flat(p):
     """The flat feedback factor, R2 / (R1 + R2)."""
-    return N_BOT / (N_TOP + N_BOT)
+    _, n_bot = taps(p)
+    return n_bot / N_UNITS
 
 
 # ---- two-stage macromodel ----
 # nodes: 0 x (M6 gate), 1 cz (Mz to Cc), 2 out, 3.. divider n1..n15, then t (the tail)
 # one more state: m, the mirror's diode node
 def _network(p, lv):
-    """Capacitance and conductance matrices of the linear part."""
+    """Capacitance and conductance matrices of the linear part; fb is the active tap."""
     d = p["divider"]
-    nn, kfb = ladder_nodes()
+    nn, kfb, kcf = ladder_nodes(p)
     n = 4 + nn
     fb, t = 3 + kfb, 3 + nn
     c = np.zeros((n, n))
@@ -233,8 +260,8 @@ def _network(p, lv):
         cap(a, None, d["c_unit"] / 2)
         if b is not None:
             cap(b, None, d["c_unit"] / 2)
-    # fb: Cf to out; Cfb less what the pair's gates give through t
-    cap(fb, 2, d["cf"])
+    # Cf from out to the 12th node; fb: Cfb less what the pair's gates give through t
+    cap(3 + kcf, 2, d["cf"])
     cap(fb, None, d["cfb"] - d["cin"])
     # t: C_gs of M2 to fb, C_gs of M1 to inp (driven: to ground here), C_t
     cgs = 2 * d["cin"]
@@ -306,7 +333,7 @@ def bandwidth_khz(p, vout=0.8):
 
 
 def settle_response(p, v0, v1, t_s, edge_s=100e-9, states=False):
-    """out(t) for a step of out from v0 to v1 (inp ramps v0/4 to v1/4 at t = 0 in
+    """out(t) for a step of out from v0 to v1 (inp ramps v0/G to v1/G at t = 0 in
     edge_s): M1 and M2 on the tail node t by the kit pfet's law, the mirror's diode
     node m with its exponential law, the Miller integrator, M6 by the kit nfet's law,
     C_L and the divider. Parameters at v1; states are deviations from its operating
@@ -315,7 +342,7 @@ def settle_response(p, v0, v1, t_s, edge_s=100e-9, states=False):
     c, g, fb, tn = _network(p, lv)
     n = c.shape[0]
     cinv = np.linalg.inv(c)
-    vin0, vin1 = v0 / GAIN_IDEAL, v1 / GAIN_IDEAL
+    vin0, vin1 = v0 / gain_ideal(p), v1 / gain_ideal(p)
     i6 = lv["i7"] - lv["idiv"]
     ih, gm1, gm6 = lv["itail"] / 2, lv["gm1"], lv["gm6"]
     i3, gm3, cm = mirror(lv)

@@ -1,18 +1,21 @@
 * ------------------------------------------------------------------
 * blocks.sp  model parameters: unit current, beta(s), T(s)
 * ------------------------------------------------------------------
-* template: model/bench.py fills @HEADER@, @NETLIST@, @INC@
+* template: model/bench.py fills @HEADER@, @NETLIST@, @INC@, @G8@
 .include @HEADER@
 .include @NETLIST@
+.param g8set=@G8@                $ SIGNOFF_G8: 0 gain 4, 1 gain 8
+.param gain={4 + 4 * g8set}
+.csparam gn={gain}
 
 * ---- supply, enable, gain pin ----
 vdd    vdd  0    {vdd}
 ven    en   0    {vdd}
-vg8    g8   0    0        $ gain 4
+vg8    g8   0    {g8set * vdd}   $ high = gain 8
 
 * ---- sensor source ----
 .param lvl=0.2
-vin    src  0    dc {lvl}  $ out = 4 inp, set per level
+vin    src  0    dc {lvl}  $ out = gain inp, set per level
 rs     src  inp  10k     $ sensor source
 
 * ---- top's wiring, broken at out ----
@@ -41,8 +44,9 @@ euo    uo1  0    lg_a 0 1                     $ drain at V(out)
 
 * ---- starting guess, each level ----
 * Newton from here, no gmin stepping
-.nodeset v(vbp)={vdd-1.1} v(lg_a)={4*lvl} v(lg_b)={4*lvl} v(fb)={lvl} v(inp)={lvl}
+.nodeset v(vbp)={vdd-1.1} v(lg_a)={gain*lvl} v(lg_b)={gain*lvl} v(fb)={lvl} v(inp)={lvl}
 + v(xcore.t)={lvl+0.95} v(xcore.x)=0.6 v(xcore.cz)=0.6 v(xcore.vz)=1.2
++ v(xcore.cz2)={0.6 + g8set * (gain * lvl - 0.6)}
 + v(xbias.n1)=0.55 v(xbias.nr)=0.06
 
 .control
@@ -52,13 +56,16 @@ set wr_vecnames
 * own plot for figures
 setplot new
 set mb_res = "$curplot"
-set mb_vin = ( 0.05 0.075 0.2 0.325 0.35 )
+* inputs for out 0.2, 0.3, 0.8, 1.3, 1.4 V
+set mb_out = ( 0.2 0.3 0.8 1.3 1.4 )
 set mb_tag = ( out0p2 out0p3 out0p8 out1p3 out1p4 )
+print gn
 
 * ---- each output level ----
 foreach mbk 1 2 3 4 5
   set mb_t = $mb_tag[$mbk]
-  alterparam lvl = $mb_vin[$mbk]
+  let mb_l = $mb_out[$mbk] / gn
+  alterparam lvl = $&mb_l
   reset
   op
   set mb_op = "$curplot"

@@ -28,23 +28,24 @@ vg6    g6   0    0.6                $ swept
 
 * ---- noise: M1 and M3 alone at I_tail/2 ----
 * gate from a diode copy's V_GS; drain noise through a 1 Ohm CCVS
-ipd    pgd  0    {iunit*2.5}        $ I_tail/2 at the nominal unit, 1.25 uA
+ipd    pgd  0    {iunit*2.5}        $ I_tail/2 at the nominal unit, 1.125 uA
 xpd    vdd  pgd  pgd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1 mult=1 m=1  $ diode copy of M1
 vpg    png  0    0 ac 1             $ set to v(pgd)
 xpn    pnd  png  vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1 mult=1 m=1  $ as M1, source at vdd
 vpm    pnd  pnd0 0                  $ M1 copy's drain current
 vpd    pnd0 0    {vdd-0.5}         $ V_SD 0.5 V
 hpn    pno  0    vpm 1              $ 1 Ohm: its noise as a voltage
-ind    vdd  ngd  {iunit*2.5}        $ I_tail/2 at the nominal unit, 1.25 uA
-xnd    ngd  ngd  0 0 sky130_fd_pr__nfet_01v8 w=9 l=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1 mult=1 m=1  $ diode copy of M3
+ind    vdd  ngd  {iunit*2.5}        $ I_tail/2 at the nominal unit, 1.125 uA
+xnd    ngd  ngd  0 0 sky130_fd_pr__nfet_01v8 w=12.7 l=9.9 ad=3.68 as=3.68 pd=25.98 ps=25.98 nf=1 mult=1 m=1  $ diode copy of M3
 vng    nng  0    0 ac 1             $ set to v(ngd)
-xnn    nnd  nng  0 0 sky130_fd_pr__nfet_01v8 w=9 l=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1 mult=1 m=1  $ as M3
+xnn    nnd  nng  0 0 sky130_fd_pr__nfet_01v8 w=12.7 l=9.9 ad=3.68 as=3.68 pd=25.98 ps=25.98 nf=1 mult=1 m=1  $ as M3
 vnm    nnd0 nnd  0                  $ M3 copy's drain current
 vnd    nnd0 0    0.6                $ V_DS at V(m)
 hnn    nno  0    vnm 1              $ 1 Ohm: its noise as a voltage
-.param iunit=0.5u                   $ a VBP unit's nominal current
+.param iunit=0.45u                  $ a VBP unit's nominal current
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vdif -0.4 0.4 2m

@@ -1,17 +1,20 @@
 * ------------------------------------------------------------------
 * step.sp  the transistors' own 0.3 to 1.3 V step, both edges
 * ------------------------------------------------------------------
-* template: model/bench.py fills @HEADER@, @NETLIST@
+* template: model/bench.py fills @HEADER@, @NETLIST@, @G8@
 .include @HEADER@
 .include @NETLIST@
+.param g8set=@G8@                          $ SIGNOFF_G8: 0 gain 4, 1 gain 8
+.param gain={4 + 4 * g8set}
+.param v0=0.3 v1=1.3                       $ out levels
 
 * ---- supply and enable ----
 vdd    vdd  0    {vdd}
 ven    en   0    pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
-vg8    g8   0    0                         $ gain 4
+vg8    g8   0    {g8set * vdd}             $ high = gain 8, from rest
 
 * ---- sensor: up at 40 us, down at 80 us ----
-vsig   sig  0    pwl(0 0.075 40u 0.075 40.1u 0.325 80u 0.325 80.1u 0.075)  $ 100 ns edges
+vsig   sig  0    pwl(0 {v0 / gain} 40u {v0 / gain} 40.1u {v1 / gain} 80u {v1 / gain} 80.1u {v0 / gain})  $ 100 ns edges
 rsrc   sig  inp  10k                       $ sensor source
 
 * ---- top's wiring ----
@@ -29,6 +32,7 @@ cload  out  0    5p                        $ ADC sampling capacitor
 .option itl1=400
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out inp fb xcore.x xcore.t xcore.m xcore.cz
