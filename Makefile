@@ -73,10 +73,13 @@ crossings: $(VENV)/.done
 	$(PY) scripts/crossings_table.py $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_BENCHES)
 
 # ---- model records: gain error at every input, settling against step size ----
+# both gains in one run (the rows at g8 = 1); --schematic while the drawn core lags the
+# gain-8 schematic, empty for the extracted core
+MODEL_VIEW ?= --schematic
 model-records: $(VENV)/.done layout
 	rm -rf build/model_records
 	mkdir -p build/model_records
-	-signoff sim signoff/larch.toml model --samples 0 -j 4 --out build/model_records/run > build/model_records/signoff.log 2>&1
+	-signoff sim signoff/larch.toml model --samples 0 $(MODEL_VIEW) -j 2 --out build/model_records/run > build/model_records/signoff.log 2>&1
 	$(PY) -m model.records build/model_records/run doc/model_records.md
 
 # ---- offset-200: 200 fixed-seed mismatch samples at tt, recorded in doc/offset_200.md ----
