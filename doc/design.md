@@ -307,10 +307,21 @@ the source's 12.9 nV/rtHz removed: 132 nV/rtHz at tt (S3), 147 nV/rtHz at ss_hot
 ## 9 Model
 
 The error-and-settling model (model/larch.py, numpy and scipy) in the symbols of sections 1 to
-8; its parameters come from block simulations at each corner, run by the command bench `model`
-(model/bench.py, decks in benches/model/), which writes them to `model_params.json` in its run
-folder. No device of the extracted core is read by name: currents come from kit replicas of a
-VBP unit, node voltages from the core's labelled nets.
+8, at gain 4 and at gain 8; its parameters come from block simulations at each corner and
+gain, run by the command bench `model` (model/bench.py, decks in benches/model/), which writes
+them to `model_params.json` in its run folder. No device of the core is read by name: currents
+come from kit replicas of a VBP unit, node voltages from the core's labelled nets, so the
+same bench serves an extracted core.
+
+**Gain setting.** signoff sets SIGNOFF_G8 for a row with `at = {g8 = 1}` (and `.param g8` in
+its header); the bench reads it: unset or 0 is gain 4, 1 is gain 8, and any other value fails
+the bench before a deck runs. The block decks then drive the g8 pin from the corner's {vdd}
+(0 V at gain 4), set each level as an out level over the gain, and step.sp is the 0.3 to 1.3 V
+step and back at that gain. The active tap and Cc are what the runs at that gain show: nothing
+in the model is switched by hand but the tap's node and the ideal gain.
+
+    gain 4: R1 = 12 units, R2 = 4, tap at node 12;  gain 8: R1 = 14, R2 = 2, tap at node 14
+    Cf from out to node 12 at both gains                                         (9.0)
 
 **Parameters (bench `model`).**
 
@@ -318,40 +329,90 @@ VBP unit, node voltages from the core's labelled nets.
   V(t) (tail unit) or V(out) (M7 unit); I_tail = 5 units, I_7 = 17 units. The reference's V(R)
   is n U_T ln K whatever R is, so V(R)/R of a replica would not see a slip in R (larch design
   review, R16).
-- Loop gain T(f) by Tian's break at out with the extracted core, out at 0.2, 0.3, 0.8, 1.3 and
-  1.4 V (benches/model/blocks.sp, the loop bench's break and nodesets).
-- beta(s) = V(fb)/V(out) of larch_fb in that same run, with its real load on fb; fitted by the
-  ladder of section 5: sixteen R_u units (R_u from the string's DC current) with C_u/2 at each
-  end, Cf across R1 and Cfb on fb; C_u, Cf and Cfb from a least-squares fit over 1 kHz to 3 MHz.
+- Loop gain T(f) by Tian's break at out, out at 0.2, 0.3, 0.8, 1.3 and 1.4 V
+  (benches/model/blocks.sp, the loop bench's break and nodesets, cz2 among them).
+- beta(s) = V(inm)/V(out) of larch_fb in that same run, with its real load on inm; fitted by
+  the ladder of section 5: sixteen R_u units (R_u from the string's DC current) with C_u/2 at
+  each end, Cf from out to node 12 and Cfb on the active tap; C_u, Cf and Cfb from a
+  least-squares fit over 1 kHz to 3 MHz. The tap switches' capacitances are inside Cfb; the
+  on switch's resistance is left out of the ladder.
 - Cc and g_m6 from both runs' KCL at out (as the loop bench); R_z from Cc's current and
-  V(x) - V(cz); g_m1, the first stage's Y_1 = G_1 + s C_1 from both runs' KCL at x; the mirror's
-  pole tau_m from the first stage's frequency response; out's own Y_o = G_o + s C_o.
-- C_in, the pair's gates between fb and inp: inp's current through the 10 kOhm source against
-  V(fb) - V(inp), 150 fF at tt. C_gs = 2 C_in sits on each side of the tail node t.
-- tau_m and C_t from the first stage's response Gm1(s) (both runs' KCL at x), fitted from 100 kHz
-  to 5 MHz to the model's first stage: the tail node t between M1 and M2 and the mirror's pole
-  (worst error 0.4 to 2.2% over corners and levels). C_t comes out 0.66 to 0.77 pF and tau_m
-  33 to 41 ns; C_t is far more than the extracted wiring on t (32 fF to vss at tt), so it
-  stands for what the response sees on t besides C_gs, the pair's gate-to-bulk capacitance
-  with the bulk (the well) on t and the junctions among it; no run separates them.
+  V(x) - V(cz); g_m1, the first stage's Y_1 = G_1 + s C_1 from both runs' KCL at x; out's own
+  Y_o = G_o + s C_o. At gain 8 the KCL reads the two units on cz alone: the units on cz2 have
+  both plates on out.
+- C_in, the pair's gates between inm and inp: inp's current through the 10 kOhm source against
+  V(inm) - V(inp). C_gs = 2 C_in sits on each side of the tail node t.
+- tau_m and C_t from the first stage's response Gm1(s) (both runs' KCL at x), fitted from
+  100 kHz to 5 MHz to the model's first stage: the tail node t between M1 and M2 and the
+  mirror's pole. C_t stands for what the response sees on t besides C_gs (the pair's
+  gate-to-bulk capacitance with the bulk on t, the junctions); the extraction of the gain-4
+  drawing put 32 fF of wiring on t, far less, and no run separates the parts.
 - Large-signal laws from kit replicas at the drawn sizes (benches/model/large.sp): M1's I(V_SG)
-  at the tail's current, M6's I(V_GS) for 16 units; drain-current noise of M1 and M3 alone at
-  the nominal I_tail/2, 1.25 uA (white floor and 1/f part).
+  at the tail's current, M6's I(V_GS) for 16 units; drain-current noise of M1 and of M3
+  (12.7/9.9) alone at the nominal I_tail/2, 1.125 uA (white floor and 1/f part).
+
+Fitted parameters (model run M below, five corners; gain 4 / gain 8):
+
+| parameter | tt | over the corners |
+|---|---|---|
+| R_u (string's DC current) | 187.5 kOhm | 159.3 (ff) to 215.6 kOhm (ss, both temperatures) |
+| C_u | 78.0 / 78.0 fF | 62.8 to 93.2 fF |
+| Cf | 403 / 402 fF | 352 to 456 fF |
+| Cfb on the tap | 168 / 166 fF | 163 to 177 fF |
+| worst error of the beta(s) fit | 0.52 / 0.39% | 0.08 to 0.95% |
+| beta_0, out 0.2 to 1.4 V | 0.25002 to 0.25014 / 0.12501 to 0.12508 | the same at every corner |
+| Cc (KCL at out) | 2.11 / 1.11 pF | 1.86 to 2.38 / 0.99 to 1.25 pF |
+| C_in | 140 / 149 fF | 135 to 163 fF |
+| C_t | 0.56 to 0.58 / 0.71 to 0.72 pF | 0.52 to 0.68 / 0.68 to 0.82 pF |
+| tau_m | 73 / 74 ns | 65 to 85 ns |
+| worst error of the first-stage fit | 2.7 / 2.1% | 1.8 to 3.8% |
+| g_m1 (KCL at x) | 20.7 / 21.7 uS | 17.2 to 25.8 / 18.1 to 27.2 uS |
+
+The same C_u and Cf come from both taps within 0.3% at every corner, so the ladder of (9.0)
+holds the string at both gains. Cc at gain 8 is 1.00 pF less than at gain 4 at tt, the two
+switched units; with the units at their 0.50 pF, each reading holds about 0.11 pF more, from
+x and cz to out. g_m1 and C_t are effective values of the KCL at x and of the first stage's
+fit, and both read higher at gain 8, where inp and inm sit half as high.
 
 **Gain (section 5).**
 
-    G = (1/beta_0) / (1 + 1/(A_0 beta_0)),  A_0 = T_0 / beta_0, both at out = 4 vin (9.1)
+    G = (1/beta_0) / (1 + 1/(A_0 beta_0)),  A_0 = T_0 / beta_0, both at out = G_0 vin (9.1)
 
-beta_0 is V(fb)/V(out) at 1 Hz in the loop break at each level: 0.25002 at out = 0.2 V to
-0.25014 at 1.4 V (tt, model run); the kit's voltage coefficients of res_xhigh_po (body and
-substrate) move the ratio with the level.
-    gain error = G / 4 - 1;   sigma(G)/G = 0.43 sigma(unit)                          (9.2)
+G_0 = 4 or 8; beta_0 is V(inm)/V(out) at 1 Hz in the loop break at each level (table above);
+the kit's voltage coefficients of res_xhigh_po (body and substrate) move the ratio with the
+level.
+
+    gain error = G / G_0 - 1;   sigma(G)/G = sqrt(R1 + R2 (R1/R2)^2) / 16 sigma(unit)     (9.2)
+
+that is 0.433 sigma(unit) at gain 4 and 0.661 at gain 8; with sigma(unit) = 4.64 %um /
+sqrt(2.85 x 261.86 um^2) = 0.17%, 0.074% and 0.112% of gain (hand).
+
+Model against transistors on the gain error, % (model run M; transistors: the clbw bench's gain
+at 1 Hz, clbw run C, printed to 0.001 dB, 0.012% of gain), out at 0.2 / 0.8 / 1.4 V:
+
+| corner | gain 4, model | gain 4, transistors | gain 8, model | gain 8, transistors |
+|---|---|---|---|---|
+| tt | -0.050 / -0.053 / -0.076 | -0.060 / -0.048 / -0.071 | -0.096 / -0.083 / -0.110 | -0.101 / -0.078 / -0.113 |
+| ss_cold | -0.042 / -0.053 / -0.081 | -0.048 / -0.060 / -0.083 | -0.078 / -0.082 / -0.119 | -0.090 / -0.090 / -0.124 |
+| ss_hot | -0.065 / -0.054 / -0.085 | -0.071 / -0.048 / -0.083 | -0.133 / -0.088 / -0.132 | -0.147 / -0.078 / -0.124 |
+| ff_cold | -0.041 / -0.052 / -0.075 | -0.048 / -0.048 / -0.071 | -0.076 / -0.080 / -0.106 | -0.078 / -0.078 / -0.101 |
+| ff_hot | -0.067 / -0.053 / -0.075 | -0.060 / -0.048 / -0.071 | -0.138 / -0.086 / -0.110 | -0.124 / -0.067 / -0.101 |
+
+The loop gain is the same at both gains (beta A), so the error from finite gain is about
+twice as large at gain 8; the model follows the transistors within 0.02% of gain.
 
 **Offset and noise (sections 6 and 8).**
 
     sigma(V_os)^2 = sigma(dVT_1)^2 + (g_m3/g_m1)^2 sigma(dVT_3)^2                     (6.1)
     e_n^2 = 2 i_n,1^2 / g_m1^2 + 2 i_n,3^2 / g_m1^2 + 4 k T (R1 || R2)                (9.3)
     i_n^2 = i_white^2 + i_f,1Hz^2 / f^af   (each device, from its replica's .noise)  (9.4)
+
+Given: 0.66 mV (pair, 80/1), 0.30 mV (mirror, 12.7/9.9), g_m3 / g_m1 = 1.01 (hand operating
+point, tt, out 0.8 V, schematic). Then sigma(V_os) = 0.72 mV at both gains (hand). R1 || R2 is
+3 R_u at gain 4 and 1.75 R_u at gain 8.
+
+The model's input-referred noise at 10 kHz, tt: 124.9 nV/rtHz at gain 4 and 105.5 at gain 8
+(model run M); the noise bench gives 127.2 and 110.9 with the source removed (noise run N).
 
 **Settling (sections 3 and 5).** Slew limits:
 
@@ -360,7 +421,8 @@ substrate) move the ratio with the level.
 
 then the closed loop A / (1 + A beta(s)). The figure comes from the macromodel integrated in time
 (scipy's Radau), which holds both: states x, cz, out, the divider's fifteen inner nodes (fb the
-twelfth), the tail node t and the mirror's node m, about the operating point at the final level:
+active tap, the 12th or the 14th; Cf on the 12th), the tail node t and the mirror's node m,
+about the operating point at the final level:
 
     C_t dV_t/dt + C_gs d(V_t - V_inp)/dt + C_gs d(V_t - V_fb)/dt = I_tail - I_1 - I_2
     I_k = (I_tail/2) exp( L(V_SG0 + k_d dV_SG,k) - L(V_SG0) )     (M1, M2; L = ln I of the kit pfet)
@@ -371,25 +433,53 @@ twelfth), the tail node t and the mirror's node m, about the operating point at 
     dI_6 = I_6 ( exp( L6(V_x0 + k_x dV_x) - L6(V_x0) ) - 1 )       (M6; L6 = ln I of 16 kit nfets)
 
 k_d and k_x scale the kit laws to the core's own g_m1 and g_m6/I_6 at the operating point, so
-the linearised model is the small-signal one above; I_6 = I_7 - I_div (3.2). The pair's tail
-node follows the conducting device during slewing, so the pair's gates stop loading fb, and on
-the rising edge C_t takes C_t dV_t/dt of the tail current as t climbs with fb; a flat or
-inp-tied C_in misses both, and with a two-pole A and flat beta the linear part alone misses by
-8 to 14% (larch design review, R17; larch design failures, entries 16 to 19).
+the linearised model is the small-signal one above; I_6 = I_7 - I_div (3.2); inp ramps from
+v0/G_0 to v1/G_0 in 100 ns. The pair's tail node follows the conducting device during slewing,
+so the pair's gates stop loading fb, and on the rising edge C_t takes C_t dV_t/dt of the tail
+current as t climbs with fb; a flat or inp-tied C_in misses both, and with a two-pole A and flat
+beta the linear part alone misses by 8 to 14% (larch design review, R17; larch design failures,
+entries 16 to 19). At gain 8 the Miller limit I_tail/Cc is 2.0 V/us at tt, about twice that
+of gain 4; the transistors' 20 to 80% slew at tt is 0.79 rising and 0.77 V/us falling at gain 4,
+1.00 and 0.90 V/us at gain 8 (model run M).
 
-Model against transistors in the same run (model run: `signoff sim signoff/larch.toml model
---samples 0`, 2026-12-25, extracted core), settling to 1 mV in us, rising / falling:
+Model against transistors (model run M), settling of out to 1 mV in us, rising / falling, the
+transistors' step from the same bench (step.sp), every block a schematic; the model's
+closed-loop -3 dB against the clbw bench (clbw run C), both the least of out 0.2, 0.8 and 1.4 V:
 
-| corner | model | transistors | model_settling | model clbw | clbw bench (extracted run) |
-|---|---|---|---|---|---|
-| tt | 3.27 / 3.53 | 3.18 / 3.33 | 2.8% | 326.3 kHz | 331.8 kHz |
-| ss_cold | 4.81 / 3.88 | 4.72 / 3.79 | 2.0% | 248.1 kHz | 251.7 kHz |
-| ss_hot | 3.48 / 4.23 | 3.37 / 4.09 | 3.4% | 279.9 kHz | 283.9 kHz |
-| ff_cold | 2.75 / 3.08 | 2.65 / 2.88 | 3.9% | 425.9 kHz | 436.0 kHz |
-| ff_hot | 2.14 / 2.66 | 2.01 / 2.54 | 6.2% | 454.2 kHz | 464.5 kHz |
+| gain | corner | model | transistors | model_settling | model clbw | clbw bench |
+|---|---|---|---|---|---|---|
+| 4 | tt | 4.97 / 4.94 | 4.87 / 4.84 | 2.1% | 307.1 kHz | 312.8 kHz |
+| 4 | ss_cold | 6.68 / 6.59 | 6.54 / 6.44 | 2.1% | 237.2 kHz | 240.6 kHz |
+| 4 | ss_hot | 6.09 / 6.05 | 5.99 / 5.96 | 1.7% | 253.9 kHz | 257.5 kHz |
+| 4 | ff_cold | 3.86 / 3.83 | 3.73 / 3.73 | 3.3% | 391.8 kHz | 403.3 kHz |
+| 4 | ff_hot | 3.59 / 3.59 | 3.51 / 3.53 | 2.3% | 409.0 kHz | 420.5 kHz |
+| 8 | tt | 4.63 / 4.64 | 4.53 / 4.60 | 2.1% | 327.0 kHz | 334.4 kHz |
+| 8 | ss_cold | 6.10 / 6.09 | 5.96 / 6.03 | 2.3% | 251.9 kHz | 256.3 kHz |
+| 8 | ss_hot | 5.74 / 5.74 | 5.66 / 5.70 | 1.3% | 269.4 kHz | 274.0 kHz |
+| 8 | ff_cold | 3.46 / 3.48 | 3.32 / 3.45 | 4.1% | 420.0 kHz | 435.3 kHz |
+| 8 | ff_hot | 3.34 / 3.36 | 3.27 / 3.34 | 2.1% | 436.9 kHz | 452.1 kHz |
 
-The model's input-referred noise at 10 kHz is 130.8 nV/rtHz at tt (the noise bench: 132 with the
-source removed, S3) and its offset sigma 0.78 mV (6.1, hand).
+model_settling (gain 4) and model_settling_g8 are the rising step's 100 |model - transistors| /
+transistors, at most 15%: met at every corner and both gains on the schematic. The model's
+bandwidth is 1 to 3.5% below the clbw bench's at each corner and gain; model_bandwidth and
+model_bandwidth_g8 (at least 200 kHz) are met, least 237.2 kHz (gain 4) and 251.9 kHz (gain 8)
+at ss_cold.
 
-Closed-loop bandwidth of the linearised model against the transistors' clbw bench, and the
-settling figure, per corner: doc/model_records.md (generated) and the bench's printout.
+What the model does not follow: the peak of the divider-lag overshoot on the rising edge. Read
+from run M's step and the model's response at each corner, the model's rising peak is 3 to
+8 mV below the transistors' (gain 4, tt: 23.8 against 27.9 mV; gain 8, tt: 27.4 against
+32.8 mV) and its falling one within 2 mV; at gain 8, ff_cold the transistors peak at 83 mV,
+1.2 us after the edge, against the model's 18 mV (larch design failures, entry 26). The
+settling time, set by the tail, is within 4.1% there.
+
+Runs (2026-12-25, every block a schematic: the drawn core predates the gain-8 schematic, so no
+figure of this section is from an extracted layout):
+
+- M: `signoff sim signoff/larch.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
+  --schematic -j 2`; the rows at g8 = 1 make it run each corner at both gains.
+- C: `signoff sim signoff/larch.toml clbw --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic
+  -j 2`, both gains likewise.
+- N: `signoff sim signoff/larch.toml noise --corner tt --schematic -j 2`, both gains.
+
+Gain error at every input and settling against step size at both gains, per corner:
+the larch model records (generated by `make model-records`, from the same bench on the schematic).

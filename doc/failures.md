@@ -142,6 +142,31 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    for fsolve had the input's sign reversed, 2 V from the answer, and the replica laws'
    linear interpolation had no smooth slope. Fix: the guess's sign, cubic splines, and a
    residual check of 10 pA on every node.
+25. **The model's offset and noise described the gain-4 circuit after the gain-8 change.** Run:
+   `signoff sim signoff/larch.toml model --corner tt --schematic`, 2026-12-25, on the gain-8
+   schematic with the model as it stood: model_offset_sigma_mv 0.778 and model_noise_10k_nv
+   136.2, settling and bandwidth met. Cause: the matching areas of (6.1) and (5.2) and the noise
+   replicas are hand constants from the sizes: they still held the 9/7 mirror, the 1.41/126.9
+   divider unit, a 9/7 M3 replica and a 0.5 uA VBP unit, where the core now has 12.7/9.9, the
+   divider 2.85/261.86 and the reference 0.45 uA; g_m3/g_m1 was 0.99 from the first cut. Fix: the
+   constants and replicas at the new sizes and current, g_m3/g_m1 = 1.01 (operating point at tt,
+   out 0.8 V, schematic): 0.722 mV and 124.9 nV/rtHz (the noise bench: 127.2).
+26. **The model misses the rising overshoot's peak at gain 8, ff_cold.** Run: `signoff sim
+   signoff/larch.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`,
+   2026-12-25 (larch design, section 9, run M). The transistors' out ramps on past 1.3 V and
+   peaks 83 mV above it 1.2 us after the edge; the model's peaks at 18 mV. Settling is not
+   affected (3.46 against 3.32 us, model_settling_g8 4.1%). Cause, as far as found: the
+   transistors' X dips to 0.40 V during the ramp against the model's 0.47 V, so M6 turns on
+   about 0.15 us later. The model's first-stage equations fed with the transistors' own node
+   voltages give the run's charge on x within 1.5%, so the difference lies in the ramp: the
+   transistors' out ramps 4 to 5% slower, and vbp rises 2.1 mV with the out ramp, which cuts a
+   VBP unit's current by 4.5% while it lasts (step.sp with vbp saved, and a single-device kit
+   run of the unit at both vbp levels, same corner). With vbp held by an ideal source (the same
+   deck) the ramp is faster but the peak is still 74 mV, so vbp is not the whole cause, and the
+   rest was not found. The model's peak moves steeply with the end of the ramp (Cc 15% low in
+   the model gives 71 mV, 30% low 169 mV), its settling time far less (3.46, 3.19 and 2.90 us).
+   Not fixed: the model holds no vbp node and no second cause; the larch design, section 9,
+   states the miss.
 
 ## Datasheet benches (benches/datasheet)
 
