@@ -4,20 +4,24 @@
 .include ../../ip/larch.spice
 .param vdd=1.8
 .param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
+
+* ---- gain pin, both copies ----
+vg8   g8   0    {g8 * vdd}                                  $ high = gain 8
 
 * ---- copy 1: en falls at 40 us ----
 vdd1  vdd1 0    {vdd}
 ven1  en1  0    pwl(0 0 2u 0 2.1u {vdd} 40u {vdd} 40.1u 0)  $ on 2 to 40 us
-vsg1  sg1  0    0.325                                       $ out 1.3 V
+vsg1  sg1  0    {1.3 / gain}                                $ out 1.3 V
 rs1   sg1  inp1 10k                                         $ sensor source
-vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
 xdut1 vdd1 0    en1 g8 inp1 out1 larch
 cl1   out1 0    5p                                          $ ADC sampling capacitor
 
 * ---- copy 2: en low, out held ----
 vdd2  vdd2 0    {vdd}
 ven2  en2  0    0
-vsg2  sg2  0    0.2
+vsg2  sg2  0    {0.8 / gain}        $ in 0.2 V at gain 4
 rs2   sg2  inp2 10k                 $ sensor source
 xdut2 vdd2 0    en2 g8 inp2 out2 larch
 vfrc  drv2 0    0.9                 $ another driver on the ADC pin
@@ -28,6 +32,7 @@ rdrv  drv2 out2 1k                  $ its output resistance
 
 .control
 set num_threads=1
+print gn
 save en1 out1 out2 i(vdd1) i(vfrc) i(vdd2)
 tran 50n 400u 0 100n
 

@@ -4,21 +4,25 @@
 .include ../../ip/larch.spice
 .param vdd=1.8
 .param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- enable, one source for both copies ----
 ven   en   0    pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us, 100 ns edge
 
-* ---- copy 1: inp 0.05 V, out 0.2 V ----
+* ---- gain pin, both copies ----
+vg8   g8   0    {g8 * vdd}          $ high = gain 8
+
+* ---- copy 1: out 0.2 V ----
 vdd1  vdd1 0    {vdd}               $ own supply: own current
-vsg1  sg1  0    0.05
+vsg1  sg1  0    {0.2 / gain}        $ in 0.05 V at gain 4
 rs1   sg1  inp1 10k                 $ sensor source
-vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
 xdut1 vdd1 0    en g8 inp1 out1 larch
 cl1   out1 0    5p                  $ ADC sampling capacitor
 
-* ---- copy 2: inp 0.35 V, out 1.4 V ----
+* ---- copy 2: out 1.4 V ----
 vdd2  vdd2 0    {vdd}               $ own supply: own current
-vsg2  sg2  0    0.35
+vsg2  sg2  0    {1.4 / gain}        $ in 0.35 V at gain 4
 rs2   sg2  inp2 10k                 $ sensor source
 xdut2 vdd2 0    en g8 inp2 out2 larch
 cl2   out2 0    5p                  $ ADC sampling capacitor
@@ -29,6 +33,7 @@ cl2   out2 0    5p                  $ ADC sampling capacitor
 .control
 set num_threads=1
 set settle_quiet
+print gn
 save en out1 out2 xdut1.vbp vdd1#branch vdd2#branch
 tran 20n 45u 0 20n
 

@@ -4,18 +4,23 @@
 .include ../../ip/larch.spice
 .param vdd=1.8
 .param g8=0
-.param ovl=0.6
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
+.param ovo=2.4
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
 ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
-* ---- sensor: 0.2 V, overload 40 to 60 us ----
-vsig  sig 0   pwl(0 0.2 40u 0.2 40.1u {ovl} 60u {ovl} 60.1u 0.2)  $ 100 ns edges
-rsrc  sig inp 10k                                                 $ sensor source
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
+
+* ---- sensor: out 0.8 V, overload 40 to 60 us ----
+* ovo: the out level asked, past a rail (2.4 V or 0 V)
+vsig  sig 0   pwl(0 {0.8 / gain} 40u {0.8 / gain} 40.1u {ovo / gain} 60u {ovo / gain} 60.1u {0.8 / gain})  $ 100 ns edges
+rsrc  sig inp 10k  $ sensor source
 
 * ---- amplifier and load ----
-vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
 xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
@@ -24,13 +29,14 @@ cload out 0   5p                $ ADC sampling capacitor
 
 .control
 set num_threads=1
+print gn
 set settle_quiet
 save out xdut.xcore.x
 set wr_vecnames
 set wr_singlescale
 
-* ---- case 1: inp 0.6 V, out to vdd ----
-alterparam ovl=0.6
+* ---- case 1: in 2.4 V / gain, out to vdd ----
+alterparam ovo=2.4
 reset
 tran 20n 95u 0 20n
 let settle_v = v(out)
@@ -42,8 +48,8 @@ meas tran ovl_hi_out_max_v max v(out) from=40u to=60u
 meas tran ovl_hi_x_min_v min v(xdut.xcore.x) from=40u to=95u
 wrdata overload_hi.txt v(out)
 
-* ---- case 2: inp 0 V, out to vss ----
-alterparam ovl=0
+* ---- case 2: in 0 V, out to vss ----
+alterparam ovo=0
 reset
 tran 20n 95u 0 20n
 let settle_v = v(out)

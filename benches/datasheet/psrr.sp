@@ -4,10 +4,15 @@
 .include ../../ip/larch.spice
 .param vdd=1.8
 .param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply, AC set per run ----
 vdd  vdd 0   dc {vdd} ac 0
 ven  en  0   {vdd}
+
+* ---- gain pin ----
+vg8  g8  0   {g8 * vdd}  $ high = gain 8
 
 * ---- sensor, AC set per run ----
 .param lvl=0.2
@@ -15,21 +20,23 @@ vin  src 0   dc {lvl} ac 1  $ DC level set per case
 rs   src inp 10k            $ sensor source
 
 * ---- amplifier and load ----
-vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
 xdut vdd 0   en g8 inp out larch
 cl   out 0   5p                $ ADC sampling capacitor
 
 * ---- starting guess, each level ----
 * as the clbw bench
-.nodeset v(xdut.vbp)={vdd-1.1} v(out)={4*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
+.nodeset v(xdut.vbp)={vdd-1.1} v(out)={gain*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
 + v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
++ v(xdut.xcore.cz2)={0.6 + g8 * (gain * lvl - 0.6)}
 + v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 
 .control
 set num_threads=1
+print gn
 setplot new
 set ps_res = "$curplot"
-set ps_vin = ( 0.05 0.2 0.35 )
+* inputs for out 0.2, 0.8, 1.4 V
+set ps_out = ( 0.2 0.8 1.4 )
 set ps_tag = ( out0p2 out0p8 out1p4 )
 set ps_file = ( psrr_out0p2.txt psrr_out0p8.txt psrr_out1p4.txt )
 set wr_vecnames
@@ -38,7 +45,8 @@ set wr_singlescale
 * ---- out at 0.2, 0.8, 1.4 V ----
 foreach psk 1 2 3
   set ps_t = $ps_tag[$psk]
-  alterparam lvl = $ps_vin[$psk]
+  let ps_l = $ps_out[$psk] / gn
+  alterparam lvl = $&ps_l
   reset
   * input to out
   alter vin acmag = 1

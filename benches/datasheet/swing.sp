@@ -4,17 +4,21 @@
 .include ../../ip/larch.spice
 .param vdd=1.8
 .param g8=0
+.param gain={4 + 4 * g8}
+.csparam gn={gain}
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
 ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 
-* ---- sensor: 0 to 0.5 V in 2 ms ----
-vsig  sig 0   pwl(0 0 30u 0 2030u 0.5)  $ out 1 mV/us: lag ~0.5 mV
-rsrc  sig inp 10k                       $ sensor source
+* ---- gain pin ----
+vg8   g8  0   {g8 * vdd}  $ high = gain 8
+
+* ---- sensor: out 0 to 2 V in 2 ms ----
+vsig  sig 0   pwl(0 0 30u 0 2030u {2 / gain})  $ out 1 mV/us: lag ~0.5 mV
+rsrc  sig inp 10k                              $ sensor source
 
 * ---- amplifier and load ----
-vg8   g8  0   {g8 * vdd}  $ gain pin: gain 4 at g8 = 0
 xdut  vdd 0   en g8 inp out larch
 cload out 0   5p                $ ADC sampling capacitor
 
@@ -23,16 +27,20 @@ cload out 0   5p                $ ADC sampling capacitor
 
 .control
 set num_threads=1
+print gn
 save out sig
 tran 100n 2030u 0 200n
 
-* ---- endpoint line, 0.05 to 0.35 V ----
-meas tran sw_t05 when v(sig)=0.05 rise=1
-meas tran sw_t35 when v(sig)=0.35 rise=1
+* ---- endpoint line, out 0.2 to 1.4 V ----
+* input ends: 0.05, 0.35 V at gain 4
+let sw_v05 = 0.2 / gn
+let sw_v35 = 1.4 / gn
+meas tran sw_t05 when v(sig)=$&sw_v05 rise=1
+meas tran sw_t35 when v(sig)=$&sw_v35 rise=1
 meas tran sw_o05 find v(out) at=$&sw_t05
 meas tran sw_o35 find v(out) at=$&sw_t35
-let sw_slope = (sw_o35 - sw_o05) / 0.3
-let sw_icpt = sw_o05 - sw_slope * 0.05
+let sw_slope = (sw_o35 - sw_o05) / (sw_v35 - sw_v05)
+let sw_icpt = sw_o05 - sw_slope * sw_v05
 print sw_slope sw_icpt
 
 * ---- 1 mV band about the line ----
