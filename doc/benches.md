@@ -44,24 +44,35 @@ with `set enable_noisy_r` read before the deck.
 
 ## Datasheet benches (benches/datasheet)
 
-Run by `make datasheet` through `sweeps/larch_datasheet.toml` at the five corners, with the
-common conditions above; they hold no row and gate nothing. A case that cannot be measured
+Run by `make datasheet` through `sweeps/larch_datasheet.toml` at the five corners and at both
+gains (`--at g8=0,1`: g8 low, gain 4, and g8 high, gain 8), with the common conditions above;
+they hold no row and gate nothing. Each has `.param g8=0`, drives the pin with
+`vg8 g8 0 {g8 * vdd}`, sets its levels as output levels over `gain` (`.param gain={4 + 4 * g8}`,
+and `.csparam gn={gain}` where the control section needs it), and prints `gn`, the gain it ran
+at, which `scripts/datasheet.py` checks against the run's g8. At gain 4 every level, and so
+every figure, is the one the bench had before the gain pin. A case that cannot be measured
 prints -1 or no figure, and `scripts/datasheet.py` then refuses the figure. The sign-off's own
 benches write the other curves, in the sign-off run of `make datasheet`, with no printed figure
 changed: clbw writes `clbw_out*.txt` (gain and phase), loop `loop_out*.txt` (|T| and its phase),
 kick each case's out (`kick_*.txt`), and the bench model the transistors' step on both edges
 (`step_out.txt`) with its settling times and 20% to 80% slew rates (tran_settle_us,
-tran_settle_fall_us, tran_slew_rise_v_us, tran_slew_fall_v_us).
+tran_settle_fall_us, tran_slew_rise_v_us, tran_slew_fall_v_us). Their gain-8 copies are those of
+the rows at g8 = 1 (folders named `CORNER_g8_1`). No row runs the bench model at gain 8, so
+`make datasheet` runs it with `--at g8=1` (run M); the script takes its gain-8 figures only where
+its parameters' divider ratio beta_0 reads 1/8 within 2%, and otherwise writes them absent, with
+the ratio it read.
+
+Levels below are output levels; the input is out / G (G = 4 or 8).
 
 | bench | stimulus | figures | written for the plots |
 |---|---|---|---|
-| psrr | AC on vdd, then on the source, at out 0.2, 0.8, 1.4 V; en on its own DC source | psrr at 1 kHz and 100 kHz, input-referred, each level and the least | psrr_out*.txt |
-| noise_band | .noise, 1 Hz to 100 MHz, 20 points a decade, out 0.8 V | out_noise_uv and amp_out_uv (source removed): ngspice's totals at out; only with the divider's noise audible | noise_band.txt |
-| overload | inp 0.2 V, then 0.6 V (out to vdd) or 0 V (out to vss) for 20 us, back to 0.2 V | recover_hi_us, recover_lo_us: last entry into 1 mV after the return | overload_*.txt |
-| swing | inp ramp 0 to 0.5 V over 2 ms | swing_lo_v, swing_hi_v: out where it leaves 1 mV about the line through the 0.05 and 0.35 V points; out at 0 V and 0.5 V in | - |
-| enable | two copies, inp 0.05 and 0.35 V, each on its own supply; en rises at 2 us | t_valid_us: en's 50% to the last entry into 1 mV, the later copy; supply peaks | enable_wave.txt |
-| disable | copy 1: en falls at 40 us from out 1.3 V; copy 2: en low, out held at 0.9 V through 1 kOhm | t_off_us (out to 10 mV), idd_off_na, r_out_off_mohm | disable_wave.txt |
-| supply_vt | the supply bench (`benches/supply.sp`) at each supply and temperature (`--at`) | idd_ua | - |
+| psrr | AC on vdd, then on the source, at out 0.2, 0.8, 1.4 V; en on its own DC source | psrr at 1 kHz and 100 kHz, input-referred (gain from the input over gain from vdd), each level and the least | psrr_out*.txt |
+| noise_band | .noise, 1 Hz to 100 MHz, 20 points a decade, out 0.8 V | out_noise_uv and amp_out_uv (source removed): ngspice's totals at out; amp_in_uv = amp_out_uv / G; only with the divider's noise audible (above 40 nV at 10 kHz: hand 97 nV at gain 4, 74 nV at gain 8) | noise_band.txt |
+| overload | out 0.8 V, then the input at 2.4 V / G (out to vdd) or 0 V (out to vss) for 20 us, back to out 0.8 V | recover_hi_us, recover_lo_us: last entry into 1 mV after the return | overload_*.txt |
+| swing | input ramp 0 to 2.0 V / G over 2 ms (1 mV/us at out) | swing_lo_v, swing_hi_v: out where it leaves 1 mV about the line through the points at out 0.2 and 1.4 V (inputs 0.2 / G and 1.4 / G); out at 0 V in and at 2.0 V / G in | - |
+| enable | two copies, out 0.2 V and 1.4 V, each on its own supply; en rises at 2 us | t_valid_us: en's 50% to the last entry into 1 mV, the later copy; supply peaks | enable_wave.txt |
+| disable | copy 1: en falls at 40 us from out 1.3 V; copy 2: en low, input at 0.8 V / G, out held at 0.9 V through 1 kOhm | t_off_us (out to 10 mV), idd_off_na, r_out_off_mohm | disable_wave.txt |
+| supply_vt | the supply bench (`benches/supply.sp`) at each supply and temperature (`--at`), gain 4 | idd_ua | - |
 
 ## Measurement includes
 

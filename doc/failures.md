@@ -168,3 +168,16 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    settling time is the decay of that overshoot; the model's peaks at 0.74 mV, inside. The
    extracted core, which the sign-off simulates, peaks at 0.9 mV (entry 18). Not fixed: the row
    is met on the extracted core at every corner; the schematic column shows the miss.
+25. **The disabled output's load at gain 4 is no longer 3 MOhm.** Run: `signoff sim
+   sweeps/larch_datasheet.toml disable --schematic --corner` five corners `--at g8=0,1`,
+   2026-12-25, every block a schematic, the schematic of the gain-8 setting. With en low and out
+   held at 0.9 V through 1 kOhm, out sinks 22 uA at ff_cold, 2.5 uA at tt and 1.3 uA at ss_cold at
+   gain 4 (r_out_off_mohm 0.039, 0.357, 0.710), against 0.26 to 0.36 uA (2.5 to 3.4 MOhm, the
+   divider) at gain 8 and at both hot corners at gain 4. The bench as it was before the gain pin
+   reads the same on this schematic (within 0.003%, tt and ss_cold), so the bench's change is not
+   the cause. Cause, from node voltages of the deck's copy 2 at tt: while en is low nothing holds
+   x (the mirror's gate m falls to vss, Mz's gate vz to 0.18 V, the tail is off), so x sits where
+   the leakage into and out of it balances; at gain 4, with cz joined to the switched Cc units' plates cz2, it sat at 0.54 V
+   (cz 0.36 V) and M6 conducts from out; at gain 8, with cz2 held at out and cz apart, x sat at
+   0.23 V. Not fixed: larch_core holds no switch from x to vss while en is low; the disabled
+   load of the larch datasheet (section 4.3) stands as simulated.
