@@ -1,26 +1,27 @@
 # larch — design
 
 The design section of the larch datasheet: how each block's sizes follow from the two-stage
-equations and the kit's devices. Sections 1 to 8 are at schematic level: none of their
-figures is from an extracted layout. Section 9, the model, runs with the extracted core and
-says so beside each figure. Equations are set out as in the Electronic Circuits 2 course notes, sections 7.2
-(two-stage op amp), 9.5 (pole splitting) and 9.6 (lead compensation). Limits are the larch
-specification's.
+equations and the kit's devices, at gain 4 and at gain 8. Sections 1 to 8 and 10 are at
+schematic level: none of their figures is from an extracted layout. Section 9, the model, says
+beside each figure which netlist it ran on. The extracted figures of the sign-off are in the
+larch README and the larch datasheet. Equations are set out as in the Electronic Circuits 2
+course notes, sections 7.2 (two-stage op amp), 9.5 (pole splitting) and 9.6 (lead
+compensation). Limits are the larch specification's.
 
 Every figure names its source in brackets:
 
 | tag | source |
 |---|---|
 | hand | computed from the equations in this section |
-| kit | the kit's gm/Id sweep (`make char`, `benches/char/gmid.sp`, tt, 27 C) or a single-device kit run at tt, 27 C |
-| OP | operating point of the whole circuit, schematic, tt, 1.8 V, 27 C, out = 0.8 V (an ngspice run of the first cut) |
-| S1 | `signoff run signoff/larch.toml`, the `make test` run of 2026-12-25, schematic, five corners; Cc was then one 3.30 pF MIM, now four units of the same total |
-| S2 | `signoff sim signoff/larch.toml` of loop, clbw, settle and kick at the five corners, 2026-12-25, schematic, Cc as four units |
-| S3 | `signoff sim signoff/larch.toml BENCH --corner tt`, every bench, 2026-12-25, schematic |
-| S4 | `signoff sim signoff/larch.toml gain --corner ss_cold`, 2026-12-25, schematic |
-| S5 | the same gain runs at tt and ss_cold with the bench's former device probes of BSIM4's vdsat, 2026-12-25, schematic |
-| W | the function bench's waveform at tt (`make sim`), schematic |
-| S6 | `signoff sim signoff/larch.toml loop` at the five corners, and at tt with `--samples 30`, 2026-12-25, schematic, with the nulling bias of two units |
+| kit | the kit's gm/Id sweep (`make char`, `benches/char/gmid.sp`, tt, 27 C), a single-device kit run at tt, 27 C, or the kit's model cards |
+| OP | operating point of the whole circuit, schematic, tt, 1.8 V, 27 C, out = 0.8 V, gain 4 (an ngspice run of the loop bench's deck with device probes) |
+| G1 | `signoff sim signoff/larch.toml clbw settle loop noise startup supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 --schematic`, 2026-12-25, the built design but the en pull-down of section 10, which a later run of function, startup, disabled, loop and settle at the same corners and gains reproduced within 0.05% in every printed figure |
+| G0 | the same runs with the reference's R at 141 kOhm (four segments of l = 34.5 um), the design before the supply cut, everything else as built |
+| G2 | divider and compensation candidates A to G (table in section 5): settle, clbw and loop at ss_cold, both gains; E and G also at the five corners with kick; schematic, 2026-12-25 |
+| G3 | `signoff sim signoff/larch.toml offset --corner tt --samples 30 --at g8=0,1 --schematic` and the same for loop, 2026-12-25 |
+| G4 | `signoff sim signoff/larch.toml gain function disabled --corner tt,ss_cold --at g8=0,1 --schematic`, 2026-12-25 |
+| G5 | `signoff sim signoff/larch.toml gswitch gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-25 |
+| W | the function bench's waveform at tt (`make sim`), schematic, the first cut |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
 ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
@@ -37,19 +38,57 @@ vbp. In weak inversion the difference of the two gate-source voltages falls acro
 so the gm of a device at a given inversion level tracks 1/R, free of threshold and mobility
 (constant gm).
 
-Given: n = 1.3, U_T = 25.9 mV, ln 8 = 2.08, I_ref = 0.5 uA a branch.
-Then V(R) = 1.3 x 25.9 mV x 2.08 = 70 mV and R = 70 mV / 0.5 uA = 140 kOhm (hand): four
-res_high_po segments, w = 0.35 um, l = 34.5 um, about 1 kOhm per um, 141 kOhm with heads (hand).
+Given: n = 1.3, U_T = 25.9 mV, ln 8 = 2.08, I_ref = 0.45 uA a branch (section 1.1).
+Then V(R) = 1.3 x 25.9 mV x 2.08 = 70 mV and R = 70 mV / 0.45 uA = 156 kOhm (hand): four
+res_high_po segments, w = 0.35 um, l = 38.45 um, 157 kOhm with heads (hand).
 
 - n = 1.3 is an effective factor: with M2's body at vss, deep weak inversion gives
-  V(R) = U_T ln K; M1 at an inversion coefficient near 0.2 (0.1 uA per square) adds about 30%
-  (hand). M2 runs at 0.0125 uA per square.
+  V(R) = U_T ln K; M1 at an inversion coefficient near 0.2 (0.09 uA per square) adds about 30%
+  (hand). M2 runs at 0.011 uA per square.
 - K = 8 keeps M2 deep in weak inversion and V(R) large against the NMOS pair's offset: sigma
   ~1 mV with 20 um^2 devices is 1.5% of the current (hand).
-- Read at tt: V(R) = 70.7 mV across a 141.2 kOhm replica, I_ref = 0.501 uA against a hand
-  value (1.2) of 0.495 uA; a VBP unit on vbp carries 0.500 uA (S3, startup bench).
-- Temperature: I_ref is PTAT over R (res_high_po tc1 +0.51e-3/K): about -19% at -40 C and
-  +15% at 85 C (hand); 0.36 uA at ss_cold to 0.67 uA at ff_hot (S1).
+- Read at tt: a 156.9 kOhm replica of R, I_ref = 0.449 uA against a hand value (1.2) of
+  0.446 uA; a VBP unit on vbp carries 0.448 uA (G1, startup bench).
+- Temperature: I_ref is PTAT over R (res_high_po tc1 +0.51e-3/K): about -19% at -40 C and +15%
+  at 85 C (hand); a VBP unit carries 0.320 uA at ss_cold, 0.461 at ss_hot, 0.423 at ff_cold and
+  0.599 uA at ff_hot (G1, startup bench).
+
+### 1.1 Supply over every corner
+
+The specification's supply row holds the enabled current at 1.8 V and 27 C; the product's
+16 uA holds wherever it runs, so a project row (supply_all_corners) holds it at each corner's
+own supply and temperature, at both gains (larch design review, R19). Every branch but the
+divider is a count of VBP units, so the supply follows (1.2):
+
+    I_DD = N_units I_ref + I_div,   N_units = 2 + 5 + 17 + 2 = 26                    (1.3)
+    I_ref(T) / I_ref(T0) = (T / T0) / (1 + tc1 (T - T0))                           (1.4)
+
+Given: with R at 141 kOhm, 17.46 uA at ff_hot (1.98 V, 85 C), 0.52 uA of it the divider at
+out = 1.4 V with res low (G0); res_high_po tc1 = +0.514e-3/K (kit).
+Then (1.4) from 27 to 85 C is 1.193 / 1.030 = +15.9% (hand). A resistor of steeper
+coefficient moves only the temperature part: n-diffusion (+1.42e-3/K) gives +10.2% and the
+n-well resistor (+1.48e-3/K) +9.8%, about 16.6 uA at ff_hot with either (hand, from (1.3) with
+the 27 C current held), still over 16 uA (larch design review, R24). The unit current
+therefore comes down by 10%: (17.46 - 0.52) x 0.9 + 0.52 = 15.8 uA at ff_hot (hand). R becomes
+157 kOhm: four segments of l = 38.45 um in place of 34.5 um, which scales the body resistance by
+1.111 with the heads unchanged (kit model card).
+
+Supply current, worst input end, each corner's own supply and temperature (G1, supply bench):
+
+| corner | gain 4 | gain 8 | before the cut (G0), gain 4 |
+|---|---|---|---|
+| tt | 11.73 uA | 11.73 uA | 13.08 uA |
+| ss_cold | 8.35 uA | 8.36 uA | 9.32 uA |
+| ss_hot | 12.04 uA | 12.04 uA | 13.42 uA |
+| ff_cold | 11.10 uA | 11.10 uA | 12.39 uA |
+| ff_hot | 15.67 uA | 15.67 uA | 17.46 uA |
+
+What the cut cost, G1 against G0 at the five corners and both gains: closed-loop bandwidth
+-4.9 to -6.3% (ss_cold at gain 4: 255.9 to 240.6 kHz), settling +2.6 to +5.1% on both edges
+(ss_cold at gain 4: 6.23 to 6.54 us rising), phase margin -3.2 to +0.5 deg, noise at 10 kHz
++1.4 to +2.5% (ss_hot at gain 4: 141.3 to 143.3 nV/rtHz), start-up from en 0.5 to 1.0% faster
+(ss_hot: 0.79 to 0.78 us). Every row stays met; the margins of bandwidth and noise are the
+ones that shrank (sections 4, 5 and 8).
 
 **Start-up.** The start-up node ns is held at vdd while disabled (Msp, 0.42/0.5) and is lifted
 with the supply through Ccc when vdd ramps with en high. With ns high the injector Msi, in
@@ -64,41 +103,41 @@ held by Msn, and the branch draws leakage only (pA).
 | Msn sense | nfet_01v8 4/1 | sinks ~0.4 uA at n1 = V_GS1, clears ns (~120 fF) in under 1 us (hand) |
 | Ccc | cap_mim_m3_1 7 x 7 um, ~100 fF | 5 x the rest of ns: a supply ramp lifts ns to ~0.8 vdd (hand) |
 
-Start-up from en: t_ref = 0.46 us at tt (S3), <= 0.77 us at every corner (S1); on a supply
-ramp of 10 us with en high, 7.39 us at tt (S3), <= 8.51 us (S1). Limit 10 us.
+Start-up from en: t_ref = 0.47 us at tt, 0.27 (ff_cold) to 0.78 us (ss_hot) over the corners,
+the same within 0.01 us with g8 high (G1); limit 10 us.
 
 **Enable.** Mi1/Mi2 (0.42/0.5, minimum width, low leakage) invert en; Me1 (pfet 1/0.5) pulls vbp,
 about 4 pF of unit gates, to vdd and Me2 holds the NMOS gates at vss while en is low, and Mss cuts
 the injector, so every branch and every VBP unit of the core is off. No lvt device lies in a
-supply-to-ground path. Disabled current 0.085 nA at tt (S3), 0.53 nA at ff_hot (S1); stretch
-limit 100 nA.
+supply-to-ground path. Disabled current 0.095 nA at tt with g8 low or high (G4); stretch limit
+100 nA at ff_hot.
 
 ## 2 Input pair and mirror
 
 The first stage is a PMOS pair M1/M2 with an NMOS mirror M3/M4, its tail M5 five VBP units
-(2.5 uA). Its gain (course notes, section 7.2.1):
+(2.25 uA). Its gain (course notes, section 7.2.1):
 
     A_v1 = g_m1 (r_o2 || r_o4)                                          (2.1)
     g_m1 = (g_m/I_D)_1 I_tail / 2                                       (2.2)
 
-Given: I_tail = 2.5 uA, (g_m/I_D)_1 = 17.6 /V (OP).
-Then g_m1 = 17.6 x 1.25 uA = 22 uS (hand); 21.9 uS (OP).
+Given: I_tail = 2.25 uA, (g_m/I_D)_1 = 17.7 /V (OP).
+Then g_m1 = 17.7 x 1.12 uA = 19.8 uS (hand); 19.76 uS (OP).
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 | pfet_01v8 80/1 | W L = 80 um^2: sigma(dVT) = 5.86 mV um / sqrt(80 um^2) = 0.66 mV (hand); 0.016 uA per square, weak inversion, g_m/I_D 17.6 (OP); n-well on the tail node t, so no body effect |
-| M3, M4 | nfet_01v8 9/7 | W L = 63 um^2: sigma(dVT) = 3.36 / sqrt(63) = 0.42 mV (hand); density set so that V_GS3 = V_GS6 (section 6); g_m/I_D 17.5 (OP) |
-| M5 | 5 VBP units, m = 5 | 2.5 uA; its internal mismatch moves only I_tail |
+| M1, M2 | pfet_01v8 80/1 | W L = 80 um^2: sigma(dVT) = 5.86 mV um / sqrt(80 um^2) = 0.66 mV (hand); 0.014 uA per square, weak inversion, g_m/I_D 17.7 (OP); n-well on the tail node t, so no body effect |
+| M3, M4 | nfet_01v8 12.7/9.9 | W/L = 1.28 as the first cut's 9/7, so V_GS3 = V_GS6 stays (section 6); W L = 126 um^2: sigma(dVT) = 3.36 / sqrt(126) = 0.30 mV and half the flicker power of 9/7 (hand, section 8); g_m/I_D 17.9 (OP) |
+| M5 | 5 VBP units, m = 5 | 2.25 uA; its internal mismatch moves only I_tail |
 
 - The pfet_01v8's weak-inversion ceiling is about 18 /V (kit: 16.9 /V for 10/1 at 1 uA per
-  10 um), not the 27 /V of a slope factor near 1.4: g_m1 is 22 uS, and the compensation and the
-  second stage are sized from that figure.
-- L = 1 um keeps V_SG1 near 0.9 V: at inp = 0.05 V, V_SD1 = 0.05 + V_SG1 - V(X) stays >= 0.26 V at
-  85 C (OP, hand), while the tail keeps its headroom at inp = 0.35 V and -40 C (section 7). A
-  160/0.5 pair gave 7.5% more g_m1 but lost the first stage's gain at ss_hot (larch design
-  failures, entry 6).
-- Mirror pole: g_m3 / (C_gg3 + C_gg4 + C_d2) = 21.8 uS / 0.74 pF = 4.7 MHz, with its zero at twice
-  that, under 2 deg at the crossover (OP, hand).
+  10 um), not the 27 /V of a slope factor near 1.4: g_m1 is 19.8 uS, and the compensation and
+  the second stage are sized from that figure.
+- L = 1 um keeps V_SG1 near 0.9 V: at inp = 0.05 V the margin of M1 is 245 mV at tt and 331 mV at
+  ss_cold, 220 and 306 mV at gain 8's lowest input, 0.025 V (G4, section 7). A 160/0.5 pair gave
+  7.5% more g_m1 but lost the first stage's gain at ss_hot (larch design failures, entry 6).
+- Mirror pole: g_m3 / (C_gg3 + C_gg4 + C_d2) = 20.0 uS / (2 x 0.63 + 0.07) pF = 2.4 MHz, with its
+  zero at twice that (OP, hand); the first cut's 9/7 put it at 4.7 MHz. At the crossover of
+  260 to 590 kHz it costs 3 to 7 deg (hand), which the lead of Cf more than returns (section 5).
 
 ## 3 Second stage and slew
 
@@ -107,8 +146,8 @@ M6 is 16 units of nfet_01v8 2/2 (the same unit as M6r, section 4); its load M7 i
     A_v2 = g_m6 (r_o6 || r_o7)                                          (3.1)
     I_6 = I_7 - I_div                                                   (3.2)
 
-Given: I_7 = 17 x 0.5 uA = 8.5 uA, I_div = 0.07 to 0.47 uA (out = 0.2 to 1.4 V).
-Then I_6 ~ 8.2 uA, 0.51 uA a unit; g_m6 = 161 uS (g_m/I_D 19.5), gate 0.32 pF (OP).
+Given: I_7 = 17 x 0.45 uA = 7.64 uA, I_div = 0.07 to 0.47 uA (out = 0.2 to 1.4 V).
+Then I_6 = 7.37 uA at out = 0.8 V, 0.46 uA a unit; g_m6 = 146 uS (g_m/I_D 19.8), gate 0.32 pF (OP).
 
 M6 is short and small so that the capacitance of X stays well under Cc (section 4); its V_DS,sat
 ~0.09 V holds out = 0.2 V in saturation (hand).
@@ -120,17 +159,33 @@ review, R4):
     SR = min( I_tail / Cc, (I_7 - I_div - I_tail) / C_L )               (3.3)
     I_7 - I_div >= 1.2 I_tail (1 + C_L / Cc,min)                        (3.4)
 
-Given: I_tail = 2.5 uA, Cc = 3.30 pF (2.93 pF at cap low, kit), C_L = 5 pF, I_div = 0.47 uA.
-Then (3.4) asks for 1.2 x 2.5 x (1 + 5 / 2.93) = 8.12 uA against I_7 - I_div = 8.03 uA: the
-factor is 1.19 rather than 1.2 at cap low (hand). SR = min(0.76, 1.11) = 0.76 V/us (hand).
+Given: I_tail = 2.25 uA, Cc = 2.0 pF at gain 4 and 1.0 pF at gain 8 (1.78 and 0.89 pF at cap
+low, kit), C_L = 5 pF, I_div = 0.47 uA.
+Then (3.4) asks for 1.2 x 2.25 x (1 + 5 / 1.78) = 10.3 uA at gain 4 and 17.9 uA at gain 8
+against I_7 - I_div = 7.17 uA (hand): the rule is not met at either gain. SR = min(1.13, 0.98) =
+0.98 V/us at gain 4 (hand). The rule takes the pair as fully switched for the whole step; on
+the 0.3 to 1.3 V step it is not, since fb follows out through the lead of Cf (section 5), and
+X does not collapse: its lowest point on the rising step is 0.39 V (ff_hot, gain 8) to 0.56 V
+(ss_cold, gain 4) over the corners (G1, settle bench). Holding (3.4) with Cc = 2.0 pF would
+take 14 more VBP units of M7 (6.3 uA), which the supply row cannot carry (section 1.1).
 
-At out = 1.4 V and 1.62 V, V_SD7 = 0.22 V, twice the unit's V_SD,sat (hand); 0.22 V at ss_cold (S4).
+At out = 1.4 V and 1.62 V, V_SD7 = 0.22 V, twice the unit's V_SD,sat (hand); its margin is 120 mV
+at ss_cold (G4, section 7).
 
-**Settling.** Linear settling follows the slew: tau = 1 / (2 pi beta GBW) ~ 0.6 us at tt, 6.9 tau
-~ 4.1 us to 0.1%, plus ~1.3 us of slewing: ~5.5 us at tt (hand), against the 12 us limit.
-Simulated: 2.93 us at tt, with min v(X) 0.54 V, 0.31 mV of overshoot and 90% of the step at
-1.69 us (S3); 2.39 to 4.40 us over the corners, ss_cold worst (S2). The kick of the ADC's own
-5 pF recovers in 2.91 us at tt (S3) and 2.54 to 4.04 us over the corners (S2).
+**Settling.** Linear settling follows the slew: tau = 1 / (2 pi f_c) ~ 0.44 us at tt
+(f_c = 360 kHz), 6.9 tau ~ 3.0 us to 0.1%, plus ~1 us of slewing: ~4 us at tt (hand), against the
+12 us limit. Simulated, rising and falling (G1, settle bench):
+
+| corner | gain 4, rise / fall | gain 8, rise / fall | overshoot, gain 4 / 8 |
+|---|---|---|---|
+| tt | 4.87 / 4.84 us | 4.53 / 4.60 us | 28 / 33 mV |
+| ss_cold | 6.54 / 6.44 us | 5.96 / 6.03 us | 33 / 45 mV |
+| ss_hot | 5.99 / 5.96 us | 5.66 / 5.70 us | 41 / 44 mV |
+| ff_cold | 3.73 / 3.73 us | 3.32 / 3.45 us | 17 / 83 mV |
+| ff_hot | 3.51 / 3.53 us | 3.27 / 3.34 us | 18 / 19 mV |
+
+The overshoot is the divider's: while out slews, fb lags it through the string's distributed
+capacitance, and the loop closes on a fb that is still catching up (section 5).
 
 ## 4 Compensation and nulling resistor
 
@@ -138,26 +193,50 @@ Miller compensation across M6 (course notes, sections 7.2.2 and 9.5) with a trio
 resistor Mz in series with Cc (section 9.6):
 
     GBW = g_m1 / (2 pi Cc)                                              (4.1)
-    f_c = beta GBW,  beta = 1/4                                         (4.2)
+    f_c = beta GBW,  beta = 1/4 or 1/8                                  (4.2)
     p_2 = g_m6 Cc / (C_1 C_2 + Cc (C_1 + C_2))                          (4.3)
     z   = 1 / (Cc (R_z - 1/g_m6))                                       (4.4)
 
-Given: g_m1 = 21.9 uS, Cc = 3.30 pF, g_m6 = 161 uS, C_2 = 5.2 pF, C_1 = 0.5 pF (mostly M6's gate,
+Given: g_m1 = 19.8 uS, Cc = 2.0 pF, g_m6 = 146 uS, C_2 = 5.2 pF, C_1 = 0.5 pF (mostly M6's gate,
 0.32 pF) (OP).
-Then GBW = 21.9 uS / (2 pi x 3.3 pF) = 1.06 MHz and f_c = 264 kHz (hand); 245 to 247 kHz at tt
-(S3). p_2 = 3.9 MHz, 15 x the crossover, about 4 deg (hand). With R_z g_m6 = 2.2,
-z = g_m6 / (1.2 Cc) = 6.5 MHz in the left half-plane (hand).
+Then GBW = 19.8 uS / (2 pi x 2.0 pF) = 1.57 MHz and f_c = 393 kHz at gain 4 (hand); 359 to
+365 kHz at tt over out = 0.2 to 1.4 V (G1, loop bench), where the divider's string is not yet
+fully cancelled at the crossover (section 5). p_2 = 3.3 MHz, 8.5 x the crossover, about 7 deg
+(hand). With R_z g_m6 = 2.2, z = g_m6 / (1.2 Cc) = 9.7 MHz in the left half-plane (hand).
 
-Cc is four cap_mim_m3_1 units of w = 20, l = 20.35 um, 2 fF/um^2 x 20.15 x 20.5 um^2 = 0.826 pF
-each, 3.30 pF in all (hand); the kit's generator draws at most 30 um a side. Top plates on the
-inner node cz, bottom plates (metal 3, the larger parasitic) on out, which is driven.
+Cc is four cap_mim_m3_1 units of w = 20, l = 12.26 um, 2 fF/um^2 x 20.15 x 12.41 um^2 = 0.50 pF
+each, 2.0 pF in all (hand); the first cut's 3.30 pF gave way to this with the divider's lead
+capacitor at full cancellation (section 5). Top plates on the inner nodes cz and cz2, bottom
+plates (metal 3, the larger parasitic) on out, which is driven.
 
-Phase margin at 5 pF, out = 0.2, 0.8 and 1.4 V: 74.6 to 75.8 deg at tt (S3), 72.8 (ff_cold) to
-75.1 deg over the corners (S2); limit 55, design target 65.
+Phase margin at 5 pF, out = 0.2, 0.8 and 1.4 V (G1, loop bench): 92.8 (ff_cold) to 102.5 deg
+(ss_hot) at gain 4, 87.2 (ff_cold) to 95.8 deg (ss_hot) at gain 8; at 0.5 pF, 95.9 to 103.2 deg.
+A margin over 90 deg is the lead of Cf: the divider's phase at the crossover is positive.
+Limit 55, design target 65.
+
+**Gain 8: Cc halved.** With beta = 1/8 the crossover (4.2) would halve. Two of Cc's four units
+(xcc3, xcc4, top plates on cz2) reach cz through the series switch Msw (nfet_01v8 10/0.5, gate
+g8b), on at gain 4; at gain 8 it is off, so Cc = 1.0 pF and beta GBW is that of gain 4 at no
+current. Msw's on-resistance is in series with half of Cc:
+
+    Z(Cc) = 1/(s Cc) + R_on / 4,   for R_on << 1 / (w Cc/2)                        (4.9)
+
+Given: R_on = 0.42 kOhm at tt and 0.39 kOhm at ss_cold, out = 0.8 V (OP); R_z = 14.6 kOhm (OP).
+Then R_on / 4 adds 0.7% to R_z at gain 4 (hand): Mz keeps its width (below), the window being
+set by the spread over corners and mismatch.
+
+At gain 8 a transmission gate (nfet and pfet 0.42/0.5, gates g8 and g8b) ties cz2 to out, so the
+two open units hold no voltage (larch design review, R23). Left floating, they keep the voltage
+they had when g8 rose, cz - out; if out was high at gain 4 and then falls at gain 8, their top
+plates go below vss, Msw's drain conducts and charge bleeds through cz into X. The gstep bench
+shows it: g8 raised with the input, out 1.4 V at gain 4 to 0.2 V at gain 8, settles in
+3.5 to 6.2 us with the gate and in 9.3 to 14.4 us with its gates tied off, cz2 reaching
+-0.43 V (G5 and a patched copy, schematic). An inverter of 0.42/0.5 devices makes g8b in the
+core. Both switches see only static gate levels, and g8 is a static pin.
 
 **Nulling resistor.** Mz (nfet_01v8_lvt 12.9/2) sits in triode with V_DS = 0: its source and
 drain at V(X) = V_GS6, its gate at V_Z = V_GS(M6r) + V_GS(Mzr). M6r is two units of M6 (2/2 each)
-at I_z = 1 uA, so at M6's current density, and V_GS(M6r) = V(X); Mz's V_GS then equals that of
+at I_z = 0.9 uA, so at M6's current density, and V_GS(M6r) = V(X); Mz's V_GS then equals that of
 the diode Mzr (two units of lvt 2/2). A channel at V_DS = 0 conducts as its source
 transconductance, n_z times the g_m of a saturated device at the same V_GS:
 
@@ -165,24 +244,29 @@ transconductance, n_z times the g_m of a saturated device at the same V_GS:
     g_m,zr = I_z (g_m/I_D)_zr,   g_m6 = I_6 (g_m/I_D)_6                 (4.6)
     R_z g_m6 = (I_6 / I_z) (g_m/I_D)_6 / ( (g_m/I_D)_zr n_z k )         (4.7)
 
-free of threshold and mobility; I_6/I_z comes from unit counts of the same VBP unit. In strong
-inversion (4.7) becomes the larch architecture's sqrt((W/L)_6 I_6 (W/L)_zr / I_z) / (W/L)_z / sqrt(n_6 n_z).
+free of threshold and mobility; I_6/I_z comes from unit counts of the same VBP unit, so the
+supply cut of section 1.1 leaves it. In strong inversion (4.7) becomes the larch architecture's
+sqrt((W/L)_6 I_6 (W/L)_zr / I_z) / (W/L)_z / sqrt(n_6 n_z).
 
 Given: M6 and Mzr near weak inversion, (g_m/I_D)_6 ~ (g_m/I_D)_zr ~ 20 /V (kit); n_z = 1.15 (lvt
-at V_SB = 0.6 V); I_6 / I_z = 8.2 / 1.0 = 8.2; (W/L)_zr = 2 x 1 = 2, so k = 6.45 / 2 = 3.2.
-Then R_z g_m6 = 8.2 / (1.15 x 3.2) = 2.2 (hand); 1.92 to 2.46 over out = 0.2 to 1.4 V at tt (S6).
+at V_SB = 0.6 V); I_6 / I_z = 7.37 / 0.9 = 8.2; (W/L)_zr = 2 x 1 = 2, so k = 6.45 / 2 = 3.2.
+Then R_z g_m6 = 8.2 / (1.15 x 3.2) = 2.2 (hand); 2.14 at out = 0.8 V (OP); 1.91 to 2.49 over
+out = 0.2 to 1.4 V at tt (G1).
 
-- Centred in the 1.5 to 3 window: the product moves about x1.7 over corners and output levels
-  (M6's V_GS shifts ~11 mV from out = 0.2 to 1.4 V and Mz, near weak inversion, follows
-  exponentially): 1.59 (ss_cold, out 1.4 V) to 2.67 (ff_hot, out 0.2 V) over the corners (S6).
-- Mzr (lvt 2/2 units, Mz's length, 0.25 uA per square, g_m/I_D 20 (OP)) sits near M6's inversion
-  level so that (4.7) holds over temperature; its source at V_GS(M6r) = V(X) gives it Mz's body
-  effect.
-- lvt Mz and Mzr keep V_Z low: 1.19 V at tt (OP); V_DD - V_Z = 0.61 V at tt (S3) and >= 0.32 V at
-  ss_cold (S1), where a regular Mzr would leave ~0.1 V for the I_z units (kit, larch design
+- Centred in the 1.5 to 3 window: over the corners 1.58 (ss_cold, out 1.4 V) to 2.70 (ff_hot,
+  out 0.2 V) at gain 4 and 1.54 to 2.61 at gain 8 (G1). The gain-8 reading is about 2.5% lower:
+  the loop bench reads Mz alone, and at gain 8 the KCL at out sees only half of Cc.
+- Mismatch, 30 samples at tt (G3): the least R_z g_m6 has mean - 3 sigma 1.575 (gain 4) and
+  1.533 (gain 8), the greatest mean + 3 sigma 2.964 and 2.868. Mz at 12.4 um, tried to centre
+  the nominal spread, put the gain-4 mean + 3 sigma at 3.08 (larch design failures, entry 30);
+  12.9 um holds both ends.
+- Mzr (lvt 2/2 units, Mz's length, g_m/I_D 20) sits near M6's inversion level so that (4.7)
+  holds over temperature; its source at V_GS(M6r) = V(X) gives it Mz's body effect.
+- lvt Mz and Mzr keep V_Z low: 1.18 V at tt (OP); V_DD - V_Z = 0.62 V at tt and 0.33 V at
+  ss_cold (G1), where a regular Mzr would leave ~0.1 V for the I_z units (kit, larch design
   review, R7).
 - Mz's gate (0.15 pF) sits at V_Z; half of it loads X (hand).
-- Earlier sizings missed the window (larch design failures, entry 5).
+- Earlier sizings missed the window (larch design failures, entries 5 and 8).
 
 **Mismatch of the nulling bias.** R_z follows the V_GS difference between Mz and Mzr and between
 M6r and M6, about 2% of R_z a millivolt near weak inversion (g_m/I_D ~ 20 /V), and the ratio
@@ -192,58 +276,106 @@ I_6/I_z directly:
 
 Given: A_VT 5.46 mV um (nfet_01v8_lvt), 3.36 mV um (nfet_01v8), 5.86 mV um (pfet_01v8, the I_z
 units, 2.2% of current for one 10/2 unit) (kit model cards).
-Then with one unit each of Mzr, M6r and I_z (the first cut): Mzr 5.5%, M6r 3.4%, Mz 2.2%,
-I_z 2.2%, M6 0.8%: 7.2% (hand); 7.5% over 30 samples at tt, mean + 3 sigma of the greatest R_z
-g_m6 3.11 against 3 (S6). With two units each (now): Mzr 3.9%, M6r 2.4%, I_z 1.6%, Mz 2.2%:
-5.4% (hand); 6.0% over 30 samples, mean + 3 sigma 2.92 and mean - 3 sigma 1.59 (S6, schematic).
-The two extra units of I_z cost 0.5 uA (larch design failures, entry 8).
+Then with two units each of Mzr, M6r and I_z: Mzr 3.9%, M6r 2.4%, I_z 1.6%, Mz 2.2%: 5.4%
+(hand); 6.1% over 30 samples at tt at both gains (G3). The first cut's single units gave 7.2%
+(larch design failures, entry 8).
 
 ## 5 Feedback divider
 
-Sixteen identical res_xhigh_po units, w = 1.41 um, l = 126.9 um: R1 = 12 units (out to fb),
-R2 = 4 units (fb to vss), one dummy at each end, each unit its own instance.
+Sixteen identical res_xhigh_po units, w = 2.85 um, l = 261.86 um, each its own instance, one
+dummy at each end. Tap fb4 after 12 units (gain 4: R1 = 12, R2 = 4) and tap fb8 after 14 (gain 8:
+R1 = 14, R2 = 2), each reaching the pair's gate inm through its own switch.
 
-    1 + R1/R2 = 4                                                       (5.1)
-    sigma(gain) / gain = sqrt(12 + 4 x 9) / 16 sigma(unit) = 0.43 sigma(unit)   (5.2)
+    G = 1 + R1/R2 = 4 or 8                                              (5.1)
+    sigma(G) / G = (n1 / 16) sqrt(1/n1 + 1/n2) sigma(unit)              (5.2)
+                 = 0.433 sigma(unit) at 12:4, 0.661 sigma(unit) at 14:2
     R_unit = R_sh (l - dl) / w_eff + 2 R_head                           (5.3)
 
 The ratio holds whatever the sheet and head resistance; each unit has r0 towards out and r1
 towards vss, so the kit's substrate voltage coefficient acts alike in each.
 
-Given: matching 4.64 %um; R_sh = 2000 Ohm/sq, dl = 0.059 um, w_eff = 1.354 um; a head is
-188.2 / (1.354 + 1.41) = 68 Ohm (kit model card).
-Then sigma(unit) = 4.64 / sqrt(1.41 x 126.9) = 0.35% and sigma(gain) ~ 0.15% (hand);
-R_unit = 187.36 kOhm + 2 x 68 Ohm = 187.5 kOhm, 3.0 MOhm for the string, 0.47 uA at out = 1.4 V
-(hand; budget: under 0.5 uA).
+Given: matching 4.64 %um; R_sh = 2000 Ohm/sq, dl = 0.059 um, w_eff = w - 0.056 um; a head is
+188.2 / (w_eff + 1.41) Ohm (kit model card).
+Then with the first cut's 1.41 x 126.9 um units sigma(unit) = 0.35%, and (5.2) gives 0.15% at
+gain 4 but 0.23% at gain 8, about 0.77% for mean + 3 sigma with the loop's own error (larch
+design review, R21). Units of w = 2.85 um have half the sigma at four times the area:
+sigma(unit) = 4.64 / sqrt(2.85 x 261.86) = 0.17%, so 0.073% at gain 4 and 0.112% at gain 8
+(hand). The length keeps each unit's resistance: (261.86 - 0.059) / 2.794 = 93.70 squares
+against 93.68, the heads 45 Ohm against 68 (kit model card); R_unit = 187.5 kOhm, 3.0 MOhm for
+the string, 0.47 uA at out = 1.4 V (hand; budget: under 0.5 uA).
 
-**Lead capacitor Cf.** The fb node (R1 || R2 = 562 kOhm) with the pair's gate and the string's
-own capacitance puts a pole near the crossover (larch design review, R3). Cf across R1 cancels
-it when
+Gain under mismatch, 30 fixed-seed samples at tt, endpoint line through out = 0.2 and 1.4 V
+(G3, offset bench, rows gain_mismatch and gain_mismatch_g8, at most 0.5%):
 
-    R1 Cf = R2 Cfb,   so Cf = Cfb / 3                                   (5.4)
+| gain | mean | sigma | \|mean\| + 3 sigma |
+|---|---|---|---|
+| 4 | -0.054% | 0.091% | 0.327% |
+| 8 | -0.062% | 0.141% | 0.485% |
 
-Cfb is what loads fb:
+The mean is the loop-gain error 1/(beta A) (section 7); both sigmas read about 25% over the
+hand figure in these 30 samples, the same draws feeding both gains. Gain 8 is 3% inside its
+limit.
 
-- the pair's gate: pfet_01v8 80/1 at 1.25 uA has C_gs + C_gb = 0.20 pF to its source and well
-  and C_gd = 0.07 pF to the mirror's diode node (kit, single-device AC run); the tail follows
-  half the differential signal, so fb sees 0.20 / 2 + 0.07 = 0.17 pF (hand);
-- the fb wire: 15 fF (the top's estimated wire load);
-- the string's own capacitance, 0.106 fF/um^2 x 1.354 x 129 um = 18.5 fF a unit (C_u), spread
-  along the ladder. With node k = 0 (out) to 16 (vss), fb at k = 12, DC voltages
-  v_k = 1 - k/16 and transfer resistances Z(12, k) of the string with both ends held, the
-  first-order phase of v(fb)/v(out) equals that of one capacitor at fb of
+Area of the divider: 18 units of 2.85 x 261.86 um = 13,430 um^2 of resistor body, against
+3,220 um^2 for the first cut's (hand).
 
-        Cfb,string = C_u sum_k v_k Z(12,k) / ( v_12 Z(12,12) )          (5.5)
-                   = C_u x 10.0 R_u / (0.25 x 3 R_u) = 13.3 C_u = 0.25 pF (hand)
+**Tap switches.** nfet_01v8 1/0.5, gates g8b (fb4) and g8 (fb8) from an inverter of 0.42/0.5
+devices in the divider. The taps sit at out/4 and out/8, at most 0.35 V, so a gate at vdd holds
+the switch on at every corner. They are Kelvin connections: no divider current flows in them, so
+their resistance makes no gain error, only a pole with the pair's gate capacitance far above
+10 MHz (hand). The off switch joins the two taps through its leakage, pA against the string's
+0.47 uA.
 
-So Cfb ~ 0.43 pF and full cancellation takes Cf = 144 fF (hand); without Cf the divider alone
-lags 26 deg at 300 kHz (hand).
+**Lead capacitor Cf.** The fb node with the pair's gate and the string's own capacitance puts a
+pole near the crossover (larch design review, R3). Cf across R1 cancels it when
 
-Cf is about a third of that, 53 fF: cap_mim_m3_1 5 x 5 um, 2 fF/um^2 x 5.15^2 um^2 (hand), top
-plate on fb, bottom plate on out. With full cancellation the loop sat at 85 to 89 deg, where
-the closed-loop -3 dB is only 0.96 x the crossover: 187.6 kHz at ss_cold against the 200 kHz
-limit (larch design failures, entry 7). A partly cancelled pole gives up margin for bandwidth: worst
-margin 72.8 deg (ff_cold) and worst bandwidth 260.7 kHz (ss_cold) (S2); 345 kHz at tt (S3).
+    R1 Cf = R2 Cfb                                                      (5.4)
+
+Cfb is what loads the tap:
+
+- the pair's gate: pfet_01v8 80/1 has C_gs + C_gb = 0.20 pF to its source and well and
+  C_gd = 0.07 pF to the mirror's diode node (kit, single-device AC run); the tail follows half
+  the differential signal, so the tap sees 0.20 / 2 + 0.07 = 0.17 pF (hand);
+- the inm wire: 15 fF (the top's estimated wire load);
+- the string's own capacitance, 0.106 fF/um^2 x 2.794 x 263.94 um = 78 fF a unit (C_u), spread
+  along the ladder. With node k = 0 (out) to 16 (vss), the tap at k = t, DC voltages
+  v_k = 1 - k/16 and transfer resistances Z(t, k) of the string with both ends held, the
+  first-order phase of v(tap)/v(out) equals that of one capacitor at the tap of
+
+        Cfb,string = C_u sum_k v_k Z(t,k) / ( v_t Z(t,t) )              (5.5)
+                   = 13.3 C_u at t = 12, 24.0 C_u at t = 14 (hand)
+
+So Cfb = 1.04 + 0.19 = 1.23 pF at fb4 and full cancellation takes Cf = 1.23 / 3 = 410 fF; at fb8
+Cfb = 1.88 + 0.19 = 2.07 pF and (5.4) asks 2.07 x 2 / 14 = 295 fF (hand). With the first cut's
+units these were 144 fF and about 90 fF (larch design review, R22).
+
+Cf is one cap_mim_m3_1 of 14 x 14 um, 2 fF/um^2 x 14.15^2 um^2 = 400 fF (hand), from out to fb4,
+at full cancellation there. It serves both taps: at gain 8 it spans 12 of R1's 14 units and
+leads fb8 too, and no capacitor sits at fb8. Full cancellation at fb4 with Cc = 2.0 pF replaced
+the plan's partial cancellation at each tap with Cc = 3.3 pF (larch design review, R22): with
+the wide units the string lags the output by a time constant near R1 || R2 x Cfb, 0.7 us at
+gain 4, and a partly cancelled divider leaves that lag in the step, as an overshoot of 33 to
+80 mV that decays with it, so that settling reached 9.4 to 10 us at ss_cold (larch design
+failures, entry 31). Cancelling the pole flattens beta(s), which costs closed-loop bandwidth
+(the closed loop no longer rises with 1/beta(s)); the smaller Cc buys it back through (4.1).
+Candidates at ss_cold (G2; bandwidth, rising settling and phase margin, gain 4 / gain 8):
+
+| | Cc | Cf at fb4 | Cf at fb8 | bandwidth | settling | phase margin |
+|---|---|---|---|---|---|---|
+| first cut | 3.3 pF | 206 fF | 150 fF | 207 / 169 kHz | 9.37 / 7.88 us | 80.0 / 95.1 deg |
+| A | 3.3 pF | 250 fF | none | 221 / 233 kHz | 9.95 / 9.09 us | 75.5 / 74.1 deg |
+| B | 3.3 pF | 400 fF | none | 166 / 174 kHz | 8.65 / 7.82 us | 92.1 / 90.6 deg |
+| C | 2.6 pF | 350 fF | none | 221 / 234 kHz | 6.99 / 8.06 us | 89.1 / 87.2 deg |
+| D | 2.6 pF | 400 fF | none | 199 / 210 kHz | 7.57 / 6.89 us | 95.1 / 92.8 deg |
+| E | 2.3 pF | 400 fF | none | 217 / 230 kHz | 7.08 / 6.46 us | 97.1 / 94.2 deg |
+| F | 2.3 pF | 450 fF | none | 195 / 205 kHz | 7.50 / 6.93 us | 101.7 / 97.5 deg |
+| G, built | 2.0 pF | 400 fF | none | 237 / 252 kHz | 6.58 / 6.01 us | 99.8 / 95.7 deg |
+
+(G2 ran before the mirror grew to 12.7/9.9; with it, G1: 240.6 / 256.3 kHz, 6.54 / 5.96 us,
+98.1 / 94.0 deg at ss_cold.) A Cf at fb8 adds lead at gain 8, where the margin is already over
+90 deg, and takes bandwidth (the first cut). Over the corners (G1): closed-loop bandwidth 240.6
+(ss_cold) to 420.5 kHz (ff_hot) at gain 4 and 256.3 to 452.1 kHz at gain 8, peaking under
+0.11 dB.
 
 ## 6 Offset
 
@@ -251,25 +383,25 @@ Random: the pair and the mirror, the mirror's share referred to the input by g_m
 
     sigma(V_os)^2 = sigma(dVT_1)^2 + (g_m3/g_m1)^2 sigma(dVT_3)^2       (6.1)
 
-Given: 0.66 mV (pair), 0.42 mV (mirror), g_m3 / g_m1 = 0.99 (OP).
-Then sigma(V_os) = 0.78 mV and 3 sigma = 2.35 mV (hand).
+Given: 0.66 mV (pair), 0.30 mV (mirror), g_m3 / g_m1 = 1.01 (OP).
+Then sigma(V_os) = 0.73 mV and 3 sigma = 2.18 mV (hand).
 
-Systematic: V_DS3 = V_GS3 while V_DS4 = V(X) = V_GS6. M3/M4 are long (9/7) for matching and M6
-short (16 units of 2/2) to keep X small, so their densities differ; the mirror's W/L is set so
-that V_GS3 = V_GS6 at tt:
+Systematic: V_DS3 = V_GS3 while V_DS4 = V(X) = V_GS6. M3/M4 are long (12.7/9.9) for matching
+and M6 short (16 units of 2/2) to keep X small, so their densities differ; the mirror's W/L is
+set so that V_GS3 = V_GS6 at tt:
 
     V_os,sys = (V(X) - V(M)) / A_v1                                     (6.2)
 
-Given: V(X) - V(M) = -2 mV at out = 0.8 V (OP), within +-20 mV over corners and output levels;
+Given: V(X) - V(M) = 0.4 mV at out = 0.8 V (OP), within +-20 mV over corners and output levels;
 A_v1 ~ 43 dB (hand).
 Then V_os,sys < 0.15 mV (hand).
 
 The offset bench reads the offset as the endpoint line's intercept over its slope, so the
 divider's mismatch, which moves the slope only, stays out of it. Over 30 fixed-seed mismatch
-samples at tt: sigma 1.0 mV, |mean| + 3 sigma = 3.34 mV against the 6 mV limit (S3, S1); the
-gain spread of the same samples reaches 0.41% of gain error (S3). The mirror runs at g_m/I_D 17.5
-rather than <= 12 so that V_GS3 = V_GS6 with M6 near weak inversion, which is why sigma exceeds
-the hand figure.
+samples at tt: sigma 0.95 mV, |mean| + 3 sigma = 3.14 mV against the 6 mV limit, the same at
+both gains since the offset is the pair's (G3). The mirror runs at g_m/I_D 17.9 rather than
+<= 12 so that V_GS3 = V_GS6 with M6 near weak inversion, which is why sigma exceeds the hand
+figure.
 
 ## 7 Headroom
 
@@ -283,26 +415,48 @@ name, so it reads an extracted core the same way (larch design review, R10):
     V_DSAT = 4 U_T ~ 0.1 V                                              (7.4)
 
 One fixed allowance (7.4) serves every device: each runs in weak inversion or at an inversion
-coefficient under 1 (the pair at 0.016 uA per square, the VBP units at 0.1), where V_DS,sat is
-about 4 U_T. BSIM4's own vdsat at the same points reads 49 to 68 mV at tt and 37 to 52 mV at
-ss_cold (S5), so the allowance is the larger.
+coefficient under 1 (the pair at 0.014 uA per square, the VBP units at 0.09), where V_DS,sat is
+about 4 U_T. BSIM4's own vdsat at the same points read 49 to 68 mV at tt and 37 to 52 mV at
+ss_cold in the first cut (gain runs with device probes), so the allowance is the larger.
 
-Given: 0.35 V in at 1.62 V, ss_cold: V_SD5 = 0.23 V, V_SD7 = 0.22 V; 0.05 V in: V_SD1 = 0.43 V
-(S4).
-Then the margins at ss_cold are 131 mV (M5, top), 120 mV (M7, top) and 331 mV (M1, bottom), and
-the gain error is 0.055% (S4). The VBP units' V_SG is 1.03 V at tt and 1.14 V at ss_cold (S3, S4).
+Margins at both input ends (G4, gain bench, schematic):
+
+| corner, gain | M1 at the bottom | M5 at the top | M7 at the top | gain error |
+|---|---|---|---|---|
+| tt, 4 | 245 mV | 453 mV | 300 mV | 0.054% |
+| tt, 8 | 220 mV | 628 mV | 301 mV | 0.086% |
+| ss_cold, 4 | 331 mV | 136 mV | 120 mV | 0.057% |
+| ss_cold, 8 | 306 mV | 310 mV | 120 mV | 0.089% |
+
+Gain 8 takes inputs of 0.025 to 0.175 V: the pair sits 25 mV lower at the bottom (M1's margin
+falls by 25 mV) and the tail keeps 175 mV more at the top. The output stage sees the same
+0.2 to 1.4 V at both gains. The VBP units' V_SG is 1.02 V at tt and 1.13 V at ss_cold (G4).
+The gain error doubles at gain 8 with beta: it is the loop's 1/(beta A), A = 79 to 82 dB at tt
+and ss_cold (G1, loop bench).
 
 ## 8 Noise
 
     e_n,div^2 = 4 k T (R1 || R2)                                        (8.1)
 
-Given: R1 || R2 = 562 kOhm, T = 300 K.
-Then e_n,div = 96 nV/rtHz (hand); 96.6 nV/rtHz at tt (S3), 113 nV/rtHz at ss_hot (S1).
+Given: R1 || R2 = 562 kOhm at gain 4, 328 kOhm at gain 8, T = 300 K.
+Then e_n,div = 96 and 74 nV/rtHz (hand); 96.5 and 73.7 nV/rtHz at tt, 113.0 and 86.3 nV/rtHz at
+ss_hot (G1).
 
 The divider's share reads only with `set enable_noisy_r` before the deck (the kit's res_xhigh_po
 body is a B-source, silent otherwise; larch design review, R5). Input-referred noise at 10 kHz,
-the source's 12.9 nV/rtHz removed: 132 nV/rtHz at tt (S3), 147 nV/rtHz at ss_hot (S1), against the
-150 nV/rtHz stretch limit. An estimate from .noise.
+the source's 12.9 nV/rtHz removed (G1, an estimate from .noise):
+
+| corner | gain 4 | gain 8 |
+|---|---|---|
+| tt | 127.2 nV/rtHz | 110.9 nV/rtHz |
+| ss_hot (worst) | 143.3 nV/rtHz | 123.2 nV/rtHz |
+| least (ff_cold) | 105.8 nV/rtHz | 92.9 nV/rtHz |
+
+Against the 150 nV/rtHz stretch limit. Besides the divider, the mirror is the largest share:
+with the first cut's 9/7 mirror, M3 and M4 gave 62 nV/rtHz each at ss_hot (42 flicker, 44
+thermal), the pair 30 each, and the total read 149.6 nV/rtHz after the supply cut (a .noise run
+with each device's share, schematic). Twice the mirror's area at the same W/L halves its flicker
+power: 143.3 nV/rtHz (larch design failures, entry 29).
 
 ## 9 Model
 
@@ -469,7 +623,7 @@ What the model does not follow: the peak of the divider-lag overshoot on the ris
 from run M's step and the model's response at each corner, the model's rising peak is 3 to
 8 mV below the transistors' (gain 4, tt: 23.8 against 27.9 mV; gain 8, tt: 27.4 against
 32.8 mV) and its falling one within 2 mV; at gain 8, ff_cold the transistors peak at 83 mV,
-1.2 us after the edge, against the model's 18 mV (larch design failures, entry 26). The
+1.2 us after the edge, against the model's 18 mV (larch design failures, entry 27). The
 settling time, set by the tail, is within 4.1% there.
 
 Runs (2026-12-25, every block a schematic: the drawn core predates the gain-8 schematic, so no
@@ -483,3 +637,48 @@ figure of this section is from an extracted layout):
 
 Gain error at every input and settling against step size at both gains, per corner:
 the larch model records (generated by `make model-records`, from the same bench on the schematic).
+
+## 10 The gain-8 setting
+
+The pin g8 (1.8 V static logic, high = gain 8) goes to the divider and the core; each makes its
+complement with its own inverter of 0.42/0.5 devices, which draws no current between edges.
+What it switches:
+
+| block | gain 4 (g8 low) | gain 8 (g8 high) | section |
+|---|---|---|---|
+| larch_fb | fb4 (12 of 16 units) to inm | fb8 (14 of 16 units) to inm | 5 |
+| larch_core | Cc = 4 units (2.0 pF): cz2 joined to cz by Msw | Cc = 2 units (1.0 pF): cz2 tied to out by the transmission gate | 4 |
+
+So beta gm1 / Cc, and with it the crossover, the phase margin, the bandwidth and the slew rate
+Itail / Cc of the loop, are those of gain 4; the loop gain is 6 dB lower (A = 75.8 to 81.5 dB,
+1/(beta A) <= 0.13%, G1) and the divider's noise lower (section 8). Inputs 0.025 to 0.175 V give
+out 0.2 to 1.4 V. Whole circuit from enable with g8 high: worst |out - 8 vin| 0.50 to 1.31 mV over
+five levels at the five corners (a run of function, startup, disabled, loop and settle at the
+five corners and both gains with the en pull-down of section 10, schematic), start-up from en
+within 0.01 us of gain 4's (G1).
+
+**Changing gain while running.** The gswitch bench toggles g8 with the input held (inp 0.15 V,
+out 0.6 V at gain 4 and 1.2 V at gain 8), both ways, and toggles it back (G5, schematic):
+
+| corner | 4 to 8 | 8 to 4 | back to 4 | back to 8 | worst \|out - G vin\| after | round trip |
+|---|---|---|---|---|---|---|
+| tt | 4.32 us | 4.28 us | 4.28 us | 4.32 us | 0.49 mV | 0.0003 mV |
+| ss_cold | 5.73 us | 5.68 us | 5.68 us | 5.73 us | 0.26 mV | 0.0002 mV |
+| ss_hot | 5.44 us | 5.37 us | 5.37 us | 5.44 us | 0.67 mV | 0 mV |
+| ff_cold | 3.15 us | 3.19 us | 3.19 us | 3.15 us | 0.29 mV | 0.001 mV |
+| ff_hot | 3.06 us | 3.06 us | 3.06 us | 3.06 us | 1.13 mV | 0 mV |
+
+X stays between 0.48 and 0.76 V through every edge: it never latches at either rail. The
+round trip returns out to within 1 uV of its value before, so nothing of one setting is held
+into the other.
+
+**Gain and input together.** A multiplexed sensor changes the input as g8 changes. The gstep
+bench raises g8 at the input's edge, out 1.4 V at gain 4 to 0.2 V at gain 8 and 0.2 V to
+1.4 V: 3.48 (ff_hot) to 6.19 us (ss_cold), X no lower than 0.28 V (G5). This is the case that
+the transmission gate is for: with its gates tied off the units open at g8's edge holding
+cz - out = -0.8 V, their plates fall to -0.43 V with out, and the first case takes 9.3 to
+14.4 us (section 4; larch design failures, entry 32). The planted fault
+tg_gates_tied_off is that slip.
+
+**Disabled.** With en low the core's pull-down xdx holds x at vss, so M6 is off and out sees
+the divider alone whatever drives it, at either gain (larch design failures, entry 28).

@@ -58,6 +58,23 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    sigma 6.0%, mean + 3 sigma 2.92 and mean - 3 sigma 1.59 at tt (30 samples), nominal Rz gm6
    1.59 (ss_cold) to 2.67 (ff_hot); 0.5 uA more supply current (14.9 uA at ff, 1.8 V, 27 C).
 
+29. **Noise at ss_hot 0.3% under its stretch limit after the supply cut.** Run: `signoff sim
+   signoff/larch.toml noise --corner ss_hot --at g8=0,1 --schematic`, 2026-12-25, with the
+   reference at 0.45 uA a unit: 149.6 nV/rtHz against 150 (146.9 on the extracted core before
+   the cut). Cause: a .noise run with each device's share (the same deck, schematic): M3 and M4
+   gave 62 nV/rtHz each, 42 of it flicker and 44 thermal, against the pair's 30 each, and a lower
+   g_m1 refers every share up. Fix: the mirror at twice the area and the same W/L, 12.7/9.9,
+   so V_GS3 = V_GS6 holds: 143.3 nV/rtHz at ss_hot; the mirror's pole falls from 4.7 to 2.4 MHz
+   (larch design, section 2).
+30. **Mz re-centred for the nominal spread broke the mismatch row.** Run: `signoff sim
+   signoff/larch.toml loop --corner tt --samples 30 --schematic`, 2026-12-25, Mz at 12.4 um: the
+   greatest Rz gm6 had mean + 3 sigma 3.08 against 3 (row rz_gm6_high_mismatch), the least
+   mean - 3 sigma 1.64. Cause: 12.4 um centred the nominal range over corners and both gains
+   (1.54 to 2.70 with 12.9 um) on the window's geometric middle, but the mismatch spread at tt
+   is the narrower margin, on the high side. Fix: Mz back at 12.9 um: mean + 3 sigma 2.964 and
+   mean - 3 sigma 1.575 at gain 4 (larch design, section 4); the switch's R_on / 4 (0.7%) needs
+   no re-centring.
+
 ## Benches and measurement lines
 
 9. **ngspice voided runs with "out of range for sqrt in ...xr5.brbody_1".** signoff sim ... loop
@@ -81,6 +98,44 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    each output level (alterparam of the level, reset) on out, fb, inp, vbp and the labelled core
    nets t, x, cz, vz and the reference's n1 and nr: Newton converges directly, no gmin stepping
    in any of the three benches at the five corners, figures unchanged within 0.01%.
+
+32. **No row caught the transmission gate left out.** Run: `signoff sim signoff/larch.toml
+   settle kick --corner tt,ss_cold,ff_hot --at g8=1 --schematic`, 2026-12-25, on a copy with the
+   gate's devices tied off (xtn's gate at vss, xtp's at vdd): settling 5.96 us and kick 7.21 us
+   at ss_cold, as with the gate. Cause: those benches enable the amplifier with g8 already high,
+   so the switched-out units float from power-up holding no voltage and follow out like plates
+   tied to it; the fault needs a charge held from gain 4 (larch design review, R23). Fix: the
+   bench gstep raises g8 together with a new input (out 1.4 V at gain 4 to 0.2 V at gain 8, and
+   0.2 to 1.4 V), project row gain_step. Its first cut ran 35 us after the edge and caught the
+   copy at ss_hot alone (12.58 us), its final window still drifting 0.04 to 0.08 mV; with 60 us
+   after the edge the copy fails at tt, ss_cold and ss_hot (12.9, 9.8 to 14.4 us) and the built
+   circuit settles in 3.5 to 6.2 us (the same bench on both, five corners, schematic).
+33. **ngspice's control language took no vector literal and kept vectors per plot.** The loop
+   and clbw benches' first gain-aware cut, `let lb_v = ( 0.2 0.8 1.4 ) / gn`, stopped with a
+   syntax error, so every level's alterparam was empty; the first gswitch deck read vectors of
+   its first transient after the second had made a new plot ("RHS invalid"). Runs: `signoff sim
+   signoff/larch.toml loop clbw gswitch --corner tt --schematic`, 2026-12-25. Fix: levels from a
+   list variable (`set lb_out = ( 0.2 0.8 1.4 )`, `$lb_out[$k] / gn`) and figures carried between
+   runs in variables (`set gs_t1 = "$&settle_t_us"`), as the kick bench does.
+
+## Divider and compensation for gain 8 (larch_fb, larch_core)
+
+31. **The first cut of the gain-8 divider settled in 9.4 to 10 us at ss_cold and missed the
+   gain-8 bandwidth.** Run: `signoff sim signoff/larch.toml settle clbw loop --corner
+   tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 --schematic`, 2026-12-25: units of w = 2.85 um,
+   Cf 206 fF at fb4 and 150 fF at fb8 (about a third of full cancellation at each tap, the
+   plan's rule), Cc 3.3 pF. Gain 4: settling 9.37 us rising and 9.39 us falling at ss_cold with
+   33 mV of overshoot (53 mV at ss_hot), bandwidth 206.9 kHz; gain 8: bandwidth 169.2 kHz at
+   ss_cold against 200, phase margin 95 deg. Cause: the wide units carry 78 fF each, 1.25 pF along
+   the string, so fb lags out by about R1 || R2 x Cfb = 0.7 us; while out slews (0.37 V/us at
+   ss_cold) fb is about 100 mV of output behind, and the loop overshoots by that lag and lets it
+   decay with the divider's time constant. At gain 8, Cf4 at node 12 already leads fb8, and Cf8
+   on top over-compensated it. Candidates at ss_cold (larch design, section 5): Cf alone at fb4
+   at 250 fF with Cc 3.3 pF still settled in 9.95 us; full cancellation (400 fF) with 3.3 pF cost
+   the bandwidth (166 kHz); Cc 2.6 and 2.3 pF with 350 to 450 fF came to 6.5 to 8.1 us and 195 to
+   234 kHz. Fix: one Cf of 400 fF at fb4 (full cancellation there), none at fb8, and Cc 2.0 pF
+   (four units of 0.5 pF): 240.6 kHz and 6.54 us at ss_cold at gain 4, 256.3 kHz and 5.96 us at
+   gain 8, phase margin 87 to 102 deg over the corners (larch design, G1).
 
 ## Core layout (layout/larch_core.tcl)
 
@@ -148,7 +203,7 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    for fsolve had the input's sign reversed, 2 V from the answer, and the replica laws'
    linear interpolation had no smooth slope. Fix: the guess's sign, cubic splines, and a
    residual check of 10 pA on every node.
-25. **The model's offset and noise described the gain-4 circuit after the gain-8 change.** Run:
+26. **The model's offset and noise described the gain-4 circuit after the gain-8 change.** Run:
    `signoff sim signoff/larch.toml model --corner tt --schematic`, 2026-12-25, on the gain-8
    schematic with the model as it stood: model_offset_sigma_mv 0.778 and model_noise_10k_nv
    136.2, settling and bandwidth met. Cause: the matching areas of (6.1) and (5.2) and the noise
@@ -157,7 +212,7 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    divider 2.85/261.86 and the reference 0.45 uA; g_m3/g_m1 was 0.99 from the first cut. Fix: the
    constants and replicas at the new sizes and current, g_m3/g_m1 = 1.01 (operating point at tt,
    out 0.8 V, schematic): 0.722 mV and 124.9 nV/rtHz (the noise bench: 127.2).
-26. **The model misses the rising overshoot's peak at gain 8, ff_cold.** Run: `signoff sim
+27. **The model misses the rising overshoot's peak at gain 8, ff_cold.** Run: `signoff sim
    signoff/larch.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`,
    2026-12-25 (larch design, section 9, run M). The transistors' out ramps on past 1.3 V and
    peaks 83 mV above it 1.2 us after the edge; the model's peaks at 18 mV. Settling is not
@@ -199,7 +254,7 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    settling time is the decay of that overshoot; the model's peaks at 0.74 mV, inside. The
    extracted core, which the sign-off simulates, peaks at 0.9 mV (entry 18). Not fixed: the row
    is met on the extracted core at every corner; the schematic column shows the miss.
-25. **The disabled output's load at gain 4 is no longer 3 MOhm.** Run: `signoff sim
+28. **The disabled output's load at gain 4 was no longer 3 MOhm.** Run: `signoff sim
    sweeps/larch_datasheet.toml disable --schematic --corner` five corners `--at g8=0,1`,
    2026-12-25, every block a schematic, the schematic of the gain-8 setting. With en low and out
    held at 0.9 V through 1 kOhm, out sinks 22 uA at ff_cold, 2.5 uA at tt and 1.3 uA at ss_cold at
@@ -210,5 +265,8 @@ Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, ex
    x (the mirror's gate m falls to vss, Mz's gate vz to 0.18 V, the tail is off), so x sits where
    the leakage into and out of it balances; at gain 4, with cz joined to the switched Cc units' plates cz2, it sat at 0.54 V
    (cz 0.36 V) and M6 conducts from out; at gain 8, with cz2 held at out and cz apart, x sat at
-   0.23 V. Not fixed: larch_core holds no switch from x to vss while en is low; the disabled
-   load of the larch datasheet (section 4.3) stands as simulated.
+   0.23 V. The same deck on the netlists of the gain-4 design (before the gain pin) sank 13.6 uA
+   at ff_cold after 200 us (a plain ngspice run): x floated there too, on the tail's leakage
+   through M1 while inm sat above inp. Fix: larch_core takes en and holds x at vss while en is
+   low (an inverter and a 0.42/0.5 nfet, xdx): 0.35 uA at ff_cold, gain 4, the divider alone
+   (the same plain run on the new schematic).
