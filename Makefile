@@ -110,8 +110,8 @@ layout-png: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT_GDS) -rd png=doc/larch_core_layout.png
 
 # ---- datasheet: doc/datasheet.md tables and doc/*.png ----
-# sign-off run (extracted core), every block a schematic, the datasheet benches at both
-# gains, the model bench at gain 8 (no row holds it there), the supply sweep
+# sign-off run (extracted core, both gains), every block a schematic, the datasheet benches
+# at both gains, the supply sweep
 DS_JOBS ?= 3
 DS_OUT := build/datasheet
 DS_CONFIG := sweeps/larch_datasheet.toml
@@ -124,8 +124,6 @@ datasheet: $(VENV)/.done layout
 	set -o pipefail; signoff run signoff/larch.toml -j $(DS_JOBS) --out $(DS_OUT)/signoff | tee $(DS_OUT)/signoff.log
 	$(MAKE) schematic JOBS=$(DS_JOBS) || echo "datasheet: make schematic missed a row or failed; datasheet.py checks its values"
 	set -o pipefail; signoff sim $(DS_CONFIG) $(DS_BENCHES) --corner $(DS_CORNERS) --at g8=0,1 -j $(DS_JOBS) --out $(DS_OUT)/curves | tee $(DS_OUT)/curves.log
-	set -o pipefail; signoff sim $(DS_CONFIG) model --corner $(DS_CORNERS) --at g8=1 -j $(DS_JOBS) --out $(DS_OUT)/model_g8 | tee $(DS_OUT)/model_g8.log \
-	  || echo "datasheet: the model bench at g8 = 1 missed a row's limit or failed; datasheet.py checks its figures"
 	set -o pipefail; signoff sim $(DS_CONFIG) supply_vt --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 \
 	  -j $(DS_JOBS) --out $(DS_OUT)/supply_vt | tee $(DS_OUT)/supply_vt.log
 	$(PY) scripts/datasheet.py $(DS_OUT) build/schematic doc

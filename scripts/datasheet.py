@@ -2,7 +2,7 @@
 # datasheet.py  tables and plots of the larch datasheet
 # ------------------------------------------------------------------
 # usage: datasheet.py [--schematic] DS_RUNS SCHEMATIC_RUN DOC
-# DS_RUNS: make datasheet's folder (signoff/, curves/, model_g8/, supply_vt/)
+# DS_RUNS: make datasheet's folder (signoff/, curves/, supply_vt/)
 # SCHEMATIC_RUN: make schematic's folder (build/schematic)
 # --schematic: every run of DS_RUNS is of schematics, and says so
 # writes: DOC/*.png, the generated blocks of DOC/datasheet.md
@@ -369,7 +369,6 @@ class Datasheet:
         self.ds = Path(ds_runs)
         self.signoff = self.ds / "signoff"
         self.curves = self.ds / "curves"
-        self.model_g8 = self.ds / "model_g8"
         self.supply = self.ds / "supply_vt"
         self.schematic = Path(schematic)
         self.doc = Path(doc)
@@ -423,21 +422,15 @@ class Datasheet:
         return d
 
     def model_dir(self, corner, gain):
-        """The model bench's folder at a gain: run E's; at gain 8 run E's if a row holds it
-        there, else run M's. A run that did not measure that gain is absent at gain 8."""
-        if gain == 4:
-            d = self.run_dir(self.signoff, "model", corner, 4)
-        else:
-            try:
-                d = self.run_dir(self.signoff, "model", corner, 8)
-            except Missing:
-                d = self.run_dir(self.model_g8, "model", corner, 8)
+        """The model bench's folder at a gain: run E's, whose rows model_settling_g8 and
+        model_bandwidth_g8 hold it at gain 8. A run that did not measure that gain is absent."""
+        d = self.run_dir(self.signoff, "model", corner, gain)
         self.checked(d, "model", gain)
         got = model_gain(d)
         if abs(got / gain - 1) <= MODEL_GAIN_TOL:
             return d
         if gain == 8 and abs(got / 4 - 1) <= MODEL_GAIN_TOL:
-            tag = "E" if d.is_relative_to(self.signoff) else "M"
+            tag = "E"
             raise Absent(f"the model bench's runs at g8 = 1 (run {tag}) measured the divider's beta_0 = "
                          f"{1 / got:.3f}, a gain of {got:.2f}: the model bench does not yet run at gain 8, "
                          "so none of its gain-8 figures or its gain-8 transistor step is made")
@@ -544,10 +537,6 @@ class Datasheet:
             ("D", "`signoff sim sweeps/larch_datasheet.toml BENCHES --corner` five corners `--at g8=0,1` "
                   "(make datasheet)", self.curves, short,
              "the other curves of section 5 and figures of sections 4.3 and 6, at both gains"),
-            ("M", "`signoff sim sweeps/larch_datasheet.toml model --corner` five corners `--at g8=1` "
-                  "(make datasheet)", self.model_g8, short,
-             "the model's gain-8 figures and the transistors' gain-8 step, where run E holds none "
-             "(section 7 lists what is absent)"),
             ("V", "`signoff sim sweeps/larch_datasheet.toml supply_vt` at tt, ss_cold, ff_hot with "
                   "`--at vdd=1.62,1.8,1.98 --at temp=-40,27,85` (make datasheet)", self.supply, short,
              "supply current over supply and temperature, gain 4"),
@@ -557,7 +546,7 @@ class Datasheet:
             lines.append(f"| {tag} | {cmd}, in `{folder}` | {run_date(folder)} | {net} | {gives} |")
         # the netlist words, checked against each run's cells
         for folder, want in ((self.signoff, self.netlist), (self.schematic, "schematic"),
-                             (self.curves, self.netlist), (self.model_g8, self.netlist), (self.supply, self.netlist)):
+                             (self.curves, self.netlist), (self.supply, self.netlist)):
             for d in sorted((folder / "spec").glob("*/*")):
                 if (d / "cells.spice").is_file() and netlist_of(d) != want:
                     raise Missing(f"{d}: larch_core is not the {want} netlist")

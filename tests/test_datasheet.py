@@ -137,24 +137,21 @@ def model_run(run, name, beta0=None, text=None):
 
 def test_model_gain_8_absent_present_and_garbled(tmp_path):
     s = sheet(tmp_path)
-    e, m = tmp_path / "ds" / "signoff", tmp_path / "ds" / "model_g8"
+    e = tmp_path / "ds" / "signoff"
     model_run(e, "tt", 0.25)
-    model_run(m, "tt_g8_1.0", 0.25)
+    model_run(e, "tt_g8_1", 0.25)
     assert s.model_dir("tt", 4).name == "tt"
     with pytest.raises(ds.Absent, match="a gain of 4.00: the model bench does not yet run at gain 8"):
         s.model_dir("tt", 8)
-    model_run(m, "ss_cold_g8_1.0", 0.12502)
-    assert s.model_dir("ss_cold", 8).parent.parent.parent.name == "model_g8"
-    # run E's copy first, where a row holds the model at gain 8
-    model_run(e, "ss_cold_g8_1", 0.125)
-    assert s.model_dir("ss_cold", 8).parent.parent.parent.name == "signoff"
-    model_run(m, "ss_hot_g8_1.0", 0.2)
+    model_run(e, "ss_cold_g8_1", 0.12502)
+    assert s.model_dir("ss_cold", 8).name == "ss_cold_g8_1"
+    model_run(e, "ss_hot_g8_1", 0.2)
     with pytest.raises(ds.Missing, match="gain of 5.000"):
         s.model_dir("ss_hot", 8)
-    model_run(m, "ff_cold_g8_1.0", text="{ not json")
+    model_run(e, "ff_cold_g8_1", text="{ not json")
     with pytest.raises(ds.Missing, match="no divider beta0"):
         s.model_dir("ff_cold", 8)
-    model_run(m, "ff_hot_g8_1.0")
+    model_run(e, "ff_hot_g8_1")
     with pytest.raises(ds.Missing, match="wrote no parameters"):
         s.model_dir("ff_hot", 8)
     # a gain-4 run that reads gain 8 is refused, not absent

@@ -2,8 +2,8 @@
 
 The conditions and measurement rules behind every figure of the larch datasheet. Each bench
 is a plain ngspice deck in `benches/`, run by `signoff` at the corners of the larch
-specification; `make bench-NAME CORNER=C` runs one. Schematic level until the core's layout is
-extracted.
+specification; `make bench-NAME CORNER=C` runs one. The sign-off simulates the core's
+extraction (larch_core drawn) with larch_bias and larch_fb as schematics.
 
 ## Common conditions
 
@@ -11,29 +11,34 @@ extracted.
 |---|---|
 | supply | `{vdd}` of the corner: 1.8 V (tt), 1.62 V (ss), 1.98 V (ff) |
 | enable | from the disabled state, en rising at 2 us with a 100 ns edge (startup: at 1 us, 50 ns) |
+| gain | `.param g8=0` (gain 4) in every deck, the pin driven by `vg8 g8 0 {g8 * vdd}` from the corner's supply; a row with `at = {g8 = 1}` runs the deck at gain 8. Levels are written as output levels over `gain` (`.param gain={4 + 4 * g8}`; `.csparam gn={gain}` for the control section), so each bench's outputs are the same at both gains and its inputs halve at gain 8 |
 | input | the sensor through its 10 kOhm source resistance, 100 ns edges |
 | load | the ADC's 5 pF sampling capacitor on out (kick: 0.5 pF of pin and wire, the 5 pF behind a kit transmission gate) |
 | transient start | the disabled operating point, no `uic`; `.option itl1=400` lets it converge without gmin stepping (larch design failures, entry 9) |
-| AC and noise start | `.nodeset`s at each output level (alterparam of the level, then reset) on out, fb, inp, vbp, the core's labelled nets t, x, cz, vz and the reference's n1 and nr, released once found: Newton converges directly, no gmin stepping, no transient fallback (larch design failures, entry 12) |
+| AC and noise start | `.nodeset`s at each output level (alterparam of the level, then reset) on out, fb, inp, vbp, the core's labelled nets t, x, cz, cz2, vz and the reference's n1 and nr, released once found: Newton converges directly, no gmin stepping, no transient fallback (larch design failures, entry 12) |
 | tolerance | `reltol=1e-4` from the sign-off configuration; the settling runs bound the step to 20 ns |
-| probes | node voltages of labelled nets only (out, fb, vbp; t, x, cz, vz in the core; nr, n1, ns in the reference): no bench reads a device of the core by name |
+| probes | node voltages of labelled nets only (out, fb, vbp; t, x, cz, cz2, vz in the core; nr, n1, ns in the reference): no bench reads a device of the core by name |
 
 ## Benches
 
+Levels are output levels; the input is out / 4 at gain 4 and out / 8 at gain 8.
+
 | bench | stimulus | figure (row) | printed beside |
 |---|---|---|---|
-| function | inp through 0.05, 0.35, 0.125, 0.275, 0.2 V, 25 us each (40 us for the first) | max_err_mv: worst \|out - 4 vin\| over the last 2 us of each level (function_tt, function) | each level's error; `function_wave.txt` for the plot |
-| gain | inp through 0.05, 0.125, 0.2, 0.275, 0.35 V, settled points | gain_error_pct: endpoint fit, offset removed (gain_error) | slope, intercept, INL; headroom margins of M1, M5, M7 at both input ends (design, section 7); the VBP units' V_SG |
-| loop | Tian's two-injection break between out and the divider; out at 0.2, 0.8, 1.4 V; 5 pF and 0.5 pF | phase_margin_deg, phase_margin_light_deg, rz_gm6_min/max, aol_min_db (phase_margin and project rows) | crossover, loop gain at 1 Hz, V_DD - V_Z per level |
-| clbw | AC from the source to out at out = 0.2, 0.8, 1.4 V | bw_khz: first fall 3 dB below the 1 Hz gain (bandwidth) | peaking, gain at 1 Hz |
-| settle | inp 0.075 to 0.325 V at 40 us (out 0.3 to 1.3 V), 35 us after the edge | settle_us (settling) | min v(X), overshoot, time to 90% |
-| offset | inp 0.05 V then 0.35 V; one mismatch sample a run, 30 in the row | vos_mv: intercept / slope (offset) | slope, gain error of the sample |
-| supply | inp 0.05 V then 0.35 V, mean over the last 5 us of each | idd_ua: the larger (supply_current) | both means |
-| startup | copy 1: en rises at 1 us; copy 2: supply ramps 0 to vdd in 10 us with en tied to it | t_ref_us: en's 50% to the last crossing of 90% of the final reference current (startup) | t_ramp_us, final currents, hand value, a VBP unit's current |
-| noise | .noise from the source to out, 1 to 100 kHz, 10 points a decade, at 0.2 V in | en_nv at 10 kHz, the source's own noise removed (noise, stretch) | gain, source and divider shares |
-| disabled | en held low, mean over 20 to 40 us of a transient | idd_na (disabled_current, stretch) | vdd - vbp, n1, V(R), vdd - ns, out |
-| model | command bench (model/bench.py): benches/model/blocks.sp (Tian's break at out 0.2, 0.3, 0.8, 1.3, 1.4 V, replica VBP units), large.sp (kit replicas of M1 and M6 swept, M1 and M3 .noise), step.sp (inp 0.075 to 0.325 V at 40 us and back at 80 us, as the settle bench) | settle_err_pct: 100 \|model - transistors\| / transistors on the rising step's settle time (model_settling); clbw_khz: the model's least -3 dB over out 0.2, 0.8, 1.4 V (project row model_bandwidth) | both settle times on both edges, the transistors' 20% to 80% slew on each; the model's noise at 10 kHz, offset sigma and largest gain error; model_params.json in the run folder |
-| kick | the 5 pF pre-charged to 0 V or VDD, switched onto out at 1.3 V and 0.3 V at 40 us | kick_us: worst recovery to 1 mV of four cases (project row kick) | each case's time, out's excursion, X's lowest point |
+| function | out through 0.2, 1.4, 0.5, 1.1, 0.8 V, 25 us each (40 us for the first) | max_err_mv: worst \|out - G vin\| over the last 2 us of each level (function_tt, function, function_g8) | each level's error; `function_wave.txt` for the plot |
+| gain | out through 0.2, 0.5, 0.8, 1.1, 1.4 V, settled points | gain_error_pct: endpoint fit, offset removed, \|slope/G - 1\| (gain_error, gain_error_g8) | slope, intercept, INL, the signed gain_dev_pct; headroom margins of M1, M5, M7 at both input ends (design, section 7); the VBP units' V_SG |
+| loop | Tian's two-injection break between out and the divider; out at 0.2, 0.8, 1.4 V; 5 pF and 0.5 pF | phase_margin_deg, phase_margin_light_deg, rz_gm6_min/max, aol_min_db (phase_margin and project rows, at both gains) | crossover, loop gain at 1 Hz, V_DD - V_Z per level |
+| clbw | AC from the source to out at out = 0.2, 0.8, 1.4 V | bw_khz: first fall 3 dB below the 1 Hz gain (bandwidth, bandwidth_g8) | peaking, gain at 1 Hz |
+| settle | out 0.3 to 1.3 V at 40 us, 35 us after the edge; then, in a second run, 1.3 to 0.3 V | settle_us, rising (settling, settling_g8); settle_fall_us, falling (settling_fall, both gains) | min v(X) and overshoot on the rise, max v(X) and undershoot on the fall, time to 90% |
+| offset | out 0.2 V then 1.4 V; one mismatch sample a run, 30 in the row | vos_mv: intercept / slope (offset); gain_dev_pct: 100 (slope/G - 1), signed, its mean and sigma over the samples (gain_mismatch, gain_mismatch_g8) | slope, gain error of the sample |
+| supply | out 0.2 V then 1.4 V, mean over the last 5 us of each | idd_ua: the larger (supply_current at 1.8 V and 27 C; supply_all_corners at each corner's own supply and temperature, both gains) | both means |
+| startup | copy 1: en rises at 1 us; copy 2: supply ramps 0 to vdd in 10 us with en (and, at gain 8, g8) tied to it; out 0.8 V | t_ref_us: en's 50% to the last crossing of 90% of the final reference current (startup, startup_g8) | t_ramp_us, final currents, hand value, a VBP unit's current |
+| noise | .noise from the source to out, 1 to 100 kHz, 10 points a decade, at out 0.8 V | en_nv at 10 kHz, the source's own noise removed (noise, noise_g8, stretch) | gain, source and divider shares |
+| disabled | en held low, mean over 20 to 40 us of a transient | idd_na (disabled_current, disabled_current_g8, stretch) | vdd - vbp, n1, V(R), vdd - ns, out |
+| model | command bench (model/bench.py), the gain from SIGNOFF_G8: benches/model/blocks.sp (Tian's break at out 0.2, 0.3, 0.8, 1.3, 1.4 V, replica VBP units), large.sp (kit replicas of M1 and M6 swept, M1 and M3 .noise), step.sp (out 0.3 to 1.3 V at 40 us and back at 80 us, as the settle bench) | settle_err_pct: 100 \|model - transistors\| / transistors on the rising step's settle time (model_settling, model_settling_g8); clbw_khz: the model's least -3 dB over out 0.2, 0.8, 1.4 V (project rows model_bandwidth, model_bandwidth_g8) | both settle times on both edges, the transistors' 20% to 80% slew on each; the model's noise at 10 kHz, offset sigma and largest gain error; model_params.json in the run folder |
+| kick | the 5 pF pre-charged to 0 V or VDD, switched onto out at 1.3 V and 0.3 V at 40 us | kick_us: worst recovery to 1 mV of four cases (project rows kick, kick_g8) | each case's time, out's excursion, X's lowest point |
+| gswitch | inp held at 0.15 V (out 0.6 V at gain 4, 1.2 V at gain 8); g8 toggled at 40 us with a 10 ns edge, both ways, and in two more runs toggled back at 80 us | gswitch_us: worst of the four edges' times to 1 mV of the new level, each by settle.inc in its own run (gain_switch); gswitch_err_mv: worst \|out - G vin\| at the new gain (gain_switch_error); gswitch_return_mv: out after the round trip against out before it (gain_switch_return) | each edge's time, the lowest and highest v(X) after the first edge |
+| gstep | g8 raised at 40 us together with the input's edge: out 1.4 V at gain 4 to 0.2 V at gain 8, and 0.2 V to 1.4 V; 60 us after the edge, since a bleed of the switched-out Cc units would leave a slow tail | gstep_us: the worse case's time to 1 mV of the new level (gain_step) | each case's time and error against 8 vin, the lowest v(X) |
 
 Figures that a bench cannot measure are not printed, so the row fails: a case without a
 figure leaves its name undefined and the worst-case lines after it fail; the startup bench
@@ -57,8 +62,8 @@ changed: clbw writes `clbw_out*.txt` (gain and phase), loop `loop_out*.txt` (|T|
 kick each case's out (`kick_*.txt`), and the bench model the transistors' step on both edges
 (`step_out.txt`) with its settling times and 20% to 80% slew rates (tran_settle_us,
 tran_settle_fall_us, tran_slew_rise_v_us, tran_slew_fall_v_us). Their gain-8 copies are those of
-the rows at g8 = 1 (folders named `CORNER_g8_1`). No row runs the bench model at gain 8, so
-`make datasheet` runs it with `--at g8=1` (run M); the script takes its gain-8 figures only where
+the rows at g8 = 1 (folders named `CORNER_g8_1`), the bench model's among them through the rows
+model_settling_g8 and model_bandwidth_g8; the script takes the model's gain-8 figures only where
 its parameters' divider ratio beta_0 reads 1/8 within 2%, and otherwise writes them absent, with
 the ratio it read.
 
@@ -79,11 +84,14 @@ Levels below are output levels; the input is out / G (G = 4 or 8).
 Shared by the benches and by the known-answer decks of `tests/cases/`, so a measurement bug
 fails a test before it reaches a figure (larch design review, R8).
 
-**fit.inc.** The line through the first and the last of the points (fit_x, fit_y):
+**fit.inc.** The line through the first and the last of the points (fit_x, fit_y), against
+the nominal gain fit_g (4 or 8, from the deck's gn):
 slope = (y_n - y_1) / (x_n - x_1), intercept = y_1 - slope x_1;
-gain_error_pct = 100 |slope / 4 - 1|; vos_mv = 1000 intercept / slope, from out = slope (vin + vos);
+gain_dev_pct = 100 (slope / fit_g - 1), signed, and gain_error_pct = |gain_dev_pct|;
+vos_mv = 1000 intercept / slope, from out = slope (vin + vos);
 fit_inl_mv the largest |y - line| at the output. Unequal lengths, fewer than two points, both
-ends at one input, or a slope under 0.1 print no figure; a missing vector stops ngspice.
+ends at one input, or a slope under 0.1 print no figure; a missing vector (fit_g among them)
+stops ngspice.
 
 **settle.inc.** Final value: the mean of the last 5 us of a run lasting 30 us or more after the
 edge. Drift: twice the difference between the means of the last 2.5 us and the 2.5 us before;
@@ -99,7 +107,10 @@ of |T| through 0 dB; phase unwrapped from 1 Hz, so -190 deg stays -190. No cross
 that is not negative feedback at 1 Hz, leaves the margin undefined.
 
 **Rz gm6 in the loop bench.** From node voltages, so that an extracted core with x and cz
-labelled reads the same. KCL at out in each injection run k, with o = v(out), x = v(x),
+labelled reads the same. At gain 4 the two switched units reach cz through Msw, whose 0.4 kOhm
+makes v(cz2) differ from v(cz) by under 0.1% at 100 kHz, so the KCL below reads all four units
+as one Cc and R_z is Mz's alone (the switch adds R_on / 4 in series, larch design, section 4);
+at gain 8 cz2 sits at out and the KCL reads the two units on cz. KCL at out in each injection run k, with o = v(out), x = v(x),
 z = v(cz) and i_p the probe's current into out (run 1: i(vlg); run 2: i(vlg) + 1 A):
 
     g_m6 x + jw Cc (o - z) + jw C_L o + (G + jw C_p) o = i_p
@@ -133,6 +144,8 @@ reported as an expected failure. `make cases` runs them with pytest.
 | fit_slope402 | 0.500 %, 3.0 mV, 0.8 mV | out = 4.02 (vin + 3 mV) at 0.05, 0.2, 0.35 V, the middle point 0.8 mV high; a swapped sign reads -3 mV |
 | fit_garbled | no figure | all three points at one input level |
 | fit_garbled_novec | no figure | fit_x never made |
+| fit_slope796 | -0.500 %, -2.0 mV, 0.6 mV | gain 8: out = 7.96 (vin - 2 mV) at 0.025, 0.1, 0.175 V, the middle point 0.6 mV low; gain_dev_pct is signed, so a swapped sign or a gain of 4 reads wrong |
+| fit_garbled_nogain | no figure | fit_g never made: no gain error may print |
 
 **model/larch.py, settling_time.** The bench `model` reads both waveforms, the transistors' and
 the model's, with settle.inc's rule in Python: a run of 30 us or more after the edge, the final
