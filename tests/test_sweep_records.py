@@ -109,8 +109,14 @@ def test_met_without_value_is_missing(tmp_path):
 
 
 # ---- offset: fixtures ----
-def samples(tmp_path, vos, slope, drop=()):
+def samples(tmp_path, vos, slope, drop=(), slope8=None, drop8=()):
     base = tmp_path / "run" / "spec" / "offset"
+    for k, s8 in enumerate(slope8 or [], start=1):
+        folder = base / f"tt_g8_1_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(f"* run\n.option seed={k} reltol=1e-4\n")
+        text = "fit_slope = garbled\n" if k in drop8 else f"fit_slope = {s8:.10e}\n"
+        (folder / "run.log").write_text(text + "vos_mv = 0.1\n")
     for k, (v, s) in enumerate(zip(vos, slope), start=1):
         folder = base / f"tt_sample_{k}"
         folder.mkdir(parents=True)
@@ -128,7 +134,7 @@ def samples(tmp_path, vos, slope, drop=()):
 @pytest.mark.parametrize("flip", [False, True])
 def test_offset_known_answer(tmp_path, flip):
     vos = [0.5, -0.5, 1.0, -1.0, -1.5]
-    slope = [4.0, 4.01, 3.98, 4.0, 4.0]
+    slope = [4.0, 4.002, 3.996, 4.0, 4.0]
     if flip:
         vos, slope = vos[::-1], slope[::-1]
     run_dir, log = samples(tmp_path, vos, slope)
@@ -138,8 +144,35 @@ def test_offset_known_answer(tmp_path, flip):
     m, s = np.mean(vos), np.std(vos, ddof=1)
     assert f"{abs(m) + 3 * s:.2f} mV against at most 6 mV: met" in text
     assert "| -1.500 (largest magnitude) |" in text
-    assert "| 3.98000 (farthest from 4) |" in text
+    assert "| 3.99600 (farthest from 4) |" in text
+    assert "holds no gain-8 sample" in text
     assert "seeds 1 to 5" in text
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_offset_gain8_known_answer(tmp_path, flip):
+    # gain 8: deviations 0.1, -0.1, 0.05, -0.05, 0 %
+    slope8 = [8.008, 7.992, 8.004, 7.996, 8.0]
+    if flip:
+        slope8 = slope8[::-1]
+    run_dir, log = samples(tmp_path, [0.1] * 5, [4.0] * 5, slope8=slope8)
+    out = tmp_path / "o.md"
+    assert offset.main(run_dir, log, out, 5) == 0
+    text = out.read_text()
+    dev = 100 * (np.array(slope8) / 8 - 1)
+    spread = abs(dev.mean()) + 3 * dev.std(ddof=1)
+    assert f"\\|mean\\| + 3 sigma: {spread:.3f}% against at most 0.5% (the limit of the row gain_mismatch_g8): met" in text
+    assert "5 of 5 gave a slope" in text
+
+
+def test_offset_gain8_over_limit_and_garbled_fail(tmp_path):
+    run_dir, log = samples(tmp_path, [0.1] * 4, [4.0] * 4, slope8=[8.04, 7.96, 8.04, 7.96])
+    out = tmp_path / "o.md"
+    assert offset.main(run_dir, log, out, 4) == 1
+    assert "gain_mismatch_g8): NOT met" in out.read_text()
+    run2, log2 = samples(tmp_path / "b", [0.1] * 3, [4.0] * 3, slope8=[8.0, 8.001, 8.0], drop8=(3,))
+    assert offset.main(run2, log2, tmp_path / "o2.md", 3) == 1
+    assert "not met: 3." in (tmp_path / "o2.md").read_text()
 
 
 def test_offset_over_limit_fails(tmp_path):
