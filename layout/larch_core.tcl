@@ -263,6 +263,45 @@ if {[catch {
         V1 $xzrs $yr6
     }
 
+    # ---- disable: xd1, xd2 (en inverter), xdx (x to vss), left of Mz
+    # one row above M6's right dummy (vss); xdx's drain 1.6 um of m1 onto
+    # Mz's drain strip, so x gains no wire near out or Cc; vdd from the rail
+    # on one m3 riser
+    set xdx 103.3
+    set xd2 [expr {$xdx - 1.6}]
+    set xd1 [expr {$xd2 - 1.8}]
+    set xdt [expr {$xd1 - 1.2}]
+    set yde 4.755
+    set yds [expr {$yde - 0.155}]
+    PLACE larch_core_n042 $xdx $yde
+    PLACE larch_core_n042 $xd2 $yde
+    PLACE larch_core_p042t $xd1 [expr {$yde + 0.025}]
+    # xd1's n-well and its n tap on vdd
+    R nwell [expr {$xdt - 0.6}] [expr {$yde - 0.675}] [expr {$xd1 + 0.72}] [expr {$yde + 0.555}]
+    TAP n [expr {$xdt - 0.205}] [expr {$yds - 0.3}] [expr {$xdt + 0.205}] [expr {$yds + 0.3}]
+    # vdd: tap to xd1's source strip, m1 up to a via stack, m3 to the rail
+    R m1 [expr {$xdt - 0.145}] [expr {$yds - 0.115}] [expr {$xd1 - 0.28}] [expr {$yds + 0.115}]
+    R m1 [expr {$xdt - 0.145}] $yds [expr {$xdt + 0.145}] [expr {$yde + 1.4}]
+    set yvd [expr {$yde + 1.25}]
+    V1 $xdt $yvd
+    M3V $xdt $yvd [expr {$yvdd + 0.35}]
+    V1 $xdt [expr {$yvdd + 0.35}]
+    # en: gates of xd1 and xd2 (contacts above the row)
+    R m1 [expr {$xd1 - 0.23}] [expr {$yde + 0.215}] [expr {$xd2 + 0.23}] [expr {$yde + 0.49}]
+    # enb: drains of xd1 and xd2 joined on m1, m2 over to xdx's gate
+    R m1 [expr {$xd1 + 0.28}] [expr {$yds - 0.115}] [expr {$xd2 - 0.28}] [expr {$yds + 0.115}]
+    set xeb [expr {($xd1 + $xd2) / 2}]
+    set yeb [expr {$yde + 0.95}]
+    V1 $xeb $yds
+    R m2 [expr {$xeb - 0.13}] [expr {$yds - 0.18}] [expr {$xeb + 0.13}] [expr {$yeb + 0.15}]
+    R m2 [expr {$xeb - 0.13}] [expr {$yeb - 0.15}] [expr {$xdx + 0.13}] [expr {$yeb + 0.15}]
+    R m1 [expr {$xdx - 0.14}] [expr {$yde + 0.215}] [expr {$xdx + 0.14}] [expr {$yeb + 0.13}]
+    V1 $xdx $yeb
+    # vss: sources of xd2 and xdx down to the dummy's strap
+    R m1 [expr {$xd2 + 0.28}] [expr {$p6 - 0.1}] [expr {$xdx - 0.28}] $yds
+    # x: xdx's drain to Mz's drain strip
+    R m1 [expr {$xdx + 0.28}] [expr {$yds - 0.115}] [expr {$xz - 1.03}] [expr {$yds + 0.115}]
+
     # ---- row 1 buses (m2)
     # x: mirror R2 to Mz drain, over the M6 gates
     M2H $xmir [expr {$xz - 1.145}] $yx
@@ -466,6 +505,7 @@ if {[catch {
     LBL out m3 $xsp 10.0 5
     LBL vbp m2 70.0 $yvbp 6
     LBL g8 m1 [expr {$xb + 0.9}] [expr {$yrow + 0.35}] 7
+    LBL en m1 [expr {$xd1 + 0.9}] [expr {$yde + 0.35}] 8
     LBL t m2 $xp $ytp
     LBL x m2 60.0 $yx
     LBL cz m2 112.0 $ycz
@@ -473,6 +513,7 @@ if {[catch {
     LBL vz m3 $xvz 10.0
     LBL m m2 $xp $ymp
     LBL r6 m2 90.0 $yr6
+    LBL enb m2 [expr {($xeb + $xdx) / 2}] $yeb
 
     # ---- write
     select top cell

@@ -1,15 +1,17 @@
 # larch — core layout
 
-The drawn amplifier core `larch_core` (SKY130, 1.8 V devices), with both gain settings: one Magic
-script, `layout/larch_core.tcl`, places the kit's device generators and writes every wire.
+The drawn amplifier core `larch_core` (SKY130, 1.8 V devices), with both gain settings and the
+enable input: one Magic script, `layout/larch_core.tcl`, places the kit's device generators and
+writes every wire.
 `make layout` builds `build/layout/larch_core.gds` and its `.mag` cells from source; nothing built
 is committed but the PNG below.
 
 ## Summary
 
-Figures from `signoff run signoff/larch_core.toml -j 2` (2026-12-25, SIGNOFF PASS; the gain-8
-drawing: Cc of four 20 x 12.26 um units, xsw, the transmission gate and the g8 inverter) unless a
-line names another run.
+Figures from `signoff run signoff/larch_core.toml -j 3` (2026-12-25, SIGNOFF PASS; the drawing with
+the en port: the gain-8 drawing, Cc of four 20 x 12.26 um units, xsw, the transmission gate and
+the g8 inverter, and now the en inverter xd1/xd2 and x's pull-down xdx) unless a line names
+another run. Simulated figures are from the extracted layout (capacitance only).
 
 | item | value | source |
 |---|---|---|
@@ -17,12 +19,13 @@ line names another run.
 | area | 6266 um^2 (reported, no limit) | figure larch_core.area_um2, goal with no bound |
 | DRC, KLayout deck (sky130A_mr.drc) | 0 violations | drc check |
 | DRC, Magic drc(full) | 0 violations | drc check |
-| capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers (4 capm shapes, 16 edges) | `make drc-capm` (stand-in, below) |
-| LVS against ip/larch_core.spice | match: 22 devices, 7 ports | lvs check (netgen) |
-| wiring capacitance, all nets | 518.3 fF | pex check, figure larch_core.wiring_fF |
+| capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers (4 capm shapes, 16 edges) | `make drc-capm` on the same GDS (stand-in, below) |
+| LVS against the core's schematic | match: 25 devices, 8 ports | lvs check (netgen) |
+| wiring capacitance, all nets | 522.9 fF | pex check, figure larch_core.wiring_fF |
 | loop phase margin, gain 4, 5 pF, extracted core | 91.3 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core |
 | loop phase margin, gain 8, 5 pF, extracted core | 86.6 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core_g8 |
 | planted layout fault | caught by LVS | faults check |
+| planted circuit fault at gain 8 (signoff/larch.toml) | gain_step missed at tt, ss_cold and ss_hot on the patched, extracted core | `signoff sim` of gstep in a patched copy (below) |
 
 Not run: antenna rules (the sign-off notes that it does not run them), density rules (run only on
 a finished tile), a LEF view (none is handed over).
@@ -38,6 +41,7 @@ the origin, so x is negative there.
 | row 1, NMOS | 1.0 up | -16.4 to 113.9 | mirror block (-16.4 to 46.2), M6 row (47.2 to 103.9), Mz (104.9 to 107.5), Mzr units (108.5 to 113.9) |
 | row 2, input pair | 9.8 to 19.8 | 23.7 to 48.3 | M1/M2 with end dummies; n-well on t, 22.5 to 49.5 by 9.0 to 20.9, n taps both sides |
 | row 3, VBP units | 23.0 to 33.0 | 37.2 to 111.0 | 26 units of 10/2; n-well on vdd, 36.8 to 111.5 by 22.3 to 34.45 |
+| disable row | 4.08 to 5.9 | 98.1 to 105.1 | xd1 (pfet, in an n-well pocket with its own n tap), xd2 and xdx (nfet), above M6's right dummy and left of Mz |
 | vdd rail | 33.5 to 34.2 | 37.0 to 146.0 | n tap, li, met1; its n-well goes on above Cc to x 146.2 (from y 33.0) |
 | Cc | 1.27 to 28.93 | 115.5 to 164.8 | four MIM units in two columns; MIM edges at x 117.16 to 137.16 and 143.16 to 163.16, y 1.47 to 13.73 and 15.47 to 27.73 |
 | Cc's gap | 1.47 to 27.73 | 137.16 to 143.16 | xsw (diffusion y 2.0 to 12.0) and its via stacks, the vss tap column, the g8b wire |
@@ -46,7 +50,9 @@ the origin, so x is negative there.
 The mirror (12.7/9.9 a side) is 62.6 um long. Its right end stays at x = 46.2 and it grows to
 the left. Rows 2 and 3 sit 2 um higher than in the gain-4 drawing, clear of the mirror's gate
 strap (y 7.8). Mz (12.9 um tall) rises out of row 1 into the free space right of the pair. The
-space between the pair and Mz (about x 50 to 100, y 4 to 22) holds only wires.
+space between the pair and Mz (about x 50 to 98, y 4 to 22) holds only wires. The disable row
+sits at its right end, one row above M6's right dummy (x 101.3 to 103.9), whose strap gives the
+two nfets their vss, and 0.9 um left of Mz's drain strip, which is x.
 
 Cc's left column holds xcc1 (lower) and xcc2 (upper), on cz. They are flipped, so that their
 bottom-plate contacts face the out spine. The right column holds xcc3 and xcc4, on cz2. Each
@@ -71,6 +77,8 @@ between rows and the out spine, met3/met4 for Cc and the via stacks of its switc
 | xsw | nfet_01v8 10/0.5 | one finger of 10/0.5 | nfet_01v8 | in Cc's gap, upright: the cz strip faces the left column, the cz2 strip the right one; gate contact above |
 | xtn, xtp | nfet_01v8, pfet_01v8 0.42/0.5 | one device each | nfet_01v8, pfet_01v8 | switch row, side by side; out on the outer strips, cz2 on the inner ones |
 | xi2, xi1 | nfet_01v8, pfet_01v8 0.42/0.5 | one device each | nfet_01v8, pfet_01v8 | the switch row's ends: xi2 left of xtn, xi1 right of xtp |
+| xd1, xd2 | pfet_01v8, nfet_01v8 0.42/0.5 | one device each | pfet_01v8, nfet_01v8 (the switch row's cells) | disable row, left to right: n tap, xd1, xd2; gate contacts above |
+| xdx | nfet_01v8 0.42/0.5 | one device | nfet_01v8 (the same cell) | disable row, right of xd2: source strip left (vss), drain strip right (x) |
 
 Sizes follow the schematic and the kit's width bins. Mz and Mzr keep their schematic widths
 (design review R15). The mirror's fingers (6.35 um) may fall in another width bin than one
@@ -80,23 +88,27 @@ move alike, so this does not reach the input offset. The offset was not rerun on
 
 Every dummy has gate, drain and source on one net (vss in row 1, t in row 2, vdd in row 3), so
 LVS drops it as a shorted dummy. Taps: one vss net, the p-tap rail and its column in Cc's gap,
-which ties xsw's, xtn's and xi2's substrate. The pair's n-well ties to t through two vertical
-n-tap strips. Row 3's n-well and the switch row's n-well (the bodies of xtp and xi1) tie to vdd
-through the top rail.
+which ties xsw's, xtn's and xi2's substrate; xd2 and xdx sit 4 um above the rail. The pair's
+n-well ties to t through two vertical n-tap strips. Row 3's n-well and the switch row's n-well
+(the bodies of xtp and xi1) tie to vdd through the top rail. xd1's n-well pocket (98.1 to 100.6
+by 4.08 to 5.31) has its own n tap on vdd.
 
 ## Nets
 
 Labels on metal in the top cell. Ports, in the schematic's order: vdd (met1 rail), vss (met1
 rail), inp (met2 bus on M1's gates), inm (met2 bus on M2's gates), out (met3 spine beside Cc), vbp
-(met2 bus on row 3's gates), g8 (met1 gate wire of the switch row). Inner nets that benches probe:
+(met2 bus on row 3's gates), g8 (met1 gate wire of the switch row), en (met1 gate wire of the
+disable row). Inner nets that benches probe:
 t (met2 track of the pair's sources), x (met2 bus), cz (met2 track from Mz to Cc), cz2 (met2 of
-xsw's cz2 via stacks), vz (met3 riser from Miz to Mz and Mzr). m and r6 are labelled too.
+xsw's cz2 via stacks), vz (met3 riser from Miz to Mz and Mzr). m, r6 and enb are labelled too.
 `build/extracted/larch_core.spice` (`signoff extract signoff/larch_core.toml larch_core`) keeps
-the port order vdd vss inp inm out vbp g8 and names x, cz, cz2, vz, t, m and r6.
+the port order vdd vss inp inm out vbp g8 en and names x, cz, cz2, vz, t, m, r6 and enb.
 
 Routing:
 - x: one met2 bus at y = 3.475 from M4's drain (mirror centre, x = 14.9) over M6's gates to Mz's
-  drain, 90 um long, plus a met3 riser (14 um) to the pair's drain track (21 um).
+  drain, 90 um long, plus a met3 riser (14 um) to the pair's drain track (21 um). xdx's drain
+  joins Mz's drain strip by 1.6 um of met1 at y = 4.6, 12 um from the out spine and 13 um from
+  the nearest MIM edge; nothing else of x was added.
 - m: the mirror's gate strap on met1, and a met3 riser to the pair's m track.
 - t: the pair's source track on met2, and a met3 riser to the M5 drains.
 - out: M6 and M7 drain tracks on met2, joined by a met3 spine at x = 115.7 that runs on the left
@@ -114,14 +126,25 @@ Routing:
 - g8b: a met1 wire under the switch row (the drains of xi2 and xi1, xtp's gate), and a met1 wire
   down the middle of Cc's gap to xsw's gate contact (17 um).
 - vz: a met3 riser at x = 108.05 from the Miz drains to the gates of Mz and both Mzr units.
+- en: one met1 wire on the gate contacts of xd1 and xd2.
+- enb: the drains of xd1 and xd2 joined on met1, then met2 (3 um) over xd2 to xdx's gate contact.
+- vdd of the disable row: a met3 riser at x = 98.7 from the rail down across row 3 (28 um) to a
+  via stack above xd1's n tap; met1 from the tap to xd1's source.
+- vss of the disable row: met1 from the sources of xd2 and xdx down to the strap of M6's right
+  dummy.
 - r6: a met2 track under row 1 from the M6r drains to the Mzr sources.
 
 ## Extraction
 
 Capacitance only (`parasitics = "c"`, Magic). Wiring capacitance per net, each net's sum over
 its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 2026-12-25):
-vss 247 fF, vdd 193, out 192, t 80, vbp 62, cz 59, cz2 56, x 49, m 33, inp 18, inm 18, vz 15,
-r6 11, g8b 4.2, g8 1.5 fF.
+vss 249 fF, vdd 197, out 192, t 80, vbp 62, cz 59, cz2 56, x 49, m 33, inp 18, inm 18, vz 15,
+r6 11, g8b 4.2, g8 1.5, enb 1.1, en 0.9 fF.
+
+Against the same extraction of the drawing without the disable row (the previous script and
+schematic, in a scratch copy): x 48.9 to 49.2 fF (+0.3 fF, of which 0.16 fF to enb and 0.06 fF
+to en), out 191.7 to 191.9 fF, vdd +3.2 fF, vss +2.5 fF, vbp +1.0 fF (the vdd riser crosses
+row 3's buses); 518.3 to 522.9 fF in all.
 
 - Of cz's 59 fF, 48.3 fF lie between cz and out, in parallel with xcc1 and xcc2 (1.0 pF, +4.8%).
   Of cz2's 56 fF, 48.2 fF lie between cz2 and out, beside xcc3 and xcc4. A separate Magic
@@ -131,10 +154,11 @@ r6 11, g8b 4.2, g8 1.5 fF.
   It is kept as extracted, because the sign-off simulates this netlist.
 - cz to cz2: 2.8 fF, across xsw. cz to vss: 5.3 fF.
 - x carries 49 fF. The largest parts go to vss (21 fF), t (10 fF), out (6 fF) and inp (5 fF).
+  xdx adds its drain junction (0.12 um^2, in the device) besides its 0.3 fF of wiring.
 
 ## Results on the extracted core
 
-The core's own rows, `signoff run signoff/larch_core.toml -j 2` (2026-12-25). Loop bench, out at
+The core's own rows, `signoff run signoff/larch_core.toml -j 3` (2026-12-25). Loop bench, out at
 0.2, 0.8 and 1.4 V, 5 pF, extracted core with larch_bias and larch_fb as schematics:
 
 | corner | gain | phase margin, worst (deg) | crossover (kHz) | Rz gm6 |
@@ -146,14 +170,19 @@ The core's own rows, `signoff run signoff/larch_core.toml -j 2` (2026-12-25). Lo
 | ss_hot | 4 | 100.6 | 290.1 to 297.7 | 1.96 to 2.51 |
 | ss_hot | 8 | 95.0 | 306.8 to 321.3 | 1.91 to 2.44 |
 | ff_cold | 4 | 91.3 | 438.3 to 441.2 | 1.77 to 2.43 |
-| ff_cold | 8 | 86.6 | 468.3 to 477.0 | 1.71 to 2.34 |
+| ff_cold | 8 | 86.6 | 468.3 to 476.9 | 1.71 to 2.34 |
 | ff_hot | 4 | 93.7 | 482.2 to 496.7 | 2.18 to 2.71 |
 | ff_hot | 8 | 87.2 | 512.8 to 539.6 | 2.12 to 2.62 |
 
+The rows above match those of the drawing before the disable row to the printed digits but one
+(crossover at ff_cold, gain 8: 477.0 kHz then).
+
 The whole amplifier at the two cold corners, both gains, on the extracted core beside the
 schematic: `signoff sim signoff/larch.toml loop clbw settle kick --corner C --at g8=0,1 -j 2`,
-without and with `--schematic` (2026-12-25). Figures in the benches' units; the change is that of
-the extracted core against the schematic.
+without and with `--schematic` (2026-12-25). This table is from the drawing before the disable
+row and the schematic before the en port; it was not rerun on this drawing (the settle and kick
+figures below were). Figures in the benches' units; the change is that of the extracted core
+against the schematic.
 
 | figure | corner | gain 4: extracted | schematic | change | gain 8: extracted | schematic | change |
 |---|---|---|---|---|---|---|---|
@@ -183,8 +212,35 @@ met at both corners and both gains, extracted and schematic, but one. The projec
 rz_gm6_low_mismatch is held at tt alone (its `corners`), and these runs at the cold corners print
 it as missed against 1.5. Mean less three sigma over 30 samples, gain 4 and gain 8: 1.26 and 1.22
 extracted, 1.23 and 1.19 schematic at ss_cold; 1.42 and 1.38 extracted, 1.39 and 1.35 schematic
-at ff_cold. Its tt figure was not rerun on this drawing, and neither were the other rows of
-`signoff/larch.toml`.
+at ff_cold. Its tt figure was not rerun on that drawing.
+
+### With the disable row
+
+The whole amplifier on this drawing's extracted core (larch_bias and larch_fb as schematics),
+`signoff sim signoff/larch.toml function settle kick disabled startup --corner ss_cold,ff_cold
+--at g8=0,1 -j 3` and `signoff sim signoff/larch.toml gstep --corner ss_cold,ff_cold -j 3`
+(2026-12-25). Every row that these benches feed is met at both corners and both gains.
+
+| figure | limit | ss_cold, gain 4 | ss_cold, gain 8 | ff_cold, gain 4 | ff_cold, gain 8 |
+|---|---|---|---|---|---|
+| function: worst \|out - G vin\| (mV) | <= 15 | 0.398 | 0.814 | 0.420 | 0.531 |
+| settling, rising step (us) | <= 12 | 6.71 | 6.11 | 3.82 | 3.37 |
+| settling, falling step (us) | <= 12 | 6.49 | 6.09 | 3.76 | 3.46 |
+| rising overshoot (mV) | | 31.3 | 41.3 | 15.6 | 73.4 |
+| kick recovery (us) | <= 12 | 6.95 | 7.35 | 4.37 | 4.24 |
+| disabled supply current (nA) | <= 100 | 0.069 | 0.069 | 0.128 | 0.128 |
+| disabled out (mV) | | 0.113 | 0.118 | 0.202 | 0.204 |
+| reference start-up, 90% (us) | <= 10 | 0.700 | 0.699 | 0.283 | 0.282 |
+| gain step, 1.4 V at gain 4 to 0.2 V at gain 8 (us) | | | 6.24 | | 3.61 |
+| gain step, 0.2 V at gain 4 to 1.4 V at gain 8 (us) | | | 6.10 | | 3.45 |
+| gain step, worse case (us) | <= 12 | | 6.24 | | 3.61 |
+
+The gain step is one bench for both gains (g8 rises in it), so it has one column a corner. Against
+the table above (the drawing before the disable row), settling moves by under 0.01 us and kick
+recovery at ss_cold, gain 8, from 7.33 to 7.35 us. Disabled out is out's mean from 20 to 40 us
+with en low and 0.2 V at the source (the disabled bench). The other rows of `signoff/larch.toml`
+(gain, loop, clbw, offset, supply, noise, gswitch, model, the mismatch rows) were not rerun on
+this drawing.
 
 ## capm.10 stand-in
 
@@ -216,8 +272,41 @@ transmission gate's cz2 stack 3.6 um (larch design failures, entries 13 and 25).
 
 `tests/faults/layout_inm_bus_short.patch` (larch design review, R18), in signoff/larch_core.toml
 with `build = "make layout"` and `fails = "lvs"`. In a copy, it ends the inm bus one finger
-short, so M2's rightmost finger keeps its via but its gate floats. Magic's DRC of a patched copy
-of this drawing gave no error (the KLayout deck was not run on it). In the run above, LVS caught it: "pfet_01v8: 8 in the layout, 7 in the schematic (parallel ones as one)".
+short, so M2's rightmost finger keeps its via but its gate floats. Its context was regenerated
+for this drawing (the same slip, 39 lines further down). Magic's DRC of a patched copy of the
+previous drawing gave no error (the KLayout deck was not run on it; neither was run on this
+drawing's patched copy). In the run above, LVS caught it: "pfet_01v8: 9 in the layout, 8 in the
+schematic (parallel ones as one)".
+
+## Planted circuit fault at gain 8
+
+`tests/faults/tg_gates_tied_off.patch`, in signoff/larch.toml with `build = "make layout"` and
+`fails = "spec:gain_step"`. In a copy, it ties the transmission gate's gates off (xtn's to vss,
+xtp's to vdd) in the schematic and in the layout script alike, so that nothing holds the
+switched-out units' top plates cz2 at gain 8. In the script, g8 then joins xi2 and xi1 on met1
+above the switch row, xtn's gate contact goes by met2 to the vss tap column, g8b crosses under
+xtp on met2, and xtp's gate contact goes by met1 under the row to xi1's vdd column.
+
+On a patched scratch copy (`patch -p1`, `make layout`, 2026-12-25): `signoff extract
+signoff/larch_core.toml larch_core` matches, and `signoff run signoff/larch_core.toml --only
+lvs,drc` passes both (25 devices and 8 ports match; no DRC violation in either deck); `make
+drc-capm` gives 0 markers. The gain step, `signoff sim signoff/larch.toml gstep --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, extracted core, in the patched copy and in this drawing:
+
+| corner | patched: 1.4 to 0.2 V (us) | patched: 0.2 to 1.4 V (us) | patched: gstep_us | this drawing: gstep_us | limit |
+|---|---|---|---|---|---|
+| tt | 13.44 | 4.62 | 13.44, missed | 4.79 | <= 12 |
+| ss_cold | 13.33 | 6.10 | 13.33, missed | 6.24 | <= 12 |
+| ss_hot | 14.96 | 5.81 | 14.96, missed | 5.91 | <= 12 |
+| ff_cold | 9.69 | 3.45 | 9.69 | 3.61 | <= 12 |
+| ff_hot | 11.17 | 3.31 | 11.17 | 3.50 | <= 12 |
+
+Only the falling case moves. A copy of the bench that also saves cz2 (scratch, patched copy, tt):
+before the step cz2 sits at 0.59 V with out at 1.40 V, so the open units hold -0.81 V; with out at
+0.2 V cz2 reaches -0.38 V, below vss, 1.1 us after the step, and is still at -0.19 V 55 to 60 us
+after it, while out's tail decays with that drift: 4.5 mV above its final value 4 to 5 us after
+the step, 1.7 mV at 9 to 10 us, 0.9 mV at 14 to 15 us. Unpatched, the transmission gate holds cz2 at out and the falling case settles in
+4.79 us at tt.
 
 ## Figure
 
@@ -225,5 +314,7 @@ of this drawing gave no error (the KLayout deck was not run on it). In the run a
 
 Generated: `make layout-png` draws `doc/larch_core_layout.png` with `layout/plot_layout.py`
 (KLayout, the kit's layer colours) from the GDS that `make layout` builds. Left to right: the
-mirror block and M6's row with Mz and Mzr (bottom), the input pair (middle), the VBP units (top),
-and Cc (right), with xsw in the gap between its columns and the switch row above it.
+mirror block and M6's row with Mz and Mzr (bottom), the disable row just above M6's row at its
+right end (left of Mz, with the vdd riser rising from it), the input pair (middle), the VBP units
+(top), and Cc (right), with xsw in the gap between its columns and the switch row above it. Drawn
+from the GDS of this drawing (`make layout`, 2026-12-25).
