@@ -25,7 +25,7 @@ another run. Simulated figures are from the extracted layout (capacitance only).
 | loop phase margin, gain 4, 5 pF, extracted core | 91.3 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core |
 | loop phase margin, gain 8, 5 pF, extracted core | 86.6 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core_g8 |
 | planted layout fault | caught by LVS | faults check |
-| planted circuit fault at gain 8 (signoff/larch.toml) | gain_step missed at tt, ss_cold and ss_hot on the patched, extracted core | `signoff sim` of gstep in a patched copy (below) |
+| planted circuit fault at gain 8 | caught by spec:gain_step (14.96 us at ss_hot, 3 corners of 5 outside) | faults check of signoff/larch.toml (`--only faults`, below) |
 
 Not run: antenna rules (the sign-off notes that it does not run them), density rules (run only on
 a finished tile), a LEF view (none is handed over).
@@ -238,9 +238,17 @@ The whole amplifier on this drawing's extracted core (larch_bias and larch_fb as
 The gain step is one bench for both gains (g8 rises in it), so it has one column a corner. Against
 the table above (the drawing before the disable row), settling moves by under 0.01 us and kick
 recovery at ss_cold, gain 8, from 7.33 to 7.35 us. Disabled out is out's mean from 20 to 40 us
-with en low and 0.2 V at the source (the disabled bench). The other rows of `signoff/larch.toml`
-(gain, loop, clbw, offset, supply, noise, gswitch, model, the mismatch rows) were not rerun on
-this drawing.
+with en low and 0.2 V at the source (the disabled bench).
+
+Every row of `signoff/larch.toml` was run on this drawing's extracted core by that
+configuration's faults check, which runs the rows unpatched before it plants each fault:
+`signoff run signoff/larch.toml --only faults -j 3` (2026-12-25; SIGNOFF PARTIAL, as only that
+check was asked for; the lock and the other groups were not run). All rows were met (39 of 39
+items). Worst figures of some that no table here shows: offset -3.19 mV (|mean| + 3 sigma, 30
+samples at tt; limit 6 mV), rz_gm6_low_mismatch 1.62 (tt, mean less 3 sigma; limit 1.5),
+phase_margin_mismatch 94.3 deg, supply_all_corners 15.68 uA (ff_hot, gain 8; limit 16 uA),
+noise 143.2 nV/rtHz (ss_hot; limit 150, a stretch row), open-loop gain 76.3 dB (ff_hot),
+gain_mismatch_g8 -0.415% (limit 0.5%), disabled current 0.56 nA (ff_hot).
 
 ## capm.10 stand-in
 
@@ -307,6 +315,10 @@ before the step cz2 sits at 0.59 V with out at 1.40 V, so the open units hold -0
 after it, while out's tail decays with that drift: 4.5 mV above its final value 4 to 5 us after
 the step, 1.7 mV at 9 to 10 us, 0.9 mV at 14 to 15 us. Unpatched, the transmission gate holds cz2 at out and the falling case settles in
 4.79 us at tt.
+
+The faults check of signoff/larch.toml (the run in "With the disable row" above) caught it:
+"caught by spec:gain_step: 14.9615 us (at most 12) at ss_hot; 5 values from 9.689 to 14.961, 3
+outside", and caught the other three faults of that configuration too.
 
 ## Figure
 
