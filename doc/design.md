@@ -228,11 +228,14 @@ set by the spread over corners and mismatch.
 At gain 8 a transmission gate (nfet and pfet 0.42/0.5, gates g8 and g8b) ties cz2 to out, so the
 two open units hold no voltage (larch design review, R23). Left floating, they keep the voltage
 they had when g8 rose, cz - out; if out was high at gain 4 and then falls at gain 8, their top
-plates go below vss, Msw's drain conducts and charge bleeds through cz into X. The gstep bench
-shows it: g8 raised with the input, out 1.4 V at gain 4 to 0.2 V at gain 8, settles in
-3.5 to 6.2 us with the gate and in 9.3 to 14.4 us with its gates tied off, cz2 reaching
--0.43 V (G5 and a patched copy, schematic). An inverter of 0.42/0.5 devices makes g8b in the
-core. Both switches see only static gate levels, and g8 is a static pin.
+plates go below vss, the junctions and Msw on cz2 conduct, and cz2 creeps back towards vss for
+tens of microseconds; the open units, still between cz2 and out, carry that drift onto out as a
+slow tail. The gstep bench shows it: g8 raised with the input, out 1.4 V at gain 4 to 0.2 V at
+gain 8, settles in 3.5 to 6.2 us with the gate and in 9.3 to 14.4 us with its gates tied off
+(G5 and a patched copy, schematic); on the extracted core, cz2 falls to -0.38 V 1.1 us after the
+step and is still at -0.19 V 60 us later, out's tail is 0.9 mV above its final value at 15 us,
+and X moves by under 1 mV (a copy of the bench saving cz2, tt). An inverter of 0.42/0.5 devices
+makes g8b in the core. Both switches see only static gate levels, and g8 is a static pin.
 
 **Nulling resistor.** Mz (nfet_01v8_lvt 12.9/2) sits in triode with V_DS = 0: its source and
 drain at V(X) = V_GS6, its gate at V_Z = V_GS(M6r) + V_GS(Mzr). M6r is two units of M6 (2/2 each)
@@ -676,7 +679,7 @@ into the other.
 bench raises g8 at the input's edge, out 1.4 V at gain 4 to 0.2 V at gain 8 and 0.2 V to
 1.4 V: 3.48 (ff_hot) to 6.19 us (ss_cold), X no lower than 0.28 V (G5). This is the case that
 the transmission gate is for: with its gates tied off the units open at g8's edge holding
-cz - out = -0.8 V, their plates fall to -0.43 V with out, and the first case takes 9.3 to
+cz - out = -0.8 V, their plates fall below vss with out, and the first case takes 9.3 to
 14.4 us (section 4; larch design failures, entry 32). The planted fault
 tg_gates_tied_off is that slip.
 

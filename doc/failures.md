@@ -104,7 +104,7 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    gate's devices tied off (xtn's gate at vss, xtp's at vdd): settling 5.96 us and kick 7.21 us
    at ss_cold, as with the gate. Cause: those benches enable the amplifier with g8 already high,
    so the switched-out units float from power-up holding no voltage and follow out like plates
-   tied to it; the fault needs a charge held from gain 4 (larch design review, R23). Fix: the
+   tied to it; the fault needs a voltage held from gain 4 (larch design review, R23). Fix: the
    bench gstep raises g8 together with a new input (out 1.4 V at gain 4 to 0.2 V at gain 8, and
    0.2 to 1.4 V), project row gain_step. Its first cut ran 35 us after the edge and caught the
    copy at ss_hot alone (12.58 us), its final window still drifting 0.04 to 0.08 mV; with 60 us
