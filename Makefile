@@ -73,9 +73,9 @@ crossings: $(VENV)/.done
 	$(PY) scripts/crossings_table.py $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_BENCHES)
 
 # ---- model records: gain error at every input, settling against step size ----
-# both gains in one run (the rows at g8 = 1); --schematic while the drawn core lags the
-# gain-8 schematic, empty for the extracted core
-MODEL_VIEW ?= --schematic
+# both gains in one run (the rows at g8 = 1), on the extracted core;
+# MODEL_VIEW=--schematic runs it with every block a schematic
+MODEL_VIEW ?=
 model-records: $(VENV)/.done layout
 	rm -rf build/model_records
 	mkdir -p build/model_records
