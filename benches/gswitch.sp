@@ -103,6 +103,12 @@ else
   let gswitch_us = vecmax(gs_all)
   print gswitch_us
 end
+* out - G vin at the new gain; out after the round trip less before
+let up_err_mv = $gs_e1
+let dn_err_mv = $gs_e2
+let up_back_mv = $gs_b3
+let dn_back_mv = $gs_b4
+print up_err_mv dn_err_mv up_back_mv dn_back_mv
 * worst |out - G vin| at the new gain
 let gs_errs = vector(2)
 let gs_errs[0] = abs($gs_e1)

@@ -864,11 +864,11 @@ class Datasheet:
         """The gswitch bench's four edges and its errors, each corner (run E)."""
         items = [
             ("Gain 4 to 8, out 0.6 to 1.2 V", "enabled at gain 4", "up_to8_us", "us", True),
-            ("Gain 8 to 4, back, out 1.2 to 0.6 V", "40 us after the first change", "up_to4_us", "us", True),
+            ("Gain 8 to 4, back, out 1.2 to 0.6 V", "40 us after the first change", "up_back_us", "us", True),
             ("Gain 8 to 4, out 1.2 to 0.6 V", "enabled at gain 8", "dn_to4_us", "us", True),
-            ("Gain 4 to 8, back, out 0.6 to 1.2 V", "40 us after the first change", "dn_to8_us", "us", True),
-            ("Error out - 8 vin, after changing to gain 8", "mean of 75 to 80 us", "up_err_mv", "mV", False),
-            ("Error out - 4 vin, after changing to gain 4", "mean of 75 to 80 us", "dn_err_mv", "mV", False),
+            ("Gain 4 to 8, back, out 0.6 to 1.2 V", "40 us after the first change", "dn_back_us", "us", True),
+            ("Error out - 8 vin, after changing to gain 8", "mean of 70 to 75 us", "up_err_mv", "mV", False),
+            ("Error out - 4 vin, after changing to gain 4", "mean of 70 to 75 us", "dn_err_mv", "mV", False),
             ("Out after the round trip 4-8-4 less out before", "means of 5 us and 2 us", "up_back_mv", "mV", False),
             ("Out after the round trip 8-4-8 less out before", "means of 5 us and 2 us", "dn_back_mv", "mV", False),
         ]

@@ -257,7 +257,7 @@ def test_clbw_points_at_gain_8(tmp_path):
 
 def test_gain_change_table(tmp_path):
     s = sheet(tmp_path)
-    names = ["up_to8_us", "up_to4_us", "dn_to4_us", "dn_to8_us", "up_err_mv", "dn_err_mv", "up_back_mv", "dn_back_mv"]
+    names = ["up_to8_us", "up_back_us", "dn_to4_us", "dn_back_us", "up_err_mv", "dn_err_mv", "up_back_mv", "dn_back_mv"]
     for k, c in enumerate(CORNERS):
         run_folder(tmp_path / "ds" / "signoff", "gswitch", c, [(n, (k + 1) * (j + 1) * (-1 if "err" in n else 1))
                                                                for j, n in enumerate(names)])
@@ -269,7 +269,7 @@ def test_gain_change_table(tmp_path):
 def test_gain_change_refuses_a_failed_edge(tmp_path):
     s = sheet(tmp_path)
     for c in CORNERS:
-        run_folder(tmp_path / "ds" / "signoff", "gswitch", c, [("up_to8_us", -1), ("up_to4_us", 4)])
+        run_folder(tmp_path / "ds" / "signoff", "gswitch", c, [("up_to8_us", -1), ("up_back_us", 4)])
     with pytest.raises(ds.Missing, match="marks a failed case"):
         s.block_gain_change()
 
