@@ -31,7 +31,7 @@ CONFIG = ROOT / "signoff" / "larch.toml"
 PLOT_CORNERS = ("tt", "ss_cold", "ff_hot")
 GAINS = (4, 8)
 G8 = {4: 0, 8: 1}
-# curves written by the sign-off's own benches (run E; the model's gain 8: run E or M)
+# curves written by the sign-off's own benches (run E, both gains)
 SIGNOFF_CURVES = ("clbw", "loop", "model", "kick")
 # datasheet benches print gn, the gain they ran at
 DS_BENCHES = ("psrr", "noise_band", "overload", "swing", "enable", "disable")
@@ -89,9 +89,14 @@ ROW_TEXT = {
     "gain_switch": ("Gain change: out to 1 mV of its new level", "in 0.15 V, g8 toggled with out settled; worst of four edges"),
     "gain_switch_error": ("Gain change: \\|out - G vin\\| at the new gain", "in 0.15 V; worse of both directions"),
     "gain_switch_return": ("Gain changed and changed back: out after less out before", "in 0.15 V; worse of both directions"),
+    "gain_step": ("Gain and input changed together: out to 1 mV of its new level",
+                  "g8 raised at the input's edge, out 1.4 to 0.2 V and 0.2 to 1.4 V; the worse"),
+    "model_settling_g8": ("Model against transistors, settling time", "out 0.3 to 1.3 V, same corner"),
+    "model_bandwidth_g8": ("Model's closed-loop -3 dB bandwidth", "least of out 0.2, 0.8, 1.4 V; block runs"),
 }
 # rows of the gain change: g8 toggled within the run, no gain of their own
 CHANGE_BENCH = "gswitch"
+CHANGE_BENCHES = ("gswitch", "gstep")
 
 
 class Missing(Exception):
@@ -151,7 +156,7 @@ def row_gains(row):
 
 
 def is_change(row):
-    return row["figure"].split(".")[0] == CHANGE_BENCH
+    return row["figure"].split(".")[0] in CHANGE_BENCHES
 
 
 # ---- where a value or a run folder is ----
@@ -941,7 +946,7 @@ class Datasheet:
 
     def plot_settling(self, gain=4):
         edges = {c: self.step_edges(c, gain) for c in PLOT_CORNERS}
-        run = "model's transistor step (run E)" if gain == 4 else "model's transistor step at gain 8 (run E or M)"
+        run = "model's transistor step (run E)" if gain == 4 else "model's transistor step at gain 8 (run E)"
         fig, (a1, a2) = new_figure(2)
         for c in PLOT_CORNERS:
             for edge, ls in (("rise", "-"), ("fall", "--")):
@@ -1077,7 +1082,7 @@ class Datasheet:
         a1.set_title(title, fontsize=9)
         a1.legend(fontsize=7, ncol=2)
         a1.grid(alpha=0.3)
-        run = "model bench and clbw bench (run E)" if gain == 4 else "clbw bench (run E); model bench (run E or M)"
+        run = "model bench and clbw bench (run E)" if gain == 4 else "model bench and clbw bench (run E)"
         source = (f"model (curve), {self.netlist} (points)" if absent is None
                   else f"{self.netlist} (points); model absent")
         what = (f"gain error over the input range at gain {gain}, model with transistor points" if absent is None
@@ -1109,7 +1114,7 @@ class Datasheet:
     # ---- block: absent at gain 8 ----
     def block_absent(self):
         if not self.absent:
-            return ["Nothing is absent: the model bench ran at gain 8 at every corner (run E or M)."]
+            return ["Nothing is absent: the model bench ran at gain 8 at every corner (run E)."]
         lines = []
         for reason, what in self.absent.items():
             lines.append(f"- Absent: {'; '.join(dict.fromkeys(what))}. Reason: {reason}.")
