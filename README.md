@@ -1,127 +1,156 @@
 # larch
 
-larch is a micropower, gain-of-four, non-inverting amplifier IP on SKY130 (1.8 V devices) that
+larch is a micropower non-inverting amplifier IP on SKY130 (1.8 V devices), of gain 4 or 8, that
 drives a microcontroller's ADC input (a 5 pF sampling capacitor) from a low-level sensor:
-1.62 to 1.98 V, -40 to 85 C, inputs 0.05 to 0.35 V (output 0.2 to 1.4 V), at most 16 uA, settling
-to 0.1% within 12 us. It is a two-stage Miller amplifier whose nulling resistor is a triode MOS
-biased from the reference so that it tracks 1/gm6 over the corners, with a constant-gm
-reference that is switched off by an enable pin.
+1.62 to 1.98 V, -40 to 85 C, output 0.2 to 1.4 V from inputs of 0.05 to 0.35 V (gain 4) or 0.025
+to 0.175 V (gain 8), at most 16 uA, settling to 0.1% within 12 us. It is a two-stage Miller
+amplifier whose nulling resistor is a triode MOS biased from the reference so that it tracks
+1/gm6 over the corners, with a constant-gm reference that is switched off by an enable pin. A
+static pin, g8, moves the divider's tap from 12 to 14 units of 16 and switches out half of the
+Miller capacitor, so that the loop's crossover is the same at both gains.
 
-The whole amplifier is met at the five corners of the specification with its core drawn in
-Magic and extracted back into every row: `larch_core` is the extraction (capacitance only),
+Every row is met at the five corners of the specification, at both gains, with the core drawn
+in Magic and extracted back into every row: `larch_core` is the extraction (capacitance only),
 `larch_bias` and `larch_fb` stay schematics. The error-and-settling model (`model/`) takes its
-parameters from block simulations at each corner and follows the transistors' settling within
-2.0 to 6.2% (row model_settling, at most 15%). The datasheet is
-[doc/datasheet.md](doc/datasheet.md).
+parameters from block simulations at each corner and gain and follows the transistors'
+settling within 1.4 to 4.2% (rows model_settling and model_settling_g8, at most 15%). The
+datasheet is [doc/datasheet.md](doc/datasheet.md); the design is [doc/design.md](doc/design.md).
 
 ## Block diagram
 
 ```
  vdd ──┬──────────────────────┬──────────────────────────────────────┐
        │                      │                                      │
- en ──►[larch_bias]──vbp────►[larch_core]                            │
+ en ──►[larch_bias]──vbp────►[larch_core]◄── en (x held low when off) │
         beta multiplier       M5 tail (5 units) ─┐     M7 load (17 units)
         start-up (en-gated)   M1 M2 pfet pair, well on the tail      │
         enable switches       M3 M4 nfet mirror ──X── M6 CS ─────────┼── out ──┬──► ADC (5 pF)
  inp (10 kOhm source) ──────► M1                   X ─ Mz ─ Cc ──────┘         │
                               M2 ◄── fb ◄──────────────[larch_fb]◄─────────────┘
-                              VZ = VGS(M6r) + VGS(Mzr) drives Mz    12 units out-fb (with Cf),
-                                                                    4 units fb-vss (res_xhigh_po)
+                              VZ = VGS(M6r) + VGS(Mzr) drives Mz    16 units (res_xhigh_po):
+ g8 ────────────────────────► Cc: 4 units, or 2 at gain 8           fb = tap 12 (gain 4) or
+                              (series switch, gate to out)          tap 14 (gain 8); Cf at 12
  vss ──────────────────────────────────────────────────────────────────────────────────
 ```
 
 | cell | file | ports |
 |---|---|---|
-| `larch` (top, wiring only) | `ip/larch.spice` | `vdd vss en inp out` |
+| `larch` (top, wiring only) | `ip/larch.spice` | `vdd vss en g8 inp out` |
 | `larch_bias` | `ip/larch_bias.spice` | `vdd vss en vbp` |
-| `larch_core` | `ip/larch_core.spice` | `vdd vss inp inm out vbp` |
-| `larch_fb` | `ip/larch_fb.spice` | `out fb vss` |
+| `larch_core` | `ip/larch_core.spice` | `vdd vss inp inm out vbp g8 en` |
+| `larch_fb` | `ip/larch_fb.spice` | `out inm g8 vdd vss` |
 
-`en` is a 1.8 V logic input, high = on. Disabled, every branch is off and out falls to vss
-through the divider. No logic block exists (enable is a static pin and its inverter is
-transistors in `larch_bias`), so no logic check of the sign-off applies: there is no logic
-bench, Icarus reset test, OpenROAD flow or logic fault.
+`en` is a 1.8 V logic input, high = on. Disabled, every branch is off, M6's gate is held at vss,
+and out falls to vss through the divider. `g8` is a 1.8 V static logic input, high = gain 8; it
+may be changed while the amplifier runs (datasheet, section 6.3). No logic block exists: both
+pins are static and their inverters are transistors in the blocks that use them (larch_bias,
+larch_core, larch_fb), so no logic check of the sign-off applies: there is no logic bench,
+Icarus reset test, OpenROAD flow or logic fault.
 
 ## Results
 
 Two runs of 2026-12-25 over the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (ss, res and
-cap high, 1.62 V, -40 and 85 C), ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C):
+cap high, 1.62 V, -40 and 85 C), ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C),
+each row at the gains it names:
 
-- *extracted*: `signoff run signoff/larch.toml -j 6`, with larch_core extracted from
-  `build/layout/larch_core.gds` (Magic, capacitance only) and larch_bias and larch_fb as
-  schematics. signoff's status column reads 'met on the schematic' for these rows because two of
-  the three blocks stay schematics; each run's netlist holds larch_core as extracted.
-- *schematic*: `make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`), every block
-  a schematic.
-- *model*: `signoff sim signoff/larch.toml model --samples 0`, the command bench `model` with the
-  extracted core: the model's figures (from its block simulations) beside the transistors' own
-  step in the same run.
+- *extracted*: the sign-off run of `make datasheet` (`signoff run signoff/larch.toml -j 8`),
+  with larch_core extracted from `build/layout/larch_core.gds` (Magic, capacitance only) and
+  larch_bias and larch_fb as schematics. signoff's status column reads 'met on the schematic'
+  for these rows because two of the three blocks stay schematics; each run's netlist holds
+  larch_core as extracted.
+- *schematic*: `make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`) within
+  `make datasheet`, every block a schematic.
 
-Worst, its corner and the range are copied from each run's `spec/table.md` and `values.csv`.
+The model rows are the model's figures (the command bench `model` in the same runs: its block
+simulations, its prediction and the transistors' own step). Worst, its corner and the range are
+copied from each run's `spec/values.csv`.
 
-| row | limit | extracted: worst (at) | extracted: range | schematic: worst (at) | status |
-|---|---|---|---|---|---|
-| function_tt: worst \|out - 4 vin\|, from enable, 5 levels | <= 15 mV | 0.64 mV (tt) | | 0.55 mV (tt) | met |
-| function: the same at every corner | <= 15 mV | 0.88 mV (ff_hot) | 0.43 to 0.88 | 0.82 mV (ff_hot) | met |
-| gain_error: endpoint fit, offset removed | <= 0.5 % | 0.054 % (ss_cold) | 0.042 to 0.054 | 0.055 % (ss_cold) | met |
-| phase_margin: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 72.7 deg (ff_cold) | 72.7 to 74.8 | 72.8 deg (ff_cold) | met |
-| bandwidth: closed-loop -3 dB | >= 200 kHz | 252 kHz (ss_cold) | 252 to 464 | 261 kHz (ss_cold) | met |
-| settling: 0.3 to 1.3 V step to 1 mV | <= 12 us | 4.72 us (ss_cold) | 2.01 to 4.72 | 4.39 us (ss_cold) | met |
-| offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 3.07 mV | -2.91 to 3.07 (mean -/+ 3 sigma) | 3.34 mV | met |
-| supply_current: 1.8 V, 27 C, each process | <= 16 uA | 14.9 uA (ff) | 11.8 to 14.9 | 14.9 uA (ff) | met |
-| startup: reference to 90% after en rises | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.79 us (ss_hot) | met |
-| model_settling: model against transistors, rising step (model run) | <= 15 % | 6.24 % (ff_hot) | 1.96 to 6.24 | 15.9 % (ff_hot), missed | met on the extracted core |
-| noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 146.9 nV/rtHz (ss_hot) | 111.3 to 146.9 | 147.2 nV/rtHz (ss_hot) | met |
-| disabled_current, ff_hot (stretch) | <= 100 nA | 0.53 nA | | 0.54 nA | met |
-| model_bandwidth (project): the model's closed-loop -3 dB (model run) | >= 200 kHz | 248.1 kHz (ss_cold) | 248.1 to 454.2 | 257.8 kHz (ss_cold) | met |
-| kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 4.12 us (ss_cold) | 2.66 to 4.12 | 4.04 us (ss_cold) | met |
-| phase_margin_light (project): 0.5 pF | >= 55 deg | 76.0 deg (ff_cold) | 76.0 to 77.2 | 76.3 deg (ff_cold) | met |
-| rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.59 (ss_cold) / 2.67 (ff_hot) | 1.59 to 2.67 | 1.59 / 2.67 | met |
-| open_loop_gain (project) | >= 68 dB | 75.9 dB (ff_hot) | 75.9 to 81.7 | 76.1 dB (ff_hot) | met |
-| phase_margin_mismatch (project): every one of 30 samples, tt | >= 55 deg | 73.3 deg | 73.3 to 75.1 | 73.6 deg | met |
-| rz_gm6_low_mismatch / _high_mismatch (project): mean -/+ 3 sigma, 30 samples, tt | 1.5 to 3 | 1.70 / 2.75 | | 1.59 / 2.92 | met |
+**Gain 4** (g8 low): the specification's rows and the project's own.
 
-The extraction's own capacitance (x carries 47 fF of wiring; cz about 150 fF beside Cc) lowers
-the crossover by about 4%: bandwidth 4% lower and settling 7% longer at ss_cold than on the
-schematic. Mismatch reads smaller on the extraction: each drawn unit of M6, Miz, M5 and M7 is
-its own device there, where the schematic's `m` copies share one draw (the likely cause; no run
-separated it from the rest).
+| row | limit | extracted: worst (at) | extracted: range | schematic: worst (at) |
+|---|---|---|---|---|
+| function_tt: worst \|out - 4 vin\|, from enable, 5 levels | <= 15 mV | 0.52 mV (tt) | | 0.49 mV (tt) |
+| function: the same at every corner | <= 15 mV | 0.76 mV (ff_hot) | 0.40 to 0.76 | 0.75 mV (ff_hot) |
+| gain_error: endpoint fit, offset removed | <= 0.5 % | 0.057 % (ss_cold) | 0.047 to 0.057 | 0.057 % (ss_cold) |
+| phase_margin: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 91.3 deg (ff_cold) | 91.3 to 100.6 | 92.8 deg (ff_cold) |
+| bandwidth: closed-loop -3 dB | >= 200 kHz | 236.1 kHz (ss_cold) | 236.1 to 410.9 | 240.6 kHz (ss_cold) |
+| settling: 0.3 to 1.3 V step to 1 mV | <= 12 us | 6.71 us (ss_cold) | 3.57 to 6.71 | 6.54 us (ss_cold) |
+| offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 3.19 mV | -3.19 to 3.05 (mean -/+ 3 sigma) | 3.14 mV |
+| supply_current: 1.8 V, 27 C, each process | <= 16 uA | 13.38 uA (ff) | 10.60 to 13.38 | 13.38 uA (ff) |
+| startup: reference to 90% after en rises | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.78 us (ss_hot) |
+| model_settling: model against transistors, rising step | <= 15 % | 3.31 % (ff_cold) | 1.67 to 3.31 | 3.30 % (ff_cold) |
+| noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 143.2 nV/rtHz (ss_hot) | 105.8 to 143.2 | 143.3 nV/rtHz (ss_hot) |
+| disabled_current, ff_hot (stretch) | <= 100 nA | 0.56 nA | | 0.57 nA |
+| model_bandwidth (project): the model's closed-loop -3 dB | >= 200 kHz | 231.1 kHz (ss_cold) | 231.1 to 395.0 | 237.2 kHz (ss_cold) |
+| kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 6.95 us (ss_cold) | 2.62 to 6.95 | 6.71 us (ss_cold) |
+| phase_margin_light (project): 0.5 pF | >= 55 deg | 97.5 deg (ff_cold) | 97.5 to 105.6 | 99.5 deg (ff_cold) |
+| rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.58 (ss_cold) / 2.71 (ff_hot) | 1.58 to 2.71 | 1.58 / 2.71 |
+| open_loop_gain (project) | >= 68 dB | 76.3 dB (ff_hot) | 76.3 to 81.6 | 76.4 dB (ff_hot) |
+| phase_margin_mismatch (project): every one of 30 samples, tt | >= 55 deg | 94.3 deg | 94.3 to 98.3 | 95.8 deg |
+| rz_gm6_low_mismatch / _high_mismatch (project): mean -/+ 3 sigma, 30 samples, tt | 1.5 to 3 | 1.62 / 2.91 | | 1.58 / 2.96 |
+| gain_mismatch (project): \|mean\| + 3 sigma, 30 samples, tt | <= 0.5 % | 0.29 % | -0.29 to 0.16 (mean -/+ 3 sigma) | 0.26 % |
+| supply_all_corners (project): each corner's own supply and temperature | <= 16 uA | 15.67 uA (ff_hot) | 8.35 to 15.67 | 15.67 uA (ff_hot) |
+| settling_fall (project): 1.3 to 0.3 V step to 1 mV | <= 12 us | 6.49 us (ss_cold) | 3.56 to 6.49 | 6.44 us (ss_cold) |
 
-The model's times in the model run, rising step: 3.27 us against the transistors' 3.18 us at tt,
-4.81 against 4.72 (ss_cold), 3.48 against 3.37 (ss_hot), 2.75 against 2.65 (ff_cold) and 2.14
-against 2.01 us (ff_hot); the falling step within 7% at every corner too. Its closed-loop
-bandwidth is within 2.3% of the clbw bench at every corner. It took four attempts (larch design
-failures, entries 16 to 19). Records of gain error at every input and settling against step
-size, from the model: `doc/model_records.md` (generated).
+**Gain 8** (g8 high), and the gain change: project rows at the specification's limits.
+
+| row | limit | extracted: worst (at) | extracted: range | schematic: worst (at) |
+|---|---|---|---|---|
+| function_g8: worst \|out - 8 vin\|, from enable, 5 levels | <= 15 mV | 1.34 mV (ff_hot) | 0.53 to 1.34 | 1.31 mV (ff_hot) |
+| gain_error_g8: endpoint fit, offset removed | <= 0.5 % | 0.089 % (ss_hot) | 0.075 to 0.089 | 0.091 % (ss_hot) |
+| phase_margin_g8: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 86.6 deg (ff_cold) | 86.6 to 95.0 | 87.2 deg (ff_cold) |
+| phase_margin_light_g8: 0.5 pF | >= 55 deg | 94.6 deg (ff_cold) | 94.6 to 101.2 | 95.8 deg (ff_cold) |
+| rz_gm6_low_g8 / rz_gm6_high_g8: Rz gm6 | 1.5 to 3 | 1.54 (ss_cold) / 2.62 (ff_hot) | 1.54 to 2.62 | 1.54 / 2.61 |
+| bandwidth_g8: closed-loop -3 dB | >= 200 kHz | 250.3 kHz (ss_cold) | 250.3 to 439.8 | 256.3 kHz (ss_cold) |
+| settling_g8: 0.3 to 1.3 V step to 1 mV | <= 12 us | 6.11 us (ss_cold) | 3.31 to 6.11 | 5.96 us (ss_cold) |
+| settling_fall at gain 8: 1.3 to 0.3 V | <= 12 us | 6.09 us (ss_cold) | 3.36 to 6.09 | 6.03 us (ss_cold) |
+| kick_g8: ADC's 5 pF switched in | <= 12 us | 7.35 us (ss_cold) | 2.57 to 7.35 | 7.21 us (ss_cold) |
+| supply_all_corners at gain 8 | <= 16 uA | 15.68 uA (ff_hot) | 8.36 to 15.68 | 15.67 uA (ff_hot) |
+| noise_g8 at 10 kHz (stretch) | <= 150 nV/rtHz | 123.2 nV/rtHz (ss_hot) | 92.8 to 123.2 | 123.2 nV/rtHz (ss_hot) |
+| startup_g8: from en with g8 high | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.78 us (ss_hot) |
+| disabled_current_g8, ff_hot (stretch) | <= 100 nA | 0.55 nA | | 0.56 nA |
+| gain_mismatch_g8: \|mean\| + 3 sigma, 30 samples, tt | <= 0.5 % | 0.42 % | -0.42 to 0.25 (mean -/+ 3 sigma) | 0.35 % |
+| model_settling_g8: model against transistors, rising step | <= 15 % | 4.20 % (ff_cold) | 1.44 to 4.20 | 4.10 % (ff_cold) |
+| model_bandwidth_g8: the model's closed-loop -3 dB | >= 200 kHz | 243.9 kHz (ss_cold) | 243.9 to 418.6 | 251.9 kHz (ss_cold) |
+| gain_switch: g8 toggled with out settled, both ways | <= 12 us | 5.85 us (ss_cold) | 3.09 to 5.85 | 5.73 us (ss_cold) |
+| gain_switch_error: \|out - G vin\| at the new gain | <= 15 mV | 1.16 mV (ff_hot) | 0.22 to 1.16 | 1.13 mV (ff_hot) |
+| gain_switch_return: out after a round trip less before | <= 1 mV | 0.001 mV | 0 to 0.001 | 0.0003 mV |
+| gain_step: g8 raised with a new input, out 1.4 to 0.2 V and back | <= 12 us | 6.24 us (ss_cold) | 3.50 to 6.24 | 6.19 us (ss_cold) |
+
+The extraction's own capacitance lowers the crossover by 6 to 7%: bandwidth 2% lower and
+settling 3% longer at ss_cold than on the schematic. Mismatch reads differently on the
+extraction (gain_mismatch_g8 0.42% against 0.35% on the schematic): each drawn unit of M6, Miz,
+M5 and M7 is its own device there, where the schematic's `m` copies share one draw, so the
+fixed seeds fall on other devices (the likely cause; no run separated it).
 
 The sign-off's verdict on `signoff/larch.toml` is SIGNOFF PASS (`make datasheet`'s sign-off run,
-`signoff run signoff/larch.toml -j 7`, 2026-12-25): every row is met on the extracted core and
-the three planted faults are caught: the start-up injector opened (startup fails), and the
-reference's M2 with four units where eight are meant, under two entries, failing bandwidth
-(152.3 kHz, transistors) and model_bandwidth (151.2 kHz, model) at ss_cold. What
-`signoff/pending` still lists lies outside signoff's rows: the later work that the
-specification names (a second gain setting, a rail-to-rail output) and the capm.10 check that
-the sign-off's DRC decks do not run ('tool:').
+2026-12-25): 39 of 39 rows met on the extracted core, and the four planted faults caught: the
+start-up injector opened (startup fails); the reference's M2 with four units where eight are
+meant, under two entries, failing bandwidth (transistors) and model_bandwidth (model) at
+ss_cold; and the transmission gate that ties the switched-out Cc units to out left out, its
+gates tied off in the schematic and the layout alike (gain_step fails at tt, ss_cold and ss_hot).
+What `signoff/pending` still lists lies outside signoff's rows: the rail-to-rail output that the
+specification names as later work, and the capm.10 check that the sign-off's DRC decks do not
+run ('tool:').
 
-**The drawn core** (`signoff run signoff/larch_core.toml -j 2`, 2026-12-25, SIGNOFF PASS):
-DRC 0 errors in the kit's KLayout deck and in Magic's full rules; LVS match (17 devices, 6
-ports); area 7277 um^2 (162.2 x 44.9 um, reported, no limit); wiring capacitance 553 fF; the
-loop's phase margin on the extracted core 72.7 deg at ff_cold (72.7 to 74.8 over the five
-corners, project row >= 55 deg); the planted layout fault caught by LVS. The foundry's capm.10,
-which neither DRC deck runs, is checked alone by `make drc-capm`: 0 markers (a 'tool:' row in
-pending). Floorplan, nets and extraction: `doc/layout.md`.
+**The drawn core** (`signoff run signoff/larch_core.toml`, 2026-12-25, SIGNOFF PASS): DRC 0
+errors in the kit's KLayout deck and in Magic's full rules; LVS match (25 devices, 8 ports);
+area 6266 um^2 (181.3 x 34.6 um, reported, no limit); wiring capacitance 522.9 fF; the loop's
+phase margin on the extracted core 91.3 deg at gain 4 and 86.6 deg at gain 8, both at ff_cold
+(project rows phase_margin_core and phase_margin_core_g8, >= 55 deg); the planted layout fault
+caught by LVS. The foundry's capm.10, which neither DRC deck runs, is checked alone by
+`make drc-capm`: 0 markers (a 'tool:' row in pending). Floorplan, nets and extraction:
+`doc/layout.md`.
 
 ![larch_core layout](doc/larch_core_layout.png)
 
 `doc/larch_core_layout.png` is generated by `make layout-png` (`layout/plot_layout.py`) from the
 built GDS.
 
-**Beyond the lock.** `make crossings` runs startup, loop, clbw and settle at eight crossings of
-process, passives, supply and temperature (sf and fs among them) on the extracted core: every
-row met, the worst settling 5.29 us (ff with res and cap high, 1.62 V, -40 C); record in
-`doc/crossings.md`. `make offset-200` runs the offset bench over 200 fixed-seed samples at tt on the extracted
-core: |mean| + 3 sigma 2.98 mV (mean 0.05 mV, sigma 0.98 mV, worst sample 3.31 mV) against 6 mV;
-record in `doc/offset_200.md`.
+**The divider** (schematic, not drawn): 16 res_xhigh_po units of w = 2.85 um, l = 261.86 um and
+two dummies, 13,430 um^2 of resistor body (design, section 5).
+
+**Beyond the lock.** RECORDS_PLACEHOLDER
 
 ![out against 4 x inp from enable, tt](doc/function_tt.png)
 
@@ -146,11 +175,13 @@ on the pending list.
     make sim          # the whole circuit from enable at tt: its figures and build/sim/function.png
     make schematic    # every bench with every block a schematic (README's schematic column)
     make crossings    # eight corners beyond the lock, recorded in doc/crossings.md
-    make offset-200   # the offset bench over 200 mismatch samples, recorded in doc/offset_200.md
-    make bench-settle CORNER=ss_cold   # one bench at one corner (any bench of signoff/larch.toml)
-    make model-records # the bench 'model' at five corners, then doc/model_records.md
-    make datasheet    # the sign-off run, make schematic, the datasheet benches and the supply
-                      # sweep, then scripts/datasheet.py: doc/datasheet.md's tables and PNGs
+    make offset-200   # the offset bench over 200 mismatch samples at both gains, recorded in
+                      # doc/offset_200.md
+    make bench-settle CORNER=ss_cold   # one bench at one corner (any bench of signoff/larch.toml),
+                      # gain 4; signoff sim signoff/larch.toml settle --corner C --at g8=1: gain 8
+    make model-records # the bench 'model' at five corners and both gains, then doc/model_records.md
+    make datasheet    # the sign-off run, make schematic, the datasheet benches at both gains and
+                      # the supply sweep, then scripts/datasheet.py: doc/datasheet.md's tables and PNGs
     make char         # the kit's gm/Id sweep behind doc/budget.md
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
@@ -166,12 +197,12 @@ gates: CI does not run them, and their configurations (`sweeps/larch_crossings.t
 |---|---|
 | `ip/` | the netlists, one block a file, and the top |
 | `layout/` | `larch_core.tcl` (the Magic script that draws the core from the kit's generators), `drc_capm.py` (capm.10 alone), `plot_layout.py` (the layout PNG) |
-| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks; `benches/datasheet/` the datasheet's own decks (supply rejection, integrated noise, overload, swing, enable and disable timing) |
+| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `gswitch` and `gstep` the gain change; `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks; `benches/datasheet/` the datasheet's own decks (supply rejection, integrated noise, overload, swing, enable and disable timing) |
 | `model/` | `larch.py` (the model's equations, one function a quantity), `bench.py` (the command bench `model`: its block runs, parameters and figures), `records.py` (`make model-records`), `tests/` (pytest known answers) |
-| `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; a line of slope 4.02; garbled inputs that must fail); pytest that runs them and tests the record scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
-| `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows, the start-up and reference faults), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop row, the layout fault), `pending` |
+| `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; lines of slope 4.02 and, at gain 8, 7.96; garbled inputs that must fail); pytest that runs them and tests the record and datasheet scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
+| `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows at both gains, the start-up, reference and transmission-gate faults), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop rows at both gains, the layout fault), `pending` |
 | `sweeps/` | `larch_crossings.toml`, the corners beyond the lock, and `larch_datasheet.toml`, the datasheet's own benches (not run by CI) |
-| `doc/` | `datasheet.md` (the datasheet; its tables between marker lines and `larch_*.png` generated by `scripts/datasheet.py`), `design.md` (the design section of the datasheet: every derivation, each figure with its run; section 9 the model), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R18), `crossings.md`, `offset_200.md` and `model_records.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), the PNGs |
+| `doc/` | `datasheet.md` (the datasheet; its tables between marker lines and `larch_*.png` generated by `scripts/datasheet.py`), `design.md` (the design section of the datasheet: every derivation, each figure with its run; section 9 the model), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R24), `crossings.md`, `offset_200.md` and `model_records.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), the PNGs |
 | `scripts/` | the plot of `make sim`; the record scripts of `make crossings` and `make offset-200`; `datasheet.py` (`make datasheet`) |
 
 ## Limits of this cut
@@ -186,20 +217,25 @@ gates: CI does not run them, and their configurations (`sweeps/larch_crossings.t
   and ss_cold (larch design, section 7), so the printed margins are the cautious ones.
 - ngspice drops res_xhigh_po's temperature coefficient: the divider's absolute resistance (its
   current and noise) is not temperature-corrected in any figure; its ratio is unaffected.
-- The noise row is an estimate from .noise and is 2% inside its stretch limit at ss_hot.
-- Gain under mismatch is not a row: over the 200 offset samples on the extracted core the gain
-  error's mean plus 3 sigma is 0.486% and its worst sample 0.40%, close to the 0.5% that the
-  nominal row holds (`doc/offset_200.md`).
+- The noise row is an estimate from .noise and is 4.5% inside its stretch limit at ss_hot.
+- Gain under mismatch at gain 8 is the row nearest its limit: 0.42% (extracted) and 0.35%
+  (schematic) against 0.5% over the 30 fixed-seed samples; the divider's sigma at 14:2 is
+  0.661 of a unit's. OFFSET200_PLACEHOLDER
 - The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
   transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
   whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.
-- Supply current is met where the specification's row sets it (1.8 V, 27 C, each process) but
-  reaches 16.9 to 17.5 uA at ff with low passives and 85 C over the whole supply range: the
-  reference is PTAT, so every branch grows with temperature (datasheet, section 4.3).
-- The model's tail-node capacitance C_t (0.66 to 0.77 pF) is fitted to the first stage's
-  response, not built up from devices; no run separates the gate-to-bulk and junction parts.
-  At ff_hot both overshoots sit near the 1 mV band's edge (0.9 mV transistors), where a small
-  change of either moves the settling time by a quarter (larch design failures, entry 18); on
-  the all-schematic run the row misses there (15.9%; larch design failures, entry 24).
+- Supply current is held at every corner's own supply and temperature (row
+  supply_all_corners), with 2% of margin at ff_hot (15.67 uA): the reference is PTAT, so every
+  branch grows with temperature, and its unit current was cut by 10% to hold it (design,
+  section 1.1). Bandwidth, settling and noise paid for the cut (the same section).
+- The model's tail-node capacitance C_t is fitted to the first stage's response, not built up
+  from devices; no run separates the gate-to-bulk and junction parts. At gain 8, ff_cold, the
+  transistors' rising overshoot peaks at 83 mV and the model's at 18 mV; its settling time is
+  met (larch design failures, entry 27), the rest of the cause not found.
+- The divider's string capacitance (78 fF a unit, 1.25 pF in all) is cancelled by one Cf of
+  400 fF at the gain-4 tap, which leads the gain-8 tap too; the phase margin reads 87 to
+  101 deg, the lead of Cf, and every step overshoots by 17 to 83 mV while fb catches up with out
+  (design, sections 3 and 5).
+- g8 and en are characterised at the rails of the corner's supply only.
 - Antenna and density rules are not run on the core (the sign-off does not run them on a
   block that is not a finished tile), and no LEF view is made.

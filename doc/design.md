@@ -18,7 +18,7 @@ Every figure names its source in brackets:
 | G1 | `signoff sim signoff/larch.toml clbw settle loop noise startup supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 --schematic`, 2026-12-25, the built design but the en pull-down of section 10, which a later run of function, startup, disabled, loop and settle at the same corners and gains reproduced within 0.05% in every printed figure |
 | G0 | the same runs with the reference's R at 141 kOhm (four segments of l = 34.5 um), the design before the supply cut, everything else as built |
 | G2 | divider and compensation candidates A to G (table in section 5): settle, clbw and loop at ss_cold, both gains; E and G also at the five corners with kick; schematic, 2026-12-25 |
-| G3 | `signoff sim signoff/larch.toml offset --corner tt --samples 30 --at g8=0,1 --schematic` and the same for loop, 2026-12-25 |
+| G3 | `signoff sim signoff/larch.toml offset --corner tt --samples 30 --at g8=0,1 --schematic` and the same for loop, 2026-12-25, before the en pull-down of section 10: its added devices move the draws of the fixed seeds, and `make schematic` on the built design reads the gain-mismatch rows at 0.26% (gain 4) and 0.35% (gain 8) |
 | G4 | `signoff sim signoff/larch.toml gain function disabled --corner tt,ss_cold --at g8=0,1 --schematic`, 2026-12-25 |
 | G5 | `signoff sim signoff/larch.toml gswitch gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-25 |
 | W | the function bench's waveform at tt (`make sim`), schematic, the first cut |
@@ -317,7 +317,9 @@ Gain under mismatch, 30 fixed-seed samples at tt, endpoint line through out = 0.
 
 The mean is the loop-gain error 1/(beta A) (section 7); both sigmas read about 25% over the
 hand figure in these 30 samples, the same draws feeding both gains. Gain 8 is 3% inside its
-limit.
+limit here; the same 30 seeds on the built design, whose en pull-down adds devices and so moves
+the draws, read 0.35% (schematic) and 0.42% (extracted), and 200 samples give the record's
+figure (the larch README).
 
 Area of the divider: 18 units of 2.85 x 261.86 um = 13,430 um^2 of resistor body, against
 3,220 um^2 for the first cut's (hand).
