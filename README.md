@@ -21,7 +21,7 @@ datasheet is [doc/datasheet.md](doc/datasheet.md); the design is [doc/design.md]
 ```
  vdd ──┬──────────────────────┬──────────────────────────────────────┐
        │                      │                                      │
- en ──►[larch_bias]──vbp────►[larch_core]◄── en (x held low when off) │
+ en ──►[larch_bias]──vbp────►[larch_core]◄── en (x held low when off)│
         beta multiplier       M5 tail (5 units) ─┐     M7 load (17 units)
         start-up (en-gated)   M1 M2 pfet pair, well on the tail      │
         enable switches       M3 M4 nfet mirror ──X── M6 CS ─────────┼── out ──┬──► ADC (5 pF)

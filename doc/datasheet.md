@@ -42,7 +42,7 @@ Block diagram:
 ```
  vdd ──┬──────────────────────┬──────────────────────────────────────┐
        │                      │                                      │
- en ──►[larch_bias]──vbp────►[larch_core]                            │
+ en ──►[larch_bias]──vbp────►[larch_core]◄── en (x held low when off)│
         beta multiplier       M5 tail ─┐              M7 load ◄──────┘ (vbp)
         start-up (en-gated)   M1 M2 PMOS pair, n-well on the tail
         enable switches       M3 M4 NMOS mirror ──x── M6 CS ───────┬── out ──┬──► ADC (5 pF)
