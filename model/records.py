@@ -7,9 +7,8 @@ RUN_DIR: a 'signoff sim signoff/larch.toml model' output folder; each
 corner's model_params.json under RUN_DIR/spec/model/CORNER/ (gain 4) and
 RUN_DIR/spec/model/CORNER_g8_1/ (gain 8, the rows with at = {g8 = 1}; CORNER_g8_1.0
 from --at g8=1).
-The netlist (schematic or extracted) from RUN_DIR/spec/values.csv.
+The netlist (schematic or extracted) from each model run folder's cells.spice.
 """
-import csv
 import sys
 from pathlib import Path
 
@@ -23,7 +22,6 @@ GAINS = {4: "", 8: "_g8_*"}  # gain: run folder suffix
 VINS = {4: np.round(np.arange(0.05, 0.3501, 0.01), 3), 8: np.round(np.arange(0.025, 0.1751, 0.005), 4)}
 STEPS = ((0.3, 1.3), (0.2, 1.4), (0.2, 0.4), (0.3, 0.8), (0.8, 1.3), (0.79, 0.81),
          (1.3, 0.3), (1.4, 0.2), (0.4, 0.2), (1.3, 0.8), (0.81, 0.79))
-MODEL_ROWS = ("model_settling", "model_settling_g8", "model_bandwidth", "model_bandwidth_g8")
 
 
 def section(title, sentence, keys, rows):
@@ -33,15 +31,19 @@ def section(title, sentence, keys, rows):
     return ["", title, "", sentence, "", head, rule] + ["| " + " | ".join(r) + " |" for r in rows]
 
 
+# the first line of Magic's extraction in a run's cells.spice
+EXTRACTED_MARK = "* larch_core, extracted by Magic"
+
+
 def netlist(run):
-    """The netlist the model rows ran on, from signoff's values.csv: one name or an error."""
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise ValueError(f"no {path}: the run's netlist is unknown")
-    with open(path, newline="") as f:
-        seen = {r["netlist"] for r in csv.DictReader(f) if r.get("row") in MODEL_ROWS}
+    """The netlist the model runs used, 'extracted' or 'schematic', from each run's cells.spice
+    (signoff's values.csv writes 'schematic' while two blocks stay schematics): one or an error."""
+    cells = sorted((Path(run) / "spec" / "model").glob("*/cells.spice"))
+    if not cells:
+        raise ValueError(f"{run}: no model run folder holds a cells.spice; the netlist is unknown")
+    seen = {"extracted" if EXTRACTED_MARK in c.read_text(errors="replace") else "schematic" for c in cells}
     if len(seen) != 1:
-        raise ValueError(f"{path}: the model rows ran on {sorted(seen) or 'no netlist'}, not one")
+        raise ValueError(f"{run}: the model runs used {sorted(seen)}, not one netlist")
     return seen.pop()
 
 

@@ -79,10 +79,11 @@ def read_run(runs, corner, bench):
             run["problem"] = f"{csv}: unexpected header"
         for line in lines[1:]:
             f = line.split(",")
-            if len(f) != 5 or f[1] != corner:
+            # the corner alone, or with a row's parameters ('ss_cold_hv g8=1')
+            if len(f) != 5 or f[1].split(" ")[0] != corner:
                 continue
             try:
-                run["value"][f[0]] = float(f[2])
+                run["value"].setdefault(f[0], []).append(float(f[2]))
             except ValueError:
                 continue
             run["netlist"].add(f[4])
@@ -98,11 +99,19 @@ def read_run(runs, corner, bench):
     return run
 
 
+def row_value(row, run):
+    """A row's value in a run: its worst where it is held at several parameter values."""
+    got = run["value"].get(row["name"])
+    if not got:
+        return None
+    return max(got) if row.get("max") is not None else min(got)
+
+
 def cell(row, run):
     """(text, state, reason) of one row at one run; state met, missed or missing."""
     name = row["name"]
     verdict = run["verdict"].get(name)
-    value = run["value"].get(name)
+    value = row_value(row, run)
     if verdict is None:
         reason = run["problem"] or "signoff printed no verdict for this row"
         return None, "missing", reason
@@ -144,8 +153,8 @@ def main(config, runs, out, benches):
             if r["said"]:
                 said.add(r["said"])
             text, state, reason = cell(row, r)
-            if row["name"] in r["value"] and state != "missing":
-                got.append((r["value"][row["name"]], c["name"]))
+            if row_value(row, r) is not None and state != "missing":
+                got.append((row_value(row, r), c["name"]))
             if state == "met":
                 n_met += 1
             else:
@@ -158,7 +167,7 @@ def main(config, runs, out, benches):
                                 f"{reason} (note {len(notes)}).")
             elif state == "missed":
                 findings.append(f"{row['name']} ({bench} bench) is missed at {c['name']} "
-                                f"({corner_text(c)}): {run[(c['name'], bench)]['value'][row['name']]:.4g} "
+                                f"({corner_text(c)}): {row_value(row, run[(c['name'], bench)]):.4g} "
                                 f"against {limit_text(row)}.")
             cells.append(text)
         status = f"met at all {len(crossings)}" if not bad else f"NOT met at {', '.join(bad)}"

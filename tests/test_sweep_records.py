@@ -45,7 +45,8 @@ def run(runs, corner, verdicts, values):
     lines = [f"row {name}, {status}: {said}" for name, status, said in verdicts]
     lines.append("Not a sign-off. Schematic of a, b; runs in x")
     (runs / f"{corner}-b.log").write_text("\n".join(lines) + "\n")
-    csv = "".join(f"{name},{corner},{v},us,schematic\n" for name, v in values)
+    # a value may carry a row's parameters: (name, value, "g8=1")
+    csv = "".join(f"{v[0]},{corner}{' ' + v[2] if len(v) > 2 else ''},{v[1]},us,schematic\n" for v in values)
     (runs / f"{corner}-b" / "spec" / "values.csv").write_text(HEADER + csv)
 
 
@@ -60,6 +61,19 @@ def line_of(text, row):
 
 
 # ---- crossings ----
+@pytest.mark.parametrize("order", [(1.5, 3.0), (3.0, 1.5)])
+def test_row_at_two_gains_takes_its_worst(tmp_path, order):
+    # lo (a min row) at g8 = 0 and g8 = 1: the lesser; hi (a max row): the greater
+    runs = tmp_path / "runs"
+    for c in ("c1", "c2"):
+        run(runs, c, [("lo", "met on the schematic", "1.5"), ("hi", "met on the schematic", "4")],
+            [("lo", order[0], "g8=0"), ("lo", order[1], "g8=1"), ("hi", 2.0, "g8=0"), ("hi", 4.0, "g8=1")])
+    rc, text = record(tmp_path)
+    assert rc == 0
+    assert "| 1.500 | 1.500 |" in line_of(text, "lo")
+    assert "| 4.000 | 4.000 |" in line_of(text, "hi")
+
+
 def test_all_met_passes(tmp_path):
     runs = tmp_path / "runs"
     run(runs, "c1", [("lo", "met on the schematic", "2"), ("hi", "met on the schematic", "3")], [("lo", 2), ("hi", 3)])

@@ -150,7 +150,19 @@ built GDS.
 **The divider** (schematic, not drawn): 16 res_xhigh_po units of w = 2.85 um, l = 261.86 um and
 two dummies, 13,430 um^2 of resistor body (design, section 5).
 
-**Beyond the lock.** RECORDS_PLACEHOLDER
+**Beyond the lock.** `make crossings` runs startup, loop, clbw and settle at eight crossings of
+process, passives, supply and temperature (sf and fs among them) on the extracted core, at both
+gains: 125 of 128 figures met, the worst settling 6.54 us (ss with res and cap high, 1.98 V,
+-40 C) and the least bandwidth 226.3 kHz (ff with res and cap high, 1.62 V, -40 C). The three
+others are missing, not missed: at that last crossing, gain 4, the startup and settle runs'
+disabled operating point met an ngspice error in a divider unit's body on its first Newton
+attempt ("out of range for sqrt"), which voids the run; gmin stepping then converged (larch
+design failures, entry 34). Record in `doc/crossings.md`. `make offset-200` runs the offset
+bench over 200 fixed-seed samples at tt on the extracted core, at both gains: offset
+\|mean\| + 3 sigma 3.09 mV against 6 mV; gain under mismatch 0.272% at gain 4 and 0.441% at
+gain 8 against 0.5% (mean -0.090%, sigma 0.117%); record in `doc/offset_200.md`. `make
+model-records` writes the model's gain error at every input and settling against step size at
+both gains, on the extracted core: `doc/model_records.md`.
 
 ![out against 4 x inp from enable, tt](doc/function_tt.png)
 
@@ -220,7 +232,7 @@ gates: CI does not run them, and their configurations (`sweeps/larch_crossings.t
 - The noise row is an estimate from .noise and is 4.5% inside its stretch limit at ss_hot.
 - Gain under mismatch at gain 8 is the row nearest its limit: 0.42% (extracted) and 0.35%
   (schematic) against 0.5% over the 30 fixed-seed samples; the divider's sigma at 14:2 is
-  0.661 of a unit's. OFFSET200_PLACEHOLDER
+  0.661 of a unit's; over 200 samples the figure is 0.441% (`doc/offset_200.md`).
 - The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
   transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
   whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.

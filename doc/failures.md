@@ -118,6 +118,18 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    list variable (`set lb_out = ( 0.2 0.8 1.4 )`, `$lb_out[$k] / gn`) and figures carried between
    runs in variables (`set gs_t1 = "$&settle_t_us"`), as the kick bench does.
 
+34. **Two crossing runs voided by an ngspice error at the disabled operating point.** Run:
+   `make crossings`, 2026-12-25, extracted core: at ff with res and cap high, 1.62 V, -40 C, gain
+   4, the startup and settle benches stopped their first Newton attempt at the disabled operating
+   point with "-86209.8 out of range for sqrt in b.xdut.xfb.xr16.brbody_1"; ngspice's gmin
+   stepping then converged and the run went on, but an ngspice error voids the run, so the record
+   lists three figures as missing. The same at gain 8 and at the other seven crossings and the
+   five locked corners converged at once. Cause, as far as found: an early Newton iterate from the
+   all-zero guess drives the bottom divider unit's behavioural body out of its range (as in
+   entries 9 and 12). The same deck run alone with `.option noopiter` (gmin stepping first) gave
+   no error; with `itl1=1000` or `gminsteps=20` it still did. Not fixed: the transient benches'
+   start is unchanged (entry 9 chose it for the locked corners), and the record states the miss.
+
 ## Divider and compensation for gain 8 (larch_fb, larch_core)
 
 31. **The first cut of the gain-8 divider settled in 9.4 to 10 us at ss_cold and missed the
