@@ -274,7 +274,7 @@ is missing; **minor**, form or reading only.
      - offset bench (its endpoint line through out 0.2 and 1.4 V), 30 samples; the 200-sample
        record at both gains
      - met: 0.29% on the extracted core (gain-8 sign-off run), 0.26% on the schematic (gain-8
-       schematic run); 200 samples: see the gain-8 records
+       schematic run); over 200 samples 0.272% (gain-8 records)
    * - R21
      - gain 8 under mismatch about 0.77% with the 1.41 um units; wider units add string
        capacitance that takes the phase margin to about 42 deg with the old Cf
@@ -285,7 +285,8 @@ is missing; **minor**, form or reading only.
      - met: 0.42% on the extracted core (gain-8 sign-off run) and 0.35% on the schematic
        (gain-8 schematic run); 0.49% in a schematic run before the en pull-down of the larch
        design, section 10, whose added devices move the draws of the fixed seeds (larch
-       design, G3): the 30-sample figure spreads that much; phase margin >= 86.6 deg at gain 8
+       design, G3): the 30-sample figure spreads that much; over 200 samples 0.441% (mean
+       -0.090%, sigma 0.117%; gain-8 records); phase margin >= 86.6 deg at gain 8
        (ff_cold, gain-8 sign-off run). Divider area 13,430 um^2 of resistor body against
        3,220 um^2 (larch design, section 5)
    * - R22
