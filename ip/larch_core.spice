@@ -19,7 +19,7 @@ xm4  x   m   vss vss sky130_fd_pr__nfet_01v8     w=12.7 l=9.9 ad=3.68 as=3.68 pd
 
 * ---- second stage ----
 xm6  out x   vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=16 m=16  $ 16 units of M6r: gm6 161 uS, gate 0.32 pF
-xm7  out vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=17 m=17  $ 17 VBP units, 7.65 uA: rising slew rule
+xm7  out vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=17 m=17  $ 17 VBP units, 7.65 uA: load, divider and rising slew
 
 * ---- Miller compensation ----
 xcc1 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ Cc 2.00 pF: four units of 0.50 pF
