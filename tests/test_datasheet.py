@@ -1,21 +1,12 @@
 # ------------------------------------------------------------------
 # test_datasheet.py  datasheet script: run folders, gains, refusals
 # ------------------------------------------------------------------
-import importlib.util
 import json
 import math
-from pathlib import Path
 
 import pytest
 
-SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from scripts_loader import load
 
 
 ds = load("datasheet")

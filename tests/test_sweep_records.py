@@ -1,22 +1,14 @@
 # ------------------------------------------------------------------
 # test_sweep_records.py  crossing and offset records from known runs
 # ------------------------------------------------------------------
-import importlib.util
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+from scripts_loader import SCRIPTS, load
+
 sys.path.insert(0, str(SCRIPTS))
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 crossings = load("crossings_table")

@@ -19,8 +19,8 @@ Every figure names its source in brackets:
 | G0 | the same runs with the reference's R at 141 kOhm (four segments of l = 34.5 um), the design before the supply cut, everything else as built |
 | G2 | divider and compensation candidates A to G (table in section 5): settle, clbw and loop at ss_cold, both gains; E and G also at the five corners with kick; schematic, 2026-12-25 |
 | G3 | `signoff sim signoff/larch.toml offset --corner tt --samples 30 --at g8=0,1 --schematic` and the same for loop, 2026-12-25, before the en pull-down of section 10: its added devices move the draws of the fixed seeds, and `make schematic` on the built design reads the gain-mismatch rows at 0.26% (gain 4) and 0.35% (gain 8) |
-| G4 | `signoff sim signoff/larch.toml gain function disabled --corner tt,ss_cold --at g8=0,1 --schematic`, 2026-12-25 |
-| G5 | `signoff sim signoff/larch.toml gswitch gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-25 |
+| G4 | `signoff sim signoff/larch.toml gain function disabled --corner tt,ss_cold --at g8=0,1 --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
+| G5 | `signoff sim signoff/larch.toml gswitch gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
 | W | the function bench's waveform at tt (`make sim`), schematic, the first cut |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
