@@ -198,7 +198,7 @@ on the pending list.
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
 of `requirements.txt` into `build/venv`. The whole of `.ci/run`, from a fresh clone with an empty
-HOME, took 235 s on this machine (8 cores) on 2026-12-25, ending SIGNOFF PASS on both configurations
+HOME, took 269 s on this machine (8 cores) on 2026-12-25, ending SIGNOFF PASS on both configurations
 (larch: 39 of 39 rows, faults 4 of 4; larch_core: DRC, LVS, pex, both loop rows, the layout fault). The sign-off run simulates `disabled`
 at ff_hot only, as its row asks. `make crossings`, `make offset-200`, `make model-records` and `make datasheet` are records, not
 gates: CI does not run them, and their configurations (`sweeps/larch_crossings.toml`,
