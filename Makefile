@@ -23,9 +23,11 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ---- whole circuit at tt ----
-sim: $(VENV)/.done
-	mkdir -p build; set -o pipefail; signoff sim signoff/larch.toml function --corner tt -j 1 --out build/sim | tee build/sim.log
-	$(PY) scripts/plot_function.py build/sim build/sim/function.png
+# gain 4 and gain 8, the core extracted from build/layout
+sim: $(VENV)/.done layout
+	rm -rf build/sim
+	set -o pipefail; signoff sim signoff/larch.toml function --corner tt --at g8=0,1 -j 2 --out build/sim | tee build/sim.log
+	$(PY) scripts/plot_function.py build/sim build/sim/function.png "larch_core extracted"
 
 # ---- tests and sign-off ----
 test: layout cases signoff drc-capm pending

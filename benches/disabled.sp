@@ -22,6 +22,9 @@ rs   src inp 10k  $ sensor source
 xdut vdd 0   en g8 inp out larch
 cl   out 0   5p                $ ADC sampling capacitor
 
+* ---- disabled state: no wild first Newton step in the string ----
+.nodeset v(out)=0 v(xdut.fb)=0
+
 * ---- transient, not the op ----
 .save i(vdd) v(vdd) v(out) v(xdut.vbp) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.ns)
 .tran 50n 40u

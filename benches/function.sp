@@ -25,9 +25,11 @@ cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
+.nodeset v(out)=0 v(xdut.fb)=0  $ disabled state: no wild first Newton step in the string
 
 .control
 save out inp sig en
+print gn
 tran 20n 140u 0 50n
 
 * ---- settled levels, last 2 us ----

@@ -25,6 +25,7 @@ cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
+.nodeset v(out)=0 v(xdut.fb)=0  $ disabled state: no wild first Newton step in the string
 
 .control
 save out sig vdd xdut.vbp xdut.xcore.t xdut.xcore.x

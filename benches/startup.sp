@@ -39,6 +39,8 @@ btk   tk   0        v = temper + 273.15
 rtk   tk   0        1meg
 
 * ---- from rest, no uic ----
+* disabled state: no wild first Newton step in the string
+.nodeset v(out)=0 v(xdut.fb)=0 v(out2)=0 v(xdut2.fb)=0
 .save i(vpu) v(en) v(vdd2) v(xdut.xbias.nr) v(xdut2.xbias.nr) v(rp) v(tk)
 .tran 10n 30u
 

@@ -29,6 +29,7 @@ rdrv  drv2 out2 1k                  $ its output resistance
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
+.nodeset v(out1)=0 v(xdut1.fb)=0  $ disabled state: no wild first Newton step in the string
 
 .control
 set num_threads=1

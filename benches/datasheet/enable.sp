@@ -29,6 +29,7 @@ cl2   out2 0    5p                  $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
+.nodeset v(out1)=0 v(xdut1.fb)=0 v(out2)=0 v(xdut2.fb)=0  $ disabled state: no wild first Newton step in the string
 
 .control
 set num_threads=1

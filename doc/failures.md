@@ -127,8 +127,21 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    five locked corners converged at once. Cause, as far as found: an early Newton iterate from the
    all-zero guess drives the bottom divider unit's behavioural body out of its range (as in
    entries 9 and 12). The same deck run alone with `.option noopiter` (gmin stepping first) gave
-   no error; with `itl1=1000` or `gminsteps=20` it still did. Not fixed: the transient benches'
-   start is unchanged (entry 9 chose it for the locked corners), and the record states the miss.
+   no error; with `itl1=1000` or `gminsteps=20` it still did. Fix (larch design review, R27): every
+   bench that starts disabled gives that state a starting point, `.nodeset v(out)=0 v(xdut.fb)=0`
+   (out and the tap at vss, where the divider holds them while en is low), so the first Newton
+   step starts from the disabled solution. Run: `signoff sim` of function, gain, settle, offset,
+   supply, startup, disabled, kick, gstep, gswitch, model and the datasheet's overload, swing,
+   enable and disable benches at that crossing, both gains, extracted core, 2026-12-25: no ngspice
+   error and no gmin stepping in any run (settling 6.94 us at gain 4, start-up 0.49 us).
+35. **`make sim`, the README's first command, stopped with exit 2 on a fresh clone** ("expected
+   one function_wave.txt under build/sim, found 2"; larch design review, R32). Cause: the function
+   bench runs at both gains since the gain-8 rows, and the plot script read one run folder; CI ran
+   only `make test`, so nothing ran `make sim`; the target also did not build the layout that its
+   run simulates. Fix: `make sim` builds the layout, runs the function bench at tt with
+   `--at g8=0,1` into an emptied folder, and plots both gains, each run's gain read from the `gn`
+   line that the bench prints (exactly one run a gain, or the script stops); `.ci/run` runs
+   `make sim` before the test command and fails when it fails.
 
 ## Divider and compensation for gain 8 (larch_fb, larch_core)
 
