@@ -40,7 +40,7 @@ xpp  pre gpp adc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
-.nodeset v(out)=0 v(xdut.fb)=0  $ disabled state: no wild first Newton step in the string
+.nodeset v(out)=0 v(xdut.fb)=0 v(adc)={prek * vdd}  $ disabled state, ADC pre-charged: no wild first Newton step
 
 .control
 set settle_quiet

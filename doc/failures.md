@@ -133,7 +133,9 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    step starts from the disabled solution. Run: `signoff sim` of function, gain, settle, offset,
    supply, startup, disabled, kick, gstep, gswitch, model and the datasheet's overload, swing,
    enable and disable benches at that crossing, both gains, extracted core, 2026-12-25: no ngspice
-   error and no gmin stepping in any run (settling 6.94 us at gain 4, start-up 0.49 us).
+   error in any run (settling 6.94 us at gain 4, start-up 0.49 us). Gmin stepping was left only in
+   the kick bench, in its two cases with the ADC capacitor pre-charged: its nodeset now sets that
+   node too, and the same run of kick at this crossing and tt, gain 4, has none (7.33 us here).
 35. **`make sim`, the README's first command, stopped with exit 2 on a fresh clone** ("expected
    one function_wave.txt under build/sim, found 2"; larch design review, R32). Cause: the function
    bench runs at both gains since the gain-8 rows, and the plot script read one run folder; CI ran
