@@ -29,10 +29,14 @@ cl2   out2 0        5p                       $ ADC sampling capacitor
 
 * ---- replica of R, fed 0.5 uA ----
 irep  0    rp       0.5u
-xrp1  rp   rp1      0 sky130_fd_pr__res_high_po w=0.35 l=38.45  $ as in larch_bias
-xrp2  rp1  rp2      0 sky130_fd_pr__res_high_po w=0.35 l=38.45
-xrp3  rp2  rp3      0 sky130_fd_pr__res_high_po w=0.35 l=38.45
-xrp4  rp3  0        0 sky130_fd_pr__res_high_po w=0.35 l=38.45
+xrp1  rp   rp1      0 sky130_fd_pr__res_generic_nd w=1 l=143.5  $ as in larch_bias
+xrp2  rp1  rp2      0 sky130_fd_pr__res_generic_nd w=1 l=143.5
+xrp3  rp2  rp3      0 sky130_fd_pr__res_generic_nd w=1 l=143.5
+xrp4  rp3  rp4      0 sky130_fd_pr__res_generic_nd w=1 l=143.5
+xrp5  rp4  rp5      0 sky130_fd_pr__res_generic_nd w=1 l=143.5
+xrp6  rp5  rp6      0 sky130_fd_pr__res_generic_nd w=1 l=143.5
+xrp7  rp6  rp7      0 sky130_fd_pr__res_generic_nd w=1 l=143.5
+xrp8  rp7  0        0 sky130_fd_pr__res_generic_nd w=1 l=143.5
 
 * ---- temperature in kelvin ----
 btk   tk   0        v = temper + 273.15

@@ -1,16 +1,25 @@
 * ------------------------------------------------------------------
 * larch_bias.spice  constant-gm reference, start-up and enable
 * ------------------------------------------------------------------
-* sizing: larch design, section 1
+* sizing: larch design, sections 1 and 1.2
 
 .subckt larch_bias vdd vss en vbp
 
-* ---- PMOS mirror 1:1 ----
-xm3  n1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ VBP unit: feeds M1
-xm4  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ VBP unit, diode: sets vbp
+* ---- PMOS mirror 1:1, 2 x 2 arrays of the VBP unit ----
+xm3a n1  vbp m3m vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ M3: feeds M1, 2 x 2 of the unit
+xm3b n1  vbp m3m vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ own draw: sigma(VT) / 2
+xm3c m3m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ series half: W/L of one unit
+xm3d m3m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ the unit's length bin
+xm4a vbp vbp m4m vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ M4, diode: sets vbp, 2 x 2 of the unit
+xm4b vbp vbp m4m vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ own draw: every branch's copy error / 2
+xm4c m4m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ series half: W/L of one unit
+xm4d m4m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ length bin kept; a unit carries 0.92 of M4
 
 * ---- NMOS 1:K, weak inversion ----
-xm1  n1  n1  vss vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 1 unit, diode: 0.1 uA/sq
+xm1a n1  n1  m1m vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ M1, diode: 2 x 2 of the unit
+xm1b n1  n1  m1m vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ own draw: sigma(VT) / 2
+xm1c m1m n1  vss vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ series half: W/L of one unit
+xm1d m1m n1  vss vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 0.1 uA/sq
 xm2a vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ K = 8: 0.0125 uA/sq
 xm2b vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ own mismatch draw
 xm2c vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ around M1
@@ -20,11 +29,15 @@ xm2f vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.
 xm2g vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ K unit
 xm2h vbp n1  nr  vss sky130_fd_pr__nfet_01v8 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ K unit
 
-* ---- R, 157 kOhm ----
-xr1 nr  nr1 vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ n U_T ln K / 0.45 uA: supply <= 16 uA at ff_hot
-xr2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ four segments, body at vss
-xr3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ 157 kOhm with heads
-xr4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.45  $ fourth segment
+* ---- R, 135 kOhm n-diffusion ----
+xr1 nr nr1 vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ n U_T ln K / 0.51 uA: ff_hot supply + 3 sigma <= 16 uA
+xr2 nr1 nr2 vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ n-diffusion: tc1 1.42e-3/K flattens the PTAT rise
+xr3 nr2 nr3 vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ res corners +-5.5%, half of res_high_po's
+xr4 nr3 nr4 vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ w = 1: active CD 4.5% of the width
+xr5 nr4 nr5 vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ eight legs, body at vss
+xr6 nr5 nr6 vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ 135.5 kOhm at tt, 27 C
+xr7 nr6 nr7 vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ leg
+xr8 nr7 vss vss sky130_fd_pr__res_generic_nd w=1 l=143.5  $ last leg
 
 * ---- start-up branch ----
 xsi  vbp ns  si  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ injector, long: vbp undershoot <= 0.16 V
