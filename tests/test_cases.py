@@ -89,3 +89,13 @@ def test_case(deck, tmp_path):
     for name, (value, tolerance) in wanted.items():
         assert name in values, f"{deck.name} printed no {name}"
         assert abs(values[name] - value) <= tolerance, f"{deck.name}: {name} = {values[name]}, expected {value} +- {tolerance}"
+
+
+def test_wakeup_bench_runs_the_tested_includes():
+    # the wake-up bench: settle.inc three times, then wakeup.inc
+    bench = (Path(__file__).parent.parent / "benches" / "wakeup.sp").read_text()
+    assert bench.count(".include inc/settle.inc") == 3
+    assert ".include inc/wakeup.inc" in bench
+    names = {deck.name for deck in DECKS}
+    assert "wakeup_three_rc.sp" in names
+    assert any(name.startswith("wakeup_garbled") for name in names)
