@@ -10,7 +10,7 @@ extraction (larch_core drawn) with larch_bias and larch_fb as schematics.
 | item | condition |
 |---|---|
 | supply | `{vdd}` of the corner: 1.8 V (tt), 1.62 V (ss), 1.98 V (ff) |
-| enable | from the disabled state, en rising at 2 us with a 100 ns edge (startup: at 1 us, 50 ns) |
+| enable | from the disabled state, en rising at 2 us with a 100 ns edge (startup: at 1 us, 50 ns; wakeup: at 1 us, 100 ns) |
 | gain | `.param g8=0` (gain 4) in every deck, the pin driven by `vg8 g8 0 {g8 * vdd}` from the corner's supply; a row with `at = {g8 = 1}` runs the deck at gain 8. Levels are written as output levels over `gain` (`.param gain={4 + 4 * g8}`; `.csparam gn={gain}` for the control section), so each bench's outputs are the same at both gains and its inputs halve at gain 8 |
 | input | the sensor through its 10 kOhm source resistance, 100 ns edges |
 | load | the ADC's 5 pF sampling capacitor on out (kick: 0.5 pF of pin and wire, the 5 pF behind a kit transmission gate) |
@@ -31,7 +31,7 @@ Levels are output levels; the input is out / 4 at gain 4 and out / 8 at gain 8.
 | clbw | AC from the source to out at out = 0.2, 0.8, 1.4 V | bw_khz: first fall 3 dB below the 1 Hz gain (bandwidth, bandwidth_g8) | peaking, gain at 1 Hz |
 | settle | out 0.3 to 1.3 V at 40 us, 35 us after the edge; then, in a second run, 1.3 to 0.3 V | settle_us, rising (settling, settling_g8); settle_fall_us, falling (settling_fall, both gains) | min v(X) and overshoot on the rise, max v(X) and undershoot on the fall, time to 90% |
 | offset | out 0.2 V then 1.4 V; one mismatch sample a run, 30 in the row | vos_mv: intercept / slope (offset); gain_dev_pct: 100 (slope/G - 1), signed, its mean and sigma over the samples (gain_mismatch, gain_mismatch_g8) | slope, gain error of the sample |
-| supply | out 0.2 V then 1.4 V, mean over the last 5 us of each | idd_ua: the larger (supply_current at 1.8 V and 27 C; supply_all_corners at each corner's own supply and temperature, both gains) | both means |
+| supply | out 0.2 V then 1.4 V, mean over the last 5 us of each | idd_ua: the larger (supply_current at 1.8 V and 27 C; supply_all_corners at each corner's own supply and temperature, both gains; supply_mismatch at ff_hot, one mismatch sample a run, mean + 3 sigma over 30, both gains) | both means |
 | startup | copy 1: en rises at 1 us; copy 2: supply ramps 0 to vdd in 10 us with en (and, at gain 8, g8) tied to it; out 0.8 V | t_ref_us: en's 50% to the last crossing of 90% of the final reference current (startup, startup_g8) | t_ramp_us, final currents, hand value, a VBP unit's current |
 | noise | .noise from the source to out, 1 to 100 kHz, 10 points a decade, at out 0.8 V | en_nv at 10 kHz, the source's own noise removed (noise, noise_g8, stretch) | gain, source and divider shares |
 | disabled | en held low, mean over 20 to 40 us of a transient | idd_na (disabled_current, disabled_current_g8, stretch) | vdd - vbp, n1, V(R), vdd - ns, out |
@@ -39,13 +39,16 @@ Levels are output levels; the input is out / 4 at gain 4 and out / 8 at gain 8.
 | kick | the 5 pF pre-charged to 0 V or VDD, switched onto out at 1.3 V and 0.3 V at 40 us | kick_us: worst recovery to 1 mV of four cases (project rows kick, kick_g8) | each case's time, out's excursion, X's lowest point |
 | gswitch | inp held at 0.15 V (out 0.6 V at gain 4, 1.2 V at gain 8); g8 toggled at 40 us with a 10 ns edge, both ways, and in two more runs toggled back at 80 us | gswitch_us: worst of the four edges' times to 1 mV of the new level, each by settle.inc in its own run (gain_switch); gswitch_err_mv: worst \|out - G vin\| at the new gain (gain_switch_error); gswitch_return_mv: out after the round trip against out before it (gain_switch_return) | each edge's time, the lowest and highest v(X) after the first edge |
 | gstep | g8 raised at 40 us together with the input's edge: out 1.4 V at gain 4 to 0.2 V at gain 8, and 0.2 V to 1.4 V; 60 us after the edge, since a bleed of the switched-out Cc units would leave a slow tail | gstep_us: the worse case's time to 1 mV of the new level (gain_step) | each case's time and error against 8 vin, the lowest v(X) |
+| wakeup | three copies of the amplifier side by side on one supply and one en, inputs held from t = 0 at out 0.2, 0.8 and 1.4 V; en rises at 1 us with a 100 ns edge from the disabled operating point; 36 us run, 20 ns step | wakeup_us: en's 50% point to the last entry into 1 mV of the final value (the mean of the last 5 us, drifting under 0.1 mV over them; settle.inc with its edge at t = 0), the worst of the three copies (wakeup, both gains) | each copy's time (wake_lo_us, wake_mid_us, wake_hi_us), en's 50% point (wake_edge_us) |
 
 Figures that a bench cannot measure are not printed, so the row fails: a case without a
 figure leaves its name undefined and the worst-case lines after it fail; the startup bench
 prints t_ref_us only when the final reference current and a VBP unit's current are within 30%
-of the hand value n U_T ln K / R at the corner, and steady; the noise bench prints en_nv only
-when the divider's share exceeds 40 nV (under half its hand value at every corner), i.e. only
-with `set enable_noisy_r` read before the deck.
+of the hand value n U_T ln K / R at the corner, and steady; the wakeup bench prints wakeup_us
+only when en rises from low to high through its 50% point, every copy's final value is steady
+and its last entry into the band falls after that point (`benches/inc/wakeup.inc`); the noise
+bench prints en_nv only when the divider's share exceeds 40 nV (under half its hand value at
+every corner), i.e. only with `set enable_noisy_r` read before the deck.
 
 ## Datasheet benches (benches/datasheet)
 

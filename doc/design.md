@@ -22,15 +22,24 @@ Every figure names its source in brackets:
 | G4 | `signoff sim signoff/larch.toml gain function disabled --corner tt,ss_cold --at g8=0,1 --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
 | G5 | `signoff sim signoff/larch.toml gswitch gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
 | W | the function bench's waveform at tt (`make sim`), schematic, the first cut |
+| G6 | `signoff sim signoff/larch.toml clbw settle kick loop noise startup supply disabled --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 --schematic`, 2026-12-25, the design of section 1.2 (n-diffusion R, 2 x 2 arrays in the reference) |
+| B6 | the same command as G6 on the design before section 1.2 (res_high_po R, single-unit M1, M3, M4), 2026-12-25 |
+| G7 | `signoff sim signoff/larch.toml offset loop --corner tt --samples 30 --at g8=0,1 --schematic` and `signoff sim signoff/larch.toml supply --corner ff_hot --samples 30 --at g8=0,1 --schematic`, 2026-12-25, the design of section 1.2 |
+| B7 | the same commands as G7 on the design before section 1.2, 2026-12-25 (the supply's 30 samples at gain 4 only) |
+| T0, T1 | `signoff sim signoff/larch.toml startup --corner tt --at temp=-40,27,85 --schematic`, 2026-12-25: T0 the design before section 1.2, T1 the design of section 1.2 |
+| K2 | single-device kit runs at ff_hot (ff, 1.98 V, 85 C, res and cap low; the sign-off's model files): a unit's g_m/I_D at its current, and 60 units of each type, each its own mismatch draw, at one fixed gate voltage; and a series-parallel array against one unit at tt, 27 C |
+| O1 | `signoff sim signoff/larch.toml offset --corner tt --samples 200 --at g8=0 --schematic`, 2026-12-25, the design of section 1.2 |
+| E1 | `signoff sim signoff/larch.toml wakeup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 --schematic`, 2026-12-25, the design of section 1.2 |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
 ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
 
 ## 1 Reference
 
-A beta multiplier: NMOS M1 (one unit) and M2 (K = 8 units), nfet_01v8 10/2 in weak inversion,
-M2's source on R; PMOS M3:M4 = 1:1, each the VBP unit (pfet_01v8 10/2), M4 the diode that sets
-vbp. In weak inversion the difference of the two gate-source voltages falls across R:
+A beta multiplier: NMOS M1 (a 2 x 2 series-parallel array of the unit) and M2 (K = 8 units),
+nfet_01v8 10/2 in weak inversion, M2's source on R; PMOS M3:M4 = 1:1, each a 2 x 2 array of the
+VBP unit (pfet_01v8 10/2), M4 the diode that sets vbp. In weak inversion the difference of the
+two gate-source voltages falls across R:
 
     V(R) = V_GS1 - V_GS2 = n U_T ln K                                   (1.1)
     I_ref = n U_T ln K / R                                              (1.2)
@@ -38,20 +47,37 @@ vbp. In weak inversion the difference of the two gate-source voltages falls acro
 so the gm of a device at a given inversion level tracks 1/R, free of threshold and mobility
 (constant gm).
 
-Given: n = 1.3, U_T = 25.9 mV, ln 8 = 2.08, I_ref = 0.45 uA a branch (section 1.1).
-Then V(R) = 1.3 x 25.9 mV x 2.08 = 70 mV and R = 70 mV / 0.45 uA = 156 kOhm (hand): four
-res_high_po segments, w = 0.35 um, l = 38.45 um, 157 kOhm with heads (hand).
+Given: n = 1.3, U_T = 25.9 mV, ln 8 = 2.08; the unit current at ff_hot that the supply under
+mismatch allows (section 1.2).
+Then V(R) = 1.3 x 25.9 mV x 2.08 = 70 mV (hand), and R = 135 kOhm at tt, 27 C: eight
+n-diffusion segments (res_generic_nd), w = 1 um, l = 143.5 um, 1129 squares of 120 Ohm
+with the card's 0.017 um of width gain, 135.5 kOhm (hand, kit model card); a replica reads
+135.5 kOhm (G6, startup bench). ngspice ignores the card's tref = 30 C ("unrecognized parameter
+(tref)", once a run) and takes its coefficients about 27 C: 0.4% at 27 C, nothing in the slope.
+The card's junction diodes print "IKR too small - model effect disabled" at each load, a
+high-injection term idle at zero bias. Section 1.2 gives the reasons for the resistor and the
+arrays.
 
 - n = 1.3 is an effective factor: with M2's body at vss, deep weak inversion gives
-  V(R) = U_T ln K; M1 at an inversion coefficient near 0.2 (0.09 uA per square) adds about 30%
-  (hand). M2 runs at 0.011 uA per square.
-- K = 8 keeps M2 deep in weak inversion and V(R) large against the NMOS pair's offset: sigma
-  ~1 mV with 20 um^2 devices is 1.5% of the current (hand).
-- Read at tt: a 156.9 kOhm replica of R, I_ref = 0.449 uA against a hand value (1.2) of
-  0.446 uA; a VBP unit on vbp carries 0.448 uA (G1, startup bench).
-- Temperature: I_ref is PTAT over R (res_high_po tc1 +0.51e-3/K): about -19% at -40 C and +15%
-  at 85 C (hand); a VBP unit carries 0.320 uA at ss_cold, 0.461 at ss_hot, 0.423 at ff_cold and
-  0.599 uA at ff_hot (G1, startup bench).
+  V(R) = U_T ln K; M1 at an inversion coefficient near 0.2 (0.1 uA per square) adds about 30%
+  (hand). M2 runs at 0.013 uA per square.
+- K = 8 keeps M2 deep in weak inversion and V(R) large against the NMOS pair's offset: M1 as
+  four units and M2 as eight give 0.38 mV between them, 0.5% of the current at ff_hot
+  (section 1.2).
+- The 2 x 2 arrays keep the unit's length bin and W/L, but the kit's series pair of L = 2 units
+  is stronger than one unit at the same gate voltage: at V_SG = 1.0 V, tt, 27 C, the array
+  carries 0.360 uA and a unit 0.322 uA (K2). A VBP unit therefore carries r = I_unit / I_ref =
+  0.92 of M4's current, 0.909 (ss_hot) to 0.940 (ff_cold) over the corners (G6), not 1:1; every
+  branch of the core is a count of the same unit, so their ratios hold, and (1.3) counts the
+  reference's two branches as 1/r units each. M1's array lowers K's effect in the same way.
+- Read at tt: I_ref = 0.514 uA against a hand value (1.2) of 0.516 uA; a VBP unit on vbp
+  carries 0.470 uA (G6, startup bench), 0.448 uA before section 1.2 (B6).
+- Temperature: I_ref is PTAT over R, and n-diffusion rises with temperature (tc1 +1.42e-3/K,
+  tc2 +0.66e-6/K): about -14% at -40 C and +10% at 85 C (hand, (1.4)); at tt a unit carries
+  0.423, 0.470 and 0.511 uA at -40, 27 and 85 C, -10.1% and +8.6% (T1; with res_high_po -19.1%
+  and +15.5%, T0). Over the corners a unit carries 0.389 uA at ss_cold, 0.474 at ss_hot, 0.463
+  at ff_cold and 0.555 uA at ff_hot (G6); before section 1.2 0.320, 0.461, 0.423 and 0.599 uA
+  (B6).
 
 ### 1.1 Supply over every corner
 
@@ -60,8 +86,11 @@ The specification's supply row holds the enabled current at 1.8 V and 27 C; the 
 own supply and temperature, at both gains (larch design review, R19). Every branch but the
 divider is a count of VBP units, so the supply follows (1.2):
 
-    I_DD = N_units I_ref + I_div,   N_units = 2 + 5 + 17 + 2 = 26                    (1.3)
+    I_DD = N_units I_unit + I_div,   N_units = 2 / r + 5 + 17 + 2                   (1.3)
     I_ref(T) / I_ref(T0) = (T / T0) / (1 + tc1 (T - T0))                           (1.4)
+
+with r = I_unit / I_ref: 1.00 with single-unit reference devices (N_units = 26), 0.92 with the
+2 x 2 arrays of section 1.2 (N_units = 26.2).
 
 Given: with R at 141 kOhm, 17.46 uA at ff_hot (1.98 V, 85 C), 0.52 uA of it the divider at
 out = 1.4 V with res low (G0); res_high_po tc1 = +0.514e-3/K (kit).
@@ -71,17 +100,18 @@ n-well resistor (+1.48e-3/K) +9.8%, about 16.6 uA at ff_hot with either (hand, f
 the 27 C current held), still over 16 uA (larch design review, R24). The unit current
 therefore comes down by 10%: (17.46 - 0.52) x 0.9 + 0.52 = 15.8 uA at ff_hot (hand). R becomes
 157 kOhm: four segments of l = 38.45 um in place of 34.5 um, which scales the body resistance by
-1.111 with the heads unchanged (kit model card).
+1.111 with the heads unchanged (kit model card). Section 1.2 replaces this R with n-diffusion.
 
-Supply current, worst input end, each corner's own supply and temperature (G1, supply bench):
+Supply current, worst input end, each corner's own supply and temperature (supply bench): the
+design of section 1.2 (G6), the cut with R in res_high_po (G1) and before the cut (G0):
 
-| corner | gain 4 | gain 8 | before the cut (G0), gain 4 |
-|---|---|---|---|
-| tt | 11.73 uA | 11.73 uA | 13.08 uA |
-| ss_cold | 8.35 uA | 8.36 uA | 9.32 uA |
-| ss_hot | 12.04 uA | 12.04 uA | 13.42 uA |
-| ff_cold | 11.10 uA | 11.10 uA | 12.39 uA |
-| ff_hot | 15.67 uA | 15.67 uA | 17.46 uA |
+| corner | gain 4 (G6) | gain 8 (G6) | gain 4, the cut (G1) | gain 4, before the cut (G0) |
+|---|---|---|---|---|
+| tt | 12.40 uA | 12.40 uA | 11.73 uA | 13.08 uA |
+| ss_cold | 10.21 uA | 10.21 uA | 8.35 uA | 9.32 uA |
+| ss_hot | 12.49 uA | 12.49 uA | 12.04 uA | 13.42 uA |
+| ff_cold | 12.20 uA | 12.20 uA | 11.10 uA | 12.39 uA |
+| ff_hot | 14.64 uA | 14.64 uA | 15.67 uA | 17.46 uA |
 
 What the cut cost, G1 against G0 at the five corners and both gains: closed-loop bandwidth
 -4.9 to -6.3% (ss_cold at gain 4: 255.9 to 240.6 kHz), settling +2.6 to +5.1% on both edges
@@ -103,14 +133,117 @@ held by Msn, and the branch draws leakage only (pA).
 | Msn sense | nfet_01v8 4/1 | sinks ~0.4 uA at n1 = V_GS1, clears ns (~120 fF) in under 1 us (hand) |
 | Ccc | cap_mim_m3_1 7 x 7 um, ~100 fF | 5 x the rest of ns: a supply ramp lifts ns to ~0.8 vdd (hand) |
 
-Start-up from en: t_ref = 0.47 us at tt, 0.27 (ff_cold) to 0.78 us (ss_hot) over the corners,
-the same within 0.01 us with g8 high (G1); limit 10 us.
+Start-up from en: t_ref = 0.62 us at tt, 0.36 (ff_cold) to 1.01 us (ss_hot) over the corners,
+the same within 0.01 us with g8 high (G6); limit 10 us. Before section 1.2 it was 0.47, 0.27 and
+0.78 us (B6): the arrays put six more unit gates on vbp and three on n1, and the n-diffusion's
+junction hangs on nr. Wake-up, en rising to out within 1 mV at out 0.2, 0.8 and 1.4 V: 5.48 us
+at tt, 3.43 (ff_cold, gain 8) to 7.54 us (ss_hot, gain 4) over the corners and both gains (E1);
+limit 12 us (row wakeup).
 
 **Enable.** Mi1/Mi2 (0.42/0.5, minimum width, low leakage) invert en; Me1 (pfet 1/0.5) pulls vbp,
 about 4 pF of unit gates, to vdd and Me2 holds the NMOS gates at vss while en is low, and Mss cuts
 the injector, so every branch and every VBP unit of the core is off. No lvt device lies in a
-supply-to-ground path. Disabled current 0.095 nA at tt with g8 low or high (G4); stretch limit
-100 nA at ff_hot.
+supply-to-ground path. Disabled current 0.10 nA at tt with g8 low or high, 0.58 nA at ff_hot
+(G6; 0.57 nA before section 1.2, B6); stretch limit 100 nA at ff_hot.
+
+### 1.2 Supply under mismatch
+
+The project row supply_mismatch holds the supply at ff_hot (1.98 V, 85 C), worst input end, at
+both gains, as mean + 3 sigma over 30 fixed-seed mismatch samples: at most 16 uA (larch design
+review, R26). With single-unit reference devices and R in res_high_po it read mean 15.75 uA,
+sigma 0.591 uA (3.75%), mean + 3 sigma 17.52 uA, largest sample 17.17 uA (B7, gain 4): the
+nominal 15.67 uA sat 2% inside the limit and the spread took 11% more.
+
+**Where the spread comes from.** Every copy takes its gate from M4, and M4 carries the
+reference's current. Linearised about the operating point, with delta the threshold deviation
+of a device (|V_T| for the pfets), g its g_m/I_D and x a relative current error:
+
+    x_ref  = [ (g_p / g_1) (delta_4 - delta_3) + delta_1 - delta_2 ] / V_loop        (1.5)
+    V_loop = V(R) - 1/g_1 + 1/g_2                                                    (1.6)
+    x_unit = x_ref + g_p (delta_4 - delta_unit)                                      (1.7)
+
+(1.5) and (1.6) follow from (1.1) with the mirror's error ln(I_1 / I_2) = g_p (delta_4 - delta_3)
+and I_2 R = V(R); (1.7) adds a copy's own error. M4 enters twice, through the reference and
+through every copy's gate. With sigma_u the current spread of one pfet unit at a fixed gate
+voltage (= g_p sigma(delta)), a device of a units at sigma(delta) / sqrt(a), the 24 core units
+independent (the kit scales an m-copy's draw by 1 / sqrt(m), so an m-copy's total spreads as
+m units of their own would), and sigma_VTn the nfet unit's threshold spread:
+
+    (sigma_I / I)^2 = sigma_u^2 [ (1 + 1/(g_1 V_loop))^2 / a_4 + (1/(g_1 V_loop))^2 / a_3
+                      + 24 / 26^2 ] + sigma_VTn^2 (1/a_1 + 1/8) / V_loop^2
+                      + (V(R) / V_loop)^2 sigma_R^2                                  (1.8)
+
+Given (ff_hot): g_p = 14.8 /V (a VBP unit at 0.555 uA), g_1 = 19.5 /V (an nfet unit at
+0.60 uA), g_2 = 1 / (n U_T) = 24.9 /V (K2, hand); V(R) = 83.5 mV (G6, startup bench);
+sigma_u = 2.02% for a pfet unit and 1.21% for an nfet unit, so sigma_VTn = 1.21% / 19.5 /V =
+0.62 mV (K2, 60 units each); res_high_po's body 2.06e-2 / sqrt(w l) a segment, 0.28% for four;
+the n-diffusion card carries no mismatch term (kit model card).
+Then V_loop = 83.5 - 51.3 + 40.2 = 72.4 mV and 1 / (g_1 V_loop) = 0.71. With single units
+(a_4 = a_3 = a_1 = 1): M4 2.02% x 1.71 = 3.45%, M3 1.43%, the NMOS pair 0.91%, the 24 core
+units 0.38%, R 0.32%; 3.87% together (hand) against 3.80% read (B7). M4 is 80% of the variance.
+
+**The arrays.** A 2 x 2 series-parallel array of the unit has the unit's W/L and length bin and
+four units' gate area, so its sigma(delta) halves. A 40/2 device keeps the length but leaves the
+unit's width bin; a 20/4 leaves the length bin, and the kit's 20/4 carries 17% less than a unit
+at the same V_SG (K2), so neither copies into the 10/2 units. With M4, M3 and M1 as arrays
+(a = 4): M4 1.73%, M3 0.72%, the NMOS pair 0.52%, the core units 0.38%, R 0: 1.98% (hand);
+read 1.55%, sigma 0.228 uA at both gains (G7). M2 stays eight single units: 0.22 mV of the
+pair's 0.38 mV is already M1's. The arrays are not exactly a unit (r = 0.92, section 1): R is
+sized on the unit's current that the startup bench reads.
+
+**Temperature and corners.** With a spread near 2%, the nominal supply at ff_hot must stay
+under 16 / (1 + 3 x 0.02) = 15.1 uA (hand); it was 15.67 uA. Holding it by the unit current
+alone (R 4% longer) costs bandwidth at ss_cold, where it is tightest (240.6 kHz against 200,
+B6). The ratio of the unit current at ff_hot to that at ss_cold is what R decides:
+
+    I(ff_hot) / I(ss_cold) = (T_hot / T_cold) x R(ss, T_cold) / R(ff, T_hot)          (1.9)
+
+Given: res_high_po: body sheet 325 Ohm, +45 / -48 Ohm at res high / low, width +3.4% / -3.4%
+with the poly CD at ss / ff (w = 0.35 um), tc1 +0.514e-3/K, tc2 +1.22e-6/K; n-diffusion
+(res_generic_nd): sheet 120 Ohm +- 12 Ohm at res high / low, width + 2 x 22.5 nm of active CD at
+ss and - 2 x 22.5 nm at ff (w = 1 um), tc1 +1.422e-3/K, tc2 +0.657e-6/K (kit model card, the
+sign-off's model files); ngspice applies both cards' coefficients (T0, T1: the replica of R
+reads 152.5 / 156.9 / 162.0 kOhm and 123.0 / 135.5 / 146.8 kOhm at -40 / 27 / 85 C).
+Then from 27 C to 85 C, (1.4) gives +15.9% with res_high_po and +10.0% with n-diffusion, from
+27 C to -40 C -20% and -14.4% (hand). Between the res corners at one temperature res_high_po
+moves +10.0% / -11.8% and n-diffusion +5.3% / -5.8%: its sheet and its width move together with
+the process corner and partly cancel, the larger gain of the two (section 1.1 weighed the
+coefficient alone; hand; a replica reads +10.2% / -11.8% and +5.3% / -5.8%,
+B6 and G6, startup bench, referred to 27 C). R's part of (1.9) falls from 1.172 to 0.935, by
+20% (hand); the unit current's ratio falls from 1.87 (B6) to 1.43 (G6). The n-well resistor
+has n-diffusion's coefficient but a sheet of 1700 Ohm +- 460 Ohm: its corners alone would undo
+the gain (hand, kit model card).
+
+R is then set for about 3.5% of margin to the row at ff_hot: eight n-diffusion segments of
+w = 1 um, l = 143.5 um, 135.5 kOhm at tt (G6). Results (G7, supply bench, 30 samples at ff_hot):
+
+| gain | nominal | mean | sigma | mean + 3 sigma | largest sample |
+|---|---|---|---|---|---|
+| 4 | 14.64 uA | 14.75 uA | 0.228 uA (1.55%) | 15.44 uA | 15.30 uA |
+| 8 | 14.64 uA | 14.75 uA | 0.228 uA (1.55%) | 15.44 uA | 15.30 uA |
+| 4, before (B7) | 15.67 uA | 15.75 uA | 0.591 uA (3.75%) | 17.52 uA | 17.17 uA |
+
+What the change moved, G6 against B6 at the five corners and both gains (schematic): the unit
+current +21.6% at ss_cold, +2.9% at ss_hot, -7.2% at ff_hot; closed-loop bandwidth +11.3% at
+ss_cold (240.6 to 267.8 kHz at gain 4, 256.3 to 286.2 kHz at gain 8), -3.8% at ff_hot, least
+261.1 kHz (ss_hot, gain 4); rising settling at ss_cold 6.54 to 6.00 us (gain 4), 5.96 to 5.56 us
+(gain 8), least margin 6.00 us against 12; kick at ss_cold 6.71 to 4.77 us (gain 4), 7.21 to
+6.42 us (gain 8); phase margin -1.4 to +5.5 deg, least 87.4 deg (ff_hot, gain 8); least
+R_z g_m6 1.577 to 1.667 (gain 4) and 1.536 to 1.627 (gain 8) at ss_cold, greatest 2.705 to
+2.680 (ff_hot); noise at 10 kHz -4.1% at ss_cold to +1.4% at ff_hot, 143.3 to 142.7 nV/rtHz at
+ss_hot (gain 4); start-up from en slower by a third (0.78 to 1.01 us at ss_hot); supply +22% at
+ss_cold (10.21 uA). M7 keeps its 17 units, so the rising slew and I_6 / I_z stand (larch design
+review, R31). The 30-sample rows at tt (G7 against B7): least R_z g_m6, mean - 3 sigma, 1.534 to
+1.639 (gain 8); greatest, mean + 3 sigma, 2.964 to 2.864 (gain 4); phase margin at least 92.3
+deg (91.2 before); gain error -0.350 to -0.369% (gain 8, |mean| + 3 sigma); offset 3.14 to 4.34
+mV (|mean| + 3 sigma). The offset is the pair's and the mirror's, which the change leaves; the
+arrays add devices ahead of the core in the netlist, so the fixed seeds draw other values for
+the pair. Over 200 seeds the schematic reads sigma 1.07 mV and |mean| + 3 sigma 3.31 mV (O1),
+against 1.015 mV and 3.09 mV in the 200-sample record before section 1.2; the first 30 seeds
+give 1.35 mV, seeds 61 to 200 0.99 mV.
+
+The n-diffusion body is 1148 um^2 against the res_high_po segments' 54 um^2; larch_bias is not
+drawn yet, so every figure here is of its schematic.
 
 ## 2 Input pair and mirror
 

@@ -27,6 +27,29 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    acts on an event (en rising or the supply ramping); a reference that died with en held high
    would restart only at the next en edge (not seen in any run; written in README's limits).
 
+40. **The first n-diffusion R left the hot corners short of current.** Run: `signoff sim
+   ... startup --corner C --schematic` at the five corners, 2026-12-25, eight segments of
+   w = 1 um, l = 170 um, with the 2 x 2 arrays: a VBP unit carried 0.461 uA at ff_hot and
+   0.394 uA at ss_hot (0.599 and 0.461 uA before), which would take the noise at ss_hot to
+   about 150 nV/rtHz (hand, from entry 29's shares). Cause: the length came from a hand value
+   that took the arrays as units (r = 1) and took the res corners from the kit's older corner
+   card (sheet 111.6 / 128.4 Ohm with the width moving with it, about -11% / +12%), while the
+   sign-off's model files move the sheet +-10% and the active CD against it (-5.8% / +5.3%), and
+   a unit carries 0.91 of the array's current. Fix: R sized on the unit current the startup
+   bench reads: eight segments of l = 143.5 um, 0.555 uA at ff_hot and 0.474 uA at ss_hot
+   (larch design, section 1.2).
+41. **The 2 x 2 diode does not mirror 1:1 into the unit.** Run: the same startup runs: the VBP
+   unit on vbp carried 0.90 to 0.93 of M4's current (unit_err_pct -3 to -14%, ref_err_pct
+   within +-5% of the hand value; 0.91 to 0.94 with the final R). A kit run at tt, 27 C: at V_SG = 1.0 V the array of four
+   10/2 units carries 0.360 uA and one unit 0.322 uA; a single 20/4 carries 0.268 uA. Cause: the
+   kit's L = 2 um pfet model, not the W/L: the array's upper half works at V_DS = 26 mV and its
+   lower half saturated, and the pair conducts 11.7% more than one unit at the same gate
+   voltage; M1's nfet array lowers V(R) in the same way (ref_err_pct at tt from +0.8% to -0.5%).
+   Fix: none in the unit; the arrays stay for their spread (sigma 3.8% to 1.55% at ff_hot), every
+   branch of the core copies the same single unit so the core's ratios hold, R is sized on the
+   unit current, and larch design (1.3) counts the reference's two branches as 1/r = 1.09 units
+   each (26.2 units, r = 0.92 at tt).
+
 ## Core (larch_core)
 
 5. **Rz gm6 out of its 1.5 to 3 window.** First cut (Mz 4/2, Mzr 1/2, M6r 1.35/2, M6 22/2):
