@@ -34,6 +34,7 @@ cl3   out3 0   5p                     $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
+.nodeset v(out1)=0 v(xa1.fb)=0 v(out2)=0 v(xa2.fb)=0 v(out3)=0 v(xa3.fb)=0  $ disabled state: no wild first Newton step in the string
 
 .control
 save en out1 out2 out3
