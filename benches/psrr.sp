@@ -25,10 +25,10 @@ xdut vdd 0   en g8 inp out larch
 cl   out 0   5p                $ ADC sampling capacitor
 
 * ---- starting guess, each level ----
-* as the clbw bench
+* as the clbw bench but cz2: out at gain 4, cz at gain 8
 .nodeset v(xdut.vbp)={vdd-1.1} v(out)={gain*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
 + v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
-+ v(xdut.xcore.cb)={gain * lvl + g8 * (0.6 - gain * lvl)}
++ v(xdut.xcore.cz2)={gain * lvl + g8 * (0.6 - gain * lvl)}
 + v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 
 .control

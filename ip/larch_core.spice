@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * larch_core.spice  two-stage Miller amplifier core
 * ------------------------------------------------------------------
-* sizing: larch design, sections 2 to 4
+* sizing: larch design, sections 2 to 4 and 11
 * matched pairs: separate instances
 
 .subckt larch_core vdd vss inp inm out vbp g8 en
@@ -24,8 +24,8 @@ xm7  out vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=2
 * ---- Miller compensation ----
 xcc1 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ Cc 2.00 pF: four units of 0.50 pF
 xcc2 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ top plate on cz, bottom on out
-xcc3 cz2 out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ switched pair: Cc/2 at gain 8
-xcc4 cz2 out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ beta gm1 / Cc the same at both gains
+xcc3 cz  cz2 sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ switched pair: Cc/2 at gain 8
+xcc4 cz  cz2 sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ bottom plates on cz2, switched at out
 xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.9 l=2 ad=3.74 as=3.74 pd=26.38  ps=26.38  nf=1 mult=1  m=1   $ 3.2 x Mzr pair, triode: Rz gm6 2.2
 
 * ---- nulling bias ----
@@ -35,10 +35,11 @@ xmzr2 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4
 xm6r1 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at 0.5 uA: VGS(M6r) = V(X)
 xm6r2 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
 
-* ---- gain 8: Cc halved ----
-xsw  cz2 g8b cz  vss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=1  m=1   $ on at gain 4: 0.4 kOhm at ss_cold, Rz + Ron/4
-xtn  cz2 g8  out vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ gate to out at gain 8: no charge held
-xtp  cz2 g8b out vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ pfet half: out up to vdd
+* ---- gain 8: Cc halved, switched where out drives ----
+xbn  cz2 g8b out vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   nf=1 mult=1  m=1   $ on at gain 4: gate ripple into out, a driven node
+xbp  cz2 g8  out vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=1   ad=1.16 as=2.32 pd=8.58   ps=17.16  nf=2 mult=1  m=1   $ gate at vss at gain 4; with xbn 0.2 to 8 kOhm, out 0.2 to 1.4 V
+* xbp: l = 1 for its off leakage at 85 C; two fingers, cz2 the inner diffusion
+xks  cz2 gk  cz  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ gain 8: plates shorted, no charge held; Kelvin, minimum
 xi1  g8b g8  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ g8 inverter, minimum width
 xi2  g8b g8  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ l = 0.5
 
@@ -46,5 +47,9 @@ xi2  g8b g8  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xd1  enb en  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ en inverter, minimum width
 xd2  enb en  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ l = 0.5
 xdx  x   enb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ x to vss while en is low: out not sunk
+
+* ---- xks's gate: vz at gain 8, not vdd ----
+xk1  gk  g8b vz  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ gk = vz at gain 8: xks biased as Mz
+xk2  gk  g8b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ gk = vss at gain 4
 
 .ends larch_core
