@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * larch_fb.spice  res_xhigh_po feedback divider, gain of four or eight
 * ------------------------------------------------------------------
-* sizing: larch design, section 5
+* sizing: larch design, sections 5 and 11
 * each unit its own instance
 * unit heads: r0 towards out
 * taps: fb4 after 12 units, fb8 after 14
@@ -33,8 +33,8 @@ xrd1 vss vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=261.86  $ string end, no cu
 xrd2 vss vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=261.86  $ string end, no current
 
 * ---- tap switches, Kelvin: no string current ----
-xs4  fb4 g8b inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gain 4: fb <= 0.35 V, gate at vdd
-xs8  fb8 g8  inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gain 8: as xs4
+xs4  fb4 g8b inm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gain 4: fb <= 0.35 V; minimum: 0.6 fF of gate at vdd
+xs8  fb8 g8  inm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gain 8: as xs4
 
 * ---- g8 inverter ----
 xi1  g8b g8  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width, low leakage
