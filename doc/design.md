@@ -1,12 +1,12 @@
 # larch — design
 
 The design section of the larch datasheet: how each block's sizes follow from the two-stage
-equations and the kit's devices, at gain 4 and at gain 8. Sections 1 to 8 and 10 are at
-schematic level: none of their figures is from an extracted layout. Section 9, the model, says
-beside each figure which netlist it ran on. The extracted figures of the sign-off are in the
-larch README and the larch datasheet. Equations are set out as in the Electronic Circuits 2
-course notes, sections 7.2 (two-stage op amp), 9.5 (pole splitting) and 9.6 (lead
-compensation). Limits are the larch specification's.
+equations and the kit's devices, at gain 4 and at gain 8. Sections 1 to 8, 10 and 11 are at
+schematic level: none of their figures is from an extracted layout but those tagged P5 in
+section 11. Section 9, the model, says beside each figure which netlist it ran on. The
+extracted figures of the sign-off are in the larch README and the larch datasheet. Equations are
+set out as in the Electronic Circuits 2 course notes, sections 7.2 (two-stage op amp), 9.5
+(pole splitting) and 9.6 (lead compensation). Limits are the larch specification's.
 
 Every figure names its source in brackets:
 
@@ -22,6 +22,12 @@ Every figure names its source in brackets:
 | G4 | `signoff sim signoff/larch.toml gain function disabled --corner tt,ss_cold --at g8=0,1 --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
 | G5 | `signoff sim signoff/larch.toml gswitch gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
 | W | the function bench's waveform at tt (`make sim`), schematic, the first cut |
+| P0 | `signoff sim signoff/larch.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 --schematic`, 2026-12-25, the design before section 11: Msw (10/0.5) from cz to cz2, the gain-8 transmission gate from cz2 to out, tap switches of 1/0.5 |
+| P1 | `signoff sim signoff/larch.toml psrr loop clbw settle kick noise function disabled startup supply gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 --samples 0 --schematic`, the same for `model`, and `signoff sim signoff/larch.toml gswitch gstep` at the same five corners `--schematic`, 2026-12-25, the built design |
+| P2 | copies of the psrr deck at out = 0.8 V, run with plain ngspice on the corner's model files, schematic, 2026-12-25: gates of named switches held at a quiet copy of their level (1 GOhm to their driver, 1 F to vss); the gate of M5 or M7 fed from vdd's ripple (1 GOhm to vbp, 1 F to vdd); inm driven by an ideal out/4 in place of the divider's tap; capacitors added at vbp or x; and single-device AC and DC runs of the switches (gate-to-channel capacitance, on-resistance). The design before section 11 unless a line names another |
+| P3 | `signoff sim signoff/larch.toml` of psrr, loop (`--samples 0`), gstep or kick, schematic, 2026-12-25, at ss_cold unless a figure names tt: on copies of the project with one change each, named beside each figure (Cx from x to vss, the size of xbp, the top's vbp wire to vss, a capacitor from vbp to vdd, the K units' drain junctions, 50 fF at cz, the tap switches), and on the design before section 11 |
+| P4 | `signoff sim signoff/larch.toml loop offset --corner tt --samples 30 --at g8=0,1 --schematic`, 2026-12-25, on the built design, on the design before section 11, on that design with three inert devices appended to the core, and on that design with the built divider |
+| P5 | `signoff sim signoff/larch.toml psrr --corner ss_cold --at g8=0`, 2026-12-25, on the extraction of the core as drawn before section 11 (the drawing has Msw, not the switches of section 11), beside the same run with `--schematic` |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
 ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
@@ -206,8 +212,9 @@ fully cancelled at the crossover (section 5). p_2 = 3.3 MHz, 8.5 x the crossover
 
 Cc is four cap_mim_m3_1 units of w = 20, l = 12.26 um, 2 fF/um^2 x 20.15 x 12.41 um^2 = 0.50 pF
 each, 2.0 pF in all (hand); the first cut's 3.30 pF gave way to this with the divider's lead
-capacitor at full cancellation (section 5). Top plates on the inner nodes cz and cz2, bottom
-plates (metal 3, the larger parasitic) on out, which is driven.
+capacitor at full cancellation (section 5). Top plates on cz, bottom plates (metal 3, the larger
+parasitic) on out, which is driven, or on cz2 for the switched pair, which the switch at out
+drives at gain 4.
 
 Phase margin at 5 pF, out = 0.2, 0.8 and 1.4 V (G1, loop bench): 92.8 (ff_cold) to 102.5 deg
 (ss_hot) at gain 4, 87.2 (ff_cold) to 95.8 deg (ss_hot) at gain 8; at 0.5 pF, 95.9 to 103.2 deg.
@@ -215,27 +222,36 @@ A margin over 90 deg is the lead of Cf: the divider's phase at the crossover is 
 Limit 55, design target 65.
 
 **Gain 8: Cc halved.** With beta = 1/8 the crossover (4.2) would halve. Two of Cc's four units
-(xcc3, xcc4, top plates on cz2) reach cz through the series switch Msw (nfet_01v8 10/0.5, gate
-g8b), on at gain 4; at gain 8 it is off, so Cc = 1.0 pF and beta GBW is that of gain 4 at no
-current. Msw's on-resistance is in series with half of Cc:
+(xcc3, xcc4) have their top plates on cz and their bottom plates on cz2; at gain 4 a
+transmission gate at out (xbn, nfet_01v8_lvt 4/0.15, gate g8b; xbp, pfet_01v8_lvt 8/1, two
+fingers, gate g8) ties cz2 to out, and at gain 8 it is open, so Cc = 1.0 pF and beta GBW is that
+of gain 4 at no current. The gate's on-resistance is in series with half of Cc:
 
     Z(Cc) = 1/(s Cc) + R_on / 4,   for R_on << 1 / (w Cc/2)                        (4.9)
 
-Given: R_on = 0.42 kOhm at tt and 0.39 kOhm at ss_cold, out = 0.8 V (OP); R_z = 14.6 kOhm (OP).
-Then R_on / 4 adds 0.7% to R_z at gain 4 (hand): Mz keeps its width (below), the window being
-set by the spread over corners and mismatch.
+Given: R_on = 0.2 kOhm at out = 0.2 V at every corner, 0.5 kOhm at 0.8 V and 2.7 kOhm at 1.2 V
+at tt, 8.0 kOhm at most, at 1.0 V at ss_cold (P2); R_z = 14.6 kOhm (OP).
+Then R_on / 4 adds 0.3% to R_z at out = 0.2 V, where R_z g_m6 is greatest, and up to 14% at
+ss_cold mid-scale, where it is least (hand); the window is set by the spread over corners and
+mismatch, and Mz keeps its width (below). The switch sits at out, which the loop drives, so the
+supply ripple on xbn's gate reaches no summing node (section 11). Before section 11 the series
+switch was Msw, nfet_01v8 10/0.5 from cz to the units' top plates (0.4 kOhm), whose gate at vdd
+carried the ripple onto cz.
 
-At gain 8 a transmission gate (nfet and pfet 0.42/0.5, gates g8 and g8b) ties cz2 to out, so the
-two open units hold no voltage (larch design review, R23). Left floating, they keep the voltage
-they had when g8 rose, cz - out; if out was high at gain 4 and then falls at gain 8, their top
-plates go below vss, the junctions and Msw on cz2 conduct, and cz2 creeps back towards vss for
-tens of microseconds; the open units, still between cz2 and out, carry that drift onto out as a
-slow tail. The gstep bench shows it: g8 raised with the input, out 1.4 V at gain 4 to 0.2 V at
-gain 8, settles in 3.5 to 6.2 us with the gate and in 9.3 to 14.4 us with its gates tied off
-(G5 and a patched copy, schematic); on the extracted core, cz2 falls to -0.38 V 1.1 us after the
-step and is still at -0.19 V 60 us later, out's tail is 0.9 mV above its final value at 15 us,
-and X moves by under 1 mV (a copy of the bench saving cz2, tt). An inverter of 0.42/0.5 devices
-makes g8b in the core. Both switches see only static gate levels, and g8 is a static pin.
+At gain 8 the Kelvin switch xks (nfet_01v8_lvt 0.42/0.15) ties cz2 to cz: both plates of the two
+open units sit at cz, so they hold no voltage (larch design review, R23) and neither follows out.
+xks carries no current once they are shorted; its gate is vz at gain 8 (xk1, xk2, an inverter
+from vz, Mz's gate), so it is biased as Mz, about 34 kOhm (section 11.3). In the design before
+section 11 the open units' top plates were on cz2 and their bottom plates on out, and a
+transmission gate (0.42/0.5) tied cz2 to out at gain 8; left floating, those units kept the
+voltage they had when g8 rose, cz - out, and if out then fell their top plates went below vss,
+the junctions on cz2 conducted, and cz2 crept back towards vss for tens of microseconds, a slow
+tail on out. The gstep bench shows it: g8 raised with the input, out 1.4 V at gain 4 to 0.2 V at
+gain 8, settled in 3.5 to 6.2 us with that gate and in 9.3 to 14.4 us with its gates tied off
+(G5 and a patched copy, schematic); on the extracted core cz2 fell to -0.38 V 1.1 us after the
+step. With the built switches the same bench reads 3.49 to 6.19 us (P1). An inverter of 0.42/0.5
+devices makes g8b in the core. Every switch sees only static gate levels, and g8 is a static
+pin.
 
 **Nulling resistor.** Mz (nfet_01v8_lvt 12.9/2) sits in triode with V_DS = 0: its source and
 drain at V(X) = V_GS6, its gate at V_Z = V_GS(M6r) + V_GS(Mzr). M6r is two units of M6 (2/2 each)
@@ -324,12 +340,15 @@ figure (the larch README).
 Area of the divider: 18 units of 2.85 x 261.86 um = 13,430 um^2 of resistor body, against
 3,220 um^2 for the first cut's (hand).
 
-**Tap switches.** nfet_01v8 1/0.5, gates g8b (fb4) and g8 (fb8) from an inverter of 0.42/0.5
-devices in the divider. The taps sit at out/4 and out/8, at most 0.35 V, so a gate at vdd holds
-the switch on at every corner. They are Kelvin connections: no divider current flows in them, so
-their resistance makes no gain error, only a pole with the pair's gate capacitance far above
-10 MHz (hand). The off switch joins the two taps through its leakage, pA against the string's
-0.47 uA.
+**Tap switches.** nfet_01v8 0.42/0.15, the minimum, gates g8b (fb4) and g8 (fb8) from an
+inverter of 0.42/0.5 devices in the divider. The taps sit at out/4 and out/8, at most 0.35 V, so
+a gate at vdd holds the switch on at every corner. They are Kelvin connections: no divider
+current flows in them, so their resistance makes no gain error, only a pole with the pair's gate
+capacitance far above 10 MHz (hand). The off switch joins the two taps through its leakage, pA
+against the string's 0.47 uA; the design before section 11 with these switches in place of
+its 1/0.5 ones reads the same gain spread over 30 fixed seeds, to four digits (P4). The on
+switch's gate, at vdd, puts its ripple into fb through 0.63 fF, against 4.21 fF at 1/0.5
+(section 11).
 
 **Lead capacitor Cf.** The fb node with the pair's gate and the string's own capacitance puts a
 pole near the crossover (larch design review, R3). Cf across R1 cancels it when
@@ -652,7 +671,7 @@ What it switches:
 | block | gain 4 (g8 low) | gain 8 (g8 high) | section |
 |---|---|---|---|
 | larch_fb | fb4 (12 of 16 units) to inm | fb8 (14 of 16 units) to inm | 5 |
-| larch_core | Cc = 4 units (2.0 pF): cz2 joined to cz by Msw | Cc = 2 units (1.0 pF): cz2 tied to out by the transmission gate | 4 |
+| larch_core | Cc = 4 units (2.0 pF): cz2 tied to out by xbn, xbp | Cc = 2 units (1.0 pF): cz2 tied to cz by xks, the open units shorted | 4, 11 |
 
 So beta gm1 / Cc, and with it the crossover, the phase margin, the bandwidth and the slew rate
 Itail / Cc of the loop, are those of gain 4; the loop gain is 6 dB lower (A = 75.8 to 81.5 dB,
@@ -675,15 +694,220 @@ out 0.6 V at gain 4 and 1.2 V at gain 8), both ways, and toggles it back (G5, sc
 
 X stays between 0.48 and 0.76 V through every edge: it never latches at either rail. The
 round trip returns out to within 1 uV of its value before, so nothing of one setting is held
-into the other.
+into the other. With the switches of section 11 (P1): 3.08 (ff_hot) to 5.75 us (ss_cold), worst
+error 1.13 mV, round trip within 1 uV, X between 0.48 and 0.76 V.
 
 **Gain and input together.** A multiplexed sensor changes the input as g8 changes. The gstep
 bench raises g8 at the input's edge, out 1.4 V at gain 4 to 0.2 V at gain 8 and 0.2 V to
-1.4 V: 3.48 (ff_hot) to 6.19 us (ss_cold), X no lower than 0.28 V (G5). This is the case that
-the transmission gate is for: with its gates tied off the units open at g8's edge holding
-cz - out = -0.8 V, their plates fall below vss with out, and the first case takes 9.3 to
-14.4 us (section 4; larch design failures, entry 32). The planted fault
-tg_gates_tied_off is that slip.
+1.4 V: 3.48 (ff_hot) to 6.19 us (ss_cold), X no lower than 0.28 V (G5), and 3.49 to 6.19 us, X
+no lower than 0.28 V, with the switches of section 11 (P1). This is the case that the open
+units' switch is for. In the design before section 11 a transmission gate tied their top
+plates to out at gain 8: with its gates tied off the units opened at g8's edge holding
+cz - out = -0.8 V, their plates fell below vss with out, and the first case took 9.3 to
+14.4 us (section 4; larch design failures, entry 32); the planted fault tg_gates_tied_off is
+that slip, written for that design. In the built core xks shorts the open units at cz, and
+both plates stay at cz.
 
 **Disabled.** With en low the core's pull-down xdx holds x at vss, so M6 is off and out sees
 the divider alone whatever drives it, at either gain (larch design failures, entry 28).
+
+## 11 Supply rejection
+
+The psrr bench (benches/psrr.sp) drives vdd with an AC source and reads out at out = 0.2, 0.8
+and 1.4 V, source to out and vdd to out in two AC runs at each level; en and g8 come from the
+vdd node itself, as an MCU on the same supply drives them, so a high logic pin carries the
+ripple. Input-referred rejection is the ratio of the two transfers:
+
+    PSRR = |out / v_in| / |out / v_dd|                                   (11.1)
+
+The project's rows hold it at 1 kHz (at least 90 dB) and at 100 kHz (at least 55 dB), least of
+the three levels, every corner, both gains (larch design review, R25 and R30). Beside the
+figures the bench prints the 100 kHz ripple, in dB of vdd's, of vdd - vbp, t, x, cz and fb at
+out = 0.8 V, which names the path.
+
+The design before this section (P0):
+
+| corner | 1 kHz, gain 4 / 8 | 100 kHz, gain 4 / 8 | vdd - vbp, t, x, cz, fb at 100 kHz, gain 4 |
+|---|---|---|---|
+| tt | 89.6 / 97.1 dB | 48.8 / 56.1 dB | -36.8, -36.8, -37.2, -37.0, -56.4 dB |
+| ss_cold | 88.1 / 95.0 dB | 47.2 / 54.0 dB | -35.3, -34.6, -35.3, -35.2, -53.6 dB |
+| ss_hot | 88.7 / 90.7 dB | 48.3 / 55.3 dB | -35.5, -36.2, -35.9, -35.7, -55.4 dB |
+| ff_cold | 90.5 / 97.9 dB | 49.8 / 57.3 dB | -38.4, -38.1, -38.4, -38.1, -57.8 dB |
+| ff_hot | 91.1 / 98.2 dB | 50.6 / 58.1 dB | -38.3, -39.1, -38.7, -38.4, -58.9 dB |
+
+### 11.1 The switches' gates
+
+At gain 4, g8b is vdd through the g8 inverters' pfets, and at gain 8 g8 is the MCU's high,
+vdd: the gate of every on switch carries the ripple and couples it into the channel's node
+through its gate-to-channel capacitance. Below the crossover the loop holds fb at inp and x
+where M6 needs it, so a current into fb leaves through R1 and one into x or cz must be answered
+by the pair:
+
+    v_in = i_fb (R1 || R2)                                              (11.2)
+    v_in = i_x / g_m1                                                   (11.3)
+    i = 2 pi f C_gc v_dd                                                (11.4)
+
+Given: C_gc = 4.21 fF for the tap switch xs4 (nfet 1/0.5), 42.1 fF for Msw (nfet 10/0.5), the
+series switch of Cc at cz, 0.63 fF at the minimum size 0.42/0.15 (P2, single-device AC runs at
+tt, within 1% at ss_cold and ff_hot); R1 || R2 = 562 kOhm at gain 4; g_m1 = 19.8 uS (OP).
+Then at 100 kHz xs4 gives 1.49e-3 of v_dd (-56.6 dB) and Msw 1.34e-3 (-57.5 dB), in phase
+(hand); with the path of section 11.2 (about -61 dB) the sum is -48.4 dB against 48.8 dB
+measured at tt (P0). With the gates of xs4, xs8, Msw and the gain-8 transmission gate held at a
+quiet copy of their level: 60.0 dB at tt and 57.0 dB at ss_cold, gain 4; 61.4 and 58.5 dB at
+gain 8 (P2).
+
+### 11.2 The second path: vbp's lag and the copies' ripple
+
+With quiet gates a path 7 dB worse than the gain-4 design's remains. The ripple prints name it:
+vdd - vbp is -36.8 dB at 100 kHz against -45.6 dB at 1 kHz (tt, P0, P2), and t, x and cz follow
+it within 1 dB. vbp is the diode node of the reference (section 1): a conductance g_vbp to vdd
+and a capacitance C_ss to nodes that do not follow vdd (vss, out, t):
+
+    v_sg / v_dd = (G_0 + j 2 pi f C_ss) / g_vbp                         (11.5)
+    g_vbp = g_m4 (1 - L),   L = g_m2 / (1 + g_m2 R) / g_m1,ref           (11.6)
+
+Given: g_m4 = 7.7 uS, M2 (eight units) 11.2 uS, M1 of the reference 10.4 uS, R = 157 kOhm (OP);
+C_ss: the top's vbp wire 30 fF, the eight K units' drain junctions about 40 fF (kit junction
+capacitance of 2.9 um^2 and 20.6 um each), the copies' gate-drain overlaps 24 x 0.72 fF (OP);
+G_0 / g_vbp = 0.52%, the reference's own supply sensitivity (1 kHz, P2).
+Then L = 4.06 / 10.4 = 0.39 and g_vbp = 4.7 uS; 2 pi f C_ss / g_vbp = 1.2% at 100 kHz for
+C_ss = 88 fF (hand), the quadrature part of 1.45% at 54 deg measured at tt (P0); 100 fF more on
+vbp reads 2.6% (P2), as (11.5) gives.
+
+Every copy of the VBP unit then carries a current ripple g_m v_sg. Two of them reach the input,
+with opposite signs. The tail's moves t by dI5 / (2 g_m1); M2's gate capacitance, all of it to
+t (source and well), puts that into fb, and the mirror's lag at f / f_m passes the other half of
+dI5 to x. M7's must be taken by M6, so x moves by dI7 / g_m6, and the pair supplies the charge
+that moves x through Cc and C_1:
+
+    v_in,tail = (g_m5 v_sg / (2 g_m1)) (2 pi f C_gg2 (R1 || R2) + f / f_m)    (11.7)
+    v_in,M7 = 2 pi f (Cc + C_1) (g_m7 / g_m6) v_sg / g_m1                     (11.8)
+
+Both vanish at low frequency, where the ripple scales every branch alike and the ratios of
+sections 2 to 6 hold: with the gate of M5 or M7 alone fed from vdd's ripple the rejection at
+1 kHz is 89.5 or 91.4 dB, with both 112.9 dB (tt, P2).
+
+Given: C_gg2 = 0.256 pF, g_m5 = 38.4 uS, g_m1 = 19.8 uS, g_m7 = 131 uS, g_m6 = 146 uS (OP);
+f_m = 2.4 MHz (section 2); Cc + C_1 = 2.5 pF, R1 || R2 = 562 kOhm at gain 4; v_sg = 1.45% (P0).
+Then at 100 kHz, gain 4, the tail gives 1.27e-3 through fb and 0.59e-3 through the mirror,
+1.86e-3 (-54.6 dB), M7 1.03e-3 (-59.7 dB), and the two leave 0.83e-3 (-61.6 dB) (hand).
+Measured with the gates quiet (P2):
+
+| 100 kHz, gain 4 | tt | ss_cold |
+|---|---|---|
+| tail alone (M7's gate fed from vdd's ripple) | 54.4 dB | 50.9 dB |
+| tail alone, inm from an ideal out/4 (the mirror's part) | 63.9 dB | |
+| M7 alone (M5's gate fed from vdd's ripple) | 60.7 dB | 56.3 dB |
+| both, as built | 60.0 dB | 57.0 dB |
+| neither | 74.9 dB | 70.5 dB |
+
+The tail's term is the larger by about 2 (hand 1.8): the second path is the tail's ripple,
+from vbp's lag behind vdd, reaching fb through t and M2's gate, partly offset by M7's. At gain 8
+R1 || R2 is 328 kOhm and Cc 1.0 pF, and the measured terms are 57.0 and 66.4 dB, 61.4 dB
+together (tt, P2). By (11.8) the first cut's Cc of 3.3 pF made M7's term 1.5 times larger and
+nearly equal to the tail's, which would account for the gain-4 design's 7 dB (hand; not
+run).
+
+Levers on the second path, on copies of the built design with the top's vbp wire to vss, at
+ss_cold (P3, `signoff sim` of psrr):
+
+| lever | gain 4 / gain 8 | what it costs |
+|---|---|---|
+| none | 55.7 / 57.1 dB | |
+| the top's vbp wire over a vdd n-well (its 30 fF to vdd, not vss) | 57.0 / 58.6 dB | routing only; built |
+| the K units' drain junctions off vbp (a cascode's upper bound) | 57.1 / 58.7 dB | larch_bias; not built |
+| 5 pF and 10 pF from vbp to vdd | 57.2 and 59.0 / 58.7 and 60.6 dB | area; start-up not run |
+| Cx = 0.5 pF from x to vss, so that M7's term grows with (11.8) | 56.9 / 59.2 dB | kick recovery up to +2.2 us, gain step +1.6 us at ss_cold |
+| M5 and M7 behind 1 MOhm with 2 pF to vdd | 58.6 / 61.1 dB | the reference no longer starts |
+
+Cx balances (11.7) against (11.8) at about 2 pF by hand and by a sweep (P2), but any
+capacitance on x slows its large-signal swing: 0.5, 0.7 and 1.0 pF gave 56.9, 57.3 and
+57.8 dB at ss_cold, gain 4, and read Rz g_m6 at gain 8 down to 1.514, 1.506 and 1.494 (row 1.5);
+the rising gain step took 7.57 to 7.78 us against 5.96 us, and kick recovery 5.20 against
+3.74 us at tt, gain 4 (P3). It is not built (larch design failures, entries 36 and 39). The
+filtered gates took the core's 2 pF of gate capacitance off vbp, which the reference's start-up
+appears to need (section 1; larch design failures, entry 37).
+
+### 11.3 Switches and gate drive
+
+No on switch's gate carries vdd onto cz or x; the divider's two carry 0.63 fF each:
+
+| device | size | at gain 4 | at gain 8 | reason |
+|---|---|---|---|---|
+| xbn | nfet_01v8_lvt 4/0.15 | on, gate g8b (vdd) | off, gate vss | ties cz2, the switched units' bottom plates, to out, which the loop drives: its gate's ripple lands on out |
+| xbp | pfet_01v8_lvt 8/1, two fingers | on, gate g8 (vss) | off, gate vdd | out up to vdd; l = 1 for its off current at 85 C; cz2 on the inner diffusion |
+| xks | nfet_01v8_lvt 0.42/0.15 | off, gate vss | on, gate vz | Kelvin: shorts the open units' plates at cz and then carries no current; minimum |
+| xk1, xk2 | pfet_01v8_lvt 0.42/0.35, nfet_01v8 0.42/0.5 | gk = vss | gk = vz | xks's gate from vz, Mz's gate, not from vdd: xks is biased as Mz |
+| xs4, xs8 | nfet_01v8 0.42/0.15 | xs4 on, gate g8b (vdd) | xs8 on, gate g8 (vdd) | Kelvin taps (section 5): minimum, 0.63 fF against 4.21 fF at 1/0.5 |
+
+The transmission gate's on-resistance over out (P2, single-device DC runs):
+
+| corner | 0.2 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V |
+|---|---|---|---|---|---|
+| tt | 0.20 kOhm | 0.50 kOhm | 1.39 kOhm | 2.71 kOhm | 1.95 kOhm |
+| ss_cold | 0.21 kOhm | 3.39 kOhm | 7.95 kOhm | 2.97 kOhm | 1.85 kOhm |
+| ff_hot | 0.20 kOhm | 0.32 kOhm | 0.45 kOhm | 0.91 kOhm | 1.79 kOhm |
+
+By (4.9) R_on / 4 adds 0.05 kOhm to R_z at out = 0.2 V, where R_z g_m6 is greatest, and up to
+2 kOhm at ss_cold mid-scale, where it is least; R_on Cc/2 puts its pole at 20 MHz or above
+(hand). The loop bench reads Mz alone, as it did with Msw, but its reading at gain 4 is 2.7%
+lower than before: 1.860 against 1.911 at tt, out = 1.4 V (P1; P3, the design before). Msw's
+gate and junctions put about 50 fF from cz to ground, which the reading took in; 50 fF added
+back at cz reads 1.904 (P3, tt). Mz is unchanged.
+
+- xks's gate: vz is 1.2 V above vss and its ripple is -31 dB of vdd's at 100 kHz (P2); with
+  its source at x's level xks conducts as Mz does, about 34 kOhm by the ratio of W/L, 2.8
+  against 6.45 (hand), so it shorts 1 pF in tens of nanoseconds. xk1 and xk2 sit at the end of
+  the core's netlist, after the devices that set R_z, so those keep the fixed-seed draws of the
+  design before this section (section 11.4).
+- The switched plates' node keeps the name cz2, which the benches' nodesets name (larch design
+  failures, entry 35).
+- xbp at 8/0.35 passed out's level into cz2, and so into cz at gain 8, as a subthreshold
+  current that its gate, at vdd, modulated: psrr_1k read 85.3 dB at ss_hot, gain 8,
+  out = 1.4 V, against 91.4 dB with quiet gates (P2). At l = 1 it reads 91.2 dB (larch design
+  failures, entry 38).
+- At gain 8 cz2's junction to xbp's well couples vdd into cz: with xbp at 16/1 (an inner
+  diffusion of 8 um) 58.7 dB at ss_cold, gain 8, at 8/1 59.2 dB (P3).
+- The divider's ports are out, inm, g8, vdd and vss, and none carries a level that does not
+  follow vdd, so the tap switches keep vdd on their gates and are made minimum. Their share at
+  ss_cold: 57.0 / 58.6 dB against 58.5 / 59.5 dB with their gates quiet, gain 4 / 8; at 1/0.5,
+  51.4 / 54.4 dB (P3). The planted fault tap_switch_wide draws xs4 at 1/0.5 again.
+
+### 11.4 Result
+
+Built design (P1, schematic):
+
+| corner | 1 kHz, gain 4 / 8 | 100 kHz, gain 4 / 8 | vdd - vbp, t, x, cz, fb at 100 kHz, gain 4 |
+|---|---|---|---|
+| tt | 100.9 / 101.6 dB | 59.9 / 61.4 dB | -38.9, -38.5, -39.2, -39.1, -65.1 dB |
+| ss_cold | 97.9 / 98.5 dB | 57.0 / 58.6 dB | -37.3, -36.1, -37.2, -37.2, -59.4 dB |
+| ss_hot | 93.4 / 91.2 dB | 59.2 / 60.6 dB | -37.6, -37.8, -37.8, -37.8, -61.7 dB |
+| ff_cold | 101.1 / 101.9 dB | 60.9 / 62.7 dB | -40.6, -39.7, -40.3, -40.3, -69.5 dB |
+| ff_hot | 101.7 / 101.9 dB | 62.4 / 64.1 dB | -40.6, -40.7, -40.6, -40.6, -71.1 dB |
+
+- The 1 kHz floor is ss_hot, gain 8, out = 1.4 V: M7 at V_SD = 0.22 V (section 3) passes vdd
+  through its output conductance, and the loop gain is 6 dB lower at gain 8; quiet gates read
+  91.4 dB there too (P2).
+- 100 kHz at ss_cold, gain 4 has 2.0 dB over its row. The extraction of the core as drawn
+  before this section puts 30 fF more on vbp (15.7 fF to out, 4.9 fF to t, 7.6 fF to vss,
+  besides 32 fF to vdd), and vdd - vbp then reads -33.6 dB at ss_cold against -35.3 dB on the
+  schematic (P5): about 1.7 dB of the margin, unless the redrawn core routes vbp over vdd and
+  away from out. Not run on an extraction of the switches of section 11.3, which are not drawn
+  yet.
+- Every other row holds at both gains (P1), within 1% of G1, G5 and the kick bench on the
+  design before this section (P3), but kick at ss_cold, gain 4 (6.44 against 6.71 us) and the loop
+  bench's Rz g_m6 at gain 4 (section 11.3): phase margin 93.1 (ff_cold) to 102.8 deg at gain 4
+  and 87.4 to 96.0 deg at gain 8; bandwidth 239.9 (ss_cold) to 418.3 kHz and 255.7 to
+  450.1 kHz; rising settling 6.55 us at ss_cold, gain 4; kick 2.59 to 7.20 us; gswitch 3.08 to
+  5.75 us; gstep 3.49 to 6.19 us; noise 143.3 nV/rtHz at ss_hot; Rz g_m6 1.534 (ss_cold,
+  gain 8) to 2.623 (ff_hot, gain 4); disabled current 0.57 nA at ff_hot; the model's settling
+  within 1.3 to 4.1% of the transistors' and its bandwidth 236.2 to 435.2 kHz.
+- 30 samples at tt (P4): offset |mean| + 3 sigma 3.14 mV as before; Rz g_m6 mean - 3 sigma
+  1.534 and 1.531, mean + 3 sigma 2.885 and 2.862 (gain 4 and 8; 1.575, 1.534, 2.964 and 2.867
+  before): the same draws, mean and sigma 2.7% lower at gain 4 with the reading (section 11.3)
+  and unchanged at gain 8; gain error |mean| + 3 sigma 0.227% and 0.455% (0.258% and 0.350%
+  before). The
+  divider's matching is unchanged: the design before this section with the built divider
+  draws 0.350% again, to four digits, while the same design with three inert devices appended
+  to its core reads 0.330%. The core's two added devices move the divider's fixed-seed draws;
+  the extraction's device order moves them again in the sign-off.

@@ -130,6 +130,17 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    no error; with `itl1=1000` or `gminsteps=20` it still did. Not fixed: the transient benches'
    start is unchanged (entry 9 chose it for the locked corners), and the record states the miss.
 
+35. **A new name for the switched units' plate node voided the loop and clbw runs.** Run:
+   `signoff sim signoff/larch.toml loop clbw settle kick --corner ss_cold --at g8=0,1
+   --schematic`, 2026-12-25, with the bottom plates of xcc3 and xcc4 on a node named cb: every
+   loop and clbw run stopped with ".nodeset syntax error", since those decks (and noise, the
+   model's block deck and the datasheet's noise_band) set a node cz2 that no longer existed.
+   Fix: the node keeps the name cz2 (larch design, section 11.3). Its level is now out's at gain
+   4 and cz's at gain 8, the other way round from the decks' nodesets (cz's at gain 4, out's at
+   gain 8), and Newton then needs gmin stepping at gain 4 in loop (five times) and clbw (once) at
+   ss_cold and ff_cold; it converges, with the figures of P1 (no transient start). Not changed:
+   the decks' nodesets.
+
 ## Divider and compensation for gain 8 (larch_fb, larch_core)
 
 31. **The first cut of the gain-8 divider settled in 9.4 to 10 us at ss_cold and missed the
@@ -148,6 +159,39 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    234 kHz. Fix: one Cf of 400 fF at fb4 (full cancellation there), none at fb8, and Cc 2.0 pF
    (four units of 0.5 pF): 240.6 kHz and 6.54 us at ss_cold at gain 4, 256.3 kHz and 5.96 us at
    gain 8, phase margin 87 to 102 deg over the corners (larch design, G1).
+
+36. **Gate levers alone left 0.7 dB at ss_cold.** Run: copies of the psrr deck (larch design,
+   P2), 2026-12-25: Cc's switch moved to out (a transmission gate) with the open units' plates
+   shorted at cz by a Kelvin switch whose gate is vz, and the tap switches at 0.42/0.15: 55.7 dB
+   at 100 kHz at ss_cold, gain 4, against 55 dB (57.0 dB with every switch gate quiet). Cause:
+   the second path, the VBP copies' current ripple from vbp's lag behind vdd (section 11.2),
+   about 61 dB at tt, and the tap switches' remaining 0.63 fF of gate at vdd (1.2 dB). Fix: the
+   top's vbp wire over a vdd n-well (its 30 fF to vdd): 57.0 dB (P1).
+37. **The core's pfet gates behind a filter: the reference no longer started.** Run: `signoff
+   sim sweeps/larch_datasheet.toml enable` and `signoff sim signoff/larch.toml startup --corner
+   ss_cold,tt --at g8=0,1 --schematic`, 2026-12-25, on a copy with M5's and M7's gates on a node
+   fed from vbp through 1 MOhm, with 2 pF to vdd (100 kHz: 58.6 dB at ss_cold, gain 4, P3): the
+   reference stayed at 5 nA (i_ref_ua 0.0051 at ss_cold, 0.0066 at tt), so no t_ref_us was
+   printed and the output never became valid. Cause, as far as found: the filter takes about
+   2 pF of the core's gate capacitance off vbp, of the 4 pF that Me1 pulls up while disabled
+   (larch design, section 1), and the start-up then ends in the reference's zero-current state;
+   not studied further. The filter would also have slowed enable by several time constants of
+   about 3.5 us (hand). Fix: not built; the levers left are on vbp itself (larch design,
+   section 11.2).
+38. **xbp at 8/0.35 took psrr_1k to 85.3 dB at ss_hot, gain 8.** Run: copies of the psrr deck
+   (P2), 2026-12-25, out = 1.4 V. Cause: at gain 8 xbp is off with its gate at g8, that is vdd,
+   and out at 1.4 V on one side; its subthreshold current into cz2, and through xks into cz, is
+   modulated by vdd on the gate: a low-frequency path into the Miller node. With the tap
+   switches' gates quiet: xbp's gate quiet too 89.8 dB, xbp at l = 0.5 90.8 dB, at l = 1 91.3 dB,
+   against 91.4 dB with every switch quiet. Fix: xbp
+   pfet_01v8_lvt 8/1, two fingers with cz2 the inner diffusion: 91.2 dB (P1).
+39. **Cx on x balanced the two ripple terms and cost the transients.** Run: `signoff sim
+   signoff/larch.toml psrr loop kick gstep ...` (P3), 2026-12-25, 0.5 to 1.0 pF from x to vss:
+   at ss_cold, gain 4, 56.9 to 57.8 dB at 100 kHz, but Rz g_m6 at gain 8 read 1.514 to 1.494 (row
+   1.5 at 1.0 pF), the rising gain step 7.57 to 7.78 us against 5.96 us, and kick recovery up to
+   2.2 us longer (ss_hot, gain 8: 6.56 against 4.40 us). Cause: capacitance on x slows its large
+   swing, which kick, gstep and the recovery after each need. Fix: no Cx; the top's vbp wire over
+   a vdd n-well gives the same 100 kHz figure without it (entry 36).
 
 ## Core layout (layout/larch_core.tcl)
 
