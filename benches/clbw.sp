@@ -26,7 +26,7 @@ cl   out 0   5p                $ ADC sampling capacitor
 * ---- starting guess, each level ----
 * Newton from here, no gmin stepping
 .nodeset v(xdut.vbp)={vdd-1.1} v(out)={gain*lvl} v(xdut.fb)={lvl} v(inp)={lvl}
-+ v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.cz2)={0.6 + g8 * (gain * lvl - 0.6)} v(xdut.xcore.vz)=1.2
++ v(xdut.xcore.t)={lvl+0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.cz2)={gain * lvl + g8 * (0.6 - gain * lvl)} v(xdut.xcore.vz)=1.2
 + v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 
 .control

@@ -26,7 +26,7 @@ cload out 0   5p                $ ADC sampling capacitor
 * as the noise bench
 .nodeset v(out)=0.8 v(xdut.fb)={0.8 / gain} v(inp)={0.8 / gain} v(xdut.vbp)={vdd-1.1}
 + v(xdut.xcore.t)={0.8 / gain + 0.95} v(xdut.xcore.x)=0.6 v(xdut.xcore.cz)=0.6 v(xdut.xcore.vz)=1.2
-+ v(xdut.xcore.cz2)={0.6 + g8 * 0.2}
++ v(xdut.xcore.cz2)={0.8 - g8 * 0.2}
 + v(xdut.xbias.n1)=0.55 v(xdut.xbias.nr)=0.06
 .option itl1=400
 

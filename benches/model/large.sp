@@ -10,7 +10,7 @@
 vdd    vdd  0    {vdd}
 ven    en   0    {vdd}
 xbias  vdd  0    en vbp larch_bias
-cw_vbp vbp  0    30f                $ top's wire load
+cw_vbp vbp  vdd  30f                $ top's wire load
 
 * ---- pair: M5, M1, M2 ----
 xpt    tr   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 mult=5 m=5  $ as M5: 5 VBP units

@@ -21,7 +21,7 @@ rsrc   sig  inp  10k                       $ sensor source
 xbias  vdd  0    en vbp larch_bias
 xcore  vdd  0    inp fb out vbp g8 en larch_core
 xfb    out  fb   g8 vdd 0 larch_fb
-cw_vbp vbp  0    30f                       $ top's wire loads
+cw_vbp vbp  vdd  30f                       $ top's wire loads
 cw_fb  fb   0    15f
 cw_out out  0    25f
 
