@@ -6,6 +6,11 @@
 .param g8=0
 .param gain={4 + 4 * g8}
 .csparam gn={gain}
+.param span=0
+.csparam spn={span}
+* first two levels: out 0.2, 1.4 V; span: 50 mV, vdd - 50 mV
+.param lv1={0.2 - 0.15 * span}
+.param lv2={1.4 + span * (vdd - 1.45)}
 
 * ---- supply and enable ----
 vdd   vdd 0   {vdd}
@@ -14,8 +19,8 @@ ven   en  0   pwl(0 0 2u 0 2.1u {vdd})  $ en rises at 2 us
 * ---- gain pin ----
 vg8   g8  0   {g8 * vdd}  $ high = gain 8
 
-* ---- sensor, five levels: out 0.2, 1.4, 0.5, 1.1, 0.8 V ----
-vsig  sig 0   pwl(0 {0.2 / gain} 40u {0.2 / gain} 40.1u {1.4 / gain} 65u {1.4 / gain} 65.1u {0.5 / gain}
+* ---- sensor, five levels: out lv1, lv2, 0.5, 1.1, 0.8 V ----
+vsig  sig 0   pwl(0 {lv1 / gain} 40u {lv1 / gain} 40.1u {lv2 / gain} 65u {lv2 / gain} 65.1u {0.5 / gain}
 + 90u {0.5 / gain} 90.1u {1.1 / gain} 115u {1.1 / gain} 115.1u {0.8 / gain} 140u {0.8 / gain})
 rsrc  sig inp 10k                                                                        $ sensor source
 
@@ -27,6 +32,8 @@ cload out 0   5p                $ ADC sampling capacitor
 .option itl1=400
 
 .control
+* 1: levels at the span's ends
+print spn
 save out inp sig en
 tran 20n 140u 0 50n
 

@@ -6,6 +6,9 @@
 .param g8=0
 .param gain={4 + 4 * g8}
 .csparam gn={gain}
+.param span=0
+.csparam spn={span}
+.csparam vddc={vdd}
 
 * ---- supply and enable ----
 vdd    vdd  0    {vdd}
@@ -49,11 +52,21 @@ set wr_singlescale
 setplot new
 set lb_res = "$curplot"
 let gbeta_db = 20 * log10(gn)
-* inputs for out 0.2, 0.8, 1.4 V
-set lb_out = ( 0.2 0.8 1.4 )
-set lb_tag = ( out0p2 out0p8 out1p4 )
+* out levels: 0.2, 0.8, 1.4 V; span: 50 mV, 0.8 V, vdd - 50 mV
+if spn > 0.5
+  let lb_hi = vddc - 0.05
+  set lb_hiv = "$&lb_hi"
+  set lb_out = ( 0.05 0.8 $lb_hiv )
+  set lb_tag = ( outlo out0p8 outhi )
+else
+  set lb_out = ( 0.2 0.8 1.4 )
+  set lb_tag = ( out0p2 out0p8 out1p4 )
+end
+set lb_t1 = $lb_tag[1]
+set lb_t2 = $lb_tag[2]
+set lb_t3 = $lb_tag[3]
 
-* ---- 5 pF, out at 0.2, 0.8, 1.4 V ----
+* ---- 5 pF, each level ----
 foreach lbk 1 2 3
   set lb_t = $lb_tag[$lbk]
   let lb_l = $lb_out[$lbk] / gn
@@ -95,6 +108,11 @@ foreach lbk 1 2 3
   let t0_{$lb_t}_db = {$lg_plot}.lg_t0db
   let aol_{$lb_t}_db = {$lg_plot}.lg_t0db + gbeta_db
   let rz_gm6_{$lb_t} = {$lg_plot}.lb_rzg
+  * level-order copies
+  let lb_pm{$lbk} = pm_{$lb_t}_deg
+  let lb_vzh{$lbk} = vzh_{$lb_t}
+  let lb_rz{$lbk} = rz_gm6_{$lb_t}
+  let lb_aol{$lbk} = aol_{$lb_t}_db
 end
 
 * ---- 0.5 pF, same levels ----
@@ -107,61 +125,62 @@ foreach lbk 1 2 3
   .include inc/loopgain.inc
   setplot $lb_res
   let pml_{$lb_t}_deg = {$lg_plot}.lg_pm
+  let lb_pml{$lbk} = pml_{$lb_t}_deg
 end
 
 * ---- worst cases ----
 * missing case voids sum
-let phase_margin_deg = pm_out0p2_deg + 0 * (pm_out0p8_deg + pm_out1p4_deg)
-if pm_out0p8_deg < phase_margin_deg
-  let phase_margin_deg = pm_out0p8_deg
+let phase_margin_deg = lb_pm1 + 0 * (lb_pm2 + lb_pm3)
+if lb_pm2 < phase_margin_deg
+  let phase_margin_deg = lb_pm2
 end
-if pm_out1p4_deg < phase_margin_deg
-  let phase_margin_deg = pm_out1p4_deg
+if lb_pm3 < phase_margin_deg
+  let phase_margin_deg = lb_pm3
 end
-let phase_margin_light_deg = pml_out0p2_deg + 0 * (pml_out0p8_deg + pml_out1p4_deg)
-if pml_out0p8_deg < phase_margin_light_deg
-  let phase_margin_light_deg = pml_out0p8_deg
+let phase_margin_light_deg = lb_pml1 + 0 * (lb_pml2 + lb_pml3)
+if lb_pml2 < phase_margin_light_deg
+  let phase_margin_light_deg = lb_pml2
 end
-if pml_out1p4_deg < phase_margin_light_deg
-  let phase_margin_light_deg = pml_out1p4_deg
+if lb_pml3 < phase_margin_light_deg
+  let phase_margin_light_deg = lb_pml3
 end
-let vdd_minus_vz_v = vzh_out0p2 + 0 * (vzh_out0p8 + vzh_out1p4)
-if vzh_out0p8 < vdd_minus_vz_v
-  let vdd_minus_vz_v = vzh_out0p8
+let vdd_minus_vz_v = lb_vzh1 + 0 * (lb_vzh2 + lb_vzh3)
+if lb_vzh2 < vdd_minus_vz_v
+  let vdd_minus_vz_v = lb_vzh2
 end
-if vzh_out1p4 < vdd_minus_vz_v
-  let vdd_minus_vz_v = vzh_out1p4
+if lb_vzh3 < vdd_minus_vz_v
+  let vdd_minus_vz_v = lb_vzh3
 end
 
-let rz_gm6_min = rz_gm6_out0p2 + 0 * (rz_gm6_out0p8 + rz_gm6_out1p4)
+let rz_gm6_min = lb_rz1 + 0 * (lb_rz2 + lb_rz3)
 let rz_gm6_max = rz_gm6_min
-if rz_gm6_out0p8 < rz_gm6_min
-  let rz_gm6_min = rz_gm6_out0p8
+if lb_rz2 < rz_gm6_min
+  let rz_gm6_min = lb_rz2
 end
-if rz_gm6_out1p4 < rz_gm6_min
-  let rz_gm6_min = rz_gm6_out1p4
+if lb_rz3 < rz_gm6_min
+  let rz_gm6_min = lb_rz3
 end
-if rz_gm6_out0p8 > rz_gm6_max
-  let rz_gm6_max = rz_gm6_out0p8
+if lb_rz2 > rz_gm6_max
+  let rz_gm6_max = lb_rz2
 end
-if rz_gm6_out1p4 > rz_gm6_max
-  let rz_gm6_max = rz_gm6_out1p4
+if lb_rz3 > rz_gm6_max
+  let rz_gm6_max = lb_rz3
 end
-let aol_min_db = aol_out0p2_db + 0 * (aol_out0p8_db + aol_out1p4_db)
-if aol_out0p8_db < aol_min_db
-  let aol_min_db = aol_out0p8_db
+let aol_min_db = lb_aol1 + 0 * (lb_aol2 + lb_aol3)
+if lb_aol2 < aol_min_db
+  let aol_min_db = lb_aol2
 end
-if aol_out1p4_db < aol_min_db
-  let aol_min_db = aol_out1p4_db
+if lb_aol3 < aol_min_db
+  let aol_min_db = lb_aol3
 end
 
 * ---- printed figures ----
-print pm_out0p2_deg pm_out0p8_deg pm_out1p4_deg
-print fc_out0p2_khz fc_out0p8_khz fc_out1p4_khz
-print t0_out0p2_db t0_out0p8_db t0_out1p4_db
-print aol_out0p2_db aol_out0p8_db aol_out1p4_db
-print rz_gm6_out0p2 rz_gm6_out0p8 rz_gm6_out1p4
-print pml_out0p2_deg pml_out0p8_deg pml_out1p4_deg
+print pm_{$lb_t1}_deg pm_{$lb_t2}_deg pm_{$lb_t3}_deg
+print fc_{$lb_t1}_khz fc_{$lb_t2}_khz fc_{$lb_t3}_khz
+print t0_{$lb_t1}_db t0_{$lb_t2}_db t0_{$lb_t3}_db
+print aol_{$lb_t1}_db aol_{$lb_t2}_db aol_{$lb_t3}_db
+print rz_gm6_{$lb_t1} rz_gm6_{$lb_t2} rz_gm6_{$lb_t3}
+print pml_{$lb_t1}_deg pml_{$lb_t2}_deg pml_{$lb_t3}_deg
 print vdd_minus_vz_v
 print rz_gm6_min rz_gm6_max aol_min_db
 print phase_margin_light_deg

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------
+* span_garbled.sp  five points where seven are read
+* ------------------------------------------------------------------
+* expect: fails
+* the 25 mV points left out
+* source, resistor: a run
+vnone none 0 0
+rnone none 0 1k
+.control
+op
+let sp_x = vector(5)
+let sp_y = vector(5)
+let sp_dy = 0 * vector(9)
+let sp_x[0] = 0.0125
+let sp_x[1] = 0.05
+let sp_x[2] = 0.2
+let sp_x[3] = 0.35
+let sp_x[4] = 0.4375
+let sp_y[0] = 0.05
+let sp_y[1] = 0.2003
+let sp_y[2] = 0.8011
+let sp_y[3] = 1.4012
+let sp_y[4] = 0.05 + 4.012 * 0.425
+let sp_dy[4] = 0.00009
+let sp_dy[8] = -0.00009
+let sp_g = 4
+let sp_vdd = 1.8
+let sp_lo = 0.0073
+let sp_hi = 1.7962
+.include ../../benches/inc/span.inc
+.endc
+.end
