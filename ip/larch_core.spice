@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * larch_core.spice  two-stage Miller amplifier core
 * ------------------------------------------------------------------
-* sizing: larch design, sections 2 to 4
+* sizing: larch design, sections 2 to 4 and 12
 * matched pairs: separate instances
 
 .subckt larch_core vdd vss inp inm out vbp g8 en
@@ -18,7 +18,7 @@ xm3  m   m   vss vss sky130_fd_pr__nfet_01v8     w=12.7 l=9.9 ad=3.68 as=3.68 pd
 xm4  x   m   vss vss sky130_fd_pr__nfet_01v8     w=12.7 l=9.9 ad=3.68 as=3.68 pd=25.98  ps=25.98  nf=1 mult=1  m=1   $ W/L as 9/7: VGS3 = VGS6, pole 2.4 MHz
 
 * ---- second stage ----
-xm6  out x   vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=16 m=16  $ 16 units of M6r: gm6 161 uS, gate 0.32 pF
+xm6  out x   vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=32 m=32  $ 32 units of M6r: I6/32 a unit, two of them carry Iz
 xm7  out vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=17 m=17  $ 17 VBP units, 7.65 uA: load, divider and rising slew
 
 * ---- Miller compensation ----
@@ -26,14 +26,22 @@ xcc1 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ Cc 2.00 pF: f
 xcc2 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ top plate on cz, bottom on out
 xcc3 cz2 out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ switched pair: Cc/2 at gain 8
 xcc4 cz2 out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ beta gm1 / Cc the same at both gains
-xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.9 l=2 ad=3.74 as=3.74 pd=26.38  ps=26.38  nf=1 mult=1  m=1   $ 3.2 x Mzr pair, triode: Rz gm6 2.2
+xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.7 l=2 ad=3.68 as=3.68 pd=25.98  ps=25.98  nf=1 mult=1  m=1   $ 6.35 x Mzr, triode: Rz gm6 2.2
 
-* ---- nulling bias ----
-xmiz vz  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=10   l=2 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=2  m=2   $ two VBP units: Iz 0.9 uA
-xmzr1 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ Mz's length, gm/Id 20; lvt: VZ 1.19 V
-xmzr2 vz vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit: mismatch / sqrt 2
-xm6r1 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at 0.5 uA: VGS(M6r) = V(X)
-xm6r2 r6 r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
+* ---- nulling bias: Iz = min(two M6 units at V(X), 1.1 VBP units) ----
+xm6x1 nx  x   vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit, gate on x: I6/32
+xm6x2 nx  x   vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw: Ix = I6/16
+xmpx  nx  nx  nqx vdd sky130_fd_pr__pfet_01v8     w=4    l=8  ad=1.16 as=1.16 pd=8.58   ps=8.58   nf=1 mult=1  m=1   $ mirror diode; l = 8: gm/Id 10, 1% a device
+xmpz  vz  nx  nqz vdd sky130_fd_pr__pfet_01v8     w=4    l=8  ad=1.16 as=1.16 pd=8.58   ps=8.58   nf=1 mult=1  m=1   $ 1:1: Iz = Ix; V_SD 0.5 V at ss_cold
+xmlx  nqx vbl vdd vdd sky130_fd_pr__pfet_01v8     w=11   l=2  ad=3.19 as=3.19 pd=22.58  ps=22.58  nf=1 mult=1  m=1   $ clamp, 1.1 VBP units; triode under it
+xmlz  nqz vbl vdd vdd sky130_fd_pr__pfet_01v8     w=11   l=2  ad=3.19 as=3.19 pd=22.58  ps=22.58  nf=1 mult=1  m=1   $ as Mlx: both sources drop alike
+xmla  na  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=2    l=16 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ vbp copied to vbl: 22 nA, l = 16
+xmna  na  na  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ 1:1 turn
+xmnb  vbl na  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ as Mna
+xmdl  vbl vbl vdd vdd sky130_fd_pr__pfet_01v8     w=2    l=16 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ as Mla: vbl = vbp, M7 kept off it
+xmzr1 vz  vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ Mz's length, at Iz: gm/Id 20; lvt: VZ 1.14 V
+xm6r1 r6  r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at I6/32: VGS(M6r) = V(X)
+xm6r2 r6  r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
 
 * ---- gain 8: Cc halved ----
 xsw  cz2 g8b cz  vss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58  nf=1 mult=1  m=1   $ on at gain 4: 0.4 kOhm at ss_cold, Rz + Ron/4
