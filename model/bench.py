@@ -5,8 +5,11 @@
 
 Decks: benches/model/blocks.sp (unit currents, beta(s), T(s), node
 voltages at five output levels), benches/model/large.sp (kit replicas'
-large-signal laws and device noise) and benches/model/step.sp (the
-transistors' own step, both edges; the datasheet plots it). Writes model_params.json in SIGNOFF_DIR and
+large-signal laws and device noise), benches/model/step.sp (the
+transistors' own step, both edges; the datasheet plots it),
+benches/model/span.sp (T_0 and beta_0 at nine levels from 25 mV to
+vdd - 25 mV) and benches/model/span_tran.sp (the transistors' own fit over
+the span). Writes model_params.json in SIGNOFF_DIR and
 prints the figures as 'name = number'.
 
 The gain: SIGNOFF_G8, which signoff sets for a row with at = {g8 = 1};
@@ -195,6 +198,29 @@ def divider_params(gain, lv, f, beta_meas):
             "fit_err": err}
 
 
+SPAN_LEVELS = 9  # benches/model/span.sp's output levels
+
+
+def span_params(span_vals, tran_vals):
+    """Loop gain and divider ratio at the span's levels; the transistors' span fit beside."""
+    levels = []
+    for k in range(1, SPAN_LEVELS + 1):
+        try:
+            out, t0db, beta0 = (span_vals[f"span_{n}{k}{u}"] for n, u in (("out", "_v"), ("t0", "_db"), ("beta", "")))
+        except KeyError as err:
+            fail(f"span.sp printed no {err.args[0]}")
+        if not (out > 0 and beta0 > 0 and math.isfinite(t0db)):
+            fail(f"span.sp: level {k} reads out {out}, beta {beta0}, T0 {t0db} dB")
+        levels.append({"vout": out, "t0": 10 ** (t0db / 20), "beta0": beta0})
+    # a fit refused by span.inc (a level still drifting) stays null: a record, not a row
+    tran = {}
+    for key in ("span_gain_error_pct", "span_gain_error_25mv_pct"):
+        tran[key] = tran_vals.get(key)
+        if tran[key] is None:
+            print(f"model: span_tran.sp printed no {key}; the record shows none", file=sys.stderr)
+    return {"vdd": span_vals.get("vddc", float(os.environ.get("SIGNOFF_VDD", "nan"))), "levels": levels, "tran": tran}
+
+
 def parameters(work, vals, g8):
     cl = 5.025e-12  # 5 pF and the out wire
     gain = 4 + 4 * g8
@@ -262,6 +288,14 @@ def report(p, work):
     # over out 0.2 to 1.4 V: inputs 0.05 to 0.35 V at gain 4, 0.025 to 0.175 V at gain 8
     vins = np.linspace(0.2, 1.4, 31) / larch.gain_ideal(p)
     print(f"model_gain_error_max_pct = {max(abs(larch.gain_error_pct(p, v)) for v in vins):.4g}")
+    # over the span, 50 and 25 mV from each rail, beside the transistors' fit
+    # ends as the run reached them: 50 mV (second level) and 25 mV (first) from each rail
+    for tag, inner in (("", 1), ("_25mv", 0)):
+        model = larch.span_gain_error_pct(p, *larch.span_ends(p, inner))
+        print(f"model_span_gain_error{tag}_pct = {abs(model):.4g}")
+        tran = p["span"]["tran"][f"span_gain_error{tag}_pct"]
+        if tran is not None:
+            print(f"tran_span_gain_error{tag}_pct = {tran:.4g}")
 
 
 def main():
@@ -277,8 +311,11 @@ def main():
     blocks = run_deck("blocks.sp", work, header, netlist, g8)
     run_deck("large.sp", work, header, netlist, g8)
     run_deck("step.sp", work, header, netlist, g8)
+    span = run_deck("span.sp", work, header, netlist, g8)
+    span_tran = run_deck("span_tran.sp", work, header, netlist, g8)
     vals = printed(blocks)
     params = parameters(work, vals, g8)
+    params["span"] = span_params(printed(span), printed(span_tran))
     (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     p = larch.load_params(work / "model_params.json")
     report(p, work)

@@ -31,6 +31,7 @@ GM3_GM1 = 1.01                # operating point: tt, out 0.8 V, gain-8 schematic
 R_MATCH = 4.64e-2 * 1e-6      # res_xhigh_po, fraction m
 WL_RUNIT = 2.85e-12 * 261.86  # one divider unit, m^2
 
+SPAN_KEYS = ("vout", "t0", "beta0")  # benches/model/span.sp: loop gain near the rails
 LEVEL_KEYS = ("vout", "vx", "itail", "i7", "idiv", "gm1", "tau_m", "ct", "g1", "c1",
               "cc", "rz", "gm6", "go", "co", "t0", "beta0")
 DIVIDER_KEYS = ("r_unit", "c_unit", "cf", "cfb", "cin", "beta0")
@@ -117,6 +118,49 @@ def gain_error_pct(p, vin):
     lv = level(p, g * vin)
     a0 = lv["t0"] / lv["beta0"]
     return 100 * (closed_loop_dc(a0, lv["beta0"]) / g - 1)
+
+
+# ---- gain over the rail-to-rail span, section 12 ----
+def span_levels(p):
+    """The span run's levels, by output: out, T_0 and beta_0; ValueError if absent or garbled."""
+    span = p.get("span")
+    if not isinstance(span, dict) or not isinstance(span.get("levels"), list) or len(span["levels"]) < 2:
+        raise ValueError("model: no span levels in the parameters; run the bench 'model' with span.sp")
+    for lv in span["levels"]:
+        for key in SPAN_KEYS:
+            if not isinstance(lv.get(key), (int, float)) or not math.isfinite(lv[key]) or lv[key] <= 0:
+                raise ValueError(f"model: a span level has no positive number '{key}'")
+    lvs = sorted(span["levels"], key=lambda lv: lv["vout"])
+    outs = np.array([lv["vout"] for lv in lvs])
+    if np.any(np.diff(outs) <= 0):
+        raise ValueError("model: two span levels at one output")
+    return outs, np.array([lv["t0"] for lv in lvs]), np.array([lv["beta0"] for lv in lvs])
+
+
+def span_ends(p, inner):
+    """The outputs the run reached at its levels 'inner' from each end: 0 for the 25 mV ends,
+    1 for the 50 mV ends of benches/model/span.sp."""
+    outs = span_levels(p)[0]
+    if not 0 <= inner < len(outs) // 2:
+        raise ValueError(f"model: no span level {inner} from each end among {len(outs)}")
+    return float(outs[inner]), float(outs[-1 - inner])
+
+
+def span_gain_error_pct(p, lo, hi, points=4001):
+    """(12.5): endpoint fit from out = lo to hi, %, signed. The input that holds out at u is
+    vin(u) = int beta_0 du + int du / A(u) + V_os, A = T_0 / beta_0, so the slope is
+    (hi - lo) / int_lo^hi (beta_0 + 1/A) du; 1/A between the run's levels is interpolated
+    in its logarithm (A climbs steeply from each rail), beta_0 linearly."""
+    outs, t0, beta0 = span_levels(p)
+    if not outs[0] <= lo < hi <= outs[-1]:
+        raise ValueError(f"model: the span {lo:.3f} to {hi:.3f} V lies outside the levels "
+                         f"{outs[0]:.3f} to {outs[-1]:.3f} V")
+    u = np.linspace(lo, hi, points)
+    inv_a = np.exp(np.interp(u, outs, np.log(beta0 / t0)))
+    b = np.interp(u, outs, beta0)
+    y = b + inv_a
+    dvin = float(np.sum((y[1:] + y[:-1]) * np.diff(u)) / 2)
+    return 100 * ((hi - lo) / dvin / gain_ideal(p) - 1)
 
 
 # ---- offset, section 6 ----

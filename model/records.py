@@ -63,6 +63,22 @@ def load(run):
     return params
 
 
+def span_rows(params):
+    """Model against transistors over the span, each gain and each pair of ends."""
+    rows = []
+    for gain in GAINS:
+        for tag, inner, label in (("", 1, "50 mV"), ("_25mv", 0, "25 mV")):
+            model, tran = [], []
+            for c in CORNERS:
+                p = params[gain][c]
+                model.append(f"{abs(larch.span_gain_error_pct(p, *larch.span_ends(p, inner))):.3f}")
+                t = p["span"]["tran"][f"span_gain_error{tag}_pct"]
+                tran.append("none" if t is None else f"{t:.3f}")
+            rows.append([str(gain), label, "model"] + model)
+            rows.append([str(gain), label, "transistors"] + tran)
+    return rows
+
+
 def main(run, out):
     params = load(run)
     net = netlist(run)
@@ -84,6 +100,13 @@ def main(run, out):
                           for v in VINS[gain]])
         lines += ["", f"Divider mismatch at gain {gain}, one sigma (9.2): "
                   f"{larch.gain_sigma_pct(gain=gain):.3f}% of gain, the same at every corner."]
+    lines += section("## 1.3 Gain error over the rail-to-rail span",
+                     "Endpoint fit from out = 50 mV (25 mV) to vdd - 50 mV (vdd - 25 mV), |slope/G - 1| in %: "
+                     "the model's (12.5) from T_0 and beta_0 at nine levels, beside the transistors' fit "
+                     "from the same bench (benches/model/span_tran.sp, as the span bench); none where a "
+                     "level still drifted.",
+                     ["gain", "ends", "from"],
+                     span_rows(params))
     for gain in GAINS:
         lines += section(f"## 2.{1 if gain == 4 else 2} Settling against step size, gain {gain}",
                          "Time to the 1 mV band of the final value after a 100 ns input edge, 5 pF load, in us.",

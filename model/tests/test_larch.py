@@ -204,6 +204,81 @@ def test_bench_fails_on_a_garbled_gain_before_any_run(tmp_path, monkeypatch, cap
     assert not any(tmp_path.iterdir())
 
 
+# ---- gain over the span, section 12 ----
+def span(levels, gain=4):
+    return {"gain": gain, "span": {"vdd": 1.8, "levels": [{"vout": u, "t0": t, "beta0": b} for u, t, b in levels]}}
+
+
+def test_span_error_with_a_flat_loop_gain():
+    # A = T_0 / beta_0 = 1000 everywhere: slope 1 / (beta_0 + 1/A), at both gains
+    assert larch.span_gain_error_pct(span([(0.025, 250.0, 0.25), (1.775, 250.0, 0.25)]), 0.05, 1.75) == \
+        pytest.approx(100 * (1 / (4 * 0.251) - 1), rel=1e-9)
+    assert larch.span_gain_error_pct(span([(0.025, 125.0, 0.125), (1.775, 125.0, 0.125)], gain=8), 0.05, 1.75) == \
+        pytest.approx(100 * (1 / (8 * 0.126) - 1), rel=1e-9)
+
+
+def test_span_error_integrates_1_over_a_in_its_logarithm():
+    # 1/A from 1e-2 at 50 mV to 1e-4 at 1.75 V, log-linear: int = 1.7 (1e-4 - 1e-2) / ln(1e-2)
+    inv = 1.7 * (1e-4 - 1e-2) / math.log(1e-2)
+    want = 100 * (1.7 / (0.25 * 1.7 + inv) / 4 - 1)
+    assert want == pytest.approx(-0.8526, abs=1e-4)
+    lv = [(0.05, 25.0, 0.25), (1.75, 2500.0, 0.25)]
+    assert larch.span_gain_error_pct(span(lv), 0.05, 1.75) == pytest.approx(want, rel=1e-5)
+    # the levels in either order; 1/A interpolated linearly would read -1.98%
+    assert larch.span_gain_error_pct(span(lv[::-1]), 0.05, 1.75) == pytest.approx(want, rel=1e-5)
+
+
+def test_span_error_weights_a_low_end():
+    # loop gain 40 dB lower below 0.2 V than above: the fit reads the low end's share
+    lo = [(0.025, 2.5, 0.25), (0.2, 2.5, 0.25), (0.2001, 250.0, 0.25), (1.775, 250.0, 0.25)]
+    got = larch.span_gain_error_pct(span(lo), 0.05, 1.75)
+    inv = 0.15 * 0.1 + 0.0001 * 1e-2 * 0.5 + (1.75 - 0.2001) * 1e-3
+    assert got == pytest.approx(100 * (1.7 / (0.25 * 1.7 + inv) / 4 - 1), abs=2e-3)
+    assert got < larch.span_gain_error_pct(span(lo), 0.2001, 1.75)
+
+
+def test_span_error_refuses_missing_or_garbled_levels():
+    with pytest.raises(ValueError, match="no span levels"):
+        larch.span_gain_error_pct({"gain": 4}, 0.05, 1.75)
+    with pytest.raises(ValueError, match="outside the levels"):
+        larch.span_gain_error_pct(span([(0.1, 250.0, 0.25), (1.7, 250.0, 0.25)]), 0.05, 1.75)
+    with pytest.raises(ValueError, match="positive number 't0'"):
+        larch.span_gain_error_pct(span([(0.025, -1.0, 0.25), (1.775, 250.0, 0.25)]), 0.05, 1.75)
+    with pytest.raises(ValueError, match="two span levels at one output"):
+        larch.span_gain_error_pct(span([(0.025, 250.0, 0.25), (0.025, 250.0, 0.25), (1.775, 250.0, 0.25)]), 0.05, 1.75)
+    broken = span([(0.025, 250.0, 0.25), (1.775, 250.0, 0.25)])
+    del broken["span"]["levels"][0]["beta0"]
+    with pytest.raises(ValueError, match="positive number 'beta0'"):
+        larch.span_gain_error_pct(broken, 0.05, 1.75)
+
+
+def test_span_ends_as_reached():
+    p = span([(0.026, 25.0, 0.25), (0.051, 25.0, 0.25), (0.8, 2500.0, 0.25), (1.749, 25.0, 0.25), (1.773, 25.0, 0.25)])
+    assert larch.span_ends(p, 0) == (0.026, 1.773)
+    assert larch.span_ends(p, 1) == (0.051, 1.749)
+    with pytest.raises(ValueError, match="no span level 2"):
+        larch.span_ends(p, 2)
+
+
+def test_span_params_from_the_decks_prints():
+    vals = {}
+    for k in range(1, bench.SPAN_LEVELS + 1):
+        vals.update({f"span_out{k}_v": 0.2 * k, f"span_t0{k}_db": 60.0, f"span_beta{k}": 0.25})
+    vals["vddc"] = 1.8
+    got = bench.span_params(vals, {"span_gain_error_pct": 0.1, "span_gain_error_25mv_pct": 0.3})
+    assert got["levels"][0] == {"vout": 0.2, "t0": pytest.approx(1000.0), "beta0": 0.25}
+    assert got["tran"] == {"span_gain_error_pct": 0.1, "span_gain_error_25mv_pct": 0.3}
+    # a refused transistor fit stays null
+    assert bench.span_params(vals, {})["tran"]["span_gain_error_pct"] is None
+
+
+def test_span_params_fail_on_a_missing_level(capsys):
+    vals = {f"span_out{k}_v": 0.2 * k for k in range(1, bench.SPAN_LEVELS + 1)}
+    with pytest.raises(SystemExit):
+        bench.span_params(vals, {})
+    assert "span.sp printed no span_t01_db" in capsys.readouterr().err
+
+
 # ---- noise ----
 def test_noise_powers_add():
     assert larch.add_noise(3.0, 4.0) == pytest.approx(5.0)
