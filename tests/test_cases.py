@@ -89,3 +89,20 @@ def test_case(deck, tmp_path):
     for name, (value, tolerance) in wanted.items():
         assert name in values, f"{deck.name} printed no {name}"
         assert abs(values[name] - value) <= tolerance, f"{deck.name}: {name} = {values[name]}, expected {value} +- {tolerance}"
+
+
+def test_span_drift_refused_at_either_end(tmp_path):
+    # span.inc takes the worst of nine drifts: 0.1 mV first or last refuses, 0.099 mV passes
+    known = (CASES / "span_known.sp").read_text()
+    inc = str((CASES / "../../benches/inc/span.inc").resolve())
+    known = known.replace("../../benches/inc/span.inc", inc)
+    for index, drift, shows in ((0, "0.0001", False), (8, "-0.0001", False), (0, "0.000099", True), (8, "-0.000099", True)):
+        deck = tmp_path / f"span_drift_{index}_{drift}.sp"
+        deck.write_text(known.replace("let sp_dy[8] = -0.00009", f"let sp_dy[{index}] = {drift}"))
+        init = tmp_path / "init"
+        init.mkdir(exist_ok=True)
+        (init / ".spiceinit").write_text("set num_threads=1\n")
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(init), HOME=str(tmp_path))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+        values = printed(done.stdout + done.stderr)
+        assert ("span_gain_error_pct" in values) == shows, f"sp_dy[{index}] = {drift}: {sorted(values)}"

@@ -14,6 +14,7 @@ extraction (larch_core drawn) with larch_bias and larch_fb as schematics.
 | gain | `.param g8=0` (gain 4) in every deck, the pin driven by `vg8 g8 0 {g8 * vdd}` from the corner's supply; a row with `at = {g8 = 1}` runs the deck at gain 8. Levels are written as output levels over `gain` (`.param gain={4 + 4 * g8}`; `.csparam gn={gain}` for the control section), so each bench's outputs are the same at both gains and its inputs halve at gain 8 |
 | input | the sensor through its 10 kOhm source resistance, 100 ns edges |
 | load | the ADC's 5 pF sampling capacitor on out (kick: 0.5 pF of pin and wire, the 5 pF behind a kit transmission gate) |
+| span | `.param span=0` in the loop and function decks; a row with `at = {span = 1, g8 = [0, 1]}` moves their levels to the span's ends (loop: out 50 mV, 0.8 V and vdd - 50 mV, vdd the corner's own; function: its first two levels at 50 mV and vdd - 50 mV), while the locked rows keep the default; the figures' names follow the levels (`pm_outlo_deg`, `rz_gm6_outhi`, ...), the worst-case figures keep theirs |
 | transient start | the disabled operating point, no `uic`; `.option itl1=400` lets it converge without gmin stepping (larch design failures, entry 9) |
 | AC and noise start | `.nodeset`s at each output level (alterparam of the level, then reset) on out, fb, inp, vbp, the core's labelled nets t, x, cz, cz2, vz and the reference's n1 and nr, released once found: Newton converges directly, no gmin stepping, no transient fallback (larch design failures, entry 12) |
 | tolerance | `reltol=1e-4` from the sign-off configuration; the settling runs bound the step to 20 ns |
@@ -25,9 +26,10 @@ Levels are output levels; the input is out / 4 at gain 4 and out / 8 at gain 8.
 
 | bench | stimulus | figure (row) | printed beside |
 |---|---|---|---|
-| function | out through 0.2, 1.4, 0.5, 1.1, 0.8 V, 25 us each (40 us for the first) | max_err_mv: worst \|out - G vin\| over the last 2 us of each level (function_tt, function, function_g8) | each level's error; `function_wave.txt` for the plot |
+| function | out through 0.2, 1.4, 0.5, 1.1, 0.8 V, 25 us each (40 us for the first); with span = 1 the first two at 50 mV and vdd - 50 mV | max_err_mv: worst \|out - G vin\| over the last 2 us of each level (function_tt, function, function_g8; span_function at span = 1) | each level's error; `function_wave.txt` for the plot |
+| span | from enable at out 0.8 V, then out at 25 mV, 50 mV, 0.2 V, 1.4 V, vdd - 50 mV and vdd - 25 mV, then the input overdriven to (vdd + 0.2 V) / G and -0.2 V / G, 25 us each (40 us for the first); vdd the corner's own | span_gain_error_pct: endpoint fit from out 50 mV to vdd - 50 mV (span_gain_error); span_gain_error_25mv_pct: the same from 25 mV (span_gain_error_25mv, stretch); swing_low_mv, swing_high_mv: \|out\| and \|vdd - out\| with the input overdriven (swing_low, swing_high); all at both gains | out at the 50 mV ends, out overdriven, vdd; both fits' slope, intercept and INL |
 | gain | out through 0.2, 0.5, 0.8, 1.1, 1.4 V, settled points | gain_error_pct: endpoint fit, offset removed, \|slope/G - 1\| (gain_error, gain_error_g8) | slope, intercept, INL, the signed gain_dev_pct; headroom margins of M1, M5, M7 at both input ends (design, section 7); the VBP units' V_SG |
-| loop | Tian's two-injection break between out and the divider; out at 0.2, 0.8, 1.4 V; 5 pF and 0.5 pF | phase_margin_deg, phase_margin_light_deg, rz_gm6_min/max, aol_min_db (phase_margin and project rows, at both gains) | crossover, loop gain at 1 Hz, V_DD - V_Z per level |
+| loop | Tian's two-injection break between out and the divider; out at 0.2, 0.8, 1.4 V; 5 pF and 0.5 pF; with span = 1, out at 50 mV, 0.8 V and vdd - 50 mV | phase_margin_deg, phase_margin_light_deg, rz_gm6_min/max, aol_min_db (phase_margin and project rows, at both gains; span_phase_margin, span_phase_margin_light, span_rz_gm6_low, span_rz_gm6_high at span = 1) | crossover, loop gain at 1 Hz, V_DD - V_Z per level |
 | clbw | AC from the source to out at out = 0.2, 0.8, 1.4 V | bw_khz: first fall 3 dB below the 1 Hz gain (bandwidth, bandwidth_g8) | peaking, gain at 1 Hz |
 | settle | out 0.3 to 1.3 V at 40 us, 35 us after the edge; then, in a second run, 1.3 to 0.3 V | settle_us, rising (settling, settling_g8); settle_fall_us, falling (settling_fall, both gains) | min v(X) and overshoot on the rise, max v(X) and undershoot on the fall, time to 90% |
 | offset | out 0.2 V then 1.4 V; one mismatch sample a run, 30 in the row | vos_mv: intercept / slope (offset); gain_dev_pct: 100 (slope/G - 1), signed, its mean and sigma over the samples (gain_mismatch, gain_mismatch_g8) | slope, gain error of the sample |
@@ -35,7 +37,7 @@ Levels are output levels; the input is out / 4 at gain 4 and out / 8 at gain 8.
 | startup | copy 1: en rises at 1 us; copy 2: supply ramps 0 to vdd in 10 us with en (and, at gain 8, g8) tied to it; out 0.8 V | t_ref_us: en's 50% to the last crossing of 90% of the final reference current (startup, startup_g8) | t_ramp_us, final currents, hand value, a VBP unit's current |
 | noise | .noise from the source to out, 1 to 100 kHz, 10 points a decade, at out 0.8 V | en_nv at 10 kHz, the source's own noise removed (noise, noise_g8, stretch) | gain, source and divider shares |
 | disabled | en held low, mean over 20 to 40 us of a transient | idd_na (disabled_current, disabled_current_g8, stretch) | vdd - vbp, n1, V(R), vdd - ns, out |
-| model | command bench (model/bench.py), the gain from SIGNOFF_G8: benches/model/blocks.sp (Tian's break at out 0.2, 0.3, 0.8, 1.3, 1.4 V, replica VBP units), large.sp (kit replicas of M1 and M6 swept, M1 and M3 .noise), step.sp (out 0.3 to 1.3 V at 40 us and back at 80 us, as the settle bench) | settle_err_pct: 100 \|model - transistors\| / transistors on the rising step's settle time (model_settling, model_settling_g8); clbw_khz: the model's least -3 dB over out 0.2, 0.8, 1.4 V (project rows model_bandwidth, model_bandwidth_g8) | both settle times on both edges, the transistors' 20% to 80% slew on each; the model's noise at 10 kHz, offset sigma and largest gain error; model_params.json in the run folder |
+| model | command bench (model/bench.py), the gain from SIGNOFF_G8: benches/model/blocks.sp (Tian's break at out 0.2, 0.3, 0.8, 1.3, 1.4 V, replica VBP units), large.sp (kit replicas of M1 and M6 swept, M1 and M3 .noise), step.sp (out 0.3 to 1.3 V at 40 us and back at 80 us, as the settle bench), span.sp (Tian's break at out 25, 50, 100 mV, 0.2, 0.8, 1.4 V, vdd - 100, 50, 25 mV: T_0 and beta_0 at 1 Hz), span_tran.sp (the span bench's stimulus and span.inc) | settle_err_pct: 100 \|model - transistors\| / transistors on the rising step's settle time (model_settling, model_settling_g8); clbw_khz: the model's least -3 dB over out 0.2, 0.8, 1.4 V (project rows model_bandwidth, model_bandwidth_g8) | both settle times on both edges, the transistors' 20% to 80% slew on each; the model's noise at 10 kHz, offset sigma and largest gain error; the model's span fits (12.5) beside the transistors' (model_span_gain_error_pct, tran_span_gain_error_pct, and the same at 25 mV), a record and no row; model_params.json in the run folder |
 | kick | the 5 pF pre-charged to 0 V or VDD, switched onto out at 1.3 V and 0.3 V at 40 us | kick_us: worst recovery to 1 mV of four cases (project rows kick, kick_g8) | each case's time, out's excursion, X's lowest point |
 | gswitch | inp held at 0.15 V (out 0.6 V at gain 4, 1.2 V at gain 8); g8 toggled at 40 us with a 10 ns edge, both ways, and in two more runs toggled back at 80 us | gswitch_us: worst of the four edges' times to 1 mV of the new level, each by settle.inc in its own run (gain_switch); gswitch_err_mv: worst \|out - G vin\| at the new gain (gain_switch_error); gswitch_return_mv: out after the round trip against out before it (gain_switch_return) | each edge's time, the lowest and highest v(X) after the first edge |
 | gstep | g8 raised at 40 us together with the input's edge: out 1.4 V at gain 4 to 0.2 V at gain 8, and 0.2 V to 1.4 V; 60 us after the edge, since a bleed of the switched-out Cc units would leave a slow tail | gstep_us: the worse case's time to 1 mV of the new level (gain_step) | each case's time and error against 8 vin, the lowest v(X) |
@@ -93,6 +95,15 @@ fit_inl_mv the largest |y - line| at the output. Unequal lengths, fewer than two
 ends at one input, or a slope under 0.1 print no figure; a missing vector (fit_g among them)
 stops ngspice.
 
+**span.inc.** Seven settled points in input order (out at 25 mV, 50 mV, three inner levels,
+vdd - 50 mV, vdd - 25 mV), each the mean of the last 2 us of its level; its drift is that mean
+less the mean of the 2 us before, and nine drifts are read (the seven, then the two overdriven
+levels). Any drift of 0.1 mV or more prints no figure. span_gain_error_pct is fit.inc's
+gain_error_pct over the second to the sixth point, span_gain_error_25mv_pct over all seven;
+swing_low_mv = 1000 \|out\| with the input overdriven low, swing_high_mv = 1000 \|vdd - out\|
+with it overdriven high, vdd read from the supply node. Other than seven points, seven inputs
+and nine drifts print no figure; a missing vector stops ngspice.
+
 **settle.inc.** Final value: the mean of the last 5 us of a run lasting 30 us or more after the
 edge. Drift: twice the difference between the means of the last 2.5 us and the 2.5 us before;
 0.1 mV or more prints no figure. settle_us: from the edge to the last entry into +-1 mV of the
@@ -146,6 +157,10 @@ reported as an expected failure. `make cases` runs them with pytest.
 | fit_garbled_novec | no figure | fit_x never made |
 | fit_slope796 | -0.500 %, -2.0 mV, 0.6 mV | gain 8: out = 7.96 (vin - 2 mV) at 0.025, 0.1, 0.175 V, the middle point 0.6 mV low; gain_dev_pct is signed, so a swapped sign or a gain of 4 reads wrong |
 | fit_garbled_nogain | no figure | fit_g never made: no gain error may print |
+| span_known | 0.300 %, 0.800 %, 7.3 mV, 3.8 mV | slope 4.012 between the 50 mV ends and 3.968 between the 25 mV ends: a swapped pair of ends reads 0.8 and 0.3; out 7.3 mV overdriven low, 1.7962 V against vdd 1.8 V overdriven high; drifts of +0.09 and -0.09 mV pass |
+| span_drift | no figure | the overdriven-high level still moving by -0.1 mV, the last of the nine |
+| span_garbled | no figure | five points where seven are read |
+| span_garbled_novdd | no figure | sp_vdd never made: ngspice stops at the swing |
 
 **model/larch.py, settling_time.** The bench `model` reads both waveforms, the transistors' and
 the model's, with settle.inc's rule in Python: a run of 30 us or more after the edge, the final

@@ -22,6 +22,14 @@ Every figure names its source in brackets:
 | G4 | `signoff sim signoff/larch.toml gain function disabled --corner tt,ss_cold --at g8=0,1 --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
 | G5 | `signoff sim signoff/larch.toml gswitch gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`, 2026-12-25, before the en pull-down of section 10; `make schematic` on the built design gives the same times, margins and gain errors within 0.7% (the uV-level round-trip figures aside) |
 | W | the function bench's waveform at tt (`make sim`), schematic, the first cut |
+| S0 | `signoff sim signoff/larch.toml span loop function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the design of sections 1 to 10 with the span rows of section 12 |
+| S1 | the loop bench as S0, with I_z from a replica of M6 on x alone (two units, 1:1 mirror): M6 of 16, 32 and 64 units, Mz 12.9 and 25.8 um, 2026-12-25 (larch design failures, entry 46) |
+| S2 | the loop bench as S0 and at tt with `--samples 30`, with I_z a third from VBP units and two thirds from the replica, 2026-12-25 (entry 47) |
+| S3 | the loop bench as S0 with the clamp's gates on vbp, and in a copy with an ideal copy of vbp on them, 2026-12-25 (entry 48) |
+| S4 | `signoff sim signoff/larch.toml loop clbw settle kick gswitch gstep function gain noise startup supply disabled span --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the built design of section 12: every row at each of its gains and spans |
+| S5 | `signoff sim signoff/larch.toml loop --corner tt --schematic --samples 30 -j 2` and the same for offset, 2026-12-25, the built design of section 12 |
+| OP12 | operating points of the loop bench's deck at out = 50 mV, 0.8 V and vdd - 50 mV with device probes (g_m6, g_ds of Mz, branch currents), schematic, tt, the design of section 4 or the built design of section 12 as named |
+| M12 | `signoff sim signoff/larch.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the built design of section 12, both gains, then `python -m model.records` on its folder |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
 ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
@@ -142,6 +150,9 @@ Then g_m1 = 17.7 x 1.12 uA = 19.8 uS (hand); 19.76 uS (OP).
 ## 3 Second stage and slew
 
 M6 is 16 units of nfet_01v8 2/2 (the same unit as M6r, section 4); its load M7 is 17 VBP units.
+(Section 12: M6 is now 32 units of the same 2/2 at I_6/32 each, so that two of them, gates on x,
+carry the nulling bias's current; the figures of this section are of the 16-unit design, G1;
+section 12.7 gives what moved, settling at ss_cold 7.02 us.)
 
     A_v2 = g_m6 (r_o6 || r_o7)                                          (3.1)
     I_6 = I_7 - I_div                                                   (3.2)
@@ -236,6 +247,10 @@ gain 8, settles in 3.5 to 6.2 us with the gate and in 9.3 to 14.4 us with its ga
 step and is still at -0.19 V 60 us later, out's tail is 0.9 mV above its final value at 15 us,
 and X moves by under 1 mV (a copy of the bench saving cz2, tt). An inverter of 0.42/0.5 devices
 makes g8b in the core. Both switches see only static gate levels, and g8 is a static pin.
+
+(Section 12 rebuilt the nulling bias for the rail-to-rail span: I_z from two units of M6 on x
+through a 1:1 mirror, clamped at 1.1 VBP units; Mz 12.7/2 over one Mzr unit; Miz is gone. The
+figures below, and (4.8), are of the design before it, G1 and G3; its own are (12.3) to (12.6).)
 
 **Nulling resistor.** Mz (nfet_01v8_lvt 12.9/2) sits in triode with V_DS = 0: its source and
 drain at V(X) = V_GS6, its gate at V_Z = V_GS(M6r) + V_GS(Mzr). M6r is two units of M6 (2/2 each)
@@ -432,6 +447,9 @@ Margins at both input ends (G4, gain bench, schematic):
 | tt, 8 | 220 mV | 628 mV | 301 mV | 0.086% |
 | ss_cold, 4 | 331 mV | 136 mV | 120 mV | 0.057% |
 | ss_cold, 8 | 306 mV | 310 mV | 120 mV | 0.089% |
+
+With M6 of 32 units (section 12) V(X) sits 34 mV lower at tt, and M1's margin at the bottom
+grows by as much: 278 mV at tt and 358 mV at ss_cold, gain 4; M5's and M7's are unchanged (S4).
 
 Gain 8 takes inputs of 0.025 to 0.175 V: the pair sits 25 mV lower at the bottom (M1's margin
 falls by 25 mV) and the tail keeps 175 mV more at the top. The output stage sees the same
@@ -687,3 +705,158 @@ tg_gates_tied_off is that slip.
 
 **Disabled.** With en low the core's pull-down xdx holds x at vss, so M6 is off and out sees
 the divider alone whatever drives it, at either gain (larch design failures, entry 28).
+
+## 12 The rail-to-rail span
+
+The output span is out = 50 mV to vdd - 50 mV at both gains, vdd each corner's own (larch
+architecture, "Second gain and the wider output span"): gain error over it at most 0.5%, the
+loop's phase margin at least 55 deg with 5 pF and with 0.5 pF and R_z g_m6 inside 1.5 to 3 at its
+ends, the function at both ends within 15 mV, the output within 20 mV of each rail with the
+input overdriven; as a stretch, the gain error from 25 mV. Rows span_gain_error,
+span_gain_error_25mv, span_phase_margin, span_phase_margin_light, span_rz_gm6_low,
+span_rz_gm6_high, span_function, swing_low and swing_high; their test conditions are in the
+larch test conditions. Every figure of this section is from the schematic.
+
+### 12.1 Which device leaves saturation
+
+At the top M7 runs at V_SD7 = 50 mV, at the bottom M6 at V_DS6 = 50 mV, both under the 4 U_T of
+(7.4). In weak inversion
+
+    I_D = I_sat (1 - exp(-V_DS / U_T))                                  (12.1)
+
+Given: U_T = 25.9 mV at 27 C, 20.1 mV at -40 C, 30.9 mV at 85 C.
+Then a unit keeps 0.855 of its current at 50 mV at tt, 0.92 cold and 0.80 hot (hand). The units
+sit nearer moderate inversion and lose more: with the design of section 4, at tt, I_6 is
+5.48 uA at out = vdd - 50 mV against 7.37 uA at 0.8 V (0.74), and at out = 50 mV M6 holds
+7.70 uA only with V(X) 23 mV higher, 0.620 V against 0.597 V (OP12).
+
+### 12.2 What R_z g_m6 does there
+
+With M6r's gate-source voltage V(r6) at I_z and M6's V(X) at I_6, (4.5) becomes, in weak
+inversion,
+
+    g_z = n_z k g_m,zr exp( (V(r6) - V(X)) / (n U_T) )                  (12.2)
+    R_z g_m6 ~ g I_6 I_6,sat(V(X)) / I_z^2                              (12.3)
+
+I_6,sat(V(X)) is what M6 would carry saturated at its V(X), and g its gate transconductance
+over a saturated device's at the same current (1 in weak inversion, under 1 in triode). I_z
+enters twice: once through g_m,zr, once through V(r6).
+
+- Fixed I_z (two VBP units, section 4): at the top I_6 = I_6,sat falls to 0.74 of its middle
+  value, so (12.3) falls to 0.74^2 = 0.55: 2.18 x 0.55 = 1.20 at tt (hand) against 1.20
+  measured; at the bottom I_6 holds, I_6,sat rises by s and R_z g_m6 by g s = 1.27 (S0:
+  1.12 to 1.20 at the top at every corner and gain, up to 3.10 at the bottom, ff_hot, gain 4).
+- I_z from a replica of M6 on x (I_z = c I_6,sat): (12.3) is g I_6 / I_6,sat, 1 at the top,
+  g / s at the bottom, where M6's triode makes s = 1.45 at tt: 0.57 to 0.73 of the middle (S1).
+- The built bias: the replica clamped,
+
+    I_z = min( c I_6,sat(V(X)), I_lim ),   I_lim = 1.1 I_u,   c I_6,sat = I_6/16 ~ 1.03 I_u   (12.4)
+
+  Wherever M6 is saturated I_6,sat = I_6; at the bottom, where M6 is not, M7 is, and I_6 = I_7
+  - I_div is a count of VBP units. So (12.4) is c I_6 at both ends within the clamp's
+  headroom, and at the bottom (12.3) becomes g s (c I_6 / I_lim)^2 = 1.27 / 1.14 = 1.11 (hand).
+  Device probes give R_z g_m6 = g_m6 / g_ds(Mz) = 2.49, 2.34 and 2.35 at out = 50 mV, 0.8 V
+  and vdd - 50 mV (tt, OP12), against 2.76, 2.14 and 1.18 with the fixed I_z.
+
+### 12.3 Loop gain the endpoint fit needs
+
+The input that holds out at u is vin(u) = int beta_0 du + int du / A(u) + V_os, so the
+endpoint slope from lo to hi is
+
+    S = (hi - lo) / int_lo^hi ( beta_0 + 1 / A(u) ) du                   (12.5)
+
+Given: A at out = 50 mV 43 to 56 dB and at vdd - 50 mV 50 to 57 dB, about 80 dB from 0.2 V
+(S4, loop bench at span = 1; A rises about exponentially from each rail).
+Then with 1/A log-linear between 50 mV and 0.2 V, int du/A over that end is 0.15 V x
+(7e-3 - 1e-4) / ln 70 = 2.4e-4 V at ss_hot, gain 8, the worst; the top end 0.17 V x 3.2e-3 /
+ln 55 = 1.4e-4 V and the middle about 1.0e-4 V, against beta_0 x 1.52 V = 0.19 V: 0.25% (hand,
+an upper estimate from two levels a side, since A climbs faster than that between them);
+0.154% measured (S4). The span needs no more loop gain, so M6 and M7 keep their lengths. The model's (12.5) over the span, from T_0 and beta_0
+at nine levels from 25 mV to vdd - 25 mV (benches/model/span.sp), is in the larch model records
+beside the transistors' fit from the same bench (M12): at 50 mV from each rail 0.077 to 0.128%
+at gain 4 and 0.130 to 0.236% at gain 8 against the transistors' 0.068 to 0.079% and 0.112 to
+0.154%; at 25 mV 0.121 to 0.452% against 0.107 to 0.372%. The model reads 10 to 65% over the
+transistors, most at 85 C; 1/A log-linear between the levels is the likeliest part of it, and
+no run separated it.
+
+### 12.4 The nulling bias
+
+| device | size | reason |
+|---|---|---|
+| M6x (xm6x1, xm6x2) | nfet_01v8 2/2, two units, gate on x, drain nx | M6's own unit at V(X): I_x = I_6/16 follows I_6 when M7 leaves saturation; own draws |
+| Mpx, Mpz | pfet_01v8 4/8, diode on nx; copy into vz | 1:1, I_z = I_x; l = 8 puts them at g_m/I_D ~ 10, 1% of current a device; Mpz keeps V_SD 0.5 V at ss_cold |
+| Mlx, Mlz | pfet_01v8 11/2, gates on vbl, in each mirror device's source | the clamp of (12.4), 1.1 VBP units; under it both sit in triode with equal drops, so the mirror stays 1:1 |
+| Mla, Mna, Mnb, Mdl | pfet 2/16, nfet 2/8, nfet 2/8, pfet 2/16 | vbl = vbp at DC through an 18 nA turn (tt) (Mla and Mdl alike, so their length cancels), apart at AC: the clamp's triode gate charge stays off vbp and M7 (larch design failures, entry 48) |
+| Mzr | nfet_01v8_lvt 2/2, one unit | Mz's length at I_z ~ 0.45 uA, the density of the two units at 0.9 uA it replaces; lvt: V_Z 1.14 V at tt, vdd - V_Z 0.36 V at ss_cold (0.33 before) |
+| M6r | nfet_01v8 2/2, two units | M6's unit at I_6/32 each, M6's own density: V(r6) = V(X) |
+| M6 | 32 units of 2/2 (16 before) | I_6/32 a unit, so two replica units carry I_z and the branch draws what Miz drew; deeper weak inversion; gate 0.64 pF on x |
+| Mz | nfet_01v8_lvt 12.7/2 (12.9 before) | 6.35 x Mzr: R_z g_m6 centred between the nominal spread and the 30-sample rows |
+
+Iz no longer comes from VBP units (Miz is gone), so R_z g_m6 follows I_6 / I_z through the
+replica alone: the divider's share of M7 and a change of the unit current leave it, which is
+what the low-power mode needs (larch design review, R29; section 12.7).
+
+### 12.5 Mismatch
+
+The replica's and the mirror's errors move both I_z and V(r6), so they count twice in
+(12.3):
+
+    sigma(R_z)/R_z ~ (g_m/I_D) sqrt( 4 s_x^2 + s_6^2 + s_r^2 + s_zr^2 + s_z^2 ) (+) 2 sigma_mirror    (12.6)
+
+Given: s = A_VT / sqrt(W L): M6x 1.19 mV (two units), M6 0.30 mV, M6r 1.19 mV, Mzr 2.73 mV (one
+lvt unit), Mz 1.08 mV; sigma_mirror 1.4% for the pair; g_m/I_D = 20 /V (kit).
+Then sigma(R_z)/R_z = 20 x 3.97 mV = 7.9% (+) 2.8% = 8.4% (hand); 7.8% for the least and 9.3%
+for the greatest R_z g_m6 over 30 samples at tt (S5), against 6.1% in section 4. A replica of one unit at I_6/16 (M6 of 16 units) gives 9.6% (hand), too wide for the
+window with the nominal spread; two units at I_6/32 each is why M6 doubled.
+
+### 12.6 Figures at five corners and both gains (S4, S5)
+
+R_z g_m6 at out = 50 mV / 0.8 V / vdd - 50 mV (rows span_rz_gm6_low and span_rz_gm6_high, 1.5 to 3):
+
+| corner | gain 4 | gain 8 |
+|---|---|---|
+| tt | 2.27 / 2.11 / 2.13 | 2.01 / 1.83 / 1.85 |
+| ss_cold | 2.17 / 2.01 / 2.11 | 1.93 / 1.76 / 1.85 |
+| ss_hot | 2.37 / 2.19 / 2.13 | 2.13 / 1.93 / 1.90 |
+| ff_cold | 2.14 / 1.95 / 2.08 | 1.87 / 1.64 / 1.75 |
+| ff_hot | 2.40 / 2.21 / 2.16 | 2.11 / 1.88 / 1.85 |
+
+Least 1.64 (ff_cold, gain 8, 0.8 V), greatest 2.40 (ff_hot, gain 4, 50 mV); at out 0.2, 0.8 and
+1.4 V 1.95 to 2.26 at gain 4 and 1.64 to 2.00 at gain 8. The gain-8 reading is 10 to 14% lower
+than gain 4's, against 2.5% in section 4, while g_m6 / g_ds(Mz) of the devices is the same at
+both gains (OP12): the KCL at out reads Cc 18% over the two units at gain 8 (1.18 against
+1.00 pF, tt, a copy of the loop deck with a sense source on the units), and the gap closes when
+vz is held at AC (1 uF on vz in a copy of the deck): the replica makes vz follow x at about
+twice v(x), and that motion reaches the reading through Mz's gate. Under mismatch at tt (S5): the least R_z g_m6 has mean - 3 sigma 1.580, the greatest
+mean + 3 sigma 2.867.
+
+| row | gain 4 | gain 8 | limit |
+|---|---|---|---|
+| span_gain_error | 0.068 (ss_cold) to 0.079% (ss_hot) | 0.112 (ff_cold) to 0.154% (ss_hot) | 0.5% |
+| span_gain_error_25mv (stretch) | 0.107 to 0.191% | 0.185 to 0.372% (ss_hot) | 0.5% |
+| span_phase_margin | 89.0 (ff_cold) to 93.9 deg | 88.0 (ff_cold) to 94.8 deg | 55 deg |
+| span_phase_margin_light | 93.5 to 96.9 deg | 92.5 to 97.6 deg | 55 deg |
+| span_function | 1.12 (ss_cold) to 2.33 mV (ff_hot) | 1.91 to 4.47 mV (ff_hot) | 15 mV |
+| swing_low | 1.28 (ss_cold) to 6.24 mV (ff_hot) | 1.32 to 6.63 mV (ff_hot) | 20 mV |
+| swing_high | 2.68 to 3.70 mV (ff_cold) | 2.69 to 3.70 mV | 20 mV |
+
+The function's error at the top level is the gain error at out = vdd - 50 mV and the offset:
+out reads 4.5 mV under 8 vin at ff_hot, gain 8.
+
+### 12.7 What it costs, and low power
+
+Against the design of section 4 (G1, G3, G4), the same benches (S4, S5):
+
+- supply at ff_hot 15.87 uA against 15.67 (row supply_all_corners, 16 uA): the replica reads
+  11% over I_6/16 at out = 0.2 V, where M6's V_DS is 0.2 V, and the turn draws 44 nA there;
+- M6 at half its density sits 34 mV lower in V(X) than M3's drain, so the systematic offset is
+  -0.17 mV at tt (0.07 before); offset |mean| + 3 sigma 3.38 mV (S5);
+- M6's doubled gate on x: settling at ss_cold 7.02 us rising (6.54 before), kick 6.76 us,
+  closed-loop bandwidth unchanged (240.4 kHz at ss_cold);
+- worst |out - G vin| after a gain change 3.17 mV at ff_hot (1.13 before): gain 8 at out
+  1.2 V with that offset.
+
+Low power (larch architecture, "Low-power mode"): I_lim halves with the unit current, and the
+replica's c I_6 falls about 8% further below it (the divider's current does not halve), so the
+middle and top stay on the replica and R_z g_m6 keeps its value; at the bottom the clamp sits
+about 20% over c I_6 and (12.3) reads about 10% lower. Not run: the lp pin is not built.

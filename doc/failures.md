@@ -75,6 +75,49 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    mean - 3 sigma 1.575 at gain 4 (larch design, section 4); the switch's R_on / 4 (0.7%) needs
    no re-centring.
 
+45. **R_z g_m6 left its window at the span's ends.** Run: `signoff sim signoff/larch.toml span
+   loop function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`,
+   2026-12-25, the design of section 4 with the span rows (larch design, run S0): at out =
+   vdd - 50 mV R_z g_m6 1.12 (ff_cold, gain 8) to 1.20 at every corner and gain, at 50 mV up to
+   3.10 (ff_hot, gain 4), against 1.5 to 3. Cause: a fixed I_z from two VBP units. At the top M7
+   leaves saturation and I_6 falls to 0.74 of its middle value; R_z g_m6 goes as (I_6 / I_z)^2
+   (larch design, (12.3)), 0.55. At the bottom M6 in triode holds I_6 only with V(X) 23 mV
+   higher, so Mz's gate-source falls and R_z rises (1.27 x). Fix: entries 46 to 48.
+46. **A replica of M6 alone overcorrected at the bottom.** Runs: the loop bench at the five
+   corners, both gains and both spans, schematic, 2026-12-25 (run S1), I_z from two M6 units on x
+   through a 1:1 mirror: M6 of 16 units with Mz 25.8/2 read 0.66 to 1.75; M6 of 32 units with Mz
+   12.9/2, 0.97 (ff_hot, gain 8, out 50 mV) to 2.19; 64 units, 0.91 to 2.04. The top was flat
+   within 2 to 8% of the middle, the bottom 0.57 to 0.73 of it. Cause: in triode M6 carries I_6
+   at a V(X) where its saturated current is s = 1.45 times larger (tt); the replica reads that
+   one, so I_z rises by s and (12.3) falls as g / s. Fix: the replica clamped at 1.1 VBP units
+   (larch design, (12.4)), which equals c I_6 within the clamp's headroom wherever M7 is
+   saturated.
+47. **A fixed share of I_z met the window with 2% to spare.** Run: as entry 46, and `signoff sim
+   signoff/larch.toml loop --corner tt --schematic --samples 30`, 2026-12-25 (run S2), I_z a third
+   from three VBP units in series and two thirds from the replica, M6 of 32 units: nominal 1.22 to
+   2.12 (ratio 1.74), and at tt mean - 3 sigma 1.49 and mean + 3 sigma 2.34 at Mz 12.9 um. One Mz
+   width holds both only within 2.2% either way; the fixed third follows neither end of the span
+   nor the low-power mode's change of I_6 / I_u. Not built.
+48. **A clamp gated from vbp put x's signal on vbp.** Run: the loop bench at the five corners,
+   2026-12-25 (run S3), the clamp as two pfet 12/2 in the mirror's sources with their gates on
+   vbp: R_z g_m6 0.15 to 2.2, the KCL at out reading Cc 5.8 to 12 pF. Cause: under the clamp's
+   current each clamp device is in triode, and its drain follows the branch's current through
+   about 290 kOhm; its gate charge couples that onto vbp, which carried 2.6% of v(x) at 100 kHz
+   against 0.05% without it, and M7's 17 units turn it into a current into out that the KCL takes
+   for Cc. The loop's margin was unchanged (98.7 deg at tt). With an ideal copy of vbp on the
+   clamp's gates the same run read 1.61 to 2.24. Fix: the gates on vbl, a copy of vbp made through
+   an 18 nA turn (Mla, Mna, Mnb, Mdl), which keeps the clamp's charge off vbp and M7: 1.64 to 2.40
+   over every corner, gain and span at Mz 12.7 um (run S4).
+49. **A 34-unit M6 stopped the gain-step bench at ss_cold.** Run: `signoff sim
+   signoff/larch.toml gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j
+   2`, 2026-12-25, M6 of 34 units (two of them I_6/17, a VBP unit's current: 0.08 uA less supply
+   at ff_hot than 32 units): "-70048.8 out of range for sqrt in b.xdut.xfb.xr16.brbody_1" at the
+   disabled operating point, entry 34's signature; gmin stepping then converged, but the error
+   voids the run. Mz of 12.5 and 12.6 um and a clamp of 11.5 um gave the same; 32 units did not.
+   Cause, as far as found: the first Newton step from the all-zero guess, which the core's sizes
+   steer (entry 34). Fix: M6 of 32 units. The bench's start is unchanged (larch design review,
+   R27).
+
 ## Benches and measurement lines
 
 9. **ngspice voided runs with "out of range for sqrt in ...xr5.brbody_1".** signoff sim ... loop
