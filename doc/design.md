@@ -28,7 +28,7 @@ Every figure names its source in brackets:
 | S3 | the loop bench as S0 with the clamp's gates on vbp, and in a copy with an ideal copy of vbp on them, 2026-12-25 (entry 48) |
 | S4 | `signoff sim signoff/larch.toml loop clbw settle kick gswitch gstep function gain noise startup supply disabled span --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the built design of section 12: every row at each of its gains and spans |
 | S5 | `signoff sim signoff/larch.toml loop --corner tt --schematic --samples 30 -j 2` and the same for offset, 2026-12-25, the built design of section 12 |
-| OP12 | operating points of the loop bench's deck at out = 50 mV, 0.8 V and vdd - 50 mV with device probes (g_m6, g_ds of Mz, branch currents), schematic, tt, the design of section 4 or the built design of section 12 as named |
+| OP12 | operating points of the loop bench's deck at out = 50 mV, 0.8 V and vdd - 50 mV (and 0.2, 1.4 V) with device probes (g_m6, g_ds of Mz, branch currents), schematic, the corner's own supply, tt unless named, the design of section 4 or the built design of section 12 as named |
 | M12 | `signoff sim signoff/larch.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the built design of section 12, both gains, then `python -m model.records` on its folder |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
@@ -710,8 +710,8 @@ the divider alone whatever drives it, at either gain (larch design failures, ent
 
 The output span is out = 50 mV to vdd - 50 mV at both gains, vdd each corner's own (larch
 architecture, "Second gain and the wider output span"): gain error over it at most 0.5%, the
-loop's phase margin at least 55 deg with 5 pF and with 0.5 pF and R_z g_m6 inside 1.5 to 3 at its
-ends, the function at both ends within 15 mV, the output within 20 mV of each rail with the
+loop's phase margin at least 55 deg with 5 pF and with 0.5 pF and R_z g_m6 inside 1.5 to 3 at
+its ends, the function at both ends within 15 mV, the output within 20 mV of each rail with the
 input overdriven; as a stretch, the gain error from 25 mV. Rows span_gain_error,
 span_gain_error_25mv, span_phase_margin, span_phase_margin_light, span_rz_gm6_low,
 span_rz_gm6_high, span_function, swing_low and swing_high; their test conditions are in the
@@ -765,31 +765,31 @@ endpoint slope from lo to hi is
 
     S = (hi - lo) / int_lo^hi ( beta_0 + 1 / A(u) ) du                   (12.5)
 
-Given: A at out = 50 mV 43 to 56 dB and at vdd - 50 mV 50 to 57 dB, about 80 dB from 0.2 V
-(S4, loop bench at span = 1; A rises about exponentially from each rail).
-Then with 1/A log-linear between 50 mV and 0.2 V, int du/A over that end is 0.15 V x
-(7e-3 - 1e-4) / ln 70 = 2.4e-4 V at ss_hot, gain 8, the worst; the top end 0.17 V x 3.2e-3 /
-ln 55 = 1.4e-4 V and the middle about 1.0e-4 V, against beta_0 x 1.52 V = 0.19 V: 0.25% (hand,
-an upper estimate from two levels a side, since A climbs faster than that between them);
-0.154% measured (S4). The span needs no more loop gain, so M6 and M7 keep their lengths. The model's (12.5) over the span, from T_0 and beta_0
-at nine levels from 25 mV to vdd - 25 mV (benches/model/span.sp), is in the larch model records
-beside the transistors' fit from the same bench (M12): at 50 mV from each rail 0.077 to 0.128%
-at gain 4 and 0.130 to 0.236% at gain 8 against the transistors' 0.068 to 0.079% and 0.112 to
-0.154%; at 25 mV 0.121 to 0.452% against 0.107 to 0.372%. The model reads 10 to 65% over the
-transistors, most at 85 C; 1/A log-linear between the levels is the likeliest part of it, and
-no run separated it.
+Given: A at out = 50 mV 43 to 56 dB and at vdd - 50 mV 50 to 57 dB, about 80 dB from 0.2 V (S4,
+loop bench at span = 1; A rises about exponentially from each rail).
+Then with 1/A log-linear between 50 mV and 0.2 V, int du/A over that end is 0.15 V x (7e-3 -
+1e-4) / ln 70 = 2.4e-4 V at ss_hot, gain 8, the worst; the top end 0.17 V x 3.2e-3 / ln 55 =
+1.4e-4 V and the middle about 1.0e-4 V, against beta_0 x 1.52 V = 0.19 V: 0.25% (hand, an upper
+estimate from two levels a side, since A climbs faster than that between them); 0.154% measured
+(S4). The span needs no more loop gain, so M6 and M7 keep their lengths. The model's (12.5) over
+the span, from T_0 and beta_0 at nine levels from 25 mV to vdd - 25 mV (benches/model/span.sp),
+is in the larch model records beside the transistors' fit from the same bench (M12): at 50 mV
+from each rail 0.077 to 0.128% at gain 4 and 0.130 to 0.236% at gain 8 against the transistors'
+0.068 to 0.079% and 0.112 to 0.154%; at 25 mV 0.121 to 0.452% against 0.107 to 0.372%. The model
+reads 10 to 65% over the transistors, most at 85 C; 1/A log-linear between the levels is the
+likeliest part of it, and no run separated it.
 
 ### 12.4 The nulling bias
 
 | device | size | reason |
 |---|---|---|
 | M6x (xm6x1, xm6x2) | nfet_01v8 2/2, two units, gate on x, drain nx | M6's own unit at V(X): I_x = I_6/16 follows I_6 when M7 leaves saturation; own draws |
-| Mpx, Mpz | pfet_01v8 4/8, diode on nx; copy into vz | 1:1, I_z = I_x; l = 8 puts them at g_m/I_D ~ 10, 1% of current a device; Mpz keeps V_SD 0.5 V at ss_cold |
+| Mpx, Mpz | pfet_01v8 4/8, diode on nx; copy into vz | 1:1, I_z = I_x; l = 8 puts them at g_m/I_D ~ 10, 1% of current a device; at ss_cold, out 0.8 V, Mpz keeps V_SD 0.31 V and M6x's drain sits at 0.31 V (OP12) |
 | Mlx, Mlz | pfet_01v8 11/2, gates on vbl, in each mirror device's source | the clamp of (12.4), 1.1 VBP units; under it both sit in triode with equal drops, so the mirror stays 1:1 |
 | Mla, Mna, Mnb, Mdl | pfet 2/16, nfet 2/8, nfet 2/8, pfet 2/16 | vbl = vbp at DC through an 18 nA turn (tt) (Mla and Mdl alike, so their length cancels), apart at AC: the clamp's triode gate charge stays off vbp and M7 (larch design failures, entry 48) |
 | Mzr | nfet_01v8_lvt 2/2, one unit | Mz's length at I_z ~ 0.45 uA, the density of the two units at 0.9 uA it replaces; lvt: V_Z 1.14 V at tt, vdd - V_Z 0.36 V at ss_cold (0.33 before) |
 | M6r | nfet_01v8 2/2, two units | M6's unit at I_6/32 each, M6's own density: V(r6) = V(X) |
-| M6 | 32 units of 2/2 (16 before) | I_6/32 a unit, so two replica units carry I_z and the branch draws what Miz drew; deeper weak inversion; gate 0.64 pF on x |
+| M6 | 32 units of 2/2 (16 before) | I_6/32 a unit, so two replica units carry I_z = I_6/16, about what a Miz unit carried; deeper weak inversion; gate 0.64 pF on x |
 | Mz | nfet_01v8_lvt 12.7/2 (12.9 before) | 6.35 x Mzr: R_z g_m6 centred between the nominal spread and the 30-sample rows |
 
 Iz no longer comes from VBP units (Miz is gone), so R_z g_m6 follows I_6 / I_z through the
@@ -806,12 +806,14 @@ The replica's and the mirror's errors move both I_z and V(r6), so they count twi
 Given: s = A_VT / sqrt(W L): M6x 1.19 mV (two units), M6 0.30 mV, M6r 1.19 mV, Mzr 2.73 mV (one
 lvt unit), Mz 1.08 mV; sigma_mirror 1.4% for the pair; g_m/I_D = 20 /V (kit).
 Then sigma(R_z)/R_z = 20 x 3.97 mV = 7.9% (+) 2.8% = 8.4% (hand); 7.8% for the least and 9.3%
-for the greatest R_z g_m6 over 30 samples at tt (S5), against 6.1% in section 4. A replica of one unit at I_6/16 (M6 of 16 units) gives 9.6% (hand), too wide for the
-window with the nominal spread; two units at I_6/32 each is why M6 doubled.
+for the greatest R_z g_m6 over 30 samples at tt (S5), against 6.1% in section 4. A replica of
+one unit at I_6/16 (M6 of 16 units) gives 9.6% (hand), too wide for the window with the nominal
+spread; two units at I_6/32 each is why M6 doubled.
 
 ### 12.6 Figures at five corners and both gains (S4, S5)
 
-R_z g_m6 at out = 50 mV / 0.8 V / vdd - 50 mV (rows span_rz_gm6_low and span_rz_gm6_high, 1.5 to 3):
+R_z g_m6 at out = 50 mV / 0.8 V / vdd - 50 mV (rows span_rz_gm6_low and
+span_rz_gm6_high, 1.5 to 3):
 
 | corner | gain 4 | gain 8 |
 |---|---|---|
@@ -824,18 +826,18 @@ R_z g_m6 at out = 50 mV / 0.8 V / vdd - 50 mV (rows span_rz_gm6_low and span_rz_
 Least 1.64 (ff_cold, gain 8, 0.8 V), greatest 2.40 (ff_hot, gain 4, 50 mV); at out 0.2, 0.8 and
 1.4 V 1.95 to 2.26 at gain 4 and 1.64 to 2.00 at gain 8. The gain-8 reading is 10 to 14% lower
 than gain 4's, against 2.5% in section 4, while g_m6 / g_ds(Mz) of the devices is the same at
-both gains (OP12): the KCL at out reads Cc 18% over the two units at gain 8 (1.18 against
-1.00 pF, tt, a copy of the loop deck with a sense source on the units), and the gap closes when
-vz is held at AC (1 uF on vz in a copy of the deck): the replica makes vz follow x at about
-twice v(x), and that motion reaches the reading through Mz's gate. Under mismatch at tt (S5): the least R_z g_m6 has mean - 3 sigma 1.580, the greatest
-mean + 3 sigma 2.867.
+both gains (OP12): the KCL at out reads Cc 18% over the two units at gain 8 (1.18 against 1.00
+pF, tt, a copy of the loop deck with a sense source on the units), and the gap closes when vz is
+held at AC (1 uF on vz in a copy of the deck): the replica makes vz follow x at about twice
+v(x), and that motion reaches the reading through Mz's gate. Under mismatch at tt (S5): the
+least R_z g_m6 has mean - 3 sigma 1.580, the greatest mean + 3 sigma 2.867.
 
 | row | gain 4 | gain 8 | limit |
 |---|---|---|---|
 | span_gain_error | 0.068 (ss_cold) to 0.079% (ss_hot) | 0.112 (ff_cold) to 0.154% (ss_hot) | 0.5% |
 | span_gain_error_25mv (stretch) | 0.107 to 0.191% | 0.185 to 0.372% (ss_hot) | 0.5% |
-| span_phase_margin | 89.0 (ff_cold) to 93.9 deg | 88.0 (ff_cold) to 94.8 deg | 55 deg |
-| span_phase_margin_light | 93.5 to 96.9 deg | 92.5 to 97.6 deg | 55 deg |
+| span_phase_margin (least of the three levels) | 89.0 (ff_cold) to 93.7 deg | 88.0 (ff_cold) to 92.3 deg | 55 deg |
+| span_phase_margin_light | 93.5 to 95.9 deg | 92.5 to 94.1 deg | 55 deg |
 | span_function | 1.12 (ss_cold) to 2.33 mV (ff_hot) | 1.91 to 4.47 mV (ff_hot) | 15 mV |
 | swing_low | 1.28 (ss_cold) to 6.24 mV (ff_hot) | 1.32 to 6.63 mV (ff_hot) | 20 mV |
 | swing_high | 2.68 to 3.70 mV (ff_cold) | 2.69 to 3.70 mV | 20 mV |
@@ -847,8 +849,10 @@ out reads 4.5 mV under 8 vin at ff_hot, gain 8.
 
 Against the design of section 4 (G1, G3, G4), the same benches (S4, S5):
 
-- supply at ff_hot 15.87 uA against 15.67 (row supply_all_corners, 16 uA): the replica reads
-  11% over I_6/16 at out = 0.2 V, where M6's V_DS is 0.2 V, and the turn draws 44 nA there;
+- supply at ff_hot 15.87 uA against 15.67 (row supply_all_corners, 16 uA): each of the two
+  branches carries I_6/16 = (17 I_u - I_div)/16, 1.06 units at out = 0.2 V, and 5% more there,
+  where M6's V_DS is 0.2 V (0.671 uA against 0.605 uA a Miz unit, OP12 at ff_hot); the turn
+  draws 46 nA;
 - M6 at half its density sits 34 mV lower in V(X) than M3's drain, so the systematic offset is
   -0.17 mV at tt (0.07 before); offset |mean| + 3 sigma 3.38 mV (S5);
 - M6's doubled gate on x: settling at ss_cold 7.02 us rising (6.54 before), kick 6.76 us,
