@@ -10,7 +10,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function gain loop clbw settle offset supply startup noise disabled kick gswitch gstep wakeup model
+BENCHES := function gain loop clbw settle offset supply startup noise disabled kick gswitch gstep wakeup psrr span model
 
 .PHONY: all sim test cases signoff pending char clean layout drc-capm layout-png crossings offset-200 schematic model-records datasheet $(addprefix bench-,$(BENCHES))
 

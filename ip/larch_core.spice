@@ -38,7 +38,7 @@ xmlz  nqz vbl vdd vdd sky130_fd_pr__pfet_01v8     w=11   l=2  ad=3.19 as=3.19 pd
 xmla  na  vbp vdd vdd sky130_fd_pr__pfet_01v8     w=2    l=16 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ vbp copied to vbl: 22 nA, l = 16
 xmna  na  na  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ 1:1 turn
 xmnb  vbl na  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ as Mna
-xmdl  vbl vbl vdd vdd sky130_fd_pr__pfet_01v8     w=2    l=16 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ as Mla: vbl = vbp, M7 kept off it
+xmdl  vbl vbl sdl vdd sky130_fd_pr__pfet_01v8     w=2    l=16 ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ as Mla: vbl = vbp, M7 kept off it; source through xds
 xmzr1 vz  vz  r6  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ Mz's length, at Iz: gm/Id 20; lvt: VZ 1.14 V
 xm6r1 r6  r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit at I6/32: VGS(M6r) = V(X)
 xm6r2 r6  r6  vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ second unit, own draw
@@ -51,10 +51,12 @@ xks  cz2 gk  cz  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 p
 xi1  g8b g8  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ g8 inverter, minimum width
 xi2  g8b g8  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ l = 0.5
 
-* ---- disabled: M6 held off ----
+* ---- disabled: M6 held off, vbl at vss ----
 xd1  enb en  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ en inverter, minimum width
 xd2  enb en  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ l = 0.5
 xdx  x   enb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ x to vss while en is low: out not sunk
+xdl  vbl enb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ vbl at vss while en is low: clamps open at wake-up
+xds  sdl enb vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ cuts Mdl while en is low: no current into xdl; mV drop at 22 nA
 
 * ---- xks's gate: vz at gain 8, not vdd ----
 xk1  gk  g8b vz  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42   ps=1.42   nf=1 mult=1  m=1   $ gk = vz at gain 8: xks biased as Mz

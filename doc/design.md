@@ -37,9 +37,9 @@ Every figure names its source in brackets:
 | P4 | `signoff sim signoff/larch.toml loop offset --corner tt --samples 30 --at g8=0,1 --schematic`, 2026-12-25, on the built design, on the design before section 11, on that design with three inert devices appended to the core, and on that design with the built divider |
 | P5 | `signoff sim signoff/larch.toml psrr --corner ss_cold --at g8=0`, 2026-12-25, on the extraction of the core as drawn before section 11 (the drawing has Msw, not the switches of section 11), beside the same run with `--schematic` |
 | S0 | `signoff sim signoff/larch.toml span loop function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the design of sections 1 to 10 with the span rows of section 12 |
-| S1 | the loop bench as S0, with I_z from a replica of M6 on x alone (two units, 1:1 mirror): M6 of 16, 32 and 64 units, Mz 12.9 and 25.8 um, 2026-12-25 (larch design failures, entry 46) |
-| S2 | the loop bench as S0 and at tt with `--samples 30`, with I_z a third from VBP units and two thirds from the replica, 2026-12-25 (entry 47) |
-| S3 | the loop bench as S0 with the clamp's gates on vbp, and in a copy with an ideal copy of vbp on them, 2026-12-25 (entry 48) |
+| S1 | the loop bench as S0, with I_z from a replica of M6 on x alone (two units, 1:1 mirror): M6 of 16, 32 and 64 units, Mz 12.9 and 25.8 um, 2026-12-25 (larch design failures, entry 43) |
+| S2 | the loop bench as S0 and at tt with `--samples 30`, with I_z a third from VBP units and two thirds from the replica, 2026-12-25 (entry 44) |
+| S3 | the loop bench as S0 with the clamp's gates on vbp, and in a copy with an ideal copy of vbp on them, 2026-12-25 (entry 45) |
 | S4 | `signoff sim signoff/larch.toml loop clbw settle kick gswitch gstep function gain noise startup supply disabled span --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the built design of section 12: every row at each of its gains and spans |
 | S5 | `signoff sim signoff/larch.toml loop --corner tt --schematic --samples 30 -j 2` and the same for offset, 2026-12-25, the built design of section 12 |
 | OP12 | operating points of the loop bench's deck at out = 50 mV, 0.8 V and vdd - 50 mV (and 0.2, 1.4 V) with device probes (g_m6, g_ds of Mz, branch currents), schematic, the corner's own supply, tt unless named, the design of section 4 or the built design of section 12 as named |
@@ -1143,7 +1143,7 @@ likeliest part of it, and no run separated it.
 | M6x (xm6x1, xm6x2) | nfet_01v8 2/2, two units, gate on x, drain nx | M6's own unit at V(X): I_x = I_6/16 follows I_6 when M7 leaves saturation; own draws |
 | Mpx, Mpz | pfet_01v8 4/8, diode on nx; copy into vz | 1:1, I_z = I_x; l = 8 puts them at g_m/I_D ~ 10, 1% of current a device; at ss_cold, out 0.8 V, Mpz keeps V_SD 0.31 V and M6x's drain sits at 0.31 V (OP12) |
 | Mlx, Mlz | pfet_01v8 11/2, gates on vbl, in each mirror device's source | the clamp of (12.4), 1.1 VBP units; under it both sit in triode with equal drops, so the mirror stays 1:1 |
-| Mla, Mna, Mnb, Mdl | pfet 2/16, nfet 2/8, nfet 2/8, pfet 2/16 | vbl = vbp at DC through an 18 nA turn (tt) (Mla and Mdl alike, so their length cancels), apart at AC: the clamp's triode gate charge stays off vbp and M7 (larch design failures, entry 48) |
+| Mla, Mna, Mnb, Mdl | pfet 2/16, nfet 2/8, nfet 2/8, pfet 2/16 | vbl = vbp at DC through an 18 nA turn (tt) (Mla and Mdl alike, so their length cancels), apart at AC: the clamp's triode gate charge stays off vbp and M7 (larch design failures, entry 45) |
 | Mzr | nfet_01v8_lvt 2/2, one unit | Mz's length at I_z ~ 0.45 uA, the density of the two units at 0.9 uA it replaces; lvt: V_Z 1.14 V at tt, vdd - V_Z 0.36 V at ss_cold (0.33 before) |
 | M6r | nfet_01v8 2/2, two units | M6's unit at I_6/32 each, M6's own density: V(r6) = V(X) |
 | M6 | 32 units of 2/2 (16 before) | I_6/32 a unit, so two replica units carry I_z = I_6/16, about what a Miz unit carried; deeper weak inversion; gate 0.64 pF on x |

@@ -98,15 +98,15 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    mean - 3 sigma 1.575 at gain 4 (larch design, section 4); the switch's R_on / 4 (0.7%) needs
    no re-centring.
 
-45. **R_z g_m6 left its window at the span's ends.** Run: `signoff sim signoff/larch.toml span
+42. **R_z g_m6 left its window at the span's ends.** Run: `signoff sim signoff/larch.toml span
    loop function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`,
    2026-12-25, the design of section 4 with the span rows (larch design, run S0): at out =
    vdd - 50 mV R_z g_m6 1.12 (ff_cold, gain 8) to 1.20 at every corner and gain, at 50 mV up to
    3.10 (ff_hot, gain 4), against 1.5 to 3. Cause: a fixed I_z from two VBP units. At the top M7
    leaves saturation and I_6 falls to 0.74 of its middle value; R_z g_m6 goes as (I_6 / I_z)^2
    (larch design, (12.3)), 0.55. At the bottom M6 in triode holds I_6 only with V(X) 23 mV
-   higher, so Mz's gate-source falls and R_z rises (1.27 x). Fix: entries 46 to 48.
-46. **A replica of M6 alone overcorrected at the bottom.** Runs: the loop bench at the five
+   higher, so Mz's gate-source falls and R_z rises (1.27 x). Fix: entries 43 to 45.
+43. **A replica of M6 alone overcorrected at the bottom.** Runs: the loop bench at the five
    corners, both gains and both spans, schematic, 2026-12-25 (run S1), I_z from two M6 units on x
    through a 1:1 mirror: M6 of 16 units with Mz 25.8/2 read 0.66 to 1.75; M6 of 32 units with Mz
    12.9/2, 0.97 (ff_hot, gain 8, out 50 mV) to 2.19; 64 units, 0.91 to 2.04. The top was flat
@@ -115,13 +115,13 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    one, so I_z rises by s and (12.3) falls as g / s. Fix: the replica clamped at 1.1 VBP units
    (larch design, (12.4)), which equals c I_6 within the clamp's headroom wherever M7 is
    saturated.
-47. **A fixed share of I_z met the window with 2% to spare.** Run: as entry 46, and `signoff sim
+44. **A fixed share of I_z met the window with 2% to spare.** Run: as entry 43, and `signoff sim
    signoff/larch.toml loop --corner tt --schematic --samples 30`, 2026-12-25 (run S2), I_z a third
    from three VBP units in series and two thirds from the replica, M6 of 32 units: nominal 1.22 to
    2.12 (ratio 1.74), and at tt mean - 3 sigma 1.49 and mean + 3 sigma 2.34 at Mz 12.9 um. One Mz
    width holds both only within 2.2% either way; the fixed third follows neither end of the span
    nor the low-power mode's change of I_6 / I_u. Not built.
-48. **A clamp gated from vbp put x's signal on vbp.** Run: the loop bench at the five corners,
+45. **A clamp gated from vbp put x's signal on vbp.** Run: the loop bench at the five corners,
    2026-12-25 (run S3), the clamp as two pfet 12/2 in the mirror's sources with their gates on
    vbp: R_z g_m6 0.15 to 2.2, the KCL at out reading Cc 5.8 to 12 pF. Cause: under the clamp's
    current each clamp device is in triode, and its drain follows the branch's current through
@@ -131,7 +131,7 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    clamp's gates the same run read 1.61 to 2.24. Fix: the gates on vbl, a copy of vbp made through
    an 18 nA turn (Mla, Mna, Mnb, Mdl), which keeps the clamp's charge off vbp and M7: 1.64 to 2.40
    over every corner, gain and span at Mz 12.7 um (run S4).
-49. **A 34-unit M6 stopped the gain-step bench at ss_cold.** Run: `signoff sim
+46. **A 34-unit M6 stopped the gain-step bench at ss_cold.** Run: `signoff sim
    signoff/larch.toml gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j
    2`, 2026-12-25, M6 of 34 units (two of them I_6/17, a VBP unit's current: 0.08 uA less supply
    at ff_hot than 32 units): "-70048.8 out of range for sqrt in b.xdut.xfb.xr16.brbody_1" at the
@@ -140,6 +140,20 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    Cause, as far as found: the first Newton step from the all-zero guess, which the core's sizes
    steer (entry 34). Fix: M6 of 32 units. The bench's start is unchanged (larch design review,
    R27).
+
+48. **Wake-up took 12.4 us at ss_hot once the nulling bias came from the replica.** Run: `make
+   schematic`, 2026-12-25, every block a schematic, the design of larch design sections 1.2, 11
+   and 12 together: wakeup 12.42 us at ss_hot, gain 4 (9.59 us at tt), against 7.54 us before the
+   replica. Cause, from a copy of the bench saving the core's nodes at ss_hot: while en is low
+   vbl, the clamps' copy of vbp, floats up to 1.16 V; after en rises only Mnb's 22 nA pulls it
+   down to its 0.69 V, which takes about 8 us, and all that time the clamps Mlx and Mlz are
+   nearly off, so I_z and vz stay low (0.09 to 0.3 V for 5 us), Mz is off, Cc hangs from X
+   through nothing and out rings between 1.12 and 1.45 V. Fix: xdl holds vbl at vss while en is
+   low, and xds cuts Mdl's source then, so no current flows through the two (larch design,
+   section 12.4): vbl reaches its level 1 us after en, and wakeup is 7.57 us at ss_hot, 3.47 to
+   7.57 us over the five corners and both gains (`signoff sim signoff/larch.toml wakeup
+   disabled psrr loop --corner` five corners `--at g8=0,1 --schematic`); the disabled current is
+   unchanged (0.61 nA at ff_hot).
 
 ## Benches and measurement lines
 
@@ -202,15 +216,6 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    error in any run (settling 6.94 us at gain 4, start-up 0.49 us). Gmin stepping was left only in
    the kick bench, in its two cases with the ADC capacitor pre-charged: its nodeset now sets that
    node too, and the same run of kick at this crossing and tt, gain 4, has none (7.33 us here).
-35. **`make sim`, the README's first command, stopped with exit 2 on a fresh clone** ("expected
-   one function_wave.txt under build/sim, found 2"; larch design review, R32). Cause: the function
-   bench runs at both gains since the gain-8 rows, and the plot script read one run folder; CI ran
-   only `make test`, so nothing ran `make sim`; the target also did not build the layout that its
-   run simulates. Fix: `make sim` builds the layout, runs the function bench at tt with
-   `--at g8=0,1` into an emptied folder, and plots both gains, each run's gain read from the `gn`
-   line that the bench prints (exactly one run a gain, or the script stops); `.ci/run` runs
-   `make sim` before the test command and fails when it fails.
-
 35. **A new name for the switched units' plate node voided the loop and clbw runs.** Run:
    `signoff sim signoff/larch.toml loop clbw settle kick --corner ss_cold --at g8=0,1
    --schematic`, 2026-12-25, with the bottom plates of xcc3 and xcc4 on a node named cb: every
@@ -221,6 +226,14 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    gain 8), and Newton then needs gmin stepping at gain 4 in loop (five times) and clbw (once) at
    ss_cold and ff_cold; it converges, with the figures of P1 (no transient start). Not changed:
    the decks' nodesets.
+47. **`make sim`, the README's first command, stopped with exit 2 on a fresh clone** ("expected
+   one function_wave.txt under build/sim, found 2"; larch design review, R32). Cause: the function
+   bench runs at both gains since the gain-8 rows, and the plot script read one run folder; CI ran
+   only `make test`, so nothing ran `make sim`; the target also did not build the layout that its
+   run simulates. Fix: `make sim` builds the layout, runs the function bench at tt with
+   `--at g8=0,1` into an emptied folder, and plots both gains, each run's gain read from the `gn`
+   line that the bench prints (exactly one run a gain, or the script stops); `.ci/run` runs
+   `make sim` before the test command and fails when it fails.
 
 ## Divider and compensation for gain 8 (larch_fb, larch_core)
 
