@@ -1144,6 +1144,7 @@ likeliest part of it, and no run separated it.
 | Mpx, Mpz | pfet_01v8 4/8, diode on nx; copy into vz | 1:1, I_z = I_x; l = 8 puts them at g_m/I_D ~ 10, 1% of current a device; at ss_cold, out 0.8 V, Mpz keeps V_SD 0.31 V and M6x's drain sits at 0.31 V (OP12) |
 | Mlx, Mlz | pfet_01v8 11/2, gates on vbl, in each mirror device's source | the clamp of (12.4), 1.1 VBP units; under it both sit in triode with equal drops, so the mirror stays 1:1 |
 | Mla, Mna, Mnb, Mdl | pfet 2/16, nfet 2/8, nfet 2/8, pfet 2/16 | vbl = vbp at DC through an 18 nA turn (tt) (Mla and Mdl alike, so their length cancels), apart at AC: the clamp's triode gate charge stays off vbp and M7 (larch design failures, entry 45) |
+| Mdl's switch xds, vbl's pull-down xdl | pfet and nfet 0.42/0.5, gates on enb | while en is low vbl sits at vss and Mdl has no supply, so at enable the clamps start open and Mdl brings vbl to vbp's level within about 1 us; left floating, vbl rose to 1.16 V and Mnb's 22 nA took 8 us to bring it down, with I_z and Mz off meanwhile (larch design failures, entry 48) |
 | Mzr | nfet_01v8_lvt 2/2, one unit | Mz's length at I_z ~ 0.45 uA, the density of the two units at 0.9 uA it replaces; lvt: V_Z 1.14 V at tt, vdd - V_Z 0.36 V at ss_cold (0.33 before) |
 | M6r | nfet_01v8 2/2, two units | M6's unit at I_6/32 each, M6's own density: V(r6) = V(X) |
 | M6 | 32 units of 2/2 (16 before) | I_6/32 a unit, so two replica units carry I_z = I_6/16, about what a Miz unit carried; deeper weak inversion; gate 0.64 pF on x |
