@@ -23,10 +23,10 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ---- whole circuit at tt ----
-# gain 4 and gain 8, the core extracted from build/layout
+# gain 4 and gain 8 at the five levels of 0.2 to 1.4 V (span=0), the core extracted from build/layout
 sim: $(VENV)/.done layout
 	rm -rf build/sim
-	set -o pipefail; signoff sim signoff/larch.toml function --corner tt --at g8=0,1 -j 2 --out build/sim | tee build/sim.log
+	set -o pipefail; signoff sim signoff/larch.toml function --corner tt --at g8=0,1 --at span=0 -j 2 --out build/sim | tee build/sim.log
 	$(PY) scripts/plot_function.py build/sim build/sim/function.png "larch_core extracted"
 
 # ---- tests and sign-off ----

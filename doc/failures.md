@@ -231,7 +231,8 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    bench runs at both gains since the gain-8 rows, and the plot script read one run folder; CI ran
    only `make test`, so nothing ran `make sim`; the target also did not build the layout that its
    run simulates. Fix: `make sim` builds the layout, runs the function bench at tt with
-   `--at g8=0,1` into an emptied folder, and plots both gains, each run's gain read from the `gn`
+   `--at g8=0,1 --at span=0` (its five levels of 0.2 to 1.4 V, not the span's ends) into an
+   emptied folder, and plots both gains, each run's gain read from the `gn`
    line that the bench prints (exactly one run a gain, or the script stops); `.ci/run` runs
    `make sim` before the test command and fails when it fails.
 
