@@ -224,8 +224,10 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    Fix: the node keeps the name cz2 (larch design, section 11.3). Its level is now out's at gain
    4 and cz's at gain 8, the other way round from the decks' nodesets (cz's at gain 4, out's at
    gain 8), and Newton then needs gmin stepping at gain 4 in loop (five times) and clbw (once) at
-   ss_cold and ff_cold; it converges, with the figures of P1 (no transient start). Not changed:
-   the decks' nodesets.
+   ss_cold and ff_cold; it converges, with the figures of P1 (no transient start). Then fixed:
+   the decks' nodesets of cz2 follow the plates (out's level at gain 4, cz's at gain 8), and
+   `make schematic` of the merged design (2026-12-25) has no gmin stepping in any run of loop,
+   clbw, noise or psrr.
 47. **`make sim`, the README's first command, stopped with exit 2 on a fresh clone** ("expected
    one function_wave.txt under build/sim, found 2"; larch design review, R32). Cause: the function
    bench runs at both gains since the gain-8 rows, and the plot script read one run folder; CI ran
