@@ -29,6 +29,7 @@ cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
+.nodeset v(out)=0 v(xdut.fb)=0  $ disabled state: no wild first Newton step in the string
 
 .control
 set num_threads=1
@@ -70,6 +71,13 @@ let sp_g = gn
 let sp_out_lo50_v = sp_y[1]
 let sp_out_hi50_v = sp_y[5]
 print sp_out_lo50_v sp_out_hi50_v sp_lo sp_hi sp_vdd
+* the seven points, for the datasheet's curve
+foreach spk 1 2 3 4 5 6 7
+  let sp_pi = sp_x[$spk - 1]
+  let sp_po = sp_y[$spk - 1]
+  echo "span_in$spk = $&sp_pi"
+  echo "span_out$spk = $&sp_po"
+end
 .include inc/span.inc
 .endc
 .end

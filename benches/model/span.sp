@@ -19,7 +19,7 @@ rs     src  inp  10k             $ sensor source
 xbias  vdd  0    en vbp larch_bias
 xcore  vdd  0    inp fb lg_a vbp g8 en larch_core
 xfb    lg_b fb   g8 vdd 0 larch_fb
-cw_vbp vbp  0    30f             $ top's wire loads
+cw_vbp vbp  vdd  30f             $ top's wire loads
 cw_fb  fb   0    15f
 cw_out lg_a 0    25f
 vlg    lg_b lg_a dc 0 ac 1       $ inc/loopgain.inc's break
@@ -29,7 +29,7 @@ cl     lg_a 0    5p              $ ADC sampling capacitor
 * ---- starting guess, each level ----
 .nodeset v(vbp)={vdd-1.1} v(lg_a)={gain*lvl} v(lg_b)={gain*lvl} v(fb)={lvl} v(inp)={lvl}
 + v(xcore.t)={lvl+0.95} v(xcore.x)=0.6 v(xcore.cz)=0.6 v(xcore.vz)=1.2
-+ v(xcore.cz2)={0.6 + g8set * (gain * lvl - 0.6)}
++ v(xcore.cz2)={gain * lvl + g8set * (0.6 - gain * lvl)}
 + v(xbias.n1)=0.55 v(xbias.nr)=0.06
 
 .control

@@ -28,13 +28,14 @@ rsrc  sig inp 10k                                                               
 xbias vdd 0   en vbp larch_bias
 xcore vdd 0   inp fb out vbp g8 en larch_core
 xfb   out fb  g8 vdd 0 larch_fb
-cw_vbp vbp 0  30f               $ top's wire loads
+cw_vbp vbp vdd 30f              $ top's wire loads
 cw_fb fb  0   15f
 cw_out out 0  25f
 cload out 0   5p                $ ADC sampling capacitor
 
 * ---- disabled start, no gmin stepping ----
 .option itl1=400
+.nodeset v(out)=0 v(fb)=0  $ disabled state: no wild first Newton step in the string
 
 .control
 set num_threads=1
