@@ -63,7 +63,7 @@ schematic:
 # ---- crossings: corners beyond the lock, recorded in doc/crossings.md ----
 CROSS_CONFIG := sweeps/larch_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\([a-z0-9_]*\)"$$/\1/p' $(CROSS_CONFIG))
-CROSS_BENCHES := startup loop clbw settle
+CROSS_BENCHES := startup loop clbw settle wakeup span psrr
 
 crossings: $(VENV)/.done
 	rm -rf build/crossings

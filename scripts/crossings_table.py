@@ -19,6 +19,16 @@ BESIDE = {
     "settle": [("xmin_v", "lowest v(X) after the edge", "V", 3), ("overshoot_mv", "overshoot", "mV", 2),
                ("t90_us", "edge to 90% of the step", "us", 2)],
 }
+# what each bench shows, for the record's run paragraph
+WHAT = {
+    "startup": "start-up (reference)",
+    "loop": "loop (core)",
+    "clbw": "closed-loop bandwidth (divider and loop)",
+    "settle": "settling (the whole amplifier)",
+    "wakeup": "wake-up from enable (the whole amplifier)",
+    "span": "gain and swing over the rail-to-rail span",
+    "psrr": "supply rejection",
+}
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -40,6 +50,18 @@ def load_config(path, seen=None):
     corners += [dict(c, own=True) for c in data.get("corner", [])]
     rows += data.get("spec", [])
     return corners, rows
+
+
+def bench_names(path, seen=None):
+    """Every [[bench]] name of a configuration and its includes."""
+    seen = seen or set()
+    path = Path(path)
+    if path in seen:
+        raise SystemExit(f"{path}: included twice")
+    seen.add(path)
+    data = tomllib.loads(path.read_text())
+    names = bench_names(data["include"], seen) if "include" in data else []
+    return names + [b["name"] for b in data.get("bench", [])]
 
 
 def limit_text(row):
@@ -217,9 +239,8 @@ def main(config, runs, out, benches):
         "- Configuration: `sweeps/larch_crossings.toml`, the cells, benches, simulator settings and rows "
         "of `signoff/larch.toml` with the corners below added; it lies outside `signoff/`, so CI does "
         "not run it.",
-        "- Benches: " + ", ".join(benches) + ", the shortest bench of each block: start-up (reference), "
-        "loop (core), closed-loop bandwidth (divider and loop) and settling (the whole amplifier). "
-        "Not run at these corners: function, gain, offset, supply, noise, disabled and kick.",
+        "- Benches: " + "; ".join(f"{b}, {WHAT.get(b, 'its rows')}" for b in benches) + ". "
+        "Not run at these corners: " + (", ".join(b for b in bench_names(config) if b not in benches) or "none") + ".",
         "- Limits: the specification's and the project's rows, as signoff judges them at the five "
         "locked corners; the status of each figure is signoff's verdict for that run.",
         "",
