@@ -42,6 +42,7 @@ Levels are output levels; the input is out / 4 at gain 4 and out / 8 at gain 8.
 | gswitch | inp held at 0.15 V (out 0.6 V at gain 4, 1.2 V at gain 8); g8 toggled at 40 us with a 10 ns edge, both ways, and in two more runs toggled back at 80 us | gswitch_us: worst of the four edges' times to 1 mV of the new level, each by settle.inc in its own run (gain_switch); gswitch_err_mv: worst \|out - G vin\| at the new gain (gain_switch_error); gswitch_return_mv: out after the round trip against out before it (gain_switch_return) | each edge's time, the lowest and highest v(X) after the first edge |
 | gstep | g8 raised at 40 us together with the input's edge: out 1.4 V at gain 4 to 0.2 V at gain 8, and 0.2 V to 1.4 V; 60 us after the edge, since a bleed of the switched-out Cc units would leave a slow tail | gstep_us: the worse case's time to 1 mV of the new level (gain_step) | each case's time and error against 8 vin, the lowest v(X) |
 | wakeup | three copies of the amplifier side by side on one supply and one en, inputs held from t = 0 at out 0.2, 0.8 and 1.4 V; en rises at 1 us with a 100 ns edge from the disabled operating point; 36 us run, 20 ns step | wakeup_us: en's 50% point to the last entry into 1 mV of the final value (the mean of the last 5 us, drifting under 0.1 mV over them; settle.inc with its edge at t = 0), the worst of the three copies (wakeup, both gains) | each copy's time (wake_lo_us, wake_mid_us, wake_hi_us), en's 50% point (wake_edge_us) |
+| psrr | AC on vdd, then on the source, at out 0.2, 0.8, 1.4 V; en, and g8 when high, driven from the vdd node itself, so they carry the ripple as an MCU's pins on the same supply would | psrr_1k_db and psrr_100k_db: input-referred (gain from the input over gain from vdd), the least of the three levels (psrr_1k, psrr_100k, both gains) | each level's figures and out / vdd; at out 0.8 V the 100 kHz ripple of vdd - vbp, t, x, cz and fb against vdd's; psrr_out*.txt for the datasheet's curve |
 
 Figures that a bench cannot measure are not printed, so the row fails: a case without a
 figure leaves its name undefined and the worst-case lines after it fail; the startup bench
@@ -76,7 +77,6 @@ Levels below are output levels; the input is out / G (G = 4 or 8).
 
 | bench | stimulus | figures | written for the plots |
 |---|---|---|---|
-| psrr | AC on vdd, then on the source, at out 0.2, 0.8, 1.4 V; en on its own DC source | psrr at 1 kHz and 100 kHz, input-referred (gain from the input over gain from vdd), each level and the least | psrr_out*.txt |
 | noise_band | .noise, 1 Hz to 100 MHz, 20 points a decade, out 0.8 V | out_noise_uv and amp_out_uv (source removed): ngspice's totals at out; amp_in_uv = amp_out_uv / G; only with the divider's noise audible (above 40 nV at 10 kHz: hand 97 nV at gain 4, 74 nV at gain 8) | noise_band.txt |
 | overload | out 0.8 V, then the input at 2.4 V / G (out to vdd) or 0 V (out to vss) for 20 us, back to out 0.8 V | recover_hi_us, recover_lo_us: last entry into 1 mV after the return | overload_*.txt |
 | swing | input ramp 0 to 2.0 V / G over 2 ms (1 mV/us at out) | swing_lo_v, swing_hi_v: out where it leaves 1 mV about the line through the points at out 0.2 and 1.4 V (inputs 0.2 / G and 1.4 / G); out at 0 V in and at 2.0 V / G in | - |
