@@ -117,7 +117,7 @@ layout-png: layout
 DS_JOBS ?= 3
 DS_OUT := build/datasheet
 DS_CONFIG := sweeps/larch_datasheet.toml
-DS_BENCHES := psrr noise_band overload swing enable disable
+DS_BENCHES := noise_band overload swing enable disable
 DS_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 datasheet: $(VENV)/.done layout

@@ -34,6 +34,7 @@ cload out 0   5p                $ ADC sampling capacitor
 .control
 set num_threads=1
 save out sig vdd
+print gn
 tran 20n 240u 0 50n
 
 * ---- settled levels: last 2 us, drift against the 2 us before ----

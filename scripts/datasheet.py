@@ -32,9 +32,11 @@ PLOT_CORNERS = ("tt", "ss_cold", "ff_hot")
 GAINS = (4, 8)
 G8 = {4: 0, 8: 1}
 # curves written by the sign-off's own benches (run E, both gains)
-SIGNOFF_CURVES = ("clbw", "loop", "model", "kick")
+SIGNOFF_CURVES = ("clbw", "loop", "model", "kick", "psrr", "span")
 # datasheet benches print gn, the gain they ran at
-DS_BENCHES = ("psrr", "noise_band", "overload", "swing", "enable", "disable")
+DS_BENCHES = ("noise_band", "overload", "swing", "enable", "disable")
+# benches that print gn, the gain they ran at
+GN_BENCHES = DS_BENCHES + ("psrr", "span")
 PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 EXTRACTED_MARK = "* larch_core, extracted by Magic"
 PNG_SIZE = (6.4, 4.0)
@@ -420,7 +422,7 @@ class Datasheet:
         if netlist_of(d) != self.netlist:
             raise Missing(f"{d}: larch_core is not the {'extraction' if self.netlist == 'extracted' else 'schematic'}")
         vals = printed(d)
-        if bench in DS_BENCHES and "gn" not in vals:
+        if bench in GN_BENCHES and "gn" not in vals:
             raise Missing(f"{log_of(d)} prints no gn: the bench does not say its gain")
         if "gn" in vals and vals["gn"] != gain:
             raise Missing(f"{log_of(d)}: gn = {vals['gn']:g} in a run of gain {gain}")
@@ -469,6 +471,9 @@ class Datasheet:
         """'tt', 'tt sample 18', or the process and parameters: 'ff at temp 27, vdd 1.8'."""
         corner, params, sample = where_parts(where, self.names)
         params.pop("g8", None)
+        span = params.pop("span", None)
+        if span:
+            corner = f"{corner}, span's ends"
         if sample is not None:
             return corner if short else f"{corner} sample {sample}"
         if params:
@@ -856,8 +861,8 @@ class Datasheet:
 
         add("Reference current to 90%, from en's 50%", "from the disabled state", "us", "startup (run E)", "max",
             lambda g: self.row_by_corner("startup.t_ref_us", g))
-        add("Output valid to 1 mV, from en's 50%", "out 0.2 V and 1.4 V, the later", "us", "enable", "max",
-            lambda g: self.over_corners("enable", ["t_valid_us"], g, positive=True))
+        add("Wake-up: out within 1 mV of its final value, from en's 50%", "out 0.2, 0.8 and 1.4 V, the latest",
+            "us", "wakeup (run E)", "max", lambda g: self.row_by_corner("wakeup.wakeup_us", g))
         add("Supply current peak at enable", "the larger of the two copies", "uA", "enable", "max",
             lambda g: self.over_corners("enable", ["idd_peak_lo_ua", "idd_peak_hi_ua"], g, pick=max, positive=True))
         add("Out to 10 mV after en falls", "from out 1.3 V, 5 pF", "us", "disable", "max",
@@ -999,7 +1004,7 @@ class Datasheet:
                      fontsize=9)
         a1.legend(fontsize=7)
         a1.grid(alpha=0.3, which="both")
-        self.finish(fig, "larch_psrr.png", "psrr (run D)",
+        self.finish(fig, "larch_psrr.png", "psrr (run E)",
                     "supply rejection at gain 4, out 0.2 V, the least of three levels", "tt, ss_cold, ff_hot")
 
     def plot_startup(self):
@@ -1089,6 +1094,35 @@ class Datasheet:
                 else f"gain error over the input range at gain {gain}, transistor points (model absent)")
         self.finish(fig, png_name("larch_gain_error", gain), run, what, "tt, ss_cold, ff_hot", source=source)
 
+    def plot_span(self):
+        """The span bench's seven settled points at each gain: out less the endpoint line through
+        the two 50 mV points, against out (run E)."""
+        fig, axes = new_figure(2)
+        for a, gain in zip(axes, GAINS):
+            for c in PLOT_CORNERS:
+                d = self.curve_dir("span", c, gain)
+                x = np.array([figure(d, f"span_in{k}") for k in range(1, 8)])
+                y = np.array([figure(d, f"span_out{k}") for k in range(1, 8)])
+                if np.any(np.diff(y) <= 0):
+                    raise Missing(f"{d}: the span's seven outputs do not rise with the input")
+                slope = (y[5] - y[1]) / (x[5] - x[1])
+                err = 1e3 * (y - (y[1] + slope * (x - x[1])))
+                pct = figure(d, "span_gain_error_pct", positive=True)
+                own = abs(100 * (slope / gain - 1))
+                if abs(own - pct) > 0.01 * pct + 0.005:
+                    raise Missing(f"{d}: the endpoint slope reads {own:.4f}% where the bench prints {pct:.4f}%")
+                a.plot(y, err, "o-", ms=4, lw=1, color=f"C{PLOT_CORNERS.index(c)}",
+                       label=f"{c}: slope {num(pct, 3)}% off")
+            a.axhline(0, color="0.6", lw=0.8, ls=":")
+            a.set_ylabel(f"gain {gain}: out - line (mV)")
+            a.legend(fontsize=7, loc="lower center", ncol=3)
+            a.grid(alpha=0.3)
+        axes[-1].set_xlabel("out (V): 25 mV, 50 mV, 0.2, 0.8, 1.4 V, vdd - 50 mV, vdd - 25 mV")
+        axes[0].set_title(f"Output over the rail-to-rail span, against the line through out = 50 mV and vdd - 50 mV "
+                          f"({self.core})", fontsize=9)
+        self.finish(fig, "larch_span.png", "span (run E)", "gain over the rail-to-rail span at both gains",
+                    "tt, ss_cold, ff_hot")
+
     def clbw_points(self, corner, gain=4):
         """(vin, %) of the clbw bench's gain at 1 Hz, out 0.2, 0.8 and 1.4 V: 100 (G/gain - 1)."""
         d = self.curve_dir("clbw", corner, gain)
@@ -1151,6 +1185,7 @@ class Datasheet:
              "gain error over the input range, gain 4"),
             ("plot_gain_error_g8", lambda: self.plot_gain_error(8), "larch_gain_error_g8.png",
              "gain error over the input range, gain 8"),
+            ("plot_span", self.plot_span, "larch_span.png", "gain over the rail-to-rail span"),
             ("plot_noise", self.plot_noise, "larch_noise.png", "noise density"),
             ("plot_psrr", self.plot_psrr, "larch_psrr.png", "supply rejection"),
             ("plot_startup", self.plot_startup, "larch_startup.png", "start-up from enable"),
