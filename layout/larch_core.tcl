@@ -709,7 +709,7 @@ if {[catch {
     LBL m m2 $xp $ymp
     LBL r6 m2 90.0 $yr6
     LBL enb m2 [expr {($xeb + $xdx) / 2}] $yeb
-    LBL gk m1 $xks 28.5
+    LBL gk m1 [expr {($xk1 + $xk2) / 2}] $ydr
     LBL vbl m2 90.0 $yvbl
     LBL nx m3 $xnx 10.0
 
