@@ -302,6 +302,59 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    the rule asks 0.4 um. Fix: the stack moved 0.15 um left, to x = 114.75. It now stands 0.5 um
    from the spine and 2.16 um from the MIM (capm.11).
 
+50. **Mlx and Mlz drawn 0.5 um high, over the rail's n tap.** Magic DRC of the first build of
+   the redrawn core gave 26 markers at x 103 to 108, y 33.6 to 33.8 (licon.2, mcon.2, layers
+   that can't overlap, a layer abutting between subcells), and LVS found two cap_var_lvt in the
+   layout. Cause: the sizes in the script were integers, and Tcl divides integers to an integer:
+   w / 2 for the clamps' 11 um gave 5, so their cells sat 0.5 um above row 3's units and their
+   poly ran into the rail's n tap, which with the n-well read as two varactors. Fix: every size a
+   decimal (11.0).
+51. **The bias block's pfets more than 15 um from an n tap (LU.3).** Magic DRC of the same build:
+   8 markers on the diffusion of Mla, Mdl, Mpx and Mpz, with 20 met1.2 markers at Mna's diode
+   link (0.05 um from the gate bar) and the disable row's vss link. Cause: the block's n-well was
+   tapped only by the rail, 15.8 um above Mpx and Mpz, and Mla is 16.6 um long. Fix: an n tap on
+   vdd along the block's top (y 21.6 to 22.0, x 53.9 to 101.6) on the vdd riser; the links
+   widened onto their strips.
+52. **A contact-coverage trial left every VBP drain floating.** Scratch extraction of the redrawn
+   core, the VBP unit drawn with `viadrn -20 diffcov 20`: vbp to out 4.4 fF. Cause: the
+   generator placed the drain's 20% diffusion contact in the middle of the strip and its 20% met1
+   and mcon at the top, on a separate piece of li; the drains were islands, not out, and their
+   capacitance was not vbp to out. Fix: diffusion contact and metal of the same coverage, both
+   centred (`diffcov 20 viadrn 20 viasrc 20`), checked by LVS; every trial read with the islands
+   in the list.
+53. **Supply rejection at 100 kHz missed on the first drawing of this netlist: 54.82 dB at
+   ss_cold, gain 4** (row psrr_100k, at least 55; 56.00 dB on the schematic). Run: `signoff sim
+   signoff/larch.toml psrr --corner ss_cold --at g8=0,1 -j 2`, extracted core, 2026-12-25. vdd -
+   vbp read -37.13 dB against -38.19 on the schematic. Cause: vbp's 18 fF to nodes that do not
+   follow vdd (out 10.1, t 4.0, vss 2.4 fF; larch design, (11.5)), most of it the drain li and met1
+   of the M5 and M7 units beside their gates; and inm's 0.10 fF to vdd (M2's gate contacts at the
+   pair's top, 2.3 um below row 3) with 7.2 fF to t and 5.6 fF to m (the pair's strips beside M2's
+   gates). Schematic runs of the same bench with one capacitor added: 1 fF from inm to vdd costs
+   1.76 dB, 10 fF from vbp to out 0.36 dB, 10 fF from inm to t 0.33 dB. That drawing already had
+   the VBP drains' met1 on the top fifth only (vbp to out 14.3 fF with full strips). Steps:
+   contacts on the middle 30%, 6.8 fF and 55.01 dB; contacts on the middle 20% and a vdd met1
+   plate over each VBP gate, 2.5 fF and 55.25 dB. Fix: those, with
+   row 3 and the rail 2 um higher and the pair contacted on the middle 20%: inm to vdd under
+   0.05 fF, 55.61 dB (larch layout, "Extraction").
+54. **The gain-8 fault rewritten for the new switch is caught by no row.** Runs: `signoff sim
+   signoff/larch.toml gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and the same for
+   settle at g8 = 1, gswitch, and kick at g8 = 1, on a patched copy with xks's gate on vss in the
+   schematic and the layout script, extracted, 2026-12-25: gain_step 3.56 to 5.91 us (this
+   drawing 3.63 to 5.99), settling_fall at gain 8 within 0.001 us of this drawing's, gswitch and
+   kick met. Cause: the open units hang from cz in series with cz2, which nothing holds at gain 8;
+   they add about 20 fF to cz and hold no charge that out can pull below vss, unlike the top
+   plates on cz2 of the design before section 11 (entry 32). Fix: none here; the old fault
+   (tg_gates_tied_off, the transmission gate xtn/xtp tied off) and its entry are removed with its
+   devices, and no fault stands for the gain-8 switches.
+55. **The span bench voided at tt, gain 8 on the redrawn core.** Run: `signoff sim
+   signoff/larch.toml span --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 -j 2`, extracted,
+   2026-12-25: "-651722 out of range for sqrt in b.xdut.xfb.xr14.brbody_1" at the disabled
+   operating point; the nine other runs were clean, and the schematic runs clean at tt, gain 8.
+   Cause: entries 34 and 49, the first Newton step from the all-zero guess, which the core's
+   netlist steers; the span bench gives the disabled state no starting point. A scratch copy of
+   the bench with the wake-up bench's `.nodeset v(out)=0 v(xdut.fb)=0` ran clean on this drawing
+   (span gain error 0.131%). Fix: not made here (the benches are not the layout's).
+
 ## Model (model/, bench `model`)
 
 Runs: `signoff sim signoff/larch.toml model --samples 0` at the five corners, extracted core,

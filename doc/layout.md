@@ -1,31 +1,34 @@
 # larch — core layout
 
-The drawn amplifier core `larch_core` (SKY130, 1.8 V devices), with both gain settings and the
-enable input: one Magic script, `layout/larch_core.tcl`, places the kit's device generators and
-writes every wire.
+The drawn amplifier core `larch_core` (SKY130, 1.8 V devices), with both gain settings, the
+enable input and the nulling bias of larch design section 12: one Magic script,
+`layout/larch_core.tcl`, places the kit's device generators and writes every wire. Every device's
+size is a variable at the head of the script, so a retuned size (Mz's width, say) is one edit.
 `make layout` builds `build/layout/larch_core.gds` and its `.mag` cells from source; nothing built
 is committed but the PNG below.
 
 ## Summary
 
-Figures from `signoff run signoff/larch_core.toml -j 3` (2026-12-25, SIGNOFF PASS; the drawing with
-the en port: the gain-8 drawing, Cc of four 20 x 12.26 um units, xsw, the transmission gate and
-the g8 inverter, and now the en inverter xd1/xd2 and x's pull-down xdx) unless a line names
-another run. Simulated figures are from the extracted layout (capacitance only).
+Figures from `signoff run signoff/larch_core.toml -j 1` (2026-12-25, SIGNOFF PASS; this drawing:
+the switched Cc pair at out through xbn and xbp, the Kelvin switch xks and its inverter xk1/xk2,
+M6 of 32 units with the replica M6x, the 1:1 mirror Mpx/Mpz, the clamps Mlx/Mlz and the vbl copy
+Mla, Mna, Mnb, Mdl) unless a line names another run. Simulated figures are from the extracted
+layout (capacitance only), with larch_bias and larch_fb as schematics.
 
 | item | value | source |
 |---|---|---|
-| cell size | 181.3 x 34.6 um | GDS bounding box |
-| area | 6266 um^2 (reported, no limit) | figure larch_core.area_um2, goal with no bound |
+| cell size | 187.3 x 36.6 um | GDS bounding box |
+| area | 6848 um^2 (reported, no limit) | figure larch_core.area_um2, goal with no bound |
 | DRC, KLayout deck (sky130A_mr.drc) | 0 violations | drc check |
 | DRC, Magic drc(full) | 0 violations | drc check |
 | capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers (4 capm shapes, 16 edges) | `make drc-capm` on the same GDS (stand-in, below) |
-| LVS against the core's schematic | match: 25 devices, 8 ports | lvs check (netgen) |
-| wiring capacitance, all nets | 522.9 fF | pex check, figure larch_core.wiring_fF |
-| loop phase margin, gain 4, 5 pF, extracted core | 91.3 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core |
-| loop phase margin, gain 8, 5 pF, extracted core | 86.6 deg worst (ff_cold), limit >= 55 | spec row phase_margin_core_g8 |
+| LVS against the core's schematic | match: 35 devices, 8 ports | lvs check (netgen) |
+| wiring capacitance, all nets | 618.3 fF | pex check, figure larch_core.wiring_fF |
+| loop phase margin, gain 4, 5 pF, extracted core | 93.5 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core |
+| loop phase margin, gain 8, 5 pF, extracted core | 87.8 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core_g8 |
+| input-referred supply rejection, 100 kHz | 55.61 dB worst (ss_cold, gain 4), row >= 55; 56.00 dB on the schematic | psrr runs, below |
 | planted layout fault | caught by LVS | faults check |
-| planted circuit fault at gain 8 | caught by spec:gain_step (14.96 us at ss_hot, 3 corners of 5 outside) | faults check of signoff/larch.toml (`--only faults`, below) |
+| planted circuit fault at gain 8 | none: the same slip on the new switch (xks's gate tied off) is caught by no row | gstep and settle runs on a patched copy, below |
 
 Not run: antenna rules (the sign-off notes that it does not run them), density rules (run only on
 a finished tile), a LEF view (none is handed over).
@@ -37,27 +40,36 @@ the origin, so x is negative there.
 
 | band | y | x | contents |
 |---|---|---|---|
-| vss rail | 0 to 0.45 | -16.4 to 138.2 | p tap, li, met1; it ends in a p-tap column in Cc's gap (x 137.8 to 138.2, up to y 27.5) |
-| row 1, NMOS | 1.0 up | -16.4 to 113.9 | mirror block (-16.4 to 46.2), M6 row (47.2 to 103.9), Mz (104.9 to 107.5), Mzr units (108.5 to 113.9) |
+| vss rail | 0 to 0.45 | -16.4 to 138.2 | p tap, li, met1; it ends in a p-tap column in Cc's gap (x 137.8 to 138.2, up to y 29.95) |
+| row 1, NMOS | 1.0 to 7.8 | -16.4 to 111.2 | mirror block (-16.4 to 46.2); M6 in two rows (47.0 to 104.0); Mz (104.9 to 107.5, up to y 13.7); Mzr (108.5 to 111.0) |
+| M6, row A | 1.05 to 3.05 | 47.0 to 104.0 | 20 slots of the 2/2 unit: dummy, 8 M6, M6r1, M6x1, 8 M6, dummy |
+| M6, row B | 3.60 to 5.60 | 47.0 to 104.0 | the same cell flipped onto row A's gate contacts (y 3.32, the x bus): dummy, 8 M6, M6r2, M6x2, 8 M6, dummy |
+| row B's strap | 5.98 to 6.40 | 47.0 to 104.0 | p tap and met1 on vss: row B's sources, Mna's and Mnb's, the disable row's |
+| Mna, Mnb; disable row | 7.1 to 9.6 | 56.7 to 74.5; 98.5 to 104.1 | the vbl copy's nfets (2/8), side by side; xd1 (in an n-well pocket with its own n tap), xd2, xdx |
 | row 2, input pair | 9.8 to 19.8 | 23.7 to 48.3 | M1/M2 with end dummies; n-well on t, 22.5 to 49.5 by 9.0 to 20.9, n taps both sides |
-| row 3, VBP units | 23.0 to 33.0 | 37.2 to 111.0 | 26 units of 10/2; n-well on vdd, 36.8 to 111.5 by 22.3 to 34.45 |
-| disable row | 4.08 to 5.9 | 98.1 to 105.1 | xd1 (pfet, in an n-well pocket with its own n tap), xd2 and xdx (nfet), above M6's right dummy and left of Mz |
-| vdd rail | 33.5 to 34.2 | 37.0 to 146.0 | n tap, li, met1; its n-well goes on above Cc to x 146.2 (from y 33.0) |
-| Cc | 1.27 to 28.93 | 115.5 to 164.8 | four MIM units in two columns; MIM edges at x 117.16 to 137.16 and 143.16 to 163.16, y 1.47 to 13.73 and 15.47 to 27.73 |
-| Cc's gap | 1.47 to 27.73 | 137.16 to 143.16 | xsw (diffusion y 2.0 to 12.0) and its via stacks, the vss tap column, the g8b wire |
-| switch row | 29.2 to 30.5 | 138.5 to 144.5 | xi2 and xtn (nfet), xtp and xi1 (pfet, in an n-well joined to the rail's), above Cc |
+| bias block | 13.3 to 24.3 | 51.0 to 104.3 | n-well on vdd, merged with row 3's: Mpx, Mpz (4/8, y 13.8 to 17.8), Mla, Mdl (2/16, y 18.8 to 20.8), an n tap on vdd (y 21.6 to 22.0) |
+| row 3, VBP units | 25.2 to 35.2 | 37.0 to 111.2 | 24 units of 10/2 and the clamps Mlx, Mlz (11/2, y 24.2 to 35.2); n-well on vdd, 36.8 to 111.5 by 24.3 to 36.45 |
+| vdd rail | 35.5 to 36.2 | 37.0 to 149.2 | n tap, li, met1; its n-well goes on above Cc to x 149.4 |
+| Cc | 1.27 to 28.93 | 115.5 to 170.8 | four MIM units in two columns; MIM edges at x 117.16 to 137.16 and 149.16 to 169.16, y 1.47 to 13.73 and 15.47 to 27.73 |
+| Cc's gap | 1.47 to 27.73 | 137.16 to 149.16 | the vss tap column; at its top xbn, xks, xbp (y 22.8 to 27.3) |
+| inverter row | 29.6 to 30.9 | 138.6 to 145.7 | xi2, xi1 (g8 to g8b), xk1, xk2 (g8b to gk, xk1 from vz), above the gap |
 
-The mirror (12.7/9.9 a side) is 62.6 um long. Its right end stays at x = 46.2 and it grows to
-the left. Rows 2 and 3 sit 2 um higher than in the gain-4 drawing, clear of the mirror's gate
-strap (y 7.8). Mz (12.9 um tall) rises out of row 1 into the free space right of the pair. The
-space between the pair and Mz (about x 50 to 98, y 4 to 22) holds only wires. The disable row
-sits at its right end, one row above M6's right dummy (x 101.3 to 103.9), whose strap gives the
-two nfets their vss, and 0.9 um left of Mz's drain strip, which is x.
+Row B is row A's cell placed upside down with its gate contact on row A's, so every M6 unit's
+gate contact is shared by two units and the x bus serves both rows from one track. M6's 32 units
+take the length of 16 (57 um) and the cell keeps its width but for Cc's wider gap. Row 3 and the
+rail stand 2 um higher than in the drawing before: the space between the pair and row 3 holds
+only wires (the inp bus at y 20.1 and the vbp bus at 24.7), and M2's gate contacts at the pair's
+top stand about 4 um from row 3's n-well (larch design failures, entry 53).
 
-Cc's left column holds xcc1 (lower) and xcc2 (upper), on cz. They are flipped, so that their
-bottom-plate contacts face the out spine. The right column holds xcc3 and xcc4, on cz2. Each
-column's units stand 14 um apart, and the 6 um gap between the columns holds xsw. There, each of
-its two source/drain strips is 2.8 um from its own column's top plates.
+The bias block fills the space right of the pair and below row 3, which held only wires before.
+Its n-well is row 3's, extended down to y 13.3 from x 51.0 (1.5 um clear of the pair's well on t)
+to x 104.3 (0.6 um clear of Mz's diffusion). Mna and Mnb sit below it, on row B's strap.
+
+Cc's left column holds xcc1 (lower) and xcc2 (upper), whose bottom plates are out; they are
+flipped, so that their bottom-plate contacts face the out spine. The right column holds xcc3 and
+xcc4, whose bottom plates are cz2. All four top plates are cz. The columns stand 12 um apart
+(6 um before): the gap holds the three switches side by side at its top, each with its out
+terminal toward the left column and its cz2 terminal toward the right one.
 
 Metal use: met1 for device straps and the rails, met2 for buses along the rows, met3 for risers
 between rows and the out spine, met3/met4 for Cc and the via stacks of its switches.
@@ -67,188 +79,315 @@ between rows and the out spine, met3/met4 for Cc and the via stacks of its switc
 | device | schematic | drawn as | generator | arrangement |
 |---|---|---|---|---|
 | M3/M4 | nfet_01v8 12.7/9.9 each | 4 fingers of 6.35/9.9 on shared diffusion, ABBA (M3 outer, M4 inner), common source | nfet_01v8, nf 4 | a 6.35/9.9 dummy at each end (gate, drain, source on vss); one gate strap on m |
-| M6 | nfet_01v8 2/2, m = 16 | 16 units of 2/2 | nfet_01v8 | one row of 20 slots: dummy, 8 M6, M6r x 2, 8 M6, dummy |
-| M6r | two nfet_01v8 2/2 | two units | the same cell | slots 9 and 10, the middle of M6's row |
-| Mz | nfet_01v8_lvt 12.9/2 | one finger at 12.9/2 | nfet_01v8_lvt | beside M6's row, bottom-aligned with it |
-| Mzr | two nfet_01v8_lvt 2/2 | two units of 2/2 | nfet_01v8_lvt | beside Mz, on M6's row axis |
-| M1/M2 | pfet_01v8 80/1 each | 16 fingers of 10/1 on shared diffusion, ABBA ABBA ABBA ABBA (A = M1, B = M2) | pfet_01v8, nf 16 | common centroid (both at finger 7.5); a 10/1 dummy at each end on t |
-| M5, M7, Miz | pfet_01v8 10/2, m = 5, 17, 2 | 24 units of 10/2 | pfet_01v8 | one row, same orientation (drain left): dummy, M5 x 5, M7 x 17, Miz x 2, dummy |
-| Cc | 4 x cap_mim_m3_1 20 x 12.26 | 4 units | cap_mim_m3_1, one unit a cell | xcc1, xcc2 (top plates on cz) left, flipped; xcc3, xcc4 (top plates on cz2) right; bottom plates on out |
-| xsw | nfet_01v8 10/0.5 | one finger of 10/0.5 | nfet_01v8 | in Cc's gap, upright: the cz strip faces the left column, the cz2 strip the right one; gate contact above |
-| xtn, xtp | nfet_01v8, pfet_01v8 0.42/0.5 | one device each | nfet_01v8, pfet_01v8 | switch row, side by side; out on the outer strips, cz2 on the inner ones |
-| xi2, xi1 | nfet_01v8, pfet_01v8 0.42/0.5 | one device each | nfet_01v8, pfet_01v8 | the switch row's ends: xi2 left of xtn, xi1 right of xtp |
-| xd1, xd2 | pfet_01v8, nfet_01v8 0.42/0.5 | one device each | pfet_01v8, nfet_01v8 (the switch row's cells) | disable row, left to right: n tap, xd1, xd2; gate contacts above |
+| M6 | nfet_01v8 2/2, m = 32 | 32 units of 2/2 | nfet_01v8 | 8 left and 8 right of the middle, in each of the two rows |
+| M6r | two nfet_01v8 2/2 | two units | the same cell | slot 9 of both rows, one shared gate contact (r6) |
+| M6x (xm6x1, xm6x2) | two nfet_01v8 2/2 | two units | the same cell | slot 10 of both rows, beside M6r, on M6's x bus; M6's unit and rows, so matched to M6 and M6r |
+| Mz | nfet_01v8_lvt 12.7/2 | one finger at 12.7/2 | nfet_01v8_lvt | right of M6's rows, bottom-aligned with row A |
+| Mzr | nfet_01v8_lvt 2/2 | one unit | nfet_01v8_lvt | right of Mz, on row A |
+| M1/M2 | pfet_01v8 80/1 each | 16 fingers of 10/1 on shared diffusion, ABBA ABBA ABBA ABBA (A = M1, B = M2) | pfet_01v8, nf 16 | common centroid (both at finger 7.5); a 10/1 dummy at each end on t; contacts on the middle 2 um of each finger's width |
+| M5, M7 | pfet_01v8 10/2, m = 5, 17 | 22 units of 10/2 | pfet_01v8 | row 3, same orientation (drain left): dummy, M5 x 5, M7 x 17, then Mlx, Mlz, dummy; contacts on the middle 2 um of the width |
+| Mlx, Mlz | pfet_01v8 11/2 each | one unit each | pfet_01v8 | row 3's slots 23 and 24, side by side at the VBP unit's pitch, top-aligned with it; drain metal on the bottom third |
+| Mpx, Mpz | pfet_01v8 4/8 each | one device each | pfet_01v8 | bias block, side by side, same orientation (source left), gate contacts joined above |
+| Mla, Mdl | pfet_01v8 2/16 each | one device each | pfet_01v8 | bias block, side by side, same orientation, their vdd strips joined between them |
+| Mna, Mnb | nfet_01v8 2/8 each | one device each | nfet_01v8 | below the bias block, side by side, vss strips joined between them, gate contacts joined above |
+| Cc | 4 x cap_mim_m3_1 20 x 12.26 | 4 units | cap_mim_m3_1, one unit a cell | xcc1, xcc2 (bottom plates out) left, flipped; xcc3, xcc4 (bottom plates cz2) right; top plates cz |
+| xbn | nfet_01v8_lvt 4/0.15 | one finger | nfet_01v8_lvt | top of Cc's gap, left: out strip left, cz2 strip right |
+| xks | nfet_01v8_lvt 0.42/0.15 | one device | nfet_01v8_lvt | top of Cc's gap, middle: cz strip left (via stack to the top plates), cz2 strip right |
+| xbp | pfet_01v8_lvt 8/1, two fingers | two fingers of 4/1 on shared diffusion, cz2 the inner strip | pfet_01v8_lvt, nf 2 | top of Cc's gap, right; its n-well joined to the rail's by a column (x 146.1 to 148.4) |
+| xi2, xi1 | nfet_01v8, pfet_01v8 0.42/0.5 | one device each | nfet_01v8, pfet_01v8 | inverter row, left; drains joined below the row (g8b), gates above (g8) |
+| xk1, xk2 | pfet_01v8_lvt 0.42/0.35, nfet_01v8 0.42/0.5 | one device each | pfet_01v8_lvt, nfet_01v8 | inverter row, right; drains joined below the row (gk), gates above (g8b) |
+| xd1, xd2 | pfet_01v8, nfet_01v8 0.42/0.5 | one device each | the inverter row's cells | disable row, left to right: n tap, xd1, xd2; gate contacts above |
 | xdx | nfet_01v8 0.42/0.5 | one device | nfet_01v8 (the same cell) | disable row, right of xd2: source strip left (vss), drain strip right (x) |
 
 Sizes follow the schematic and the kit's width bins. Mz and Mzr keep their schematic widths
-(design review R15). The mirror's fingers (6.35 um) may fall in another width bin than one
-12.7 um device. A kit DC sweep (plain ngspice, tt, 27 C, 1.125 uA a side, VDS = 0.6 V) gives VGS
-1.4 mV higher for two 6.35/9.9 fingers than for one 12.7/9.9 device. Both halves of the mirror
-move alike, so this does not reach the input offset. The offset was not rerun on this drawing.
+(larch design review, R15). The mirror's fingers (6.35 um) may fall in another width bin than one
+12.7 um device; a kit DC sweep gave VGS 1.4 mV higher for two 6.35/9.9 fingers than for one
+12.7/9.9 device, alike in both halves of the mirror.
+
+M6r's centroid is at slot 9 and M6x's at slot 10, 1.43 um either side of M6's (slot 9.5): a slot
+carries the same device in both rows, since the two rows share each slot's gate contact, and
+M6r's gate (r6) is not M6x's (x).
+
+The VBP units and the pair are contacted on the middle fifth of each strip's width (the
+generator's least diffusion-contact coverage, 20%), their li and met1 2 um long against 10 um:
+the drain's li and met1 beside the gate are most of the gate's wiring capacitance to the drain
+(Extraction, below). The diffusion between a contact and the far end of a strip adds an estimated
+1 to 2 kOhm to a 10 um wide strip, 0.5 to 1 mV at a VBP unit's 0.45 uA; the extraction is
+capacitance only and does not include it (not simulated). On every VBP unit a met1 plate on vdd
+covers the gate, joined to the source strip: it shields vbp from the drain bus that crosses the
+row.
 
 Every dummy has gate, drain and source on one net (vss in row 1, t in row 2, vdd in row 3), so
-LVS drops it as a shorted dummy. Taps: one vss net, the p-tap rail and its column in Cc's gap,
-which ties xsw's, xtn's and xi2's substrate; xd2 and xdx sit 4 um above the rail. The pair's
-n-well ties to t through two vertical n-tap strips. Row 3's n-well and the switch row's n-well
-(the bodies of xtp and xi1) tie to vdd through the top rail. xd1's n-well pocket (98.1 to 100.6
-by 4.08 to 5.31) has its own n tap on vdd.
+LVS drops it as a shorted dummy. Taps: one vss net, the p-tap rail, row B's strap and the column
+in Cc's gap, which ties xbn's, xks's, xi2's and xk2's substrate. The pair's n-well ties to t
+through two vertical n-tap strips. Row 3's n-well, the bias block, the inverter row's n-well
+(xi1, xk1) and xbp's column tie to vdd through the top rail; the bias block has its own n tap
+on vdd above Mla and Mdl (latch-up rule LU.3: no p-diffusion more than 15 um from an n tap).
+xd1's n-well pocket has its own n tap on vdd.
 
 ## Nets
 
 Labels on metal in the top cell. Ports, in the schematic's order: vdd (met1 rail), vss (met1
 rail), inp (met2 bus on M1's gates), inm (met2 bus on M2's gates), out (met3 spine beside Cc), vbp
-(met2 bus on row 3's gates), g8 (met1 gate wire of the switch row), en (met1 gate wire of the
-disable row). Inner nets that benches probe:
-t (met2 track of the pair's sources), x (met2 bus), cz (met2 track from Mz to Cc), cz2 (met2 of
-xsw's cz2 via stacks), vz (met3 riser from Miz to Mz and Mzr). m, r6 and enb are labelled too.
+(met2 bus on row 3's gates), g8 (met1 gate bar of xi2 and xi1), en (met1 gate wire of the
+disable row). Inner nets that benches probe, and the new nodes of the gain-8 switches and the
+nulling bias: t (met2 track of the pair's sources), x (met2 bus), cz (met2 track from Mz to Cc),
+cz2 (met2 track of the switches in the gap), vz (met3 riser beside row 3's end), m (met2 track of
+the pair's m drains), r6 (met2 track under row A), enb (met2 over xd2), gk (met1 drain bar of xk1
+and xk2), vbl (met2 bus to the clamps' gates), nx (met3 riser of M6x's drains).
 `build/extracted/larch_core.spice` (`signoff extract signoff/larch_core.toml larch_core`) keeps
-the port order vdd vss inp inm out vbp g8 en and names x, cz, cz2, vz, t, m, r6 and enb.
+the port order vdd vss inp inm out vbp g8 en and names t, x, cz, cz2, vz, m, r6, enb, gk, vbl and
+nx. The benches probe xcore.t, x, cz, cz2, vz and m.
 
 Routing:
-- x: one met2 bus at y = 3.475 from M4's drain (mirror centre, x = 14.9) over M6's gates to Mz's
-  drain, 90 um long, plus a met3 riser (14 um) to the pair's drain track (21 um). xdx's drain
-  joins Mz's drain strip by 1.6 um of met1 at y = 4.6, 12 um from the out spine and 13 um from
-  the nearest MIM edge; nothing else of x was added.
-- m: the mirror's gate strap on met1, and a met3 riser to the pair's m track.
-- t: the pair's source track on met2, and a met3 riser to the M5 drains.
-- out: M6 and M7 drain tracks on met2, joined by a met3 spine at x = 115.7 that runs on the left
-  column's bottom plates. Each column's two bottom plates are joined by met3 across the gap
-  between its units (its neck), and the two columns by a met3 bar over the top of the gap. The
-  transmission gate's out strips reach that bar on met3.
-- cz: a met2 track at y = 13.6 from Mz's source to a via stack at x = 114.75, then met4 over the
-  spine, between the left column's bottom-plate contacts, onto both left top plates (about 5 um
-  of met4 from the stack to the plates). xsw's cz strip: via1 at seven points, met2, seven via2/via3
-  stacks 0.6 um left of it, then 2.2 um of met4 onto the lower left top plate.
-- cz2: xsw's cz2 strip the same way, mirrored, onto the lower right top plate; the two right top
-  plates are joined by met4 across the neck. The transmission gate's cz2 strips join on met1,
-  then met2, a via stack above the switch row, and met4 down onto the upper right top plate.
-- g8: one met1 wire on the gate contacts of xi2, xtn and xi1.
-- g8b: a met1 wire under the switch row (the drains of xi2 and xi1, xtp's gate), and a met1 wire
-  down the middle of Cc's gap to xsw's gate contact (17 um).
-- vz: a met3 riser at x = 108.05 from the Miz drains to the gates of Mz and both Mzr units.
-- en: one met1 wire on the gate contacts of xd1 and xd2.
-- enb: the drains of xd1 and xd2 joined on met1, then met2 (3 um) over xd2 to xdx's gate contact.
-- vdd of the disable row: a met3 riser at x = 98.7 from the rail down across row 3 (28 um) to a
-  via stack above xd1's n tap; met1 from the tap to xd1's source.
-- vss of the disable row: met1 from the sources of xd2 and xdx down to the strap of M6's right
-  dummy.
-- r6: a met2 track under row 1 from the M6r drains to the Mzr sources.
+- x: one met2 bus at y = 3.32 from M4's drain (mirror centre, x = 14.9) over the shared gate
+  contacts of both M6 rows to Mz's drain, 90 um, and a met3 riser (12 um) to the pair's drain
+  track (21 um, y = 15.5). xdx's drain joins Mz's drain strip by 0.8 um of met1, 11 um from the
+  out spine and 12 um from the nearest MIM edge.
+- m: the mirror's gate strap on met1, and a met3 riser to the pair's m track (y = 14.1).
+- t: the pair's source track on met2 (y = 14.8), and a met3 riser at x = 48.5, between two row-3
+  units, to the M5 drain bus.
+- out: the drain buses of the two M6 rows (met2, y = 2.2 and 4.6) and of M7 (met2, y = 30.2, over
+  the vdd plates of row 3), joined by a met3 spine at x = 115.7 that runs on the left column's
+  bottom plates. The left column's two bottom plates are joined by met3 across the gap between its
+  units (its neck). In Cc's gap, xbp's outer strips and xbn's out strip join on met2 (y = 23.4)
+  and a via stack at x = 138.9, whose met3 runs into the upper left bottom plate.
+- cz: a met2 track at y = 12.9 from Mz's source to a via stack at x = 114.75, then met4 over the
+  spine, between the left column's bottom-plate contacts, onto both left top plates. A met4
+  bridge across the gap (y = 24.3 to 25.3) joins the right column's top plates, which are joined
+  to each other across their neck. xks's cz strip reaches the bridge by a via stack at its
+  middle (x = 144.0), 4.9 um and more from both MIM edges (capm.11).
+- cz2: the right column's bottom plates, joined by met3 across its neck. xbp's inner strip, xks's
+  and xbn's cz2 strips join on met2 (y = 26.2, 8 um) and a via stack at x = 148.5, whose met3 runs
+  into the upper right bottom plate.
+- vz: met2 at y = 14.0 from Mpz's drain over Mz's gate contact to a met3 riser at x = 108.05 down
+  to Mzr's gate, and on to a met3 riser at x = 113.0, between row 3's end and the spine, up to
+  y = 29.3; then met2 over the left column's top (25 um) and met3 over the gap's top (5 um) to
+  xk1's source.
+- nx: via stacks on M6x's two drains, a met3 riser at x = 75.8 (17 um) and met2 to the gate bar of
+  Mpx and Mpz; Mpx's drain joins the bar.
+- nqx, nqz: met2 at y = 15.0 and 16.5 from the sources of Mpx and Mpz to met3 risers at x = 102.9
+  and 105.7 up to the drains of Mlx and Mlz.
+- vbp: one met2 bus at y = 24.7 under row 3, over its n-well, from the first M5 to the last M7
+  (60 um), and a met2 stub (3.5 um) down to Mla's gate contact over the bias block's n-well.
+- vbl: Mdl's gate contact and a met2 bus on it (y = 21.1) from Mnb's met3 riser (x = 74.3) to
+  met2 stubs on the gate contacts of Mlx and Mlz; Mdl's drain joins its gate contact.
+- na: the gate bar of Mna and Mnb (met1, y = 9.4), met2 and a met3 riser at x = 54.0, left of Mla,
+  to Mla's drain.
+- g8: the gate bar of xi2 and xi1 (met1); met2 and met3 (y = 31.3, then down at x = 146.8) to the
+  gate contacts of xbp's two fingers.
+- g8b: the drain bar of xi2 and xi1 (met1, y = 29.85), met1 down to xbn's gate (2.7 um); met2 to
+  the gate bar of xk1 and xk2.
+- gk: the drain bar of xk1 and xk2 (met1, y = 29.85), met1 down to xks's gate (3.2 um).
+- vdd of the bias block: a met3 riser at x = 72.0 from the rail, over a row-3 gate, to the joined
+  sources of Mla and Mdl and the block's n tap. vdd of the disable row: a met3 riser at x = 98.9
+  to a via stack above xd1's n tap.
+- vss of the inverter row: xi2's source to the tap column on met1, xk2's source on met2 (y = 28.45).
+- r6: a met2 track under row A from M6r1's drain to Mzr's source.
+- en, enb: as before: en on the gate wire of xd1 and xd2; enb from their drains on met1, then met2
+  over xd2 to xdx's gate contact.
 
 ## Extraction
 
 Capacitance only (`parasitics = "c"`, Magic). Wiring capacitance per net, each net's sum over
-its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 2026-12-25):
-vss 249 fF, vdd 197, out 192, t 80, vbp 62, cz 59, cz2 56, x 49, m 33, inp 18, inm 18, vz 15,
-r6 11, g8b 4.2, g8 1.5, enb 1.1, en 0.9 fF.
+its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 2026-12-25, this
+drawing): vss 357 fF, vdd 294, out 124, cz 105, cz2 63, t 60, vbp 55, x 50, m 26, vbl 17, vz 14,
+nx 12, inp 11, inm 10, r6 9, na 8, nqx 7, nqz 6, g8 4.2, g8b 2.7, gk 1.1, enb 1.1, en 0.8 fF;
+618.3 fF in all.
 
-Against the same extraction of the drawing without the disable row (the previous script and
-schematic, in a scratch copy): x 48.9 to 49.2 fF (+0.3 fF, of which 0.16 fF to enb and 0.06 fF
-to en), out 191.7 to 191.9 fF, vdd +3.2 fF, vss +2.5 fF, vbp +1.0 fF (the vdd riser crosses
-row 3's buses); 518.3 to 522.9 fF in all.
+**vbp.** Supply rejection at 100 kHz follows vbp's capacitance to nodes that do not follow vdd
+(larch design, (11.5)); capacitance to vdd does not help it. The previous drawing's extraction
+(of its GDS, 2026-12-25) and this one's:
 
-- Of cz's 59 fF, 48.3 fF lie between cz and out, in parallel with xcc1 and xcc2 (1.0 pF, +4.8%).
-  Of cz2's 56 fF, 48.2 fF lie between cz2 and out, beside xcc3 and xcc4. A separate Magic
-  extraction of one generator unit of 20 x 12.26 um alone (`ext2spice cthresh 0`) gives 22.1 fF
-  between its plates beside the MIM device. The two units of each pair then account for 44 fF.
-  The kit's MIM model carries its own perimeter term too, so part of this may be counted twice.
-  It is kept as extracted, because the sign-off simulates this netlist.
-- cz to cz2: 2.8 fF, across xsw. cz to vss: 5.3 fF.
-- x carries 49 fF. The largest parts go to vss (21 fF), t (10 fF), out (6 fF) and inp (5 fF).
-  xdx adds its drain junction (0.12 um^2, in the device) besides its 0.3 fF of wiring.
+| vbp to | previous drawing (fF) | this drawing (fF) |
+|---|---|---|
+| vdd | 32.0 | 49.2 |
+| out | 15.7 | 2.46 |
+| vss | 7.6 | 1.09 |
+| t | 5.0 | 0.93 |
+| vz (Miz's drains) | 2.0 | gone |
+| vbl, na, nqx, inp, inm | 0.2 | 1.1 |
+| not vdd, in all | 30.5 | 5.6 |
+
+Most of the previous drawing's 15.7 fF to out was the M7 units' own drain li and met1 beside the
+gate, 0.74 fF a unit, the rest the drain bus crossing the gates. Steps, on scratch extractions of
+this drawing (`ext2spice cthresh 0`, as the sign-off runs it), vbp to out: drain met1 on the top
+fifth only, 10.1 fF; contacts on the middle 30%, 6.8 fF; contacts on the middle 20% and the vdd
+plate over each gate, 2.5 fF. The plate and the deeper n-well under the vbp bus also took vbp to
+vss from 7.6 to 1.1 fF. vbl follows vdd as vbp does (Mdl is a pfet diode from vdd), so its
+0.5 fF is not a quiet load.
+
+**inm.** A current into inm reaches the input through R1 || R2. Schematic runs of the psrr bench
+at ss_cold, gain 4, with one capacitor added to the core (2026-12-25, scratch copies) read 56.00
+dB without it, and 54.25 dB with 1 fF from inm to vdd, 55.67 dB with 10 fF from inm to t, 55.66 dB
+with 10 fF from inm to m, 55.83 dB with 1 fF from x to vdd, 55.65 dB with 10 fF from vbp to out.
+The previous drawing's pair put 0.10 fF from inm to vdd (M2's gate contacts at the pair's top,
+about 2.3 um below row 3's n-well and gate contacts), 7.2 fF to t and 5.6 fF to m (the pair's strips
+beside M2's gates). With row 3 2 um higher and the pair contacted on the middle fifth: inm to vdd
+under 0.05 fF (not listed by the extraction), to t 3.7 fF, to m 2.0 fF.
+
+- Of cz's 105 fF, 48.1 fF lie between cz and out, in parallel with xcc1 and xcc2 (1.0 pF), and
+  47.3 fF between cz and cz2, in parallel with xcc3 and xcc4: the MIM units' own plate-edge
+  capacitance (22.1 fF a unit in a separate extraction of one unit). The kit's MIM model carries
+  its own perimeter term too, so part of this may be counted twice. It is kept as extracted,
+  because the sign-off simulates this netlist. cz to vss 7.0 fF, to vz 1.6, to vdd 0.09 fF.
+- cz2 carries 63 fF: 47.3 to cz (above), 12.7 to vss (its plates' met3 and the switches), 1.8 to
+  out, 0.7 to g8, 0.19 to vdd.
+- x carries 50 fF: vss 24.1, out 12.6 (M6's 32 drains beside their gates), t 4.8, m 3.0, inp 1.7,
+  vz 1.0, inm 0.8; vdd 0.05 fF.
+- vz carries 14 fF: vss 6.1, out 1.9, cz 1.6, vdd 1.0, x 1.0 fF, against Mz's gate of about
+  0.2 pF.
 
 ## Results on the extracted core
 
-The core's own rows, `signoff run signoff/larch_core.toml -j 3` (2026-12-25). Loop bench, out at
-0.2, 0.8 and 1.4 V, 5 pF, extracted core with larch_bias and larch_fb as schematics:
+All on this drawing, larch_core extracted (capacitance only), larch_bias and larch_fb as
+schematics, five corners, both gains: `signoff sim signoff/larch.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 -j 2` for BENCH = psrr, loop, clbw, settle, kick,
+span and wakeup; `signoff sim signoff/larch.toml gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+-j 2` (g8 rises in it); `signoff sim signoff/larch.toml loop --samples 30 --corner tt --at g8=0,1
+-j 2` and the same for offset (all 2026-12-25). The schematic figures beside them are the same
+commands with `--schematic`.
 
-| corner | gain | phase margin, worst (deg) | crossover (kHz) | Rz gm6 |
+Supply rejection, input-referred, least of out = 0.2, 0.8 and 1.4 V (rows psrr_1k >= 90 dB,
+psrr_100k >= 55 dB):
+
+| corner | 1 kHz, gain 4 / 8 (dB) | 100 kHz, gain 4 / 8 (dB) | 100 kHz on the schematic, gain 4 / 8 (dB) | vdd - vbp at 100 kHz, extracted / schematic (dB) |
 |---|---|---|---|---|
-| tt | 4 | 95.9 | 334.4 to 339.4 | 1.92 to 2.50 |
-| tt | 8 | 91.3 | 353.4 to 363.5 | 1.86 to 2.42 |
-| ss_cold | 4 | 96.4 | 244.0 to 246.9 | 1.58 to 2.24 |
-| ss_cold | 8 | 92.9 | 258.5 to 262.2 | 1.54 to 2.17 |
-| ss_hot | 4 | 100.6 | 290.1 to 297.7 | 1.96 to 2.51 |
-| ss_hot | 8 | 95.0 | 306.8 to 321.3 | 1.91 to 2.44 |
-| ff_cold | 4 | 91.3 | 438.3 to 441.2 | 1.77 to 2.43 |
-| ff_cold | 8 | 86.6 | 468.3 to 476.9 | 1.71 to 2.34 |
-| ff_hot | 4 | 93.7 | 482.2 to 496.7 | 2.18 to 2.71 |
-| ff_hot | 8 | 87.2 | 512.8 to 539.6 | 2.12 to 2.62 |
+| tt | 99.94 / 100.58 | 58.47 / 60.18 | 59.27 / 61.23 | -38.61 / -38.96 |
+| ss_cold | 97.72 / 97.50 | 55.61 / 57.71 | 56.00 / 58.65 | -37.89 / -38.19 |
+| ss_hot | 94.16 / 92.53 | 57.61 / 59.21 | 58.39 / 60.19 | -37.23 / -37.57 |
+| ff_cold | 101.18 / 102.29 | 59.64 / 61.61 | 60.38 / 62.61 | -40.42 / -40.76 |
+| ff_hot | 99.70 / 99.44 | 60.75 / 62.26 | 61.61 / 63.41 | -39.52 / -39.90 |
 
-The rows above match those of the drawing before the disable row to the printed digits but one
-(crossover at ff_cold, gain 8: 477.0 kHz then).
+The drawing costs 0.39 to 1.15 dB at 100 kHz against the schematic, 0.39 dB at the row's worst
+(ss_cold, gain 4), where it leaves 0.61 dB over the row; gain 8 loses more (0.94 to 1.15 dB) and
+has 2.7 dB or more over the row. The schematic's own margin there is
+1.0 dB (56.00 dB), not the 2.0 dB of larch design section 11.4 (57.0 dB, before section 12).
+vdd - vbp reads 0.30 to 0.38 dB above the schematic's. The first drawing of this netlist read
+54.82 dB (larch design failures, entry 53).
 
-The whole amplifier at the two cold corners, both gains, on the extracted core beside the
-schematic: `signoff sim signoff/larch.toml loop clbw settle kick --corner C --at g8=0,1 -j 2`,
-without and with `--schematic` (2026-12-25). This table is from the drawing before the disable
-row and the schematic before the en port; it was not rerun on this drawing (the settle and kick
-figures below were). Figures in the benches' units; the change is that of the extracted core
-against the schematic.
+Loop bench, out at 0.2, 0.8 and 1.4 V, 5 pF (and 0.5 pF for the light margin):
 
-| figure | corner | gain 4: extracted | schematic | change | gain 8: extracted | schematic | change |
+| corner | gain | phase margin, worst (deg) | light, worst (deg) | crossover (kHz) | Rz gm6 | open-loop gain, least (dB) | vdd - vz (V) |
 |---|---|---|---|---|---|---|---|
-| phase margin, 5 pF (deg) | ss_cold | 96.37 | 98.09 | -1.7 deg | 92.88 | 94.01 | -1.1 deg |
-| | ff_cold | 91.29 | 92.79 | -1.5 deg | 86.56 | 87.19 | -0.6 deg |
-| phase margin, 0.5 pF (deg) | ss_cold | 100.67 | 102.64 | -2.0 deg | 98.30 | 99.75 | -1.4 deg |
-| | ff_cold | 97.54 | 99.49 | -1.9 deg | 94.61 | 95.79 | -1.2 deg |
-| crossover at out = 0.8 V (kHz) | ss_cold | 246.9 | 262.5 | -5.9% | 262.2 | 279.7 | -6.2% |
-| | ff_cold | 441.2 | 475.1 | -7.1% | 477.0 | 515.0 | -7.4% |
-| Rz gm6, least | ss_cold | 1.580 | 1.576 | +0.2% | 1.539 | 1.536 | +0.15% |
-| | ff_cold | 1.767 | 1.762 | +0.3% | 1.714 | 1.710 | +0.3% |
-| open-loop gain, least (dB) | ss_cold | 81.37 | 81.43 | -0.06 dB | 81.22 | 81.29 | -0.07 dB |
-| | ff_cold | 81.59 | 81.65 | -0.07 dB | 81.43 | 81.51 | -0.08 dB |
-| closed-loop bandwidth (kHz) | ss_cold | 236.1 | 240.6 | -1.9% | 250.3 | 256.3 | -2.3% |
-| | ff_cold | 393.8 | 403.3 | -2.4% | 422.6 | 435.3 | -2.9% |
-| settling, rising step (us) | ss_cold | 6.71 | 6.54 | +2.6% | 6.11 | 5.96 | +2.4% |
-| | ff_cold | 3.82 | 3.73 | +2.3% | 3.37 | 3.32 | +1.6% |
-| settling, falling step (us) | ss_cold | 6.49 | 6.44 | +0.9% | 6.09 | 6.03 | +1.1% |
-| | ff_cold | 3.76 | 3.73 | +0.7% | 3.46 | 3.45 | +0.3% |
-| kick recovery (us) | ss_cold | 6.95 | 6.68 | +4.0% | 7.33 | 7.19 | +2.0% |
-| | ff_cold | 4.37 | 4.27 | +2.4% | 4.24 | 4.17 | +1.9% |
+| tt | 4 | 98.4 | 103.0 | 354.4 to 362.8 | 2.01 to 2.13 | 80.6 | 0.644 |
+| tt | 8 | 92.8 | 98.8 | 368.7 to 386.4 | 1.80 to 1.91 | 80.3 | 0.644 |
+| ss_cold | 4 | 103.9 | 108.2 | 325.0 to 330.1 | 1.98 to 2.11 | 82.4 | 0.339 |
+| ss_cold | 8 | 96.7 | 102.3 | 346.0 to 360.7 | 1.80 to 1.90 | 82.2 | 0.339 |
+| ss_hot | 4 | 102.9 | 107.2 | 302.6 to 312.9 | 2.07 to 2.19 | 78.5 | 0.504 |
+| ss_hot | 8 | 96.3 | 101.8 | 313.7 to 333.1 | 1.88 to 1.99 | 77.9 | 0.504 |
+| ff_cold | 4 | 94.8 | 100.4 | 488.1 to 495.6 | 1.88 to 1.99 | 82.4 | 0.765 |
+| ff_cold | 8 | 88.4 | 96.1 | 515.9 to 538.7 | 1.65 to 1.75 | 82.3 | 0.765 |
+| ff_hot | 4 | 93.5 | 99.3 | 443.6 to 459.1 | 2.03 to 2.14 | 78.3 | 0.928 |
+| ff_hot | 8 | 87.8 | 95.4 | 455.8 to 487.1 | 1.79 to 1.90 | 77.7 | 0.928 |
 
-The extracted core's crossover is 6 to 7% lower. Cc's extra 48 fF a pair (+4.8% at both gains)
-would account for 4.6% of it, and the other nets' wiring for the rest. The margin moves by under
-2 deg and Rz gm6 by under 0.4%. Every row of those four benches is
-met at both corners and both gains, extracted and schematic, but one. The project row
-rz_gm6_low_mismatch is held at tt alone (its `corners`), and these runs at the cold corners print
-it as missed against 1.5. Mean less three sigma over 30 samples, gain 4 and gain 8: 1.26 and 1.22
-extracted, 1.23 and 1.19 schematic at ss_cold; 1.42 and 1.38 extracted, 1.39 and 1.35 schematic
-at ff_cold. Its tt figure was not rerun on that drawing.
+The same loop bench at span = 1 (out at 50 mV, 0.8 V and vdd - 50 mV; the rows span_*), from the
+same run:
 
-### With the disable row
+| corner | gain 4: margin / light (deg) | gain 4: Rz gm6 | gain 8: margin / light (deg) | gain 8: Rz gm6 |
+|---|---|---|---|---|
+| tt | 92.1 / 93.7 | 2.05 to 2.22 | 91.0 / 92.5 | 1.84 to 2.04 |
+| ss_cold | 96.4 / 98.4 | 2.00 to 2.16 | 92.6 / 94.6 | 1.80 to 1.99 |
+| ss_hot | 92.9 / 94.0 | 2.09 to 2.33 | 92.4 / 93.3 | 1.91 to 2.16 |
+| ff_cold | 89.5 / 93.6 | 1.90 to 2.09 | 88.4 / 92.9 | 1.66 to 1.90 |
+| ff_hot | 90.0 / 92.8 | 2.05 to 2.31 | 88.1 / 93.8 | 1.78 to 2.12 |
 
-The whole amplifier on this drawing's extracted core (larch_bias and larch_fb as schematics),
-`signoff sim signoff/larch.toml function settle kick disabled startup --corner ss_cold,ff_cold
---at g8=0,1 -j 3` and `signoff sim signoff/larch.toml gstep --corner ss_cold,ff_cold -j 3`
-(2026-12-25). Every row that these benches feed is met at both corners and both gains.
+`signoff sim signoff/larch.toml loop ... --at span=1,g8=0` and `--at span=1,g8=1` were run too; the
+sign-off reads `span=1,g8=0` as two values of span, so those runs repeat the figures above.
+Rows that the loop bench feeds and that do not hold at span = 1 (open_loop_gain) or at every
+corner (rz_gm6_low_mismatch, held at tt) print as missed in them; neither is a row there.
 
-| figure | limit | ss_cold, gain 4 | ss_cold, gain 8 | ff_cold, gain 4 | ff_cold, gain 8 |
+Transient and bandwidth rows (limits: bandwidth >= 200 kHz; settling, kick, gain step, wake-up
+<= 12 us):
+
+| corner | gain | bandwidth (kHz) | settling, rising / falling (us) | kick (us) | wake-up, out 0.2 / 0.8 / 1.4 V (us) |
 |---|---|---|---|---|---|
-| function: worst \|out - G vin\| (mV) | <= 15 | 0.398 | 0.814 | 0.420 | 0.531 |
-| settling, rising step (us) | <= 12 | 6.71 | 6.11 | 3.82 | 3.37 |
-| settling, falling step (us) | <= 12 | 6.49 | 6.09 | 3.76 | 3.46 |
-| rising overshoot (mV) | | 31.3 | 41.3 | 15.6 | 73.4 |
-| kick recovery (us) | <= 12 | 6.95 | 7.35 | 4.37 | 4.24 |
-| disabled supply current (nA) | <= 100 | 0.069 | 0.069 | 0.128 | 0.128 |
-| disabled out (mV) | | 0.113 | 0.118 | 0.202 | 0.204 |
-| reference start-up, 90% (us) | <= 10 | 0.700 | 0.699 | 0.283 | 0.282 |
-| gain step, 1.4 V at gain 4 to 0.2 V at gain 8 (us) | | | 6.24 | | 3.61 |
-| gain step, 0.2 V at gain 4 to 1.4 V at gain 8 (us) | | | 6.10 | | 3.45 |
-| gain step, worse case (us) | <= 12 | | 6.24 | | 3.61 |
+| tt | 4 | 311.6 | 5.13 / 4.85 | 3.73 | 8.70 / 8.41 / 10.13 |
+| tt | 8 | 330.5 | 4.64 / 4.63 | 5.05 | 8.63 / 7.03 / 8.87 |
+| ss_cold | 4 | 260.7 | 6.51 / 6.02 | 4.81 | 9.40 / 8.75 / 11.09 |
+| ss_cold | 8 | 277.4 | 5.78 / 5.70 | 6.60 | 9.05 / 9.39 / 9.28 |
+| ss_hot | 4 | 254.7 | 6.31 / 6.00 | 4.99 | 11.34 / 11.31 / **13.04** |
+| ss_hot | 8 | 269.2 | 5.80 / 5.77 | 5.85 | 11.22 / 10.06 / **12.13** |
+| ff_cold | 4 | 410.5 | 3.81 / 3.68 | 4.04 | 5.71 / 4.94 / 6.80 |
+| ff_cold | 8 | 440.5 | 3.34 / 3.42 | 4.04 | 5.80 / 5.78 / 5.70 |
+| ff_hot | 4 | 392.3 | 3.81 / 3.70 | 2.83 | 7.17 / 6.27 / 8.37 |
+| ff_hot | 8 | 417.5 | 3.44 / 3.49 | 2.77 | 7.37 / 6.93 / 6.81 |
 
-The gain step is one bench for both gains (g8 rises in it), so it has one column a corner. Against
-the table above (the drawing before the disable row), settling moves by under 0.01 us and kick
-recovery at ss_cold, gain 8, from 7.33 to 7.35 us. Disabled out is out's mean from 20 to 40 us
-with en low and 0.2 V at the source (the disabled bench).
+The wake-up row is missed at ss_hot at both gains on this drawing, and at gain 4 on the schematic
+too: `signoff sim signoff/larch.toml wakeup --corner ss_hot,tt --at g8=0,1 --schematic` reads
+12.42 and 11.30 us at ss_hot, 9.59 and 8.49 us at tt. The drawing adds 0.55 to 0.63 us to each
+copy at ss_hot, gain 4. A copy of the bench saving inner nodes (scratch, ss_hot, gain 4, out
+1.4 V) shows the cause in both netlists: after en rises vbl starts near 1.15 V and falls to its
+0.69 V only by about 10 us, so the clamps hold I_z near zero, vz stays under 0.45 V until about
+5 to 6 us and Mz is off, which leaves Cc unjoined from x until then. vbl's wiring (17 fF)
+is about 3% of its gate load (Mlx, Mlz and Mdl, about 0.65 pF by hand: gate area times the oxide
+capacitance). Not a layout matter; it stays open.
 
-Every row of `signoff/larch.toml` was run on this drawing's extracted core by that
-configuration's faults check, which runs the rows unpatched before it plants each fault:
-`signoff run signoff/larch.toml --only faults -j 3` (2026-12-25; SIGNOFF PARTIAL, as only that
-check was asked for; the lock and the other groups were not run). All rows were met (39 of 39
-items). Worst figures of some that no table here shows: offset -3.19 mV (|mean| + 3 sigma, 30
-samples at tt; limit 6 mV), rz_gm6_low_mismatch 1.62 (tt, mean less 3 sigma; limit 1.5),
-phase_margin_mismatch 94.3 deg, supply_all_corners 15.68 uA (ff_hot, gain 8; limit 16 uA),
-noise 143.2 nV/rtHz (ss_hot; limit 150, a stretch row), open-loop gain 76.3 dB (ff_hot),
-gain_mismatch_g8 -0.415% (limit 0.5%), disabled current 0.56 nA (ff_hot).
+Gain step (g8 rises with the input; row gain_step <= 12 us):
+
+| corner | 1.4 V at gain 4 to 0.2 V at gain 8 (us) | 0.2 V at gain 4 to 1.4 V at gain 8 (us) | x's least, first case (V) |
+|---|---|---|---|
+| tt | 4.96 | 4.63 | 0.554 |
+| ss_cold | 5.84 | 5.77 | 0.618 |
+| ss_hot | 5.99 | 5.88 | 0.531 |
+| ff_cold | 3.96 | 3.37 | 0.584 |
+| ff_hot | 3.63 | 3.45 | 0.499 |
+
+Span bench (rows span_gain_error <= 0.5%, span_gain_error_25mv <= 0.5%, swing_low and
+swing_high <= 20 mV):
+
+| corner | gain | gain error, 50 mV ends (%) | from 25 mV (%) | swing low / high (mV) |
+|---|---|---|---|---|
+| tt | 4 | 0.074 | 0.142 | 3.26 / 3.04 |
+| tt | 8 | void | void | void |
+| ss_cold | 4 | 0.066 | 0.111 | 1.54 / 2.36 |
+| ss_cold | 8 | 0.111 | 0.200 | 1.58 / 2.36 |
+| ss_hot | 4 | 0.077 | 0.193 | 5.89 / 2.62 |
+| ss_hot | 8 | 0.154 | 0.380 | 6.30 / 2.63 |
+| ff_cold | 4 | 0.069 | 0.107 | 1.65 / 3.44 |
+| ff_cold | 8 | 0.111 | 0.186 | 1.70 / 3.44 |
+| ff_hot | 4 | 0.075 | 0.172 | 6.02 / 3.87 |
+| ff_hot | 8 | 0.200 | 0.432 | 6.41 / 3.94 |
+
+At tt, gain 8 the span bench's run is void on this drawing: "-651722 out of range for sqrt in
+b.xdut.xfb.xr14.brbody_1" at the disabled operating point (larch design failures, entries 34
+and 49: the first Newton step from an all-zero guess; gmin stepping then converges, but the
+error voids the run). The schematic runs clean there (0.131%, 0.263%, 3.34 / 3.04 mV). The span
+bench gives the disabled state no starting point; a scratch copy of it with the wake-up bench's
+`.nodeset v(out)=0 v(xdut.fb)=0` runs clean on this drawing at tt, gain 8: 0.131%, 0.264%,
+3.40 / 3.04 mV. The bench is not changed here.
+
+30 fixed-seed mismatch samples at tt (rows held at tt):
+
+| row | gain 4, extracted | gain 8, extracted | gain 4, schematic | gain 8, schematic | limit |
+|---|---|---|---|---|---|
+| phase_margin_mismatch, least sample (deg) | 97.2 | 91.7 | 98.7 | 92.1 | >= 55 |
+| rz_gm6_low_mismatch, mean - 3 sigma | 1.548 | **1.369** | 1.614 | **1.434** | >= 1.5 |
+| rz_gm6_high_mismatch, mean + 3 sigma | 2.632 | 2.367 | 2.780 | 2.647 | <= 3 |
+| offset, mean - 3 sigma to mean + 3 sigma (mV) | -3.01 to 3.06 | -3.02 to 3.05 | not run | not run | \|.\| <= 6 |
+| gain_mismatch, mean - 3 sigma to mean + 3 sigma (%) | -0.261 to 0.187 | -0.331 to 0.207 | not run | not run | \|.\| <= 0.5 |
+
+rz_gm6_low_mismatch is missed at gain 8 on this drawing and on the schematic (the schematic read
+1.580 in larch design section 12.6, run S5, before the switches of section 11.3 joined the core's
+netlist and moved its fixed-seed draws). Each unit of the extraction is its own device, so its
+draws differ from the schematic's. Not a layout matter; it stays open.
+
+The other benches of signoff/larch.toml on this drawing, same form, five corners, both gains
+(`--at g8=0,1`; gswitch without it, g8 toggles in it), 2026-12-25; every row they feed is met
+(mismatch rows at their own corners):
+
+| row | worst on this drawing | limit |
+|---|---|---|
+| function, function_g8 | 3.34 mV (ff_hot, gain 8) | <= 15 mV |
+| span_function | 5.58 mV (ff_hot, gain 8) | <= 15 mV |
+| gain_error, gain_error_g8 | 0.074% (ss_cold, gain 8) | <= 0.5% |
+| gain_switch | 5.53 us (ss_hot) | <= 12 us |
+| gain_switch_error, gain_switch_return | 3.21 mV (ff_hot), 0.005 mV | <= 15 mV, <= 1 mV |
+| startup | 1.02 us (ss_hot) | <= 10 us |
+| supply_all_corners | 14.82 uA (ff_hot, gain 8) | <= 16 uA |
+| supply_mismatch, mean + 3 sigma of 30 samples at ff_hot | 15.64 uA (gain 8) | <= 16 uA |
+| disabled_current | 0.60 nA (ff_hot) | <= 100 nA |
+| noise | 142.7 nV/rtHz (ss_hot, gain 4) | <= 150 nV/rtHz |
 
 ## capm.10 stand-in
 
@@ -259,66 +398,59 @@ capm 89/44, nwell 64/20, diff 65/20, tap 65/44, poly 66/20, li1 67/20 and met1 6
 one line for each capm edge that interacts with one of them, and the count. It exits 1 on any
 marker, and 2 when it cannot run (no GDS, a missing layer, no capm).
 
-On the built GDS it finds 4 capm shapes, 16 edges and 0 markers. Scratch copies of this drawing's
-GDS, edited in KLayout and kept out of the project, gave these results:
-
-| copy | markers | exit |
-|---|---|---|
-| Cc moved 70 um left, over the rows | 66 | 1 |
-| a met1 box touching the lower left MIM's left edge from outside | 1 | 1 |
-| the same box 0.5 um clear of the edge | 0 | 0 |
-| poly inside a MIM, clear of its edges | 0 | 0 |
-| capm layer removed | cannot run | 2 |
+On the built GDS of this drawing it finds 4 capm shapes, 16 edges and 0 markers. Its own scratch
+tests (a MIM moved over the rows: 66 markers; a met1 box touching a MIM edge: 1; the box 0.5 um
+clear: 0; poly inside a MIM: 0; no capm layer: cannot run) were made on the previous drawing and
+not repeated.
 
 Nothing of those layers reaches a MIM edge. The nearest are the p-tap column in Cc's gap, 0.64 um
-from the left column's inner edges, and the vss rail, 1.02 um below the lower units. The switch
-row's n-well starts 1.4 um above the upper units. Magic's capm.11 (MIM to unrelated met3,
-1.34 um) sets where the via stacks sit: cz's 2.16 um from the MIM, xsw's 1.75 um, the
-transmission gate's cz2 stack 3.6 um (larch design failures, entries 13 and 25).
+from the left column's inner edges, the vss rail, 1.02 um below the lower units, and xbp's
+n-well, 0.79 um from the right column's inner edges. The inverter row and the n-well column that
+joins xbp's well to the rail's stand in the gap, above and beside it, and cross no MIM edge.
+Magic's capm.11 (MIM to unrelated met3, 1.34 um) sets where the via stacks sit: cz's left of the
+spine 2.16 um from the MIM (larch design failures, entries 13 and 25), xks's cz stack at the
+gap's middle 4.9 um, g8's met3 riser 2.2 um, and vz's met3 over the gap's top 1.5 um from the
+upper left MIM's corner (1.37 um above its top edge's line). The out and cz2 stacks' met3 runs
+into their own bottom plates.
 
 ## Planted fault
 
 `tests/faults/layout_inm_bus_short.patch` (larch design review, R18), in signoff/larch_core.toml
 with `build = "make layout"` and `fails = "lvs"`. In a copy, it ends the inm bus one finger
-short, so M2's rightmost finger keeps its via but its gate floats. Its context was regenerated
-for this drawing (the same slip, 39 lines further down). Magic's DRC of a patched copy of the
-previous drawing gave no error (the KLayout deck was not run on it; neither was run on this
-drawing's patched copy). In the run above, LVS caught it: "pfet_01v8: 9 in the layout, 8 in the
-schematic (parallel ones as one)".
+short, so M2's rightmost finger keeps its via but its gate floats. Its hunk was regenerated for
+this drawing (the same slip). On a patched scratch copy (`patch -p1`, `make layout`,
+`signoff run signoff/larch_core.toml --only drc,lvs`, 2026-12-25) both DRC decks pass and LVS
+fails. In the run of the summary, the faults check caught it: "pfet_01v8: 13 in the layout, 12
+in the schematic (parallel ones as one)".
 
 ## Planted circuit fault at gain 8
 
-`tests/faults/tg_gates_tied_off.patch`, in signoff/larch.toml with `build = "make layout"` and
-`fails = "spec:gain_step"`. In a copy, it ties the transmission gate's gates off (xtn's to vss,
-xtp's to vdd) in the schematic and in the layout script alike, so that nothing holds the
-switched-out units' top plates cz2 at gain 8. In the script, g8 then joins xi2 and xi1 on met1
-above the switch row, xtn's gate contact goes by met2 to the vss tap column, g8b crosses under
-xtp on met2, and xtp's gate contact goes by met1 under the row to xi1's vdd column.
+The previous fault, `tests/faults/tg_gates_tied_off.patch`, tied off the gates of the gain-8
+transmission gate xtn/xtp, which the core no longer has; it and its [[fault]] entry in
+signoff/larch.toml are removed. The same slip on the new devices is xks's gate tied off: xks's
+gate on vss in the schematic (`xks cz2 vss cz vss`) and in the layout script alike (xks's gate
+contact by met1 and a via to the inverter row's vss track on met2, gk left on xk1's and xk2's
+drains), so the drawing still matches. On a patched scratch copy (`make layout`, 2026-12-25):
+`signoff run signoff/larch_core.toml --only drc,lvs` passes both, `make drc-capm` gives 0
+markers, and the rows that the open units would move read, extracted, five corners:
 
-On a patched scratch copy (`patch -p1`, `make layout`, 2026-12-25): `signoff extract
-signoff/larch_core.toml larch_core` matches, and `signoff run signoff/larch_core.toml --only
-lvs,drc` passes both (25 devices and 8 ports match; no DRC violation in either deck); `make
-drc-capm` gives 0 markers. The gain step, `signoff sim signoff/larch.toml gstep --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, extracted core, in the patched copy and in this drawing:
+| corner | gain_step, patched (us) | gain_step, this drawing (us) | settling_fall at gain 8, patched (us) | this drawing (us) |
+|---|---|---|---|---|
+| tt | 4.77 | 4.96 | 4.631 | 4.631 |
+| ss_cold | 5.84 | 5.84 | 5.704 | 5.704 |
+| ss_hot | 5.91 | 5.99 | 5.766 | 5.766 |
+| ff_cold | 3.56 | 3.96 | 3.423 | 3.423 |
+| ff_hot | 3.63 | 3.63 | 3.485 | 3.485 |
 
-| corner | patched: 1.4 to 0.2 V (us) | patched: 0.2 to 1.4 V (us) | patched: gstep_us | this drawing: gstep_us | limit |
-|---|---|---|---|---|---|
-| tt | 13.44 | 4.62 | 13.44, missed | 4.79 | <= 12 |
-| ss_cold | 13.33 | 6.10 | 13.33, missed | 6.24 | <= 12 |
-| ss_hot | 14.96 | 5.81 | 14.96, missed | 5.91 | <= 12 |
-| ff_cold | 9.69 | 3.45 | 9.69 | 3.61 | <= 12 |
-| ff_hot | 11.17 | 3.31 | 11.17 | 3.50 | <= 12 |
-
-Only the falling case moves. A copy of the bench that also saves cz2 (scratch, patched copy, tt):
-before the step cz2 sits at 0.59 V with out at 1.40 V, so the open units hold -0.81 V; with out at
-0.2 V cz2 reaches -0.38 V, below vss, 1.1 us after the step, and is still at -0.19 V 55 to 60 us
-after it, while out's tail decays with that drift: 4.5 mV above its final value 4 to 5 us after
-the step, 1.7 mV at 9 to 10 us, 0.9 mV at 14 to 15 us. Unpatched, the transmission gate holds cz2 at out and the falling case settles in
-4.79 us at tt.
-
-The faults check of signoff/larch.toml (the run in "With the disable row" above) caught it:
-"caught by spec:gain_step: 14.9615 us (at most 12) at ss_hot; 5 values from 9.689 to 14.961, 3
-outside", and caught the other three faults of that configuration too.
+Runs: `signoff sim signoff/larch.toml gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and
+`signoff sim signoff/larch.toml settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=1 -j 2`
+in the patched copy and in this drawing. On the same copy gswitch (3.21 to 5.82 us, rows
+gain_switch, gain_switch_error and gain_switch_return met) and kick at gain 8 (2.77 to 6.60 us)
+are met too. Nothing catches it: with xks off the open units hang from cz in series with cz2,
+which no switch holds; cz2's only other load is about 20 fF of junctions and wiring (its wiring
+12.7 fF to vss, 1.8 to out), so the pair adds about 20 fF to cz, and cz2 does not follow out as
+the old top plates did. No fault stands for
+the gain-8 switches now; it is an open item.
 
 ## Figure
 
@@ -326,7 +458,8 @@ outside", and caught the other three faults of that configuration too.
 
 Generated: `make layout-png` draws `doc/larch_core_layout.png` with `layout/plot_layout.py`
 (KLayout, the kit's layer colours) from the GDS that `make layout` builds. Left to right: the
-mirror block and M6's row with Mz and Mzr (bottom), the disable row just above M6's row at its
-right end (left of Mz, with the vdd riser rising from it), the input pair (middle), the VBP units
-(top), and Cc (right), with xsw in the gap between its columns and the switch row above it. Drawn
-from the GDS of this drawing (`make layout`, 2026-12-25).
+mirror block and M6's two rows with Mz and Mzr (bottom), the disable row right of Mna and Mnb,
+the input pair (middle left), the bias block (middle, under row 3), the VBP units with Mlx and
+Mlz at their right end (top), and Cc (right), with xbn, xks and xbp at the top of the gap between
+its columns and the inverter row above them. Drawn from the GDS of this drawing (`make layout`,
+2026-12-25).
