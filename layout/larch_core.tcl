@@ -222,7 +222,7 @@ if {[catch {
     set ypm 16.0
     set ppm [expr {$ypm + $wpm / 2 + 0.14}]
     set xla 63.0
-    set xdl2 81.0
+    set xmdl 81.0
     set yla 20.0
     set pla [expr {$yla + $wla / 2 + 0.14}]
     set xna 61.0
@@ -242,8 +242,8 @@ if {[catch {
     set yvbp [expr {$y3b - 0.32}]
     set yd3 [expr {$y3 + 0.18}]
     set yvbl [expr {$yla + $wla / 2 + 0.14}]
-    set ycz 12.9
-    set yvz $pz
+    set ycz [expr {$pz - 1.12}]
+    set yvz [expr {$ypm - 1.6}]
     set yqx 15.0
     set yqz 16.5
     # risers
@@ -517,6 +517,7 @@ if {[catch {
     # vz: Mpz's drain to Mz's gate, the Mzr riser and the riser to xk1
     V1 [expr {$xpz + $hpm}] $yvz
     M2H [expr {$xpz + $hpm}] $xvzu $yvz
+    M2V $xz $pz $yvz
     M3V $xvz $yvz $yx
     M2H $xvz $xzr $yx
     # nx: M6x drains up to the gates of Mpx and Mpz
@@ -527,11 +528,11 @@ if {[catch {
     V1 [expr {$xpx - $lpm / 2 + 0.5}] $ynx
     # Mla (gate vbp, drain na left, source right), Mdl (diode on vbl, source left)
     PLACE larch_core_pa $xla $yla
-    PLACE larch_core_pa $xdl2 $yla
+    PLACE larch_core_pa $xmdl $yla
     set hla [expr {$lla / 2 + 0.145}]
     set yla0 [expr {$yla - 0.18}]
     # vdd: both sources joined, a via stack, m3 up to the rail over VBP gates
-    R m1 [expr {$xla + $hla - 0.115}] [expr {$yla0 - 0.115}] [expr {$xdl2 - $hla + 0.115}] [expr {$yla0 + 0.115}]
+    R m1 [expr {$xla + $hla - 0.115}] [expr {$yla0 - 0.115}] [expr {$xmdl - $hla + 0.115}] [expr {$yla0 + 0.115}]
     V12 $xvd $yla0
     M3V $xvd $yla0 [expr {$yvdd + 0.35}]
     V1 $xvd [expr {$yvdd + 0.35}]
@@ -543,8 +544,8 @@ if {[catch {
     V1 $xla $pla
     M2V $xla $pla $yvbp
     # vbl: Mdl's drain to its gate, the bus to the clamps' gates
-    R m1 [expr {$xdl2 + $lla / 2 - 0.1}] [expr {$yla0 + 0.5}] [expr {$xdl2 + $hla + 0.115}] [expr {$pla + 0.115}]
-    V1 [expr {$xdl2 - 1.0}] $pla
+    R m1 [expr {$xmdl + $lla / 2 - 0.1}] [expr {$yla0 + 0.5}] [expr {$xmdl + $hla + 0.115}] [expr {$pla + 0.115}]
+    V1 [expr {$xmdl - 1.0}] $pla
     M2H [expr {$xnb + $lna / 2 + 0.145}] [expr {$x30 + 24 * $pitch}] $yvbl
     set pl [expr {$yl - $wl / 2 - 0.14}]
     foreach xq [list [expr {$x30 + 23 * $pitch}] [expr {$x30 + 24 * $pitch}]] {

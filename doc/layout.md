@@ -3,13 +3,15 @@
 The drawn amplifier core `larch_core` (SKY130, 1.8 V devices), with both gain settings, the
 enable input and the nulling bias of larch design section 12: one Magic script,
 `layout/larch_core.tcl`, places the kit's device generators and writes every wire. Every device's
-size is a variable at the head of the script, so a retuned size (Mz's width, say) is one edit.
+size is a variable at the head of the script, so a retuned size (Mz's width, say) is one edit:
+scratch copies with Mz at 12.3 and at 13.1 um, in the script and the schematic alike, pass DRC and
+LVS (`signoff run signoff/larch_core.toml --only drc,lvs`, 2026-12-25).
 `make layout` builds `build/layout/larch_core.gds` and its `.mag` cells from source; nothing built
 is committed but the PNG below.
 
 ## Summary
 
-Figures from `signoff run signoff/larch_core.toml -j 1` (2026-12-25, SIGNOFF PASS; this drawing:
+Figures from `signoff run signoff/larch_core.toml -j 2` (2026-12-25, SIGNOFF PASS; this drawing:
 the switched Cc pair at out through xbn and xbp, the Kelvin switch xks and its inverter xk1/xk2,
 M6 of 32 units with the replica M6x, the 1:1 mirror Mpx/Mpz, the clamps Mlx/Mlz and the vbl copy
 Mla, Mna, Mnb, Mdl) unless a line names another run. Simulated figures are from the extracted
@@ -23,7 +25,7 @@ layout (capacitance only), with larch_bias and larch_fb as schematics.
 | DRC, Magic drc(full) | 0 violations | drc check |
 | capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers (4 capm shapes, 16 edges) | `make drc-capm` on the same GDS (stand-in, below) |
 | LVS against the core's schematic | match: 35 devices, 8 ports | lvs check (netgen) |
-| wiring capacitance, all nets | 618.3 fF | pex check, figure larch_core.wiring_fF |
+| wiring capacitance, all nets | 618.5 fF | pex check, figure larch_core.wiring_fF |
 | loop phase margin, gain 4, 5 pF, extracted core | 93.5 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core |
 | loop phase margin, gain 8, 5 pF, extracted core | 87.8 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core_g8 |
 | input-referred supply rejection, 100 kHz | 55.61 dB worst (ss_cold, gain 4), row >= 55; 56.00 dB on the schematic | psrr runs, below |
@@ -160,8 +162,9 @@ Routing:
 - cz2: the right column's bottom plates, joined by met3 across its neck. xbp's inner strip, xks's
   and xbn's cz2 strips join on met2 (y = 26.2, 8 um) and a via stack at x = 148.5, whose met3 runs
   into the upper right bottom plate.
-- vz: met2 at y = 14.0 from Mpz's drain over Mz's gate contact to a met3 riser at x = 108.05 down
-  to Mzr's gate, and on to a met3 riser at x = 113.0, between row 3's end and the spine, up to
+- vz: met2 at y = 14.4 from Mpz's drain, with a stub down to Mz's gate contact (whose height
+  follows Mz's width), to a met3 riser at x = 108.05 down to Mzr's gate, and on to a met3 riser
+  at x = 113.0, between row 3's end and the spine, up to
   y = 29.3; then met2 over the left column's top (25 um) and met3 over the gap's top (5 um) to
   xk1's source.
 - nx: via stacks on M6x's two drains, a met3 riser at x = 75.8 (17 um) and met2 to the gate bar of
@@ -193,7 +196,7 @@ Capacitance only (`parasitics = "c"`, Magic). Wiring capacitance per net, each n
 its coupling capacitors (`build/extracted/larch_core.spice`, `signoff extract`, 2026-12-25, this
 drawing): vss 357 fF, vdd 294, out 124, cz 105, cz2 63, t 60, vbp 55, x 50, m 26, vbl 17, vz 14,
 nx 12, inp 11, inm 10, r6 9, na 8, nqx 7, nqz 6, g8 4.2, g8b 2.7, gk 1.1, enb 1.1, en 0.8 fF;
-618.3 fF in all.
+618.5 fF in all.
 
 **vbp.** Supply rejection at 100 kHz follows vbp's capacitance to nodes that do not follow vdd
 (larch design, (11.5)); capacitance to vdd does not help it. The previous drawing's extraction
@@ -246,7 +249,10 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 -j 2` for BENCH = psrr, loop, clbw,
 span and wakeup; `signoff sim signoff/larch.toml gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 -j 2` (g8 rises in it); `signoff sim signoff/larch.toml loop --samples 30 --corner tt --at g8=0,1
 -j 2` and the same for offset (all 2026-12-25). The schematic figures beside them are the same
-commands with `--schematic`.
+commands with `--schematic`. These runs were made before vz's met2 at Mz moved from y = 14.0 to
+14.4 (so that Mz's width can change); on the final drawing the core run of the summary and psrr at
+ss_cold read the same to the printed digits (phase margins within 0.004 deg, 55.613 and 57.707
+dB), and the extraction moved by 0.2 fF in all (vz to cz 1.64 to 1.55 fF).
 
 Supply rejection, input-referred, least of out = 0.2, 0.8 and 1.4 V (rows psrr_1k >= 90 dB,
 psrr_100k >= 55 dB):
