@@ -318,27 +318,27 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    the rule asks 0.4 um. Fix: the stack moved 0.15 um left, to x = 114.75. It now stands 0.5 um
    from the spine and 2.16 um from the MIM (capm.11).
 
-50. **Mlx and Mlz drawn 0.5 um high, over the rail's n tap.** Magic DRC of the first build of
+49. **Mlx and Mlz drawn 0.5 um high, over the rail's n tap.** Magic DRC of the first build of
    the redrawn core gave 26 markers at x 103 to 108, y 33.6 to 33.8 (licon.2, mcon.2, layers
    that can't overlap, a layer abutting between subcells), and LVS found two cap_var_lvt in the
    layout. Cause: the sizes in the script were integers, and Tcl divides integers to an integer:
    w / 2 for the clamps' 11 um gave 5, so their cells sat 0.5 um above row 3's units and their
    poly ran into the rail's n tap, which with the n-well read as two varactors. Fix: every size a
    decimal (11.0).
-51. **The bias block's pfets more than 15 um from an n tap (LU.3).** Magic DRC of the same build:
+50. **The bias block's pfets more than 15 um from an n tap (LU.3).** Magic DRC of the same build:
    8 markers on the diffusion of Mla, Mdl, Mpx and Mpz, with 20 met1.2 markers at Mna's diode
    link (0.05 um from the gate bar) and the disable row's vss link. Cause: the block's n-well was
    tapped only by the rail, 15.8 um above Mpx and Mpz, and Mla is 16.6 um long. Fix: an n tap on
    vdd along the block's top (y 21.6 to 22.0, x 53.9 to 101.6) on the vdd riser; the links
    widened onto their strips.
-52. **A contact-coverage trial left every VBP drain floating.** Scratch extraction of the redrawn
+51. **A contact-coverage trial left every VBP drain floating.** Scratch extraction of the redrawn
    core, the VBP unit drawn with `viadrn -20 diffcov 20`: vbp to out 4.4 fF. Cause: the
    generator placed the drain's 20% diffusion contact in the middle of the strip and its 20% met1
    and mcon at the top, on a separate piece of li; the drains were islands, not out, and their
    capacitance was not vbp to out. Fix: diffusion contact and metal of the same coverage, both
    centred (`diffcov 20 viadrn 20 viasrc 20`), checked by LVS; every trial read with the islands
    in the list.
-53. **Supply rejection at 100 kHz missed on the first drawing of this netlist: 54.82 dB at
+52. **Supply rejection at 100 kHz missed on the first drawing of this netlist: 54.82 dB at
    ss_cold, gain 4** (row psrr_100k, at least 55; 56.00 dB on the schematic). Run: `signoff sim
    signoff/larch.toml psrr --corner ss_cold --at g8=0,1 -j 2`, extracted core, 2026-12-25. vdd -
    vbp read -37.13 dB against -38.19 on the schematic. Cause: vbp's 18 fF to nodes that do not
@@ -352,7 +352,7 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    plate over each VBP gate, 2.5 fF and 55.25 dB. Fix: those, with
    row 3 and the rail 2 um higher and the pair contacted on the middle 20%: inm to vdd under
    0.05 fF, 55.61 dB (larch layout, "Extraction").
-54. **The gain-8 fault rewritten for the new switch is caught by no row.** Runs: `signoff sim
+53. **The gain-8 fault rewritten for the new switch is caught by no row.** Runs: `signoff sim
    signoff/larch.toml gstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and the same for
    settle at g8 = 1, gswitch, and kick at g8 = 1, on a patched copy with xks's gate on vss in the
    schematic and the layout script, extracted, 2026-12-25: gain_step 3.56 to 5.91 us (this
@@ -362,14 +362,16 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    plates on cz2 of the design before section 11 (entry 32). Fix: none here; the old fault
    (tg_gates_tied_off, the transmission gate xtn/xtp tied off) and its entry are removed with its
    devices, and no fault stands for the gain-8 switches.
-55. **The span bench voided at tt, gain 8 on the redrawn core.** Run: `signoff sim
+54. **The span bench voided at tt, gain 8 on the redrawn core.** Run: `signoff sim
    signoff/larch.toml span --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at g8=0,1 -j 2`, extracted,
    2026-12-25: "-651722 out of range for sqrt in b.xdut.xfb.xr14.brbody_1" at the disabled
    operating point; the nine other runs were clean, and the schematic runs clean at tt, gain 8.
-   Cause: entries 34 and 49, the first Newton step from the all-zero guess, which the core's
+   Cause: entries 34 and 46, the first Newton step from the all-zero guess, which the core's
    netlist steers; the span bench gives the disabled state no starting point. A scratch copy of
    the bench with the wake-up bench's `.nodeset v(out)=0 v(xdut.fb)=0` ran clean on this drawing
-   (span gain error 0.131%). Fix: not made here (the benches are not the layout's).
+   (span gain error 0.131%). Fix: the span bench gives the disabled state that nodeset, as
+   every bench that starts disabled does (entry 34); the sign-off run of the merged design
+   below has no ngspice error in any run.
 
 ## Model (model/, bench `model`)
 

@@ -61,7 +61,7 @@ gate contact is shared by two units and the x bus serves both rows from one trac
 take the length of 16 (57 um) and the cell keeps its width but for Cc's wider gap. Row 3 and the
 rail stand 2 um higher than in the drawing before: the space between the pair and row 3 holds
 only wires (the inp bus at y 20.1 and the vbp bus at 24.7), and M2's gate contacts at the pair's
-top stand about 4 um from row 3's n-well (larch design failures, entry 53).
+top stand about 4 um from row 3's n-well (larch design failures, entry 52).
 
 The bias block fills the space right of the pair and below row 3, which held only wires before.
 Its n-well is row 3's, extended down to y 13.3 from x 51.0 (1.5 um clear of the pair's well on t)
@@ -270,7 +270,7 @@ The drawing costs 0.39 to 1.15 dB at 100 kHz against the schematic, 0.39 dB at t
 has 2.7 dB or more over the row. The schematic's own margin there is
 1.0 dB (56.00 dB), not the 2.0 dB of larch design section 11.4 (57.0 dB, before section 12).
 vdd - vbp reads 0.30 to 0.38 dB above the schematic's. The first drawing of this netlist read
-54.82 dB (larch design failures, entry 53).
+54.82 dB (larch design failures, entry 52).
 
 Loop bench, out at 0.2, 0.8 and 1.4 V, 5 pF (and 0.5 pF for the light margin):
 
