@@ -110,6 +110,11 @@ set lks 0.15
 set wi 0.42
 set li 0.5
 set lk1 0.35
+# vbl's pull-down xdl (nfet), Mdl's supply switch xds (pfet)
+set wdl 0.42
+set ldl 0.5
+set wds 0.42
+set lds 0.5
 
 # Any Tcl error ends Magic with exit status 1 (Magic itself would go on).
 if {[catch {
@@ -157,6 +162,9 @@ if {[catch {
     GEN larch_core_ni sky130_fd_pr__nfet_01v8 [list w $wi l $li nf 1 topc 1 botc 0]
     GEN larch_core_pi sky130_fd_pr__pfet_01v8 [list w $wi l $li nf 1 topc 1 botc 0]
     GEN larch_core_k1 sky130_fd_pr__pfet_01v8_lvt [list w $wi l $lk1 nf 1 topc 1 botc 0]
+    # xdl: gate contact above; xds: gate contact below, toward enb
+    GEN larch_core_dl sky130_fd_pr__nfet_01v8 [list w $wdl l $ldl nf 1 topc 1 botc 0]
+    GEN larch_core_ds sky130_fd_pr__pfet_01v8 [list w $wds l $lds nf 1 topc 0 botc 1]
 
     # ---- top cell
     load larch_core
@@ -531,8 +539,11 @@ if {[catch {
     PLACE larch_core_pa $xmdl $yla
     set hla [expr {$lla / 2 + 0.145}]
     set yla0 [expr {$yla - 0.18}]
-    # vdd: both sources joined, a via stack, m3 up to the rail over VBP gates
-    R m1 [expr {$xla + $hla - 0.115}] [expr {$yla0 - 0.115}] [expr {$xmdl - $hla + 0.115}] [expr {$yla0 + 0.115}]
+    # vdd: Mla's source and xds's to a via stack, m3 up to the rail over
+    # VBP gates; Mdl's source on sdl, through xds (below)
+    set hds [expr {$lds / 2 + 0.145}]
+    set xds [expr {$xmdl - $hla - $hds}]
+    R m1 [expr {$xla + $hla - 0.115}] [expr {$yla0 - 0.115}] [expr {$xds - $hds + 0.115}] [expr {$yla0 + 0.115}]
     V12 $xvd $yla0
     M3V $xvd $yla0 [expr {$yvdd + 0.35}]
     V1 $xvd [expr {$yvdd + 0.35}]
@@ -570,6 +581,36 @@ if {[catch {
     # vbl: Mnb's drain up to the bus
     V12 [expr {$xnb + $hna}] $yna0
     M3V [expr {$xnb + $hna}] $yna0 $yvbl
+
+    # ---- disable, in the bias block: xds (Mdl's supply, under Mdl's
+    # source), xdl (vbl to vss, right of Mnb); gates on enb, one m2 track
+    # from the disable row below the bias block's n-well
+    # xds: source strip to the vdd bar, drain strip up Mdl's source strip (sdl)
+    set yds0 [expr {$yla0 - $wla / 2 - 0.4 - $wds / 2}]
+    set ydso [expr {$yds0 - 0.18}]
+    PLACE larch_core_ds $xds $ydso
+    R m1 [expr {$xds - $hds - 0.115}] $yds0 [expr {$xds - $hds + 0.115}] $yla0
+    R m1 [expr {$xds + $hds - 0.115}] $yds0 [expr {$xds + $hds + 0.115}] $yla0
+    set pds [expr {$ydso - $wds / 2 - 0.14}]
+    set yvds [expr {$pds - 0.45}]
+    R m1 [expr {$xds - 0.14}] [expr {$yvds - 0.13}] [expr {$xds + 0.14}] $pds
+    V1 $xds $yvds
+    # xdl: drain strip onto Mnb's (vbl), source strip down to row B's strap
+    set hdl [expr {$ldl / 2 + 0.145}]
+    set xdlx [expr {$xnb + $hna + 1.655}]
+    PLACE larch_core_dl $xdlx $yde
+    set ydl0 [expr {$yde - 0.155}]
+    R m1 [expr {$xnb + $hna}] [expr {$yna0 - 0.115}] [expr {$xdlx - $hdl}] [expr {$ydl0 + 0.115}]
+    R m1 [expr {$xdlx + $hdl - 0.115}] $ystrap [expr {$xdlx + $hdl + 0.115}] $ydl0
+    set yvdl [expr {$yde + 0.95}]
+    R m1 [expr {$xdlx - 0.14}] [expr {$yde + 0.215}] [expr {$xdlx + 0.14}] [expr {$yvdl + 0.13}]
+    V1 $xdlx $yvdl
+    # enb: from the disable row's m2 up to the track, over to xdl and xds
+    set yenb 10.6
+    M2V $xeb $yeb $yenb
+    M2H $xds $xeb $yenb
+    M2V $xdlx $yvdl $yenb
+    M2V $xds $yenb $yvds
 
     # ---- risers (m3)
     # m: mirror strap to the pair's m track
@@ -710,6 +751,7 @@ if {[catch {
     LBL m m2 $xp $ymp
     LBL r6 m2 90.0 $yr6
     LBL enb m2 [expr {($xeb + $xdx) / 2}] $yeb
+    LBL sdl m1 [expr {$xds + $hds}] [expr {($yds0 + $yla0) / 2}]
     LBL gk m1 [expr {($xk1 + $xk2) / 2}] $ydr
     LBL vbl m2 90.0 $yvbl
     LBL nx m3 $xnx 10.0
