@@ -372,6 +372,14 @@ sign-off's drc check runs the same rules and the kit's KLayout deck.
    (span gain error 0.131%). Fix: the span bench gives the disabled state that nodeset, as
    every bench that starts disabled does (entry 34); the sign-off run of the merged design
    below has no ngspice error in any run.
+55. **met1 spacing at xdl's drain link (met1.2).** First build with xdl (vbl to vss, right of Mnb)
+   and xds (Mdl's supply switch): `signoff run signoff/larch_core.toml --only drc,lvs -j 3`,
+   2026-12-25: LVS matched 37 devices, DRC failed with 9 Magic markers (met1.2) and 1 KLayout
+   marker (m1.2) at x 74.5, y 8.2 to 8.3. Cause: the met1 link from Mnb's drain strip to xdl's
+   sat at xdl's diffusion height (y 8.33 to 8.56), just above the met1 of the via stack on Mnb's
+   drain (vbl's riser, centred at y 8.15), which left a gap under the rule's 0.14 um between the
+   two pieces of the same net. Fix: the link reaches down to the stack's height (y 8.03 to 8.56),
+   one piece with the stack's met1; DRC 0 in both decks.
 
 ## Model (model/, bench `model`)
 
