@@ -110,7 +110,8 @@ set lks 0.15
 set wi 0.42
 set li 0.5
 set lk1 0.35
-# vbl's pull-down xdl (nfet), Mdl's supply switch xds (pfet)
+# vbl's pull-down xdl (nfet), Mdl's supply switch xds (pfet): the
+# schematic's, minimum width, l = 0.5 as the en inverter
 set wdl 0.42
 set ldl 0.5
 set wds 0.42
@@ -543,7 +544,7 @@ if {[catch {
     # VBP gates; Mdl's source on sdl, through xds (below)
     set hds [expr {$lds / 2 + 0.145}]
     set xds [expr {$xmdl - $hla - $hds}]
-    R m1 [expr {$xla + $hla - 0.115}] [expr {$yla0 - 0.115}] [expr {$xds - $hds + 0.115}] [expr {$yla0 + 0.115}]
+    R m1 [expr {$xla + $hla - 0.115}] [expr {$yla0 - 0.115}] [expr {max($xvd + 0.2, $xds - $hds + 0.115)}] [expr {$yla0 + 0.115}]
     V12 $xvd $yla0
     M3V $xvd $yla0 [expr {$yvdd + 0.35}]
     V1 $xvd [expr {$yvdd + 0.35}]
@@ -595,9 +596,10 @@ if {[catch {
     set yvds [expr {$pds - 0.45}]
     R m1 [expr {$xds - 0.14}] [expr {$yvds - 0.13}] [expr {$xds + 0.14}] $pds
     V1 $xds $yvds
-    # xdl: drain strip onto Mnb's (vbl), source strip down to row B's strap
+    # xdl: drain strip onto Mnb's (vbl), 1.26 um right of it (diffusions
+    # 0.97 apart), source strip down to row B's strap
     set hdl [expr {$ldl / 2 + 0.145}]
-    set xdlx [expr {$xnb + $hna + 1.655}]
+    set xdlx [expr {$xnb + $hna + 1.26 + $hdl}]
     PLACE larch_core_dl $xdlx $yde
     set ydl0 [expr {$yde - 0.155}]
     R m1 [expr {$xnb + $hna}] [expr {$yna0 - 0.115}] [expr {$xdlx - $hdl}] [expr {$ydl0 + 0.115}]
