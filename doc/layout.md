@@ -30,9 +30,9 @@ same script without those two devices, Mdl's source on the vdd bar with Mla's.
 | wiring capacitance, all nets | 622.4 fF (618.5 before xdl and xds) | pex check, figure larch_core.wiring_fF |
 | loop phase margin, gain 4, 5 pF, extracted core | 93.5 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core |
 | loop phase margin, gain 8, 5 pF, extracted core | 87.8 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core_g8 |
-| input-referred supply rejection, 100 kHz | 55.61 dB worst (ss_cold, gain 4), row >= 55; 56.01 dB on the schematic | psrr runs (e1, e1s), below |
-| wake-up from enable | 7.02 us worst (ss_hot, gain 4), row <= 12 us; 7.57 us on the schematic | wakeup runs (e1, e1s), below |
-| disabled current | 0.60 nA worst (ff_hot, gain 4), row <= 100 nA | disabled run (e1), below |
+| input-referred supply rejection, 100 kHz | 55.61 dB worst (ss_cold, gain 4), row >= 55; 56.01 dB on the schematic | psrr runs (L1, L1s), below |
+| wake-up from enable | 7.02 us worst (ss_hot, gain 4), row <= 12 us; 7.57 us on the schematic | wakeup runs (L1, L1s), below |
+| disabled current | 0.60 nA worst (ff_hot, gain 4), row <= 100 nA | disabled run (L1), below |
 | planted layout fault | caught by LVS | faults check |
 | planted circuit fault at gain 8 | none: the same slip on the new switch (xks's gate tied off) is caught by no row | gstep and settle runs on a patched copy of the drawing before xdl and xds, below |
 
@@ -265,7 +265,7 @@ under 0.05 fF (not listed by the extraction), to t 3.7 fF, to m 2.0 fF.
   out, 0.7 to g8, 0.19 to vdd.
 - x carries 50 fF: vss 24.1, out 12.6 (M6's 32 drains beside their gates), t 4.8, m 3.0, inp 1.7,
   vz 1.0, inm 0.8; vdd 0.05 fF. enb adds 0.04 fF to it (0.06 to 0.10 fF).
-- vbl carries 17.7 fF (17.4 before xdl and xds): vdd 10.75, nx 1.92, vss 1.62, nqz 1.00, nqx 0.87,
+- vbl carries 17.7 fF (17.4 before xdl and xds): vdd 10.75, nx 1.93, vss 1.62, nqz 1.00, nqx 0.87,
   vbp 0.50, out 0.31, na 0.29, sdl 0.20, enb 0.17 fF. Its couplings to out (0.31 fF) and to the
   other nets read the same as before; it has none to x, cz or t.
 - sdl carries 0.66 fF: vdd 0.41, vbl 0.20, vss 0.02, enb 0.02 fF.
@@ -275,9 +275,9 @@ under 0.05 fF (not listed by the extraction), to t 3.7 fF, to m 2.0 fF.
 ## Results on the extracted core
 
 Supply rejection, wake-up and the disabled current are from this drawing, larch_core extracted
-(capacitance only), larch_bias and larch_fb as schematics, five corners, both gains: run e1,
+(capacitance only), larch_bias and larch_fb as schematics, five corners, both gains: run L1,
 `signoff sim signoff/larch.toml wakeup psrr disabled --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---at g8=0,1 -j 3 --out build/e1` (2026-12-25). Their schematic figures are run e1s, the same
+--at g8=0,1 -j 3 --out build/e1` (2026-12-25). Their schematic figures are run L1s, the same
 command for wakeup and psrr with `--schematic --out build/e1s` (every block a schematic, the
 core's with xdl and xds).
 
@@ -307,7 +307,7 @@ psrr_100k >= 55 dB):
 | ff_cold | 101.19 / 102.29 | 59.62 / 61.58 | 60.38 / 62.61 | -40.42 / -40.76 |
 | ff_hot | 99.69 / 99.43 | 60.73 / 62.23 | 61.58 / 63.40 | -39.52 / -39.90 |
 
-Runs e1 (extracted) and e1s (schematic); vdd - vbp at out 0.8 V, gain 4. The drawing costs 0.39
+Runs L1 (extracted) and L1s (schematic); vdd - vbp at out 0.8 V, gain 4. The drawing costs 0.39
 to 1.17 dB at 100 kHz against the schematic, 0.39 dB at the row's worst (ss_cold, gain 4), where
 it leaves 0.61 dB over the row; gain 8 loses more (0.88 to 1.17 dB) and has 2.8 dB or more over
 the row. The schematic's own margin there is 1.0 dB (56.01 dB), not the 2.0 dB of larch design
@@ -318,7 +318,7 @@ gain 8, up) and vdd - vbp by under 0.01 dB. The first drawing of this netlist re
 (larch design failures, entry 52).
 
 Wake-up from enable (row wakeup <= 12 us at both gains; from en's 50% point, out within 1 mV of
-its final value for good), runs e1 and e1s:
+its final value for good), runs L1 and L1s:
 
 | corner | gain | extracted, out 0.2 / 0.8 / 1.4 V (us) | schematic, out 0.2 / 0.8 / 1.4 V (us) | drawing before xdl and xds, worst (us) |
 |---|---|---|---|---|
@@ -344,7 +344,7 @@ schematic's figure at tt, ss_cold and ff_cold, and reads 0.06 to 0.55 us under i
 extracted core wakes sooner than the schematic at ss_hot was not examined.
 
 Disabled current (rows disabled_current, disabled_current_g8 <= 100 nA; supply current averaged
-over 20 to 40 us of a transient from the disabled state), run e1, extracted, gain 4 / gain 8:
+over 20 to 40 us of a transient from the disabled state), run L1, extracted, gain 4 / gain 8:
 tt 0.115 / 0.115 nA, ss_cold 0.083 / 0.083, ss_hot 0.356 / 0.353, ff_cold 0.146 / 0.148, ff_hot
 0.603 / 0.596 nA. The drawing before xdl and xds read 0.60 nA at ff_hot too.
 
@@ -449,7 +449,7 @@ draws differ from the schematic's. Not a layout matter; it stays open.
 The other benches of signoff/larch.toml on the drawing before xdl and xds, same form, five
 corners, both gains (`--at g8=0,1`; gswitch without it, g8 toggles in it), 2026-12-25; every row
 they feed is met (mismatch rows at their own corners). Not rerun on this drawing but for the
-disabled current (run e1, above):
+disabled current (run L1, above):
 
 | row | worst on the drawing before xdl and xds | limit |
 |---|---|---|
@@ -461,7 +461,7 @@ disabled current (run e1, above):
 | startup | 1.02 us (ss_hot) | <= 10 us |
 | supply_all_corners | 14.82 uA (ff_hot, gain 8) | <= 16 uA |
 | supply_mismatch, mean + 3 sigma of 30 samples at ff_hot | 15.64 uA (gain 8) | <= 16 uA |
-| disabled_current | 0.60 nA (ff_hot); this drawing 0.60 nA (ff_hot, run e1) | <= 100 nA |
+| disabled_current | 0.60 nA (ff_hot); this drawing 0.60 nA (ff_hot, run L1) | <= 100 nA |
 | noise | 142.7 nV/rtHz (ss_hot, gain 4) | <= 150 nV/rtHz |
 
 ## capm.10 stand-in
