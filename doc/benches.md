@@ -121,10 +121,12 @@ of |T| through 0 dB; phase unwrapped from 1 Hz, so -190 deg stays -190. No cross
 that is not negative feedback at 1 Hz, leaves the margin undefined.
 
 **Rz gm6 in the loop bench.** From node voltages, so that an extracted core with x and cz
-labelled reads the same. At gain 4 the two switched units reach cz through Msw, whose 0.4 kOhm
-makes v(cz2) differ from v(cz) by under 0.1% at 100 kHz, so the KCL below reads all four units
-as one Cc and R_z is Mz's alone (the switch adds R_on / 4 in series, larch design, section 4);
-at gain 8 cz2 sits at out and the KCL reads the two units on cz. KCL at out in each injection run k, with o = v(out), x = v(x),
+labelled reads the same. All four units have their top plates on cz; at gain 4 the switched
+pair's bottom plates (cz2) reach out through the transmission gate xbn/xbp (0.2 to 8 kOhm, larch
+design, section 11.3), so the KCL below reads all four units as one Cc and R_z is Mz's alone; at
+gain 8 cz2 hangs from cz through xks and the KCL reads the two units on out. With the nulling
+bias from the replica of section 12, vz follows x, and the gain-8 reading comes out 10 to 14%
+below gain 4's where the device-level R_z g_m6 is the same (larch design, section 12.6). KCL at out in each injection run k, with o = v(out), x = v(x),
 z = v(cz) and i_p the probe's current into out (run 1: i(vlg); run 2: i(vlg) + 1 A):
 
     g_m6 x + jw Cc (o - z) + jw C_L o + (G + jw C_p) o = i_p

@@ -45,6 +45,17 @@ Every figure names its source in brackets:
 | OP12 | operating points of the loop bench's deck at out = 50 mV, 0.8 V and vdd - 50 mV (and 0.2, 1.4 V) with device probes (g_m6, g_ds of Mz, branch currents), schematic, the corner's own supply, tt unless named, the design of section 4 or the built design of section 12 as named |
 | M12 | `signoff sim signoff/larch.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2`, 2026-12-25, the built design of section 12, both gains, then `python -m model.records` on its folder |
 
+Tags G6 to E1, P0 to P5 and S0 to M12 each ran on the design of sections 1 to 10 with one change
+alone: G6 to E1 with section 1.2's reference, P0 to P5 with section 11's switches, S0 to M12 with
+section 12's nulling bias; 'the built design' in P1, P4, S4, S5 and M12 means that one change.
+Section 13 gives the three together, with the wake-up repair:
+
+| tag | source |
+|---|---|
+| J1 | `make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`), 2026-12-25, the design of section 13, every block a schematic: every row at its gains and spans, the 30-sample rows at tt |
+| J2 | `signoff run signoff/larch.toml -j 8` within `make datasheet`, 2026-12-25, the design of section 13 with larch_core extracted from its redrawn layout (capacitance only), larch_bias and larch_fb schematics |
+| J0 | `make schematic` on the three changes joined before the wake-up repair (vbl floating while en is low), 2026-12-25 |
+
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
 ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
 
@@ -855,9 +866,12 @@ no lower than 0.28 V, with the switches of section 11 (P1). This is the case tha
 units' switch is for. In the design before section 11 a transmission gate tied their top
 plates to out at gain 8: with its gates tied off the units opened at g8's edge holding
 cz - out = -0.8 V, their plates fell below vss with out, and the first case took 9.3 to
-14.4 us (section 4; larch design failures, entry 32); the planted fault tg_gates_tied_off is
-that slip, written for that design. In the built core xks shorts the open units at cz, and
-both plates stay at cz.
+14.4 us (section 4; larch design failures, entry 32); the planted fault tg_gates_tied_off was
+that slip, written for that design, and went with its devices. In the built core xks shorts the
+open units at cz, and both plates stay at cz. The same slip on xks (its gate tied off) moves
+gain_step and settling_fall at gain 8 by under 0.4 us: with cz2 floating the open units hang
+from cz through about 20 fF and hold nothing that drifts, so no row catches it and no planted
+fault stands for it (larch design failures, entry 53).
 
 **Disabled.** With en low the core's pull-down xdx holds x at vss, so M6 is off and out sees
 the divider alone whatever drives it, at either gain (larch design failures, entry 28).
@@ -1043,8 +1057,10 @@ Built design (P1, schematic):
   before this section puts 30 fF more on vbp (15.7 fF to out, 4.9 fF to t, 7.6 fF to vss,
   besides 32 fF to vdd), and vdd - vbp then reads -33.6 dB at ss_cold against -35.3 dB on the
   schematic (P5): about 1.7 dB of the margin, unless the redrawn core routes vbp over vdd and
-  away from out. Not run on an extraction of the switches of section 11.3, which are not drawn
-  yet.
+  away from out. The redrawn core does (larch layout document): vbp's capacitance to nets that
+  do not follow vdd is 5.6 fF, and the row reads 55.6 dB at ss_cold on the extraction of the
+  whole design of section 13 (J2), 56.0 dB on its schematic (J1): the margin that is left is
+  0.6 dB, and the reason is section 12's added devices, not the drawing (section 13).
 - Every other row holds at both gains (P1), within 1% of G1, G5 and the kick bench on the
   design before this section (P3), but kick at ss_cold, gain 4 (6.44 against 6.71 us) and the loop
   bench's Rz g_m6 at gain 4 (section 11.3): phase margin 93.1 (ff_cold) to 102.8 deg at gain 4
@@ -1222,3 +1238,65 @@ Low power (larch architecture, "Low-power mode"): I_lim halves with the unit cur
 replica's c I_6 falls about 8% further below it (the divider's current does not halve), so the
 middle and top stay on the replica and R_z g_m6 keeps its value; at the bottom the clamp sits
 about 20% over c I_6 and (12.3) reads about 10% lower. Not run: the lp pin is not built.
+
+## 13 The three changes together
+
+Sections 1.2, 11 and 12 were each sized on the design of sections 1 to 10 with that change
+alone. Joined, two things moved that no section saw apart.
+
+**Wake-up.** With the replica's clamps gated from vbl, the wakeup row read 12.42 us at ss_hot,
+gain 4, and 9.59 us at tt (J0), against 7.54 us with section 1.2's reference alone (E1): vbl
+floats up to 1.16 V while en is low, and after en rises only Mnb's 22 nA brings it down to its
+0.69 V,
+
+    t_vbl ~ C_vbl dV / I_nb = 0.4 pF x 0.47 V / 22 nA ~ 8.5 us                     (13.1)
+
+(hand), all of which time the clamps hold I_z near zero, Mz is off and Cc hangs from X through
+nothing. xdl holds vbl at vss while en is low and xds cuts Mdl's source then, so no current
+flows through them; at en Mdl pulls vbl up through its strong-inversion current and settles on
+its own g_m:
+
+    tau_vbl = C_vbl / g_m,dl = 0.4 pF / (22 nA / (1.3 x 25.9 mV)) ~ 0.6 us          (13.2)
+
+(hand; vbl within 2 mV of its level 1 us after en at ss_hot, a copy of the bench saving the
+core's nodes). Wake-up then reads 3.47 to 7.57 us over the corners and both gains (J1); the
+disabled current is unchanged (0.61 nA at ff_hot, J1). The same repair on the drawing: larch
+layout document, and larch design failures, entry 48.
+
+**Supply rejection at 100 kHz.** 57.0 dB at ss_cold, gain 4, with section 11 alone (P1) became
+56.0 dB joined (J1). The ripple of vdd - vbp at 100 kHz reads -38.2 dB at out 0.8 V, 0.9 dB
+less than in P1 (-37.3 dB), so the loss is not vbp's lag; t, x and cz read -37.1, -38.8 and
+-38.7 dB. Section 12 changed what x and cz carry (M6 of 32 units, vz following x through the
+replica), and that is where the other path of section 11.2 runs, but no run separated the cause.
+The extraction of the redrawn core reads 55.6 dB (J2): 0.6 dB over the row, its thinnest
+margin. Levers tried on copies of larch_bias at ss_cold, schematic (not built): the K units'
+drains shared in pairs, +0.64 dB; 5 pF from vbp to vdd, +1.2 dB, with start-up at ss_hot
+3.40 us and wake-up 10.6 us; 10 pF, +2.6 dB, with wake-up 13.5 us, over its row. The K units'
+drain junctions are the lever for the reference's drawing.
+
+**Figures (J1, schematic; J2, extracted: the larch README and datasheet).** Every row is met
+at every corner and both gains. The ones nearest their limits:
+
+| row | J1 worst (at) | limit |
+|---|---|---|
+| psrr_100k | 56.0 dB (ss_cold, gain 4) | >= 55 dB |
+| gain_mismatch_g8 | -0.440% (tt, 30 samples) | within 0.5% |
+| supply_mismatch | 15.56 uA (ff_hot, gain 8, 30 samples) | <= 16 uA |
+| supply_all_corners | 14.83 uA (ff_hot, gain 8) | <= 16 uA |
+| noise (stretch) | 142.7 nV/rtHz (ss_hot) | <= 150 |
+| span_gain_error_25mv (stretch) | 0.428% (ff_hot, gain 8) | <= 0.5% |
+| wakeup | 7.57 us (ss_hot, gain 4) | <= 12 us |
+| rz_gm6_low_g8, span_rz_gm6_low | 1.66 (ff_cold, gain 8) | >= 1.5 |
+| rz_gm6_low_mismatch | 1.61 (tt, mean - 3 sigma) | >= 1.5 |
+| psrr_1k | 92.6 dB (ss_hot, gain 8) | >= 90 dB |
+
+The offset under mismatch reads 4.11 mV (|mean| + 3 sigma, J1) against 3.14 mV before this
+issue's devices: the devices added ahead of the pair in the netlist move the fixed seeds' draws
+(O1: over 200 samples sigma 1.07 mV, |mean| + 3 sigma 3.31 mV, against 1.015 and 3.09 mV in
+the 200-sample record before). The same holds for the divider's draws (section 11.4).
+
+R_z g_m6 under mismatch at gain 8 is held by no row (the mismatch rows run at gain 4, the
+project's nominal setting); the loop bench reads it 10 to 14% low at gain 8 (section 12.6), and
+on the drawing before xdl and xds its least had mean - 3 sigma 1.434 on the schematic and 1.369
+on the extraction, 30 samples at tt (larch layout document): below the window's 1.5 by the
+bench's reading, which the device-level figure does not share (section 12.6).
