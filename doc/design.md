@@ -1258,8 +1258,9 @@ its own g_m:
 
     tau_vbl = C_vbl / g_m,dl = 0.4 pF / (22 nA / (1.3 x 25.9 mV)) ~ 0.6 us          (13.2)
 
-(hand; vbl within 2 mV of its level 1 us after en at ss_hot, a copy of the bench saving the
-core's nodes). Wake-up then reads 3.47 to 7.57 us over the corners and both gains (J1); the
+(hand); at ss_hot, gain 4, vbl reads 0.617 V 1 us after en, 0.698 V after 2 us and within
+4 mV of its 0.687 V after 3 us, where before the repair it was still at 0.91 V after 4 us (a
+copy of the wakeup deck saving the core's nodes, schematic). Wake-up then reads 3.47 to 7.57 us over the corners and both gains (J1); the
 disabled current is unchanged (0.61 nA at ff_hot, J1). The same repair on the drawing: larch
 layout document, and larch design failures, entry 48.
 

@@ -150,7 +150,7 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    nearly off, so I_z and vz stay low (0.09 to 0.3 V for 5 us), Mz is off, Cc hangs from X
    through nothing and out rings between 1.12 and 1.45 V. Fix: xdl holds vbl at vss while en is
    low, and xds cuts Mdl's source then, so no current flows through the two (larch design,
-   section 12.4): vbl reaches its level 1 us after en, and wakeup is 7.57 us at ss_hot, 3.47 to
+   section 12.4): vbl is within 4 mV of its level 3 us after en, and wakeup is 7.57 us at ss_hot, 3.47 to
    7.57 us over the five corners and both gains (`signoff sim signoff/larch.toml wakeup
    disabled psrr loop --corner` five corners `--at g8=0,1 --schematic`); the disabled current is
    unchanged (0.61 nA at ff_hot).
