@@ -26,7 +26,7 @@ xcc1 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ Cc 2.00 pF: f
 xcc2 cz  out sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ top plate on cz, bottom on out
 xcc3 cz  cz2 sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ switched pair: Cc/2 at gain 8
 xcc4 cz  cz2 sky130_fd_pr__cap_mim_m3_1 w=20 l=12.26 mult=1 m=1  $ bottom plates on cz2, switched at out
-xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.7 l=2 ad=3.68 as=3.68 pd=25.98  ps=25.98  nf=1 mult=1  m=1   $ 6.35 x Mzr, triode: Rz gm6 2.2
+xmz  x   vz  cz  vss sky130_fd_pr__nfet_01v8_lvt w=12.0 l=2 ad=3.48 as=3.48 pd=24.58  ps=24.58  nf=1 mult=1  m=1   $ 6 x Mzr, triode: Rz gm6 2.2, centred on the extraction's 30-sample spread
 
 * ---- nulling bias: Iz = min(two M6 units at V(X), 1.1 VBP units) ----
 xm6x1 nx  x   vss vss sky130_fd_pr__nfet_01v8     w=2    l=2  ad=0.58 as=0.58 pd=4.58   ps=4.58   nf=1 mult=1  m=1   $ M6 unit, gate on x: I6/32

@@ -80,7 +80,7 @@ set lmir 9.9
 set w6 2.0
 set l6 2.0
 # Mz, Mzr
-set wz 12.7
+set wz 12.0
 set lz 2.0
 set wzr 2.0
 # pair finger, VBP unit, clamps Mlx/Mlz

@@ -409,7 +409,7 @@ devices makes g8b in the core. Every switch sees only static gate levels, and g8
 pin.
 
 (Section 12 rebuilt the nulling bias for the rail-to-rail span: I_z from two units of M6 on x
-through a 1:1 mirror, clamped at 1.1 VBP units; Mz 12.7/2 over one Mzr unit; Miz is gone. The
+through a 1:1 mirror, clamped at 1.1 VBP units; Mz 12.0/2 over one Mzr unit (section 13); Miz is gone. The
 figures below, and (4.8), are of the design before it, G1 and G3; its own are (12.3) to (12.6).)
 
 **Nulling resistor.** Mz (nfet_01v8_lvt 12.9/2) sits in triode with V_DS = 0: its source and
@@ -1164,7 +1164,7 @@ likeliest part of it, and no run separated it.
 | Mzr | nfet_01v8_lvt 2/2, one unit | Mz's length at I_z ~ 0.45 uA, the density of the two units at 0.9 uA it replaces; lvt: V_Z 1.14 V at tt, vdd - V_Z 0.36 V at ss_cold (0.33 before) |
 | M6r | nfet_01v8 2/2, two units | M6's unit at I_6/32 each, M6's own density: V(r6) = V(X) |
 | M6 | 32 units of 2/2 (16 before) | I_6/32 a unit, so two replica units carry I_z = I_6/16, about what a Miz unit carried; deeper weak inversion; gate 0.64 pF on x |
-| Mz | nfet_01v8_lvt 12.7/2 (12.9 before) | 6.35 x Mzr: R_z g_m6 centred between the nominal spread and the 30-sample rows |
+| Mz | nfet_01v8_lvt 12.0/2 (12.9 before) | 6 x Mzr: R_z g_m6 centred between the 30-sample rows on the extraction (section 13; 12.7 um, centred on the schematic's spread, missed rz_gm6_low_mismatch there) |
 
 Iz no longer comes from VBP units (Miz is gone), so R_z g_m6 follows I_6 / I_z through the
 replica alone: the divider's share of M7 and a change of the unit current leave it, which is

@@ -155,6 +155,20 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    disabled psrr loop --corner` five corners `--at g8=0,1 --schematic`); the disabled current is
    unchanged (0.61 nA at ff_hot).
 
+56. **R_z g_m6 under mismatch missed on the extraction: 1.457 against 1.5.** Run: the sign-off
+   run of `make datasheet` (`signoff run signoff/larch.toml -j 8`), 2026-12-25, the design of
+   larch design section 13 with the redrawn core extracted: rz_gm6_low_mismatch, mean - 3 sigma
+   of the least R_z g_m6 over 30 samples at tt, 1.457 (mean 2.021, sigma 9.3%), where the
+   schematic read 1.607 (sigma 7.3%, J1). Cause: the replica of section 12 widened the spread
+   (8.4% by hand, (12.6)), and Mz (12.7 um) was centred on the schematic's spread; the
+   extraction's 30 draws fall on other devices (each drawn unit its own) and read a wider one.
+   With sigma about 9.2% the window holds a mean of the least from 2.08 to 2.19 at most. Fix:
+   Mz 12.0 um (11.7 um put the greatest's mean + 3 sigma at 3.02): `signoff sim
+   signoff/larch.toml loop --corner tt --samples 30` on the extraction reads 1.546 and 2.943, and
+   the nominal rows 1.73 to 2.42 at five corners, both gains and the span's ends. Both mismatch
+   rows now have 2 to 3% of margin; a second Mzr unit (sigma about 8.3%, Mz twice as wide) is the
+   lever for the next drawing.
+
 ## Benches and measurement lines
 
 9. **ngspice voided runs with "out of range for sqrt in ...xr5.brbody_1".** signoff sim ... loop

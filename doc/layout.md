@@ -92,7 +92,7 @@ between rows and the out spine, met3/met4 for Cc and the via stacks of its switc
 | M6 | nfet_01v8 2/2, m = 32 | 32 units of 2/2 | nfet_01v8 | 8 left and 8 right of the middle, in each of the two rows |
 | M6r | two nfet_01v8 2/2 | two units | the same cell | slot 9 of both rows, one shared gate contact (r6) |
 | M6x (xm6x1, xm6x2) | two nfet_01v8 2/2 | two units | the same cell | slot 10 of both rows, beside M6r, on M6's x bus; M6's unit and rows, so matched to M6 and M6r |
-| Mz | nfet_01v8_lvt 12.7/2 | one finger at 12.7/2 | nfet_01v8_lvt | right of M6's rows, bottom-aligned with row A |
+| Mz | nfet_01v8_lvt 12.0/2 | one finger at 12.0/2 | nfet_01v8_lvt | right of M6's rows, bottom-aligned with row A |
 | Mzr | nfet_01v8_lvt 2/2 | one unit | nfet_01v8_lvt | right of Mz, on row A |
 | M1/M2 | pfet_01v8 80/1 each | 16 fingers of 10/1 on shared diffusion, ABBA ABBA ABBA ABBA (A = M1, B = M2) | pfet_01v8, nf 16 | common centroid (both at finger 7.5); a 10/1 dummy at each end on t; contacts on the middle 2 um of each finger's width |
 | M5, M7 | pfet_01v8 10/2, m = 5, 17 | 22 units of 10/2 | pfet_01v8 | row 3, same orientation (drain left): dummy, M5 x 5, M7 x 17, then Mlx, Mlz, dummy; contacts on the middle 2 um of the width |
