@@ -35,33 +35,22 @@ PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)
 
 # ---- configuration ----
 def load_config(path, seen=None):
-    """Corners and rows of a configuration, its includes first."""
+    """Corners, rows and bench names of a configuration, its includes first."""
     seen = seen or set()
     path = Path(path)
     if path in seen:
         raise SystemExit(f"{path}: included twice")
     seen.add(path)
     data = tomllib.loads(path.read_text())
-    corners, rows = [], []
+    corners, rows, benches = [], [], []
     if "include" in data:
-        inc_corners, inc_rows = load_config(data["include"], seen)
+        inc_corners, inc_rows, benches = load_config(data["include"], seen)
         corners += [dict(c, own=False) for c in inc_corners]
         rows += inc_rows
     corners += [dict(c, own=True) for c in data.get("corner", [])]
     rows += data.get("spec", [])
-    return corners, rows
-
-
-def bench_names(path, seen=None):
-    """Every [[bench]] name of a configuration and its includes."""
-    seen = seen or set()
-    path = Path(path)
-    if path in seen:
-        raise SystemExit(f"{path}: included twice")
-    seen.add(path)
-    data = tomllib.loads(path.read_text())
-    names = bench_names(data["include"], seen) if "include" in data else []
-    return names + [b["name"] for b in data.get("bench", [])]
+    benches += [b["name"] for b in data.get("bench", [])]
+    return corners, rows, benches
 
 
 def limit_text(row):
@@ -150,7 +139,7 @@ def cell(row, run):
 # ---- the record ----
 def main(config, runs, out, benches):
     runs = Path(runs)
-    corners, rows = load_config(config)
+    corners, rows, all_benches = load_config(config)
     crossings = [c for c in corners if c["own"]]
     if not crossings:
         raise SystemExit(f"{config}: no corner of its own")
@@ -240,7 +229,7 @@ def main(config, runs, out, benches):
         "of `signoff/larch.toml` with the corners below added; it lies outside `signoff/`, so CI does "
         "not run it.",
         "- Benches: " + "; ".join(f"{b}, {WHAT.get(b, 'its rows')}" for b in benches) + ". "
-        "Not run at these corners: " + (", ".join(b for b in bench_names(config) if b not in benches) or "none") + ".",
+        "Not run at these corners: " + (", ".join(b for b in all_benches if b not in benches) or "none") + ".",
         "- Limits: the specification's and the project's rows, as signoff judges them at the five "
         "locked corners; the status of each figure is signoff's verdict for that run.",
         "",
