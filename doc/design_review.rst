@@ -3,7 +3,9 @@ larch — design review table
 
 Every finding of the larch design review (R1 to R9 on the plan; R10 to R13 in "Review of the
 first cut"; R14 to R18 in "Review of the plan for layout and model"; R19 and R20 in "Review of
-the drawn core, the model and the datasheet"; R21 to R24 on the plan for the second gain), with
+the drawn core, the model and the datasheet"; R21 to R24 on the plan for the second gain; R25 to
+R28 and R32 in "Review of the gain-8 design"; R29 to R31 on the plan for these repairs and the
+low-power mode), with
 its fix, the test or run that covers it and its status now. Each figure says whether it is from the schematic or
 from the extracted core (larch_core extracted, capacitance only; larch_bias and larch_fb
 schematics) or from the model (model/larch.py, parameters from the bench ``model``).
@@ -38,6 +40,16 @@ statuses give the gain-8 design's figures from the last four wherever it moved t
 - *gain-8 core run*: ``signoff run signoff/larch_core.toml``, 2026-12-25, the redrawn core,
   SIGNOFF PASS.
 - *gain-8 records*: ``make crossings`` and ``make offset-200`` on the redrawn core, 2026-12-25.
+- *span sign-off run*: ``signoff run signoff/larch.toml -j 8`` within ``make datasheet``,
+  2026-12-25, the design with the repairs R25 to R27 and the rail-to-rail span (larch design,
+  sections 1.2, 11, 12 and 13), larch_core extracted from its redrawn layout, five corners, both
+  gains, SIGNOFF PASS: 51 of 51 rows, faults 4 of 4.
+- *span schematic run*: ``make schematic`` within the same ``make datasheet``, every block a
+  schematic.
+- *span core run*: ``signoff run signoff/larch_core.toml``, 2026-12-25, the redrawn core,
+  SIGNOFF PASS.
+- *span records*: ``make crossings``, ``make offset-200`` and ``make model-records`` on the
+  redrawn core, 2026-12-25.
 
 Severity: **critical**, a binding row of the specification fails or passes falsely; **major**,
 the design or a check breaks at the next step (extraction, layout, model) or a required showing
@@ -129,7 +141,9 @@ is missing; **minor**, form or reading only.
        rz_gm6_high)
      - met: Rz gm6 1.58 (ss_cold) to 2.71 (ff_hot) at gain 4 and 1.54 to 2.62 at gain 8 on
        the extracted core (gain-8 sign-off run); VDD - VZ 0.33 V at ss_cold (larch design,
-       section 4, schematic)
+       section 4, schematic). Now, with the nulling bias from a replica of M6 (larch design,
+       section 12): 1.97 (ff_cold) to 2.32 (ss_hot) at gain 4, 1.73 to 2.12 at gain 8, and 1.77
+       to 2.42 at the span's ends (span sign-off run)
    * - R8
      - bench figures that cannot fail or read wrong
      - critical
@@ -214,7 +228,13 @@ is missing; **minor**, form or reading only.
        3 sigma of Rz gm6 1.62 and 2.91 on the extraction, 1.58 and 2.96 on the schematic
        (gain-8 sign-off and schematic runs). Mz stays 12.9 um: 12.4 um, tried with the tap
        switch in place, put the schematic's mean + 3 sigma at 3.08 (larch design failures,
-       entry 30)
+       entry 30). Now, with the replica's added spread (sigma 9.2% on the extraction against
+       7.3% on the schematic): Mz 12.0 um, mean -/+ 3 sigma 1.546 and 2.943 on the extraction
+       (span sign-off run), the thinnest margins of the loop's rows; 12.7 um, centred on the
+       schematic, read 1.457 on the extraction (larch design failures, entry 56). The loop
+       bench reads R_z g_m6 under mismatch at gain 8 below 1.5 (1.369 extracted on the drawing
+       before the wake-up repair), a reading no row holds and the device-level figure does not
+       share (larch design, sections 12.6 and 13)
    * - R16
      - the model-moving fault moves no figure of the model
      - major
@@ -264,7 +284,8 @@ is missing; **minor**, form or reading only.
        (gain-8 sign-off run); 15.7 uA at ff_hot, 1.98 V in the supply sweep, under 16 uA at
        every supply and temperature of it (datasheet, section 4.4). Cost, schematic: bandwidth
        -4.9 to -6.3%, settling +2.6 to +5.1%, phase margin -3.2 to +0.5 deg, noise +1.4 to
-       +2.5%, start-up no slower (larch design, section 1.1)
+       +2.5%, start-up no slower (larch design, section 1.1). Now, with the reference of R26:
+       10.30 to 14.83 uA, ff_hot at gain 8 the greatest (span sign-off run)
    * - R20
      - gain error under mismatch: mean + 3 sigma 0.486% over 200 samples at gain 4, against
        0.5%
@@ -312,7 +333,12 @@ is missing; **minor**, form or reading only.
        run). Settle and kick alone did not catch the fault, since their units float from
        power-up holding nothing (larch design failures, entry 32); gain_step does: 14.96 us at
        ss_hot, three corners over 12 us (gain-8 sign-off run, faults item). On the extraction
-       the tail is cz2's drift onto out; X moves by under 1 mV
+       the tail is cz2's drift onto out; X moves by under 1 mV. Since R25 the switched units'
+       top plates sit on cz and their bottom plates (cz2) reach out through xbn/xbp at gain 4;
+       at gain 8 xks shorts them at cz. The gate and its fault went with R25. The same slip on
+       xks (its gate tied off) moves gain_step and settling_fall by under 0.4 us, so no row
+       catches it and no fault stands for it (larch design failures, entry 53); settling_fall
+       <= 6.02 us, kick_g8 <= 6.60 us, gain_step <= 5.99 us (span sign-off run)
    * - R24
      - supply still 16.3 to 16.7 uA at ff_hot with a resistor of steeper coefficient alone
      - major
@@ -321,6 +347,89 @@ is missing; **minor**, form or reading only.
      - supply and clbw benches at the five corners
      - met: as R19; bandwidth at ss_cold 236.1 kHz at gain 4 (gain-8 sign-off run), against
        the plan's estimate of 227 kHz
+   * - R25
+     - supply rejection fell with the gain switches: input-referred 46.4 dB at 100 kHz and
+       87.8 dB at 1 kHz (ss_cold)
+     - major
+     - the psrr bench a sign-off bench with rows psrr_1k (>= 90 dB) and psrr_100k (>= 55 dB),
+       every corner, both gains, en and g8 driven from the supply itself; the switched Cc pair
+       switched at out (xbn/xbp), whose gate ripple lands on a driven node; the open pair shorted
+       at cz by a minimum Kelvin switch xks gated from vz; minimum tap switches (larch design,
+       section 11); the top's vbp wire over vdd; the redrawn core keeps vbp's capacitance to
+       nets that do not follow vdd at 5.6 fF (larch layout document); planted fault
+       tap_switch_wide
+     - psrr bench at five corners, both gains; the fault
+     - met: psrr_100k >= 55.67 dB (ss_cold, gain 4) and psrr_1k >= 92.53 dB (ss_hot, gain 8)
+       on the extraction (span sign-off run); the 100 kHz row is the design's thinnest margin,
+       0.7 dB. The second path, named before the levers: vbp's lag behind vdd at 100 kHz
+       (about 88 fF to nets that do not follow vdd against 4.7 uS) and the copies' ripple, the
+       tail's through M2's gate into fb (larch design, section 11.2); joined with R26 and the
+       span's nulling bias the row lost 1 dB that no run separated (section 13)
+   * - R26
+     - supply at ff_hot under mismatch: mean + 3 sigma 17.54 uA over 30 samples
+     - major
+     - project row supply_mismatch (ff_hot, both gains, 30 samples, mean + 3 sigma <= 16 uA);
+       M1, M3 and M4 of the reference as 2 x 2 arrays of the unit (M4 was 80% of the spread),
+       R in n-diffusion (+10.0% from 27 to 85 C against +15.9%, corners +-5.5% against +-11%)
+       (larch design, section 1.2); M7 and the pair untouched (R31)
+     - supply bench, 30 samples at ff_hot, both gains; supply, clbw, settle, kick, loop, noise,
+       startup and disabled at five corners
+     - met: 15.67 uA on the extraction (span sign-off run), sigma 1.55% (schematic, larch
+       design G7); bandwidth at ss_cold rose, the least now 254.2 kHz at ss_hot (span sign-off
+       run). A unit carries 0.92 of M4's current, the kit's series pair being 11.7% stronger
+       than one unit (larch design failures, entry 41)
+   * - R27
+     - a crossing's settle and startup runs voided by an ngspice error at the disabled
+       operating point
+     - major
+     - every bench that starts disabled gives that state a starting point (out and fb at vss,
+       the pre-charged ADC node in kick); the span bench too (larch design failures, entries 34
+       and 54)
+     - every bench at the crossing ff, res and cap high, 1.62 V, -40 C, both gains; ``make
+       crossings``
+     - met: no ngspice error at that crossing in any bench (a run of every bench there, larch
+       design failures, entry 34); the crossings record is complete (span records)
+   * - R28
+     - settling margin halved and a slow tail: Cf cancels the wide string's capacitance at one
+       estimate
+     - major
+     - Cf re-derived from the drawn divider's extraction
+     - settle and loop at ss_cold and ff_cold on the drawn divider
+     - open: larch_fb is not drawn yet; its drawing comes with the reference's and the divider's
+       (the next pieces of work). Settling now 6.54 us at ss_cold (span sign-off run)
+   * - R29
+     - low power: R_z g_m6 about 1.36 to 1.45 at ss_cold, out 1.4 V, with the nulling bias a
+       count of VBP units
+     - major
+     - the nulling bias from M6's own density, a replica on x (larch design, section 12.4),
+       built for the span: R_z g_m6 follows I_6 / I_z through the replica, not through unit
+       counts
+     - loop bench with lp high, both gains (the low-power mode)
+     - open: the lp pin is not built; section 12.7 gives the hand argument that the replica
+       tracks a halved unit current
+   * - R30
+     - the plan's 60 dB at 100 kHz out of reach with gate levers alone
+     - major
+     - the row at 55 dB; the non-gate path found and named first (the psrr bench prints the
+       100 kHz ripple of vdd - vbp, t, x, cz and fb)
+     - psrr bench, five corners, both gains; copies with quiet gates (larch design, P2)
+     - met: see R25; quiet gates alone 55.7 dB at ss_cold on the schematic before the top's
+       vbp wire went over vdd (larch design failures, entry 36)
+   * - R31
+     - units taken from M7 for R26 move R_z g_m6 out of its window and slow the rising slew
+     - major
+     - R26 met from the reference's spread and temperature rise, M7 untouched
+     - loop at five corners and both gains, 30-sample R_z rows at tt, settle at ss_cold
+     - met: M7 keeps 17 units; rising settling 6.54 us at ss_cold (span sign-off run)
+   * - R32
+     - ``make sim``, the README's first command, stopped with exit 2 on a fresh clone
+     - major
+     - the plot takes both gains, one run a gain read from the bench's printed gain; the target
+       builds the layout it simulates; CI runs ``make sim`` before the test command (larch
+       design failures, entry 47)
+     - ``make sim`` in CI on a fresh clone
+     - met: ``make sim`` exits 0 with ``build/sim/function.png`` at both gains (the fresh-clone
+       CI run of this change)
 
 Also required of every AC and noise bench: no operating point from ngspice's transient
 fallback. The loop, clbw and noise benches start from ``.nodeset`` values at each output level
