@@ -50,6 +50,6 @@ xcc ns vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ Ccc ~100 fF: 5 x the rest of ns
 xi1  enb en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ inverter: minimum width, low leakage
 xi2  enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ inverter, l = 0.5
 xe1  vbp en  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ vbp to vdd: ~4 pF of gates
-xe2  n1  enb vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ NMOS gates to vss
+xe2  n1  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ NMOS gates to vss; long: n1 falls over ~0.1 us, nr stays within 40 mV of vss (junctions of R)
 
 .ends larch_bias

@@ -166,7 +166,9 @@ at tt, 3.43 (ff_cold, gain 8) to 7.54 us (ss_hot, gain 4) over the corners and b
 limit 12 us (row wakeup).
 
 **Enable.** Mi1/Mi2 (0.42/0.5, minimum width, low leakage) invert en; Me1 (pfet 1/0.5) pulls vbp,
-about 4 pF of unit gates, to vdd and Me2 holds the NMOS gates at vss while en is low, and Mss cuts
+about 4 pF of unit gates, to vdd and Me2 (nfet 0.42/4) holds the NMOS gates at vss while en is low,
+long so that n1 falls over about 0.1 us and the n-diffusion R's junctions stay within 40 mV of
+zero bias when en falls (larch design failures, entry 57), and Mss cuts
 the injector, so every branch and every VBP unit of the core is off. No lvt device lies in a
 supply-to-ground path. Disabled current 0.10 nA at tt with g8 low or high, 0.58 nA at ff_hot
 (G6; 0.57 nA before section 1.2, B6); stretch limit 100 nA at ff_hot.

@@ -50,6 +50,19 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    unit current, and larch design (1.3) counts the reference's two branches as 1/r = 1.09 units
    each (26.2 units, r = 0.92 at tt).
 
+57. **The datasheet's disable bench stopped at ff_cold when en fell ("Timestep too small").** Run:
+   `make datasheet`, its run of `signoff sim sweeps/larch_datasheet.toml disable` at five corners,
+   both gains, 2026-12-25, the design of larch design section 13: at ff_cold, both gains, the
+   transient aborted 70 ns after en began to fall ("trouble with node xdut1.xbias.n1"); the same
+   on the schematic. Cause, from a copy of the deck saving the reference's nodes: Me2 (nfet 1/0.5)
+   pulled n1 from 0.5 V to vss within tens of ns; the K units' gates coupled their source node nr
+   to -0.1 V, forward-biasing the junctions that the kit's res_generic_nd model places at each
+   end of R (the model warns "IKR too small" for them), and ngspice found no step through it;
+   with R replaced by plain resistors in the copy the run went through, and so did the reference
+   of section 1 before section 1.2, whose R has no junction. Fix: Me2 0.42/4 (n1 to 0.05 V in
+   0.11 us, nr no lower than -38 mV at ff_cold): the bench runs at every corner and both gains
+   (schematic), and startup, disabled and wakeup hold (1.00 us, 0.61 nA, 7.57 us, schematic).
+
 ## Core (larch_core)
 
 5. **Rz gm6 out of its 1.5 to 3 window.** First cut (Mz 4/2, Mzr 1/2, M6r 1.35/2, M6 22/2):
