@@ -3,17 +3,21 @@
 larch is a micropower non-inverting amplifier IP on SKY130 (1.8 V devices), of gain 4 or 8, that
 drives a microcontroller's ADC input (a 5 pF sampling capacitor) from a low-level sensor:
 1.62 to 1.98 V, -40 to 85 C, output 0.2 to 1.4 V from inputs of 0.05 to 0.35 V (gain 4) or 0.025
-to 0.175 V (gain 8), at most 16 uA, settling to 0.1% within 12 us. It is a two-stage Miller
-amplifier whose nulling resistor is a triode MOS biased from the reference so that it tracks
-1/gm6 over the corners, with a constant-gm reference that is switched off by an enable pin. A
-static pin, g8, moves the divider's tap from 12 to 14 units of 16 and switches out half of the
-Miller capacitor, so that the loop's crossover is the same at both gains.
+to 0.175 V (gain 8), at most 16 uA, settling to 0.1% within 12 us. Its output swings from rail to
+rail: the gain holds from 50 mV to vdd - 50 mV, and out comes within 20 mV of either rail when the
+input is overdriven. It is a two-stage Miller amplifier whose nulling resistor is a triode MOS
+biased from a replica of the second stage's own current density, so that it tracks 1/gm6 over
+the corners and up to both rails, with a constant-gm reference that is switched off by an enable
+pin. A static pin, g8, moves the divider's tap from 12 to 14 units of 16 and switches out half of
+the Miller capacitor, so that the loop's crossover is the same at both gains. Its supply
+rejection is held at 1 kHz and 100 kHz with the logic pins driven from the supply itself, and
+it wakes from enable to 1 mV within 12 us, for duty-cycled use.
 
 Every row is met at the five corners of the specification, at both gains, with the core drawn
 in Magic and extracted back into every row: `larch_core` is the extraction (capacitance only),
 `larch_bias` and `larch_fb` stay schematics. The error-and-settling model (`model/`) takes its
 parameters from block simulations at each corner and gain and follows the transistors'
-settling within 1.4 to 4.2% (rows model_settling and model_settling_g8, at most 15%). The
+settling within MODELPCT (rows model_settling and model_settling_g8, at most 15%). The
 datasheet is [doc/datasheet.md](doc/datasheet.md); the design is [doc/design.md](doc/design.md).
 
 ## Block diagram
@@ -21,15 +25,17 @@ datasheet is [doc/datasheet.md](doc/datasheet.md); the design is [doc/design.md]
 ```
  vdd ──┬──────────────────────┬──────────────────────────────────────┐
        │                      │                                      │
- en ──►[larch_bias]──vbp────►[larch_core]◄── en (x held low when off)│
-        beta multiplier       M5 tail (5 units) ─┐     M7 load (17 units)
-        start-up (en-gated)   M1 M2 pfet pair, well on the tail      │
-        enable switches       M3 M4 nfet mirror ──X── M6 CS ─────────┼── out ──┬──► ADC (5 pF)
- inp (10 kOhm source) ──────► M1                   X ─ Mz ─ Cc ──────┘         │
+ en ──►[larch_bias]──vbp────►[larch_core]◄── en (x, vbl held low when off)
+        beta multiplier:      M5 tail (5 units) ─┐     M7 load (17 units)
+        M1, M3, M4 2 x 2      M1 M2 pfet pair, well on the tail      │
+        arrays, R n-diffusion M3 M4 nfet mirror ──X── M6 CS (32) ────┼── out ──┬──► ADC (5 pF)
+        start-up (en-gated)   X ─ Mz ─ cz ─ Cc (2 units) ─────────────┤         │
+        enable switches          cz ─ Cc (2 units) ─ cz2 ─ xbn/xbp ───┘         │
+ inp (10 kOhm source) ──────► M1   (at gain 8 xbn/xbp open, xks ties cz2 to cz)│
                               M2 ◄── fb ◄──────────────[larch_fb]◄─────────────┘
-                              VZ = VGS(M6r) + VGS(Mzr) drives Mz    16 units (res_xhigh_po):
- g8 ────────────────────────► Cc: 4 units, or 2 at gain 8           fb = tap 12 (gain 4) or
-                              (series switch, gate to out)          tap 14 (gain 8); Cf at 12
+                              Iz = min(M6 replica on X, 1.1 VBP     16 units (res_xhigh_po):
+ g8 ────────────────────────►  units): VZ = VGS(M6r) + VGS(Mzr)    fb = tap 12 (gain 4) or
+                               drives Mz                            tap 14 (gain 8); Cf at 12
  vss ──────────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -40,8 +46,8 @@ datasheet is [doc/datasheet.md](doc/datasheet.md); the design is [doc/design.md]
 | `larch_core` | `ip/larch_core.spice` | `vdd vss inp inm out vbp g8 en` |
 | `larch_fb` | `ip/larch_fb.spice` | `out inm g8 vdd vss` |
 
-`en` is a 1.8 V logic input, high = on. Disabled, every branch is off, M6's gate is held at vss,
-and out falls to vss through the divider. `g8` is a 1.8 V static logic input, high = gain 8; it
+`en` is a 1.8 V logic input, high = on. Disabled, every branch is off, M6's gate and the clamps'
+gate line vbl are held at vss, and out falls to vss through the divider. `g8` is a 1.8 V static logic input, high = gain 8; it
 may be changed while the amplifier runs (datasheet, section 6.3). No logic block exists: both
 pins are static and their inverters are transistors in the blocks that use them (larch_bias,
 larch_core, larch_fb), so no logic check of the sign-off applies: there is no logic bench,

@@ -5,7 +5,9 @@ enable input and the nulling bias of larch design section 12: one Magic script,
 `layout/larch_core.tcl`, places the kit's device generators and writes every wire. Every device's
 size is a variable at the head of the script, so a retuned size (Mz's width, say) is one edit:
 scratch copies with Mz at 12.3 and at 13.1 um, in the script and the schematic alike, pass DRC and
-LVS (`signoff run signoff/larch_core.toml --only drc,lvs`, 2026-12-25).
+LVS (`signoff run signoff/larch_core.toml --only drc,lvs`, 2026-12-25). Mz is drawn at 12.0 um
+since the rows of R_z g_m6 under mismatch were centred on the extraction (larch design failures,
+entry 56); the figures below name the width they ran with.
 `make layout` builds `build/layout/larch_core.gds` and its `.mag` cells from source; nothing built
 is committed but the PNG below.
 
@@ -27,10 +29,10 @@ same script without those two devices, Mdl's source on the vdd bar with Mla's.
 | DRC, Magic drc(full) | 0 violations | drc check |
 | capm.10 (MIM edge over n-well, diffusion, tap, poly, li, met1) | 0 markers (4 capm shapes, 16 edges) | `make drc-capm` on the same GDS (stand-in, below) |
 | LVS against the core's schematic | match: 37 devices, 8 ports | lvs check (netgen) |
-| wiring capacitance, all nets | 622.4 fF (618.5 before xdl and xds) | pex check, figure larch_core.wiring_fF |
-| loop phase margin, gain 4, 5 pF, extracted core | 93.5 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core |
-| loop phase margin, gain 8, 5 pF, extracted core | 87.8 deg worst (ff_hot), limit >= 55 | spec row phase_margin_core_g8 |
-| input-referred supply rejection, 100 kHz | 55.61 dB worst (ss_cold, gain 4), row >= 55; 56.01 dB on the schematic | psrr runs (L1, L1s), below |
+| wiring capacitance, all nets | 622.3 fF with Mz 12.0 um (622.4 with Mz 12.7 um; 618.5 before xdl and xds) | pex check, figure larch_core.wiring_fF |
+| loop phase margin, gain 4, 5 pF, extracted core | 93.7 deg worst (ff_hot) with Mz 12.0 um (93.5 with 12.7), limit >= 55 | spec row phase_margin_core |
+| loop phase margin, gain 8, 5 pF, extracted core | 88.0 deg worst (ff_hot) with Mz 12.0 um (87.8 with 12.7), limit >= 55 | spec row phase_margin_core_g8 |
+| input-referred supply rejection, 100 kHz | 55.61 dB worst (ss_cold, gain 4) with Mz 12.7 um, row >= 55; 56.01 dB on the schematic; 55.67 dB with Mz 12.0 um (the sign-off run of `make datasheet`) | psrr runs (L1, L1s), below |
 | wake-up from enable | 7.02 us worst (ss_hot, gain 4), row <= 12 us; 7.57 us on the schematic | wakeup runs (L1, L1s), below |
 | disabled current | 0.60 nA worst (ff_hot, gain 4), row <= 100 nA | disabled run (L1), below |
 | planted layout fault | caught by LVS | faults check |
