@@ -571,7 +571,7 @@ class Datasheet:
             if is_change(row) or 4 not in row_gains(row):
                 continue
             name = row["name"]
-            param, cond = ROW_TEXT.get(name, (row.get("about", name), ""))
+            param, cond = ROW_TEXT.get(name, (row.get("about", name).replace("|", "\\|"), ""))
             if 8 in row_gains(row):
                 cond = (cond + "; " if cond else "") + "gain 4"
             try:
@@ -630,7 +630,7 @@ class Datasheet:
         for row in rows:
             name = row["name"]
             gain = 4 if is_change(row) else 8
-            param, cond = ROW_TEXT.get(name, (row.get("about", name), ""))
+            param, cond = ROW_TEXT.get(name, (row.get("about", name).replace("|", "\\|"), ""))
             if not is_change(row) and 4 in row_gains(row):
                 cond = (cond + "; " if cond else "") + "gain 8"
             try:
@@ -1099,6 +1099,7 @@ class Datasheet:
         the two 50 mV points, against out (run E)."""
         fig, axes = new_figure(2)
         for a, gain in zip(axes, GAINS):
+            low, high = 0.0, 0.0
             for c in PLOT_CORNERS:
                 d = self.curve_dir("span", c, gain)
                 x = np.array([figure(d, f"span_in{k}") for k in range(1, 8)])
@@ -1113,13 +1114,15 @@ class Datasheet:
                     raise Missing(f"{d}: the endpoint slope reads {own:.4f}% where the bench prints {pct:.4f}%")
                 a.plot(y, err, "o-", ms=4, lw=1, color=f"C{PLOT_CORNERS.index(c)}",
                        label=f"{c}: slope {num(pct, 3)}% off")
+                low, high = min(low, err.min()), max(high, err.max())
             a.axhline(0, color="0.6", lw=0.8, ls=":")
+            pad = 0.15 * (high - low)
+            a.set_ylim(low - pad, high + 0.9 * (high - low))
             a.set_ylabel(f"gain {gain}: out - line (mV)")
-            a.legend(fontsize=7, loc="lower center", ncol=3)
+            a.legend(fontsize=7, loc="upper center", ncol=3)
             a.grid(alpha=0.3)
         axes[-1].set_xlabel("out (V): 25 mV, 50 mV, 0.2, 0.8, 1.4 V, vdd - 50 mV, vdd - 25 mV")
-        axes[0].set_title(f"Output over the rail-to-rail span, against the line through out = 50 mV and vdd - 50 mV "
-                          f"({self.core})", fontsize=9)
+        axes[0].set_title(f"Out less the line through out = 50 mV and vdd - 50 mV ({self.core})", fontsize=9)
         self.finish(fig, "larch_span.png", "span (run E)", "gain over the rail-to-rail span at both gains",
                     "tt, ss_cold, ff_hot")
 
