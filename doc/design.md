@@ -52,9 +52,9 @@ Section 13 gives the three together, with the wake-up repair:
 
 | tag | source |
 |---|---|
-| J1 | `make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`), 2026-12-25, the design of section 13, every block a schematic: every row at its gains and spans, the 30-sample rows at tt |
-| J2 | `signoff run signoff/larch.toml -j 8` within `make datasheet`, 2026-12-25, the design of section 13 with larch_core extracted from its redrawn layout (capacitance only), larch_bias and larch_fb schematics |
-| J0 | `make schematic` on the three changes joined before the wake-up repair (vbl floating while en is low), 2026-12-25 |
+| J1 | `make schematic` (`signoff sim signoff/larch.toml BENCHES --schematic`) within `make datasheet`, 2026-12-26, the design of section 13, every block a schematic: every row at its gains and spans, the 30-sample rows at tt |
+| J2 | `signoff run signoff/larch.toml -j 8` within the same `make datasheet`, 2026-12-26, the design of section 13 with larch_core extracted from its redrawn layout (capacitance only), larch_bias and larch_fb schematics: SIGNOFF PASS |
+| J0 | `make schematic` on the three changes joined before the wake-up repair (vbl floating while en is low, Mz 12.7 um), 2026-12-25 |
 
 Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, res and cap high, 1.62 V, -40 and 85 C);
 ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C).
@@ -1262,41 +1262,47 @@ its own g_m:
 
 (hand); at ss_hot, gain 4, vbl reads 0.617 V 1 us after en, 0.698 V after 2 us and within
 4 mV of its 0.687 V after 3 us, where before the repair it was still at 0.91 V after 4 us (a
-copy of the wakeup deck saving the core's nodes, schematic). Wake-up then reads 3.47 to 7.57 us over the corners and both gains (J1); the
-disabled current is unchanged (0.61 nA at ff_hot, J1). The same repair on the drawing: larch
+copy of the wakeup deck saving the core's nodes, schematic). Wake-up then reads 3.47 to 7.57 us
+over the corners and both gains (J1), 3.55 to 7.02 us on the extraction (J2); the disabled
+current is unchanged (0.61 nA at ff_hot, J1). The same repair on the drawing: larch
 layout document, and larch design failures, entry 48.
 
 **Supply rejection at 100 kHz.** 57.0 dB at ss_cold, gain 4, with section 11 alone (P1) became
-56.0 dB joined (J1). The ripple of vdd - vbp at 100 kHz reads -38.2 dB at out 0.8 V, 0.9 dB
+56.0 dB joined (J0; 56.05 dB in J1). The ripple of vdd - vbp at 100 kHz reads -38.2 dB at out 0.8 V, 0.9 dB
 less than in P1 (-37.3 dB), so the loss is not vbp's lag; t, x and cz read -37.1, -38.8 and
 -38.7 dB. Section 12 changed what x and cz carry (M6 of 32 units, vz following x through the
 replica), and that is where the other path of section 11.2 runs, but no run separated the cause.
-The extraction of the redrawn core reads 55.6 dB (J2): 0.6 dB over the row, its thinnest
+The extraction of the redrawn core reads 55.67 dB (J2): 0.7 dB over the row, its thinnest
 margin. Levers tried on copies of larch_bias at ss_cold, schematic (not built): the K units'
 drains shared in pairs, +0.64 dB; 5 pF from vbp to vdd, +1.2 dB, with start-up at ss_hot
 3.40 us and wake-up 10.6 us; 10 pF, +2.6 dB, with wake-up 13.5 us, over its row. The K units'
 drain junctions are the lever for the reference's drawing.
 
-**Figures (J1, schematic; J2, extracted: the larch README and datasheet).** Every row is met
-at every corner and both gains. The ones nearest their limits:
+**Figures (J1, schematic; J2, extracted; every row in the larch README and datasheet).** Every
+row is met at every corner and both gains, on both. The ones nearest their limits:
 
-| row | J1 worst (at) | limit |
-|---|---|---|
-| psrr_100k | 56.0 dB (ss_cold, gain 4) | >= 55 dB |
-| gain_mismatch_g8 | -0.440% (tt, 30 samples) | within 0.5% |
-| supply_mismatch | 15.56 uA (ff_hot, gain 8, 30 samples) | <= 16 uA |
-| supply_all_corners | 14.83 uA (ff_hot, gain 8) | <= 16 uA |
-| noise (stretch) | 142.7 nV/rtHz (ss_hot) | <= 150 |
-| span_gain_error_25mv (stretch) | 0.428% (ff_hot, gain 8) | <= 0.5% |
-| wakeup | 7.57 us (ss_hot, gain 4) | <= 12 us |
-| rz_gm6_low_g8, span_rz_gm6_low | 1.66 (ff_cold, gain 8) | >= 1.5 |
-| rz_gm6_low_mismatch | 1.61 (tt, mean - 3 sigma) | >= 1.5 |
-| psrr_1k | 92.6 dB (ss_hot, gain 8) | >= 90 dB |
+| row | J2 worst (at) | J1 worst (at) | limit |
+|---|---|---|---|
+| psrr_100k | 55.67 dB (ss_cold, gain 4) | 56.05 dB (ss_cold, gain 4) | >= 55 dB |
+| rz_gm6_low_mismatch / _high_mismatch | 1.546 / 2.943 (tt, mean -/+ 3 sigma) | 1.704 / 2.901 | 1.5 to 3 |
+| supply_mismatch | 15.67 uA (ff_hot, gain 8, 30 samples) | 15.56 uA | <= 16 uA |
+| noise (stretch) | 142.7 nV/rtHz (ss_hot) | 142.7 nV/rtHz | <= 150 |
+| span_gain_error_25mv (stretch) | 0.432% (ff_hot, gain 8) | 0.428% | <= 0.5% |
+| gain_mismatch_g8 | 0.375% (tt, 30 samples) | 0.440% | <= 0.5% |
+| psrr_1k | 92.53 dB (ss_hot, gain 8) | 92.61 dB | >= 90 dB |
+| rz_gm6_low_g8, span_rz_gm6_low | 1.73, 1.77 (ff_cold, gain 8) | 1.77, 1.77 | >= 1.5 |
+| supply_all_corners | 14.83 uA (ff_hot, gain 8) | 14.83 uA | <= 16 uA |
+| wakeup | 7.02 us (ss_hot, gain 4) | 7.57 us | <= 12 us |
 
-The offset under mismatch reads 4.11 mV (|mean| + 3 sigma, J1) against 3.14 mV before this
-issue's devices: the devices added ahead of the pair in the netlist move the fixed seeds' draws
-(O1: over 200 samples sigma 1.07 mV, |mean| + 3 sigma 3.31 mV, against 1.015 and 3.09 mV in
-the 200-sample record before). The same holds for the divider's draws (section 11.4).
+Mz is 12.0 um: at 12.7 um, centred on the schematic's spread, rz_gm6_low_mismatch read 1.457 on
+the extraction (larch design failures, entry 56). Me2 is 0.42/4 since the datasheet's disable
+bench stopped at ff_cold with 1/0.5 (section 1; entry 57).
+
+The offset under mismatch reads 4.11 mV on the schematic (|mean| + 3 sigma, J1) and 2.37 mV on
+the extraction (J2), against 3.14 and 3.19 mV before this issue's devices: the devices added ahead of the pair in the netlist move the fixed seeds' draws
+(O1: over 200 samples sigma 1.07 mV, |mean| + 3 sigma 3.31 mV on the schematic; the 200-sample
+record on the extraction now reads sigma 0.903 mV and 2.95 mV, against 1.015 and 3.09 mV
+before). The same holds for the divider's draws (section 11.4).
 
 R_z g_m6 under mismatch at gain 8 is held by no row (the mismatch rows run at gain 4, the
 project's nominal setting); the loop bench reads it 10 to 14% low at gain 8 (section 12.6), and
