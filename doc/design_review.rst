@@ -41,15 +41,15 @@ statuses give the gain-8 design's figures from the last four wherever it moved t
   SIGNOFF PASS.
 - *gain-8 records*: ``make crossings`` and ``make offset-200`` on the redrawn core, 2026-12-25.
 - *span sign-off run*: ``signoff run signoff/larch.toml -j 8`` within ``make datasheet``,
-  2026-12-25, the design with the repairs R25 to R27 and the rail-to-rail span (larch design,
+  2026-12-26, the design with the repairs R25 to R27 and the rail-to-rail span (larch design,
   sections 1.2, 11, 12 and 13), larch_core extracted from its redrawn layout, five corners, both
   gains, SIGNOFF PASS: 51 of 51 rows, faults 4 of 4.
 - *span schematic run*: ``make schematic`` within the same ``make datasheet``, every block a
   schematic.
-- *span core run*: ``signoff run signoff/larch_core.toml``, 2026-12-25, the redrawn core,
+- *span core run*: ``signoff run signoff/larch_core.toml``, 2026-12-26, the redrawn core,
   SIGNOFF PASS.
 - *span records*: ``make crossings``, ``make offset-200`` and ``make model-records`` on the
-  redrawn core, 2026-12-25.
+  redrawn core, 2026-12-26.
 
 Severity: **critical**, a binding row of the specification fails or passes falsely; **major**,
 the design or a check breaks at the next step (extraction, layout, model) or a required showing

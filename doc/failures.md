@@ -52,7 +52,7 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
 
 57. **The datasheet's disable bench stopped at ff_cold when en fell ("Timestep too small").** Run:
    `make datasheet`, its run of `signoff sim sweeps/larch_datasheet.toml disable` at five corners,
-   both gains, 2026-12-25, the design of larch design section 13: at ff_cold, both gains, the
+   both gains, 2026-12-26, the design of larch design section 13: at ff_cold, both gains, the
    transient aborted 70 ns after en began to fall ("trouble with node xdut1.xbias.n1"); the same
    on the schematic. Cause, from a copy of the deck saving the reference's nodes: Me2 (nfet 1/0.5)
    pulled n1 from 0.5 V to vss within tens of ns; the K units' gates coupled their source node nr
