@@ -17,18 +17,24 @@ stage and a gain of 4 or 8 set by a divider of 16 identical res_xhigh_po units. 
 pin g8 picks the divider's tap: low, the feedback is taken 12 units below out (gain 1 + 12/4 = 4);
 high, 14 units below out (gain 1 + 14/2 = 8), and half of the Miller capacitor Cc is switched
 out, so that the loop's crossover, and with it the phase margin, bandwidth and settling, stay
-close to those of gain 4. Its nulling resistor is a triode MOS biased from the reference, so that it
-tracks 1/gm6 over process, supply and temperature and holds the compensation zero in the left
-half-plane. A constant-gm beta multiplier biases every stage and is switched off, with every
-other branch, by the enable pin.
+close to those of gain 4. Its nulling resistor is a triode MOS biased from a replica of the second
+stage's own current density, so that it tracks 1/gm6 over process, supply and temperature and up
+to both rails, and holds the compensation zero in the left half-plane. A constant-gm beta
+multiplier biases every stage and is switched off, with every other branch, by the enable pin.
 
 Features:
 
 - gain 4 (12.04 dB), input 0.05 to 0.35 V, or gain 8 (18.06 dB), input 0.025 to 0.175 V, output 0.2
   to 1.4 V at either, at 1.62 to 1.98 V and -40 to 85 C;
+- rail-to-rail output: gain error within 0.5% from out = 50 mV to vdd - 50 mV, and out within
+  20 mV of either rail when the input is overdriven, at both gains;
+- supply rejection, input-referred, at least 90 dB at 1 kHz and 55 dB at 100 kHz, with en and g8
+  driven from the same supply;
 - gain set by one static 1.8 V logic pin, g8, which may change while the amplifier runs: out
   moves to the new gain's level as for an output step (section 6.3);
-- at most 16 uA enabled at 1.8 V and 27 C; under 100 nA disabled;
+- at most 16 uA enabled at every corner, at mean + 3 sigma of mismatch at 85 C and the fast
+  corner too; under 100 nA disabled;
+- out within 1 mV of its value at most 12 us after en rises, for use enabled per sample;
 - settles a 1 V output step to 0.1% within 12 us into 5 pF, on both edges and at both gains;
 - phase margin of at least 55 deg into 5 pF and into 0.5 pF, the ADC's sampling capacitor
   switched in or out, at both gains;
@@ -42,21 +48,23 @@ Block diagram:
 ```
  vdd ──┬──────────────────────┬──────────────────────────────────────┐
        │                      │                                      │
- en ──►[larch_bias]──vbp────►[larch_core]◄── en (x held low when off)│
+ en ──►[larch_bias]──vbp────►[larch_core]◄── en (x, vbl held low when off)
         beta multiplier       M5 tail ─┐              M7 load ◄──────┘ (vbp)
         start-up (en-gated)   M1 M2 PMOS pair, n-well on the tail
         enable switches       M3 M4 NMOS mirror ──x── M6 CS ───────┬── out ──┬──► ADC (5 pF)
- inp (10 kOhm source) ──────► M1                  x ─ Mz ─ Cc ─────┘         │
+ inp (10 kOhm source) ──────► M1          x ─ Mz ─ cz ─ Cc/2 ──────┤         │
+                                               cz ─ Cc/2 ─ xbn/xbp ┘         │
                               M2 ◄── fb ◄──────────────[larch_fb]◄───────────┘
-                              Mz gate: VGS(M6r) + VGS(Mzr)        fb: tap 12 of 16 (g8 low)
- g8 ─────────────────────────► Cc/2 switch; tap switches ────────► or 14 of 16 (g8 high), Cf at 12
+                              Mz gate: VGS(M6r) + VGS(Mzr) at     fb: tap 12 of 16 (g8 low)
+                              Iz = min(M6 replica, 1.1 units)    or 14 of 16 (g8 high), Cf at 12
+ g8 ─────────────────────────► Cc/2 switch at out; tap switches
  vss ──────────────────────────────────────────────────────────────────────────────────
 ```
 
 | block | what | netlist |
 |---|---|---|
-| `larch_bias` | beta multiplier (NMOS 1:8 in weak inversion, res_high_po source resistor), start-up injector cut by en, enable switches and inverter | schematic |
-| `larch_core` | M1/M2 pfet_01v8 pair, M3/M4 mirror, M5 tail, M6 second stage, M7 load, Cc of four cap_mim_m3_1 units (2.0 pF), two of them switched out at gain 8 by a series nfet and then held at out by a transmission gate, Mz nulling device and its bias (M6r, Mzr), the g8 inverter, and an en inverter with a pull-down that holds x, M6's gate, at vss while disabled | drawn in Magic; its extraction (capacitance only) is what the tables simulate |
+| `larch_bias` | beta multiplier (NMOS 1:8 in weak inversion, M1, M3 and M4 as 2 x 2 arrays of the unit, n-diffusion source resistor), start-up injector cut by en, enable switches and inverter | schematic |
+| `larch_core` | M1/M2 pfet_01v8 pair, M3/M4 mirror, M5 tail, M6 second stage (32 units), M7 load, Cc of four cap_mim_m3_1 units (2.0 pF), two of them switched out at gain 8 by a transmission gate at out (xbn/xbp) and then shorted at cz (xks), Mz nulling device and its bias (a replica of M6 on x through a 1:1 mirror, clamped at 1.1 VBP units; M6r, Mzr), the g8 inverters, and an en inverter with pull-downs that hold x, M6's gate, and vbl, the clamps' gate, at vss while disabled | drawn in Magic; its extraction (capacitance only) is what the tables simulate |
 | `larch_fb` | 16 res_xhigh_po units between out and vss with taps after 12 units (gain 4) and 14 units (gain 8), each tap to fb through its own nfet switch that carries no string current, Cf of 400 fF from out to the 12-unit tap for both gains, the g8 inverter | schematic |
 | `larch` | the top: the three blocks and their wires | wiring only |
 
@@ -69,9 +77,9 @@ The top cell `larch` has six pins, in this order: `larch vdd vss en g8 inp out`.
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | supply | ground; also the substrate |
 | `en` | input | 1.8 V logic, high = on; drives MOS gates only (the reference's enable switches and inverter, the core's en inverter), with no internal pull: tie it, never leave it open |
-| `g8` | input | 1.8 V static logic, high = gain 8, low = gain 4; drives MOS gates only (the two g8 inverters, a tap switch and the Cc transmission gate), with no internal pull: tie it, never leave it open; set it before en rises, or change it while en is high (section 6.3) |
+| `g8` | input | 1.8 V static logic, high = gain 8, low = gain 4; drives MOS gates only (the g8 inverters, a tap switch and the Cc transmission gate), with no internal pull: tie it, never leave it open; set it before en rises, or change it while en is high (section 6.3) |
 | `inp` | input | sensor signal through the sensor's own 10 kOhm: 0.05 to 0.35 V at gain 4, 0.025 to 0.175 V at gain 8 |
-| `out` | output | 4 x inp or 8 x inp, 0.2 to 1.4 V; to the ADC input; the divider to vss when disabled (section 4.3) |
+| `out` | output | 4 x inp or 8 x inp, 0.2 to 1.4 V in the specification's range, 50 mV to vdd - 50 mV in the span's rows; to the ADC input; the divider to vss when disabled (section 4.3) |
 
 ## 3 Operating conditions
 
@@ -98,7 +106,9 @@ simulated.
 | ff_hot | ff | low | 1.98 V | 85 C |
 
 Every bench drives en and g8 at the rails of the corner's own supply (vdd or vss); levels between
-the rails are not simulated, so only rail-to-rail logic levels are characterised.
+the rails are not simulated, so only rail-to-rail logic levels are characterised. The supply
+rejection bench drives them from the vdd node itself, so that a high pin carries the supply's
+ripple as an MCU's pin on the same supply would.
 
 ngspice drops res_xhigh_po's temperature coefficient, so the divider's absolute resistance (its
 current, its noise and the disabled output's resistance) is not corrected for temperature in any
@@ -163,8 +173,15 @@ and greatest sample where every sample must hold; supply_current is simulated at
 at each process corner; disabled_current at ff_hot only. The model's rows are the model's
 figures, with its parameters from block runs on the same netlists as the run: model_settling
 compares its settling time with the transistors' at the same corner. Rows held at both gains
-(supply_all_corners, settling_fall) are given here at gain 4; gain_step, in which g8 changes
-within the run, is given with the gain change in section 4.2.
+(supply_all_corners, settling_fall, supply_mismatch, wakeup, psrr_1k, psrr_100k and the span's
+rows) are given here at gain 4; gain_step, in which g8 changes within the run, is given with the
+gain change in section 4.2. supply_mismatch is drawn at ff_hot, where the supply is greatest.
+The span's rows: span_gain_error and span_gain_error_25mv from the span bench's settled levels
+(section 5.4); span_phase_margin, span_phase_margin_light and span_rz_gm6_* from the loop bench
+with its levels at out = 50 mV, 0.8 V and vdd - 50 mV; span_function from the function bench with
+its first two levels there; swing_low and swing_high from the span bench with the input
+overdriven to -0.2 V / G and (vdd + 0.2 V) / G. The tightest margins are psrr_100k (55.67 dB at
+ss_cold against 55) and the R_z g_m6 rows under mismatch (1.546 and 2.943 against 1.5 and 3).
 
 ### 4.2 The specification's rows at gain 8, and the gain change
 
@@ -172,7 +189,7 @@ With g8 high the feedback is taken 14 units below out instead of 12, so the fed-
 falls from 1/4 to 1/8, and two of the four Cc units are switched out: the loop's crossover,
 beta gm1 / Cc, is by design the same at both gains. The rows below hold the specification's limits at
 gain 8: the rows ending in _g8, and the rows held at both gains (supply_all_corners,
-settling_fall) at g8 high. Each is given at every corner it runs at, from the sign-off run
+settling_fall, supply_mismatch, wakeup, the supply rejection and the span's rows) at g8 high. Each is given at every corner it runs at, from the sign-off run
 (run E); beside it stand the same figure's worst at gain 4 (section 4.1) and the schematic
 run's worst at gain 8 (run S). A mismatch row gives, at tt, its mean less three sigma, its mean
 and its mean plus three sigma over 30 fixed-seed samples. The last four rows are of the gain
@@ -226,10 +243,11 @@ high and en low.
 
 ### 4.3 Figures for the ADC driver
 
-These figures hold no row of the specification and gate nothing; they come from the datasheet
-benches (`benches/datasheet/`, run D, at g8 low and high) and, for the closed loop, the loop gain
-and the step, from the sign-off's clbw, loop and model benches (run E, the gain-8 copies from its
-rows at g8 high), at the five corners with the extracted core. Conditions are output levels: the
+These figures gate nothing here; they come from the datasheet benches (`benches/datasheet/`,
+run D, at g8 low and high) and, for the closed loop, the loop gain, the step and the supply
+rejection, from the sign-off's clbw, loop, model and psrr benches (run E, the gain-8 copies from
+its rows at g8 high; the psrr figures are those of the rows psrr_1k and psrr_100k), at the five
+corners with the extracted core. Conditions are output levels: the
 input is out / G, with G the gain of the column. The transistors' step and slew at gain 8 come
 from the model bench's runs at g8 high in run E (rows model_settling_g8 and model_bandwidth_g8).
 
@@ -261,7 +279,9 @@ from the model bench's runs at g8 high in run E (rows model_settling_g8 and mode
 Notes:
 
 - Supply rejection is of nominal devices: no mismatch run was made of it, and mismatch of the pair
-  and mirror, which it leaves out, is what usually sets the low-frequency figure.
+  and mirror, which it leaves out, is what usually sets the low-frequency figure. en, and g8 when
+  high, follow the supply's ripple in its bench. At 100 kHz the figure is set by vbp's lag
+  behind vdd and the copies' ripple (larch design, section 11.2); 0.7 dB over its row at ss_cold.
 - The output noise is the whole band that the amplifier passes, 1 Hz to 100 MHz (.noise, an
   estimate). The ADC's switch and 5 pF pass far more than the amplifier's -3 dB bandwidth, so all
   of it is sampled: at tt about 0.7 LSB rms of a 12-bit converter of 1.8 V full scale (run D),
@@ -269,8 +289,12 @@ Notes:
 - Swing is where out leaves a 1 mV band about the line through the two input ends (out 0.2 and
   1.4 V: inputs 0.05 and 0.35 V at gain 4, 0.025 and 0.175 V at gain 8) on a slow input ramp from
   0 to 2.0 V / G in 2 ms (1 mV/us at out at either gain). The specification's output range is
-  0.2 to 1.4 V; the swing figures say how far the output stage reaches beyond it, not that the
-  gain error holds there.
+  0.2 to 1.4 V; the swing figures say how far the output stage stays within 1 mV of that line,
+  a stricter reading than the span's rows (the endpoint fit from 50 mV to vdd - 50 mV within 0.5%,
+  and out within 20 mV of a rail when overdriven: sections 4.1 and 5.4). With the nulling bias of
+  the larch design, section 12, the high end at gain 8, ff_hot, reads 89.8 mV (61.4 mV before
+  it), and the low end at gain 4, ss_cold, 22 mV (12.5 mV before); the low end at gain 8, ff_hot,
+  improved from 62.9 to 36.4 mV (run D against the datasheet of the gain-8 design).
 - Overload: the input is held past a rail of out for 20 us (2.4 V / G, 0.6 V at gain 4, for the
   upper rail; 0 V for the lower), then returns to out 0.8 V; recovery is to the last entry into
   1 mV of the final value, as for settling.
@@ -296,11 +320,12 @@ at each corner's own supply and temperature at both gains (sections 4.1 and 4.2)
 | ff, res and cap low | 85 C | 14.3 | 14.6 | 14.8 |
 <!-- end supply -->
 
-The reference is PTAT over its res_high_po resistor, so every branch grows with temperature,
-and most at ff with low passives: 15.7 uA there at 85 C and 1.98 V (run V), under the product's
-16 uA at every supply and temperature of the table. The unit current was cut by 10% so that it
-is (larch design, section 1.1); the specification's own limit, at 1.8 V and 27 C, is met at every
-process (section 4.1).
+The reference is PTAT over its n-diffusion resistor, whose own coefficient (+1.42e-3/K) takes
+back part of the rise, so every branch grows by about 10% from 27 to 85 C and most at ff with
+low passives: 14.8 uA there at 85 C and 1.98 V (run V), under the product's 16 uA at every supply
+and temperature of the table (larch design, sections 1.1 and 1.2). Under mismatch the row
+supply_mismatch holds ff_hot at mean + 3 sigma over 30 samples (15.67 uA, section 4.1); the
+specification's own limit, at 1.8 V and 27 C, is met at every process.
 
 ## 5 Typical curves
 
@@ -368,23 +393,21 @@ bandwidth_g8; the model's curve there comes from the model bench at g8 high (run
 <!-- end plot_gain_error -->
 
 At gain 4 both stay within 0.1% of 4, a fifth of the gain-error limit. The error grows towards the high
-end because the divider's ratio moves with the output level (beta_0 0.25002 at out 0.2 V to
-0.25014 at 1.4 V, tt, by the kit's voltage coefficients of res_xhigh_po), and towards the low end
-where the loop gain is lowest; the model takes both at each level. At tt and ss_cold it follows
-the transistors' points within 0.006% of gain (tt: model -0.050, -0.053 and -0.076% at out 0.2,
-0.8 and 1.4 V; transistors -0.054, -0.052 and -0.074%). At ff_hot it reads 0.006 to 0.014% lower
-(-0.068, -0.053 and -0.075% against -0.054, -0.045 and -0.069%), most at the low end; no run has
-separated the cause (run E).
+end because the divider's ratio moves with the output level (by the kit's voltage coefficients
+of res_xhigh_po); the model takes it at each level. At ss_cold it follows the transistors' points
+within 0.006% of gain (model -0.038, -0.052 and -0.079% at out 0.2, 0.8 and 1.4 V; transistors
+-0.032, -0.046 and -0.074%). Towards the low end the transistors now read higher than the model:
+at tt -0.020% against -0.045% at out 0.2 V, and at ff_hot +0.028% against -0.055%; the middle and
+top stay within 0.03%. No run has separated the cause; the nulling bias of the larch design,
+section 12, which the model does not describe, is where the low end changed (run E).
 
 <!-- generated by scripts/datasheet.py: plot_gain_error_g8 -->
 ![gain error over the input range, gain 8](larch_gain_error_g8.png)
 <!-- end plot_gain_error_g8 -->
 
-At gain 8 the error about doubles with the fed-back fraction halved, to within 0.12% of 8 at tt
-and ss_cold (tt: model -0.097, -0.083 and -0.111% at out 0.2, 0.8 and 1.4 V; transistors -0.102,
--0.082 and -0.107%), and the model follows the points within 0.006% of gain there. At ff_hot it
-reads 0.014 to 0.020% lower (-0.141, -0.087 and -0.110% against -0.121, -0.070 and -0.096%),
-as at gain 4 (run E).
+At gain 8 the error about doubles with the fed-back fraction halved, to within 0.12% of 8 (ss_cold:
+model -0.071, -0.079 and -0.114% at out 0.2, 0.8 and 1.4 V; transistors -0.064, -0.072 and
+-0.107%). At the low end the model again reads lower: at ff_hot -0.112% against 0.000% (run E).
 
 **Over the rail-to-rail span.** The span bench's seven settled levels (run E), out at 25 mV,
 50 mV, 0.2, 0.8 and 1.4 V, vdd - 50 mV and vdd - 25 mV, less the line through the two 50 mV
@@ -408,9 +431,9 @@ at both gains is in section 4.3.
 
 ### 5.6 Supply rejection
 
-Input-referred supply rejection at gain 4, the gain from the input over the gain from vdd, at out 0.2 V,
-the level with the least rejection at these three corners (at ss_hot it is out 1.4 V below
-1 kHz; psrr bench, run D); en is held at its own DC level.
+Input-referred supply rejection at gain 4, the gain from the input over the gain from vdd, at out
+0.2 V, at three corners (psrr bench, run E, the rows psrr_1k and psrr_100k); en is driven from
+the vdd node, so it carries the ripple.
 
 <!-- generated by scripts/datasheet.py: plot_psrr -->
 ![supply rejection](larch_psrr.png)
@@ -488,15 +511,20 @@ set before en rises, at gain 4 and at gain 8:
 Allow the output-valid time after en rises before the first sample: the reference is up well
 before it, and the rest is out slewing and settling from vss. The supply current peaks at enable
 (the table) for about 0.25 us at half height (tt, section 5.7, run D); a supply that also feeds
-the ADC's reference should hold that peak. After en falls, out is no longer driven and falls through the divider's 3 MOhm with
+the ADC's reference should hold that peak; it is 177 uA at ff_cold, 155 uA before the reference of
+the larch design, section 1.2, whose arrays carry four times the gate area (run D). The wake-up
+row (section 4.1) holds the time to 1 mV at three output levels within 12 us; for a duty-cycled
+use, enable larch that long before each sample. After en falls, out is no longer driven and falls through the divider's 3 MOhm with
 the 5 pF and Cc, so a sample taken in that time reads a decaying level.
 
 ### 6.3 Changing the gain
 
 g8 may be changed while the amplifier runs. At the change the feedback tap moves at once, so the
 pair sees an error of out / 8 (out (1/4 - 1/8)), and two of the four Cc units leave or join the
-loop. While out of it, their top plates are held at out by a transmission gate, so they rejoin
-at out's level and carry no charge from the other setting (the larch design review, R23). For
+loop. Their top plates stay on cz; at gain 4 their bottom plates reach out through a
+transmission gate, and while out of the loop a minimum switch shorts them to cz, so they hold no
+voltage and rejoin without charge from the other setting (the larch design review, R23; larch
+design, section 11.3). For
 the output a change of gain is a step from G1 vin to G2 vin, which it slews and settles as an
 output step of that size.
 
@@ -514,7 +542,9 @@ When the input changes with the gain (a multiplexed sensor), the step is the inp
 bench raises g8 at the input's edge, out 1.4 V at gain 4 to 0.2 V at gain 8, and 0.2 V to 1.4 V,
 and the row gain_step (section 4.2) holds the worse case's settling to 1 mV within 12 us. This
 is the case in which units left floating would keep their gain-4 voltage and drift back for tens
-of microseconds; the transmission gate is what prevents it.
+of microseconds; the short at cz is what prevents it. With the plates switched at out a floating
+pair hangs from cz through about 20 fF and drifts little: the same bench with the short's gate
+tied off settles within 0.4 us of the built design (larch design failures, entry 53).
 
 <!-- generated by scripts/datasheet.py: gain_change -->
 | edge or figure | conditions | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
