@@ -55,9 +55,9 @@ Icarus reset test, OpenROAD flow or logic fault.
 
 ## Results
 
-Two runs of 2026-12-25 over the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (ss, res and
+Two runs of 2026-12-26 over the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (ss, res and
 cap high, 1.62 V, -40 and 85 C), ff_cold and ff_hot (ff, res and cap low, 1.98 V, -40 and 85 C),
-each row at the gains it names:
+each row at the gains and spans it names:
 
 - *extracted*: the sign-off run of `make datasheet` (`signoff run signoff/larch.toml -j 8`),
   with larch_core extracted from `build/layout/larch_core.gds` (Magic, capacitance only) and
@@ -69,83 +69,118 @@ each row at the gains it names:
 
 The model rows are the model's figures (the command bench `model` in the same runs: its block
 simulations, its prediction and the transistors' own step). Worst, its corner and the range are
-copied from each run's `spec/values.csv`.
+copied from each run's `spec/values.csv`; a mismatch row's range is its mean less and plus three
+sigma.
 
 **Gain 4** (g8 low): the specification's rows and the project's own.
 
 | row | limit | extracted: worst (at) | extracted: range | schematic: worst (at) |
 |---|---|---|---|---|
-| function_tt: worst \|out - 4 vin\|, from enable, 5 levels | <= 15 mV | 0.52 mV (tt) | | 0.49 mV (tt) |
-| function: the same at every corner | <= 15 mV | 0.76 mV (ff_hot) | 0.40 to 0.76 | 0.75 mV (ff_hot) |
-| gain_error: endpoint fit, offset removed | <= 0.5 % | 0.057 % (ss_cold) | 0.047 to 0.057 | 0.057 % (ss_cold) |
-| phase_margin: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 91.3 deg (ff_cold) | 91.3 to 100.6 | 92.8 deg (ff_cold) |
-| bandwidth: closed-loop -3 dB | >= 200 kHz | 236.1 kHz (ss_cold) | 236.1 to 410.9 | 240.6 kHz (ss_cold) |
-| settling: 0.3 to 1.3 V step to 1 mV | <= 12 us | 6.71 us (ss_cold) | 3.57 to 6.71 | 6.54 us (ss_cold) |
-| offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 3.19 mV | -3.19 to 3.05 (mean -/+ 3 sigma) | 3.14 mV |
-| supply_current: 1.8 V, 27 C, each process | <= 16 uA | 13.38 uA (ff) | 10.60 to 13.38 | 13.38 uA (ff) |
-| startup: reference to 90% after en rises | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.78 us (ss_hot) |
-| model_settling: model against transistors, rising step | <= 15 % | 3.31 % (ff_cold) | 1.67 to 3.31 | 3.30 % (ff_cold) |
-| noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 143.2 nV/rtHz (ss_hot) | 105.8 to 143.2 | 143.3 nV/rtHz (ss_hot) |
-| disabled_current, ff_hot (stretch) | <= 100 nA | 0.56 nA | | 0.57 nA |
-| model_bandwidth (project): the model's closed-loop -3 dB | >= 200 kHz | 231.1 kHz (ss_cold) | 231.1 to 395.0 | 237.2 kHz (ss_cold) |
-| kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 6.95 us (ss_cold) | 2.62 to 6.95 | 6.71 us (ss_cold) |
-| phase_margin_light (project): 0.5 pF | >= 55 deg | 97.5 deg (ff_cold) | 97.5 to 105.6 | 99.5 deg (ff_cold) |
-| rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.58 (ss_cold) / 2.71 (ff_hot) | 1.58 to 2.71 | 1.58 / 2.71 |
-| open_loop_gain (project) | >= 68 dB | 76.3 dB (ff_hot) | 76.3 to 81.6 | 76.4 dB (ff_hot) |
-| phase_margin_mismatch (project): every one of 30 samples, tt | >= 55 deg | 94.3 deg | 94.3 to 98.3 | 95.8 deg |
-| rz_gm6_low_mismatch / _high_mismatch (project): mean -/+ 3 sigma, 30 samples, tt | 1.5 to 3 | 1.62 / 2.91 | | 1.58 / 2.96 |
-| gain_mismatch (project): \|mean\| + 3 sigma, 30 samples, tt | <= 0.5 % | 0.29 % | -0.29 to 0.16 (mean -/+ 3 sigma) | 0.26 % |
-| supply_all_corners (project): each corner's own supply and temperature | <= 16 uA | 15.67 uA (ff_hot) | 8.35 to 15.67 | 15.67 uA (ff_hot) |
-| settling_fall (project): 1.3 to 0.3 V step to 1 mV | <= 12 us | 6.49 us (ss_cold) | 3.56 to 6.49 | 6.44 us (ss_cold) |
+| function_tt: worst \|out - 4 vin\|, from enable, 5 levels | <= 15 mV | 1.27 mV |  | 1.24 mV |
+| function: the same at every corner | <= 15 mV | 1.64 mV (ff_hot) | 0.903 to 1.64 | 1.62 mV (ff_hot) |
+| gain_error: endpoint fit, offset removed | <= 0.5 % | 0.048 % (ss_cold) | 0.019 to 0.048 | 0.048 % (ss_cold) |
+| phase_margin: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 93.74 deg (ff_hot) | 93.74 to 104.3 | 94.66 deg (ff_hot) |
+| bandwidth: closed-loop -3 dB | >= 200 kHz | 254.2 kHz (ss_hot) | 254.2 to 409.7 | 260.3 kHz (ss_hot) |
+| settling: 0.3 to 1.3 V step to 1 mV | <= 12 us | 6.54 us (ss_cold) | 3.82 to 6.54 | 6.38 us (ss_cold) |
+| offset: \|mean\| + 3 sigma, 30 mismatch samples, tt | <= 6 mV | 2.37 mV | -2.37 to 2.16 (mean -/+ 3 sigma) | 4.11 mV |
+| supply_current: 1.8 V, 27 C, each process | <= 16 uA | 13.42 uA (ff) | 11.82 to 13.42 | 13.42 uA (ff) |
+| startup: reference to 90% after en rises | <= 10 us | 1.03 us (ss_hot) | 0.364 to 1.03 | 1.00 us (ss_hot) |
+| model_settling: model against transistors, rising step | <= 15 % | 3.27 % (ss_cold) | 0.029 to 3.27 | 3.06 % (ss_cold) |
+| noise at 10 kHz (stretch, .noise estimate) | <= 150 nV/rtHz | 142.7 nV/rtHz (ss_hot) | 104.2 to 142.7 | 142.7 nV/rtHz (ss_hot) |
+| disabled_current, ff_hot (stretch) | <= 100 nA | 0.603 nA |  | 0.607 nA |
+| model_bandwidth (project): the model's closed-loop -3 dB | >= 200 kHz | 250.3 kHz (ss_hot) | 250.3 to 397.8 | 256.4 kHz (ss_hot) |
+| kick (project): ADC's 5 pF switched in, recovery to 1 mV | <= 12 us | 4.99 us (ss_hot) | 2.83 to 4.99 | 5.00 us (ss_hot) |
+| phase_margin_light (project): 0.5 pF | >= 55 deg | 99.54 deg (ff_hot) | 99.54 to 108.4 | 101.0 deg (ff_hot) |
+| rz_gm6_low / rz_gm6_high (project): Rz gm6 | 1.5 to 3 | 1.97 (ff_cold) / 2.32 (ss_hot) | 1.97 to 2.32 | 2.03 (ff_cold) / 2.33 (ss_hot) |
+| open_loop_gain (project) | >= 68 dB | 78.35 dB (ff_hot) | 78.35 to 82.42 | 78.46 dB (ff_hot) |
+| phase_margin_mismatch (project): every one of 30 samples, tt | >= 55 deg | 97.02 deg (tt) | 97.02 to 100.6 | 98.93 deg (tt) |
+| rz_gm6_low_mismatch / _high_mismatch (project): mean -/+ 3 sigma, 30 samples, tt | 1.5 to 3 | 1.55 / 2.94 |  | 1.70 / 2.90 |
+| gain_mismatch (project): \|mean\| + 3 sigma, 30 samples, tt | <= 0.5 % | 0.241 % | -0.241 to 0.178 (mean -/+ 3 sigma) | 0.266 % |
+| supply_all_corners (project): each corner's own supply and temperature | <= 16 uA | 14.83 uA (ff_hot) | 10.30 to 14.83 | 14.83 uA (ff_hot) |
+| settling_fall (project): 1.3 to 0.3 V step to 1 mV | <= 12 us | 6.02 us (ss_cold) | 3.68 to 6.02 | 5.92 us (ss_cold) |
 
 **Gain 8** (g8 high), and the gain change: project rows at the specification's limits.
 
 | row | limit | extracted: worst (at) | extracted: range | schematic: worst (at) |
 |---|---|---|---|---|
-| function_g8: worst \|out - 8 vin\|, from enable, 5 levels | <= 15 mV | 1.34 mV (ff_hot) | 0.53 to 1.34 | 1.31 mV (ff_hot) |
-| gain_error_g8: endpoint fit, offset removed | <= 0.5 % | 0.089 % (ss_hot) | 0.075 to 0.089 | 0.091 % (ss_hot) |
-| phase_margin_g8: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 86.6 deg (ff_cold) | 86.6 to 95.0 | 87.2 deg (ff_cold) |
-| phase_margin_light_g8: 0.5 pF | >= 55 deg | 94.6 deg (ff_cold) | 94.6 to 101.2 | 95.8 deg (ff_cold) |
-| rz_gm6_low_g8 / rz_gm6_high_g8: Rz gm6 | 1.5 to 3 | 1.54 (ss_cold) / 2.62 (ff_hot) | 1.54 to 2.62 | 1.54 / 2.61 |
-| bandwidth_g8: closed-loop -3 dB | >= 200 kHz | 250.3 kHz (ss_cold) | 250.3 to 439.8 | 256.3 kHz (ss_cold) |
-| settling_g8: 0.3 to 1.3 V step to 1 mV | <= 12 us | 6.11 us (ss_cold) | 3.31 to 6.11 | 5.96 us (ss_cold) |
-| settling_fall at gain 8: 1.3 to 0.3 V | <= 12 us | 6.09 us (ss_cold) | 3.36 to 6.09 | 6.03 us (ss_cold) |
-| kick_g8: ADC's 5 pF switched in | <= 12 us | 7.35 us (ss_cold) | 2.57 to 7.35 | 7.21 us (ss_cold) |
-| supply_all_corners at gain 8 | <= 16 uA | 15.68 uA (ff_hot) | 8.36 to 15.68 | 15.67 uA (ff_hot) |
-| noise_g8 at 10 kHz (stretch) | <= 150 nV/rtHz | 123.2 nV/rtHz (ss_hot) | 92.8 to 123.2 | 123.2 nV/rtHz (ss_hot) |
-| startup_g8: from en with g8 high | <= 10 us | 0.82 us (ss_hot) | 0.28 to 0.82 | 0.78 us (ss_hot) |
-| disabled_current_g8, ff_hot (stretch) | <= 100 nA | 0.55 nA | | 0.56 nA |
-| gain_mismatch_g8: \|mean\| + 3 sigma, 30 samples, tt | <= 0.5 % | 0.42 % | -0.42 to 0.25 (mean -/+ 3 sigma) | 0.35 % |
-| model_settling_g8: model against transistors, rising step | <= 15 % | 4.20 % (ff_cold) | 1.44 to 4.20 | 4.10 % (ff_cold) |
-| model_bandwidth_g8: the model's closed-loop -3 dB | >= 200 kHz | 243.9 kHz (ss_cold) | 243.9 to 418.6 | 251.9 kHz (ss_cold) |
-| gain_switch: g8 toggled with out settled, both ways | <= 12 us | 5.85 us (ss_cold) | 3.09 to 5.85 | 5.73 us (ss_cold) |
-| gain_switch_error: \|out - G vin\| at the new gain | <= 15 mV | 1.16 mV (ff_hot) | 0.22 to 1.16 | 1.13 mV (ff_hot) |
-| gain_switch_return: out after a round trip less before | <= 1 mV | 0.001 mV | 0 to 0.001 | 0.0003 mV |
-| gain_step: g8 raised with a new input, out 1.4 to 0.2 V and back | <= 12 us | 6.24 us (ss_cold) | 3.50 to 6.24 | 6.19 us (ss_cold) |
+| function_g8: worst \|out - 8 vin\|, from enable, 5 levels | <= 15 mV | 3.33 mV (ff_hot) | 1.56 to 3.33 | 3.29 mV (ff_hot) |
+| gain_error_g8: endpoint fit, offset removed | <= 0.5 % | 0.074 % (ss_cold) | 0.027 to 0.074 | 0.075 % (ss_cold) |
+| phase_margin_g8: 5 pF, out 0.2/0.8/1.4 V | >= 55 deg | 87.97 deg (ff_hot) | 87.97 to 97.03 | 88.03 deg (ff_hot) |
+| phase_margin_light_g8: 0.5 pF | >= 55 deg | 95.53 deg (ff_hot) | 95.53 to 102.5 | 96.37 deg (ff_hot) |
+| rz_gm6_low_g8 / rz_gm6_high_g8: Rz gm6 | 1.5 to 3 | 1.73 (ff_cold) / 2.12 (ss_hot) | 1.73 to 2.12 | 1.76 (ff_cold) / 2.11 (ss_hot) |
+| bandwidth_g8: closed-loop -3 dB | >= 200 kHz | 268.8 kHz (ss_hot) | 268.8 to 439.8 | 276.6 kHz (ss_hot) |
+| settling_g8: 0.3 to 1.3 V step to 1 mV | <= 12 us | 5.81 us (ss_hot) | 3.34 to 5.81 | 5.70 us (ss_hot) |
+| settling_fall at gain 8: 1.3 to 0.3 V | <= 12 us | 5.77 us (ss_hot) | 3.42 to 5.77 | 5.66 us (ss_hot) |
+| kick_g8: ADC's 5 pF switched in | <= 12 us | 6.59 us (ss_cold) | 2.77 to 6.59 | 6.47 us (ss_cold) |
+| supply_all_corners at gain 8 | <= 16 uA | 14.83 uA (ff_hot) | 10.30 to 14.83 | 14.83 uA (ff_hot) |
+| noise_g8 at 10 kHz (stretch) | <= 150 nV/rtHz | 122.6 nV/rtHz (ss_hot) | 90.97 to 122.6 | 122.6 nV/rtHz (ss_hot) |
+| startup_g8: from en with g8 high | <= 10 us | 1.03 us (ss_hot) | 0.364 to 1.03 | 1.00 us (ss_hot) |
+| disabled_current_g8, ff_hot (stretch) | <= 100 nA | 0.596 nA |  | 0.599 nA |
+| gain_mismatch_g8: \|mean\| + 3 sigma, 30 samples, tt | <= 0.5 % | 0.375 % | -0.375 to 0.252 (mean -/+ 3 sigma) | 0.440 % |
+| model_settling_g8: model against transistors, rising step | <= 15 % | 5.02 % (ff_cold) | 0.705 to 5.02 | 5.23 % (ff_cold) |
+| model_bandwidth_g8: the model's closed-loop -3 dB | >= 200 kHz | 263.9 kHz (ss_hot) | 263.9 to 426.7 | 271.7 kHz (ss_hot) |
+| gain_switch: g8 toggled with out settled, both ways | <= 12 us | 5.53 us (ss_hot) | 3.17 to 5.53 | 5.44 us (ss_hot) |
+| gain_switch_error: \|out - G vin\| at the new gain | <= 15 mV | 3.21 mV (ff_hot) | 1.37 to 3.21 | 3.15 mV (ff_hot) |
+| gain_switch_return: out after a round trip less before | <= 1 mV | 0.005 mV (ff_cold) | 0.001 to 0.005 | 0.004 mV (ff_hot) |
+| gain_step: g8 raised with a new input, out 1.4 to 0.2 V and back | <= 12 us | 5.99 us (ss_hot) | 3.63 to 5.99 | 5.82 us (ss_hot) |
 
-The extraction's own capacitance lowers the crossover by 6 to 7%: bandwidth 2% lower and
-settling 3% longer at ss_cold than on the schematic. Mismatch reads differently on the
-extraction (gain_mismatch_g8 0.42% against 0.35% on the schematic): each drawn unit of M6, Miz,
-M5 and M7 is its own device there, where the schematic's `m` copies share one draw, so the
-fixed seeds fall on other devices (the likely cause; no run separated it).
+**Supply rejection, supply under mismatch, wake-up and the rail-to-rail span** (project rows,
+both gains; the span's loop and function rows with their levels at out = 50 mV and vdd - 50 mV).
+
+| row | limit | extracted: worst (at) | extracted: range | schematic: worst (at) |
+|---|---|---|---|---|
+| psrr_1k: input-referred supply rejection, 1 kHz, least of out 0.2/0.8/1.4 V, gain 4 | >= 90 dB | 94.16 dB (ss_hot) | 94.16 to 101.2 | 94.29 dB (ss_hot) |
+| psrr_1k at gain 8 | >= 90 dB | 92.53 dB (ss_hot) | 92.53 to 102.3 | 92.61 dB (ss_hot) |
+| psrr_100k: the same at 100 kHz, gain 4 | >= 55 dB | 55.67 dB (ss_cold) | 55.67 to 60.79 | 56.05 dB (ss_cold) |
+| psrr_100k at gain 8 | >= 55 dB | 57.91 dB (ss_cold) | 57.91 to 62.30 | 58.78 dB (ss_cold) |
+| supply_mismatch: ff_hot, mean + 3 sigma of 30 samples, gain 4 | <= 16 uA | 15.67 uA | 14.21 to 15.67 (mean -/+ 3 sigma) | 15.56 uA |
+| supply_mismatch at gain 8 | <= 16 uA | 15.67 uA | 14.21 to 15.67 (mean -/+ 3 sigma) | 15.56 uA |
+| wakeup: en rising to out within 1 mV, out 0.2/0.8/1.4 V, gain 4 | <= 12 us | 7.02 us (ss_hot) | 4.38 to 7.02 | 7.57 us (ss_hot) |
+| wakeup at gain 8 | <= 12 us | 6.61 us (ss_hot) | 3.55 to 6.61 | 6.79 us (ss_hot) |
+| span_gain_error: endpoint fit, out 50 mV to vdd - 50 mV, gain 4 | <= 0.5 % | 0.077 % (ss_hot) | 0.066 to 0.077 | 0.079 % (ss_hot) |
+| span_gain_error at gain 8 | <= 0.5 % | 0.200 % (ff_hot) | 0.111 to 0.200 | 0.200 % (ff_hot) |
+| span_gain_error_25mv (stretch): out 25 mV to vdd - 25 mV, gain 4 | <= 0.5 % | 0.193 % (ss_hot) | 0.107 to 0.193 | 0.192 % (ss_hot) |
+| span_gain_error_25mv (stretch) at gain 8 | <= 0.5 % | 0.432 % (ff_hot) | 0.186 to 0.432 | 0.428 % (ff_hot) |
+| span_phase_margin: 5 pF, out 50 mV/0.8 V/vdd - 50 mV, gain 4 | >= 55 deg | 89.77 deg (ff_cold) | 89.77 to 96.50 | 90.39 deg (ff_cold) |
+| span_phase_margin at gain 8 | >= 55 deg | 88.24 deg (ff_hot) | 88.24 to 92.64 | 88.24 deg (ff_cold) |
+| span_phase_margin_light: 0.5 pF, gain 4 | >= 55 deg | 92.84 deg (ff_hot) | 92.84 to 98.47 | 93.32 deg (ff_hot) |
+| span_phase_margin_light at gain 8 | >= 55 deg | 92.51 deg (tt) | 92.51 to 94.61 | 92.89 deg (tt) |
+| span_rz_gm6_low / _high: Rz gm6 at the span's ends, gain 4 | 1.5 to 3 | 2.02 (ff_cold) / 2.42 (ss_hot) | 2.02 to 2.42 | 2.03 (ff_cold) / 2.42 (ss_hot) |
+| span_rz_gm6_low / _high at gain 8 | 1.5 to 3 | 1.77 (ff_cold) / 2.24 (ss_hot) | 1.77 to 2.24 | 1.76 (ff_cold) / 2.22 (ss_hot) |
+| span_function: worst \|out - G vin\| from enable, first levels at 50 mV and vdd - 50 mV, gain 4 | <= 15 mV | 2.34 mV (ff_hot) | 1.16 to 2.34 | 2.32 mV (ff_hot) |
+| span_function at gain 8 | <= 15 mV | 5.58 mV (ff_hot) | 2.00 to 5.58 | 5.51 mV (ff_hot) |
+| swing_low: out with the input overdriven low, gain 4 | <= 20 mV | 6.02 mV (ff_hot) | 1.54 to 6.02 | 5.89 mV (ff_hot) |
+| swing_low at gain 8 | <= 20 mV | 6.41 mV (ff_hot) | 1.58 to 6.41 | 6.26 mV (ff_hot) |
+| swing_high: vdd less out, input overdriven high, gain 4 | <= 20 mV | 3.87 mV (ff_hot) | 2.36 to 3.87 | 3.87 mV (ff_hot) |
+| swing_high at gain 8 | <= 20 mV | 3.94 mV (ff_hot) | 2.36 to 3.94 | 3.94 mV (ff_hot) |
+
+The thinnest margins: psrr_100k, 55.67 dB at ss_cold, gain 4, against 55 (vbp's lag behind vdd
+at 100 kHz; design, sections 11 and 13), and R_z g_m6 under mismatch, 1.546 and 2.943 against
+1.5 and 3 (the replica's added spread; design, section 13). The extraction reads the mismatch rows
+differently from the schematic (rz_gm6_low_mismatch 1.546 against 1.704, offset 2.37 against
+4.11 mV): each drawn unit is its own device there, where the schematic's `m` copies share one
+draw, and the extraction's device order is another, so the fixed seeds fall on other devices.
 
 The sign-off's verdict on `signoff/larch.toml` is SIGNOFF PASS (`make datasheet`'s sign-off run,
-2026-12-25): 39 of 39 rows met on the extracted core, and the four planted faults caught: the
+2026-12-26): 51 of 51 rows met on the extracted core, and the four planted faults caught: the
 start-up injector opened (startup fails); the reference's M2 with four units where eight are
-meant, under two entries, failing bandwidth (transistors) and model_bandwidth (model) at
-ss_cold; and the transmission gate that ties the switched-out Cc units to out left out, its
-gates tied off in the schematic and the layout alike (gain_step fails at tt, ss_cold and ss_hot).
-What `signoff/pending` still lists lies outside signoff's rows: the rail-to-rail output that the
-specification names as later work, and the capm.10 check that the sign-off's DRC decks do not
-run ('tool:').
+meant, under two entries, failing bandwidth (transistors) and model_bandwidth (model); and the
+divider's tap switch drawn wide again (1/0.5 where 0.42/0.15 is meant), whose gate carries the
+supply's ripple into the loop's summing node (psrr_100k fails). The gain-8 fault of the design
+before, the transmission gate's gates tied off, went with its devices; the same slip on their
+successor xks is caught by no row (design, section 10; design failures, entry 53). What
+`signoff/pending` lists lies outside signoff's rows: the capm.10 check that the sign-off's DRC
+decks do not run ('tool:').
 
-**The drawn core** (`signoff run signoff/larch_core.toml`, 2026-12-25, SIGNOFF PASS): DRC 0
-errors in the kit's KLayout deck and in Magic's full rules; LVS match (25 devices, 8 ports);
-area 6266 um^2 (181.3 x 34.6 um, reported, no limit); wiring capacitance 522.9 fF; the loop's
-phase margin on the extracted core 91.3 deg at gain 4 and 86.6 deg at gain 8, both at ff_cold
+**The drawn core** (`signoff run signoff/larch_core.toml`, 2026-12-26, SIGNOFF PASS): DRC 0
+errors in the kit's KLayout deck and in Magic's full rules; LVS match (37 devices, 8 ports);
+area 6848 um^2 (187.3 x 36.6 um, reported, no limit); wiring capacitance 622.3 fF; the loop's
+phase margin on the extracted core 93.7 deg at gain 4 and 88.0 deg at gain 8, both at ff_hot
 (project rows phase_margin_core and phase_margin_core_g8, >= 55 deg); the planted layout fault
-caught by LVS. The foundry's capm.10, which neither DRC deck runs, is checked alone by
-`make drc-capm`: 0 markers (a 'tool:' row in pending). Floorplan, nets and extraction:
+caught by LVS. vbp's capacitance to nets that do not follow vdd is 5.6 fF (the VBP units
+contacted on the middle fifth of their strips and shielded by a vdd plate), since supply
+rejection at 100 kHz rests on it. The foundry's capm.10, which neither DRC deck runs, is checked
+alone by `make drc-capm`: 0 markers (a 'tool:' row in pending). Floorplan, nets and extraction:
 `doc/layout.md`.
 
 ![larch_core layout](doc/larch_core_layout.png)
@@ -156,27 +191,17 @@ built GDS.
 **The divider** (schematic, not drawn): 16 res_xhigh_po units of w = 2.85 um, l = 261.86 um and
 two dummies, 13,430 um^2 of resistor body (design, section 5).
 
-**Beyond the lock.** `make crossings` runs startup, loop, clbw and settle at eight crossings of
-process, passives, supply and temperature (sf and fs among them) on the extracted core, at both
-gains: 125 of 128 figures met, the worst settling 6.54 us (ss with res and cap high, 1.98 V,
--40 C) and the least bandwidth 226.3 kHz (ff with res and cap high, 1.62 V, -40 C). The three
-others are missing, not missed: at that last crossing, gain 4, the startup and settle runs'
-disabled operating point met an ngspice error in a divider unit's body on its first Newton
-attempt ("out of range for sqrt"), which voids the run; gmin stepping then converged (larch
-design failures, entry 34). Record in `doc/crossings.md`. `make offset-200` runs the offset
-bench over 200 fixed-seed samples at tt on the extracted core, at both gains: offset
-\|mean\| + 3 sigma 3.09 mV against 6 mV; gain under mismatch 0.272% at gain 4 and 0.441% at
-gain 8 against 0.5% (mean -0.090%, sigma 0.117%); record in `doc/offset_200.md`. `make
-model-records` writes the model's gain error at every input and settling against step size at
-both gains, on the extracted core: `doc/model_records.md`.
+**Beyond the lock.** CROSSINGS `make offset-200` runs the offset bench over 200 fixed-seed
+samples at tt on the extracted core, at both gains: offset \|mean\| + 3 sigma 2.95 mV against
+6 mV; gain under mismatch 0.243% at gain 4 and 0.393% at gain 8 against 0.5% (gain 8: mean
+-0.058%, sigma 0.112%); record in `doc/offset_200.md`. MODELRECORDS
 
-![out against 4 x inp from enable, tt](doc/function_tt.png)
+![out against G x inp from enable, tt, both gains](doc/function_tt.png)
 
 `doc/function_tt.png` is generated: `make sim` writes it as `build/sim/function.png` with
-`scripts/plot_function.py` from the function bench's waveform at tt (the schematic run of the
-first cut), and the copy is committed. Its small spike of out at enable is the reference's
-start-up kick (vbp undershoots by up to 0.16 V for about 0.2 us, and out peaks at 0.54 V); out is
-within 2 mV of 4 x inp 3 us after en rises (read from the same waveform).
+`scripts/plot_function.py` from the function bench's waveforms at tt, at both gains, on the
+extracted core, and the copy is committed. The small spike of out at enable is the reference's
+start-up kick.
 
 ## Commands
 
