@@ -17,7 +17,7 @@ Every row is met at the five corners of the specification, at both gains, with t
 in Magic and extracted back into every row: `larch_core` is the extraction (capacitance only),
 `larch_bias` and `larch_fb` stay schematics. The error-and-settling model (`model/`) takes its
 parameters from block simulations at each corner and gain and follows the transistors'
-settling within MODELPCT (rows model_settling and model_settling_g8, at most 15%). The
+settling within 0.03 to 5.0% (rows model_settling and model_settling_g8, at most 15%). The
 datasheet is [doc/datasheet.md](doc/datasheet.md); the design is [doc/design.md](doc/design.md).
 
 ## Block diagram
@@ -164,7 +164,9 @@ draw, and the extraction's device order is another, so the fixed seeds fall on o
 The sign-off's verdict on `signoff/larch.toml` is SIGNOFF PASS (`make datasheet`'s sign-off run,
 2026-12-26): 51 of 51 rows met on the extracted core, and the four planted faults caught: the
 start-up injector opened (startup fails); the reference's M2 with four units where eight are
-meant, under two entries, failing bandwidth (transistors) and model_bandwidth (model); and the
+meant, under two entries, failing bandwidth (transistors, 199.3 kHz at ss_cold: caught by 0.4%,
+since the reference of design section 1.2 raised the current at ss_cold) and model_bandwidth
+(model, 196.1 kHz); and the
 divider's tap switch drawn wide again (1/0.5 where 0.42/0.15 is meant), whose gate carries the
 supply's ripple into the loop's summing node (psrr_100k fails). The gain-8 fault of the design
 before, the transmission gate's gates tied off, went with its devices; the same slip on their
@@ -215,9 +217,10 @@ on the pending list.
     make layout       # build/layout/larch_core.gds and .mag from layout/larch_core.tcl
     make drc-capm     # the foundry's capm.10 alone on the built GDS (KLayout)
     make layout-png   # doc/larch_core_layout.png from the built GDS
-    make sim          # the whole circuit from enable at tt: its figures and build/sim/function.png
+    make sim          # the whole circuit from enable at tt, both gains, core extracted: its figures
+                      # and build/sim/function.png (CI runs it too)
     make schematic    # every bench with every block a schematic (README's schematic column)
-    make crossings    # eight corners beyond the lock, recorded in doc/crossings.md
+    make crossings    # eight corners beyond the lock, seven benches, recorded in doc/crossings.md
     make offset-200   # the offset bench over 200 mismatch samples at both gains, recorded in
                       # doc/offset_200.md
     make bench-settle CORNER=ss_cold   # one bench at one corner (any bench of signoff/larch.toml),
@@ -228,7 +231,7 @@ on the pending list.
     make char         # the kit's gm/Id sweep behind doc/budget.md
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
-of `requirements.txt` into `build/venv`. The whole of `.ci/run`, from a fresh clone with an empty
+of `requirements.txt` into `build/venv` and running `make sim`. The whole of `.ci/run`, from a fresh clone with an empty
 HOME, took 269 s on this machine (8 cores) on 2026-12-25, ending SIGNOFF PASS on both configurations
 (larch: 39 of 39 rows, faults 4 of 4; larch_core: DRC, LVS, pex, both loop rows, the layout fault). The sign-off run simulates `disabled`
 at ff_hot only, as its row asks. `make crossings`, `make offset-200`, `make model-records` and `make datasheet` are records, not
@@ -241,19 +244,33 @@ gates: CI does not run them, and their configurations (`sweeps/larch_crossings.t
 |---|---|
 | `ip/` | the netlists, one block a file, and the top |
 | `layout/` | `larch_core.tcl` (the Magic script that draws the core from the kit's generators), `drc_capm.py` (capm.10 alone), `plot_layout.py` (the layout PNG) |
-| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain); `gswitch` and `gstep` the gain change; `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks; `benches/datasheet/` the datasheet's own decks (supply rejection, integrated noise, overload, swing, enable and disable timing) |
+| `benches/` | one ngspice deck a bench, named as the figures of the sign-off rows; `benches/inc/` the shared measurement lines (settling band, endpoint fit, loop gain, wake-up, the span's fit and swing); `gswitch` and `gstep` the gain change; `psrr` supply rejection; `wakeup`; `span` the rail-to-rail span (the loop and function decks take `span=1` for their levels at the span's ends); `benches/char/` the gm/Id sweep; `benches/model/` the model's block decks; `benches/datasheet/` the datasheet's own decks (integrated noise, overload, swing at 1 mV from the line, enable and disable timing) |
 | `model/` | `larch.py` (the model's equations, one function a quantity), `bench.py` (the command bench `model`: its block runs, parameters and figures), `records.py` (`make model-records`), `tests/` (pytest known answers) |
-| `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; lines of slope 4.02 and, at gain 8, 7.96; garbled inputs that must fail); pytest that runs them and tests the record and datasheet scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
-| `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows at both gains, the start-up, reference and transmission-gate faults), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop rows at both gains, the layout fault), `pending` |
+| `tests/` | `cases/`: known-answer decks for the measurement lines (single pole tau = 1 us: 6.91 us; loops of 45 and -10 deg; lines of slope 4.02 and, at gain 8, 7.96; three RC wake-ups; the span's known ends; garbled inputs that must fail); pytest that runs them and tests the record and datasheet scripts; `faults/`: the planted faults, patches applied to a copy by the sign-off |
+| `signoff/` | `larch.toml` (cells, the core's layout, benches, simulator settings, project rows at both gains, the start-up, reference and tap-switch faults), `larch.limits.toml` (an equal copy of the locked limits), `larch_core.toml` (the drawn core: DRC, LVS, its loop rows at both gains, the layout fault), `pending` |
 | `sweeps/` | `larch_crossings.toml`, the corners beyond the lock, and `larch_datasheet.toml`, the datasheet's own benches (not run by CI) |
-| `doc/` | `datasheet.md` (the datasheet; its tables between marker lines and `larch_*.png` generated by `scripts/datasheet.py`), `design.md` (the design section of the datasheet: every derivation, each figure with its run; section 9 the model), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R24), `crossings.md`, `offset_200.md` and `model_records.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), the PNGs |
+| `doc/` | `datasheet.md` (the datasheet; its tables between marker lines and `larch_*.png` generated by `scripts/datasheet.py`), `design.md` (the design section of the datasheet: every derivation, each figure with its run; section 9 the model), `layout.md` (the drawn core), `benches.md` (test conditions and measurement rules), `design_review.rst` (the review table, R1 to R32), `crossings.md`, `offset_200.md` and `model_records.md` (generated records), `budget.md` (budget before sizing), `failures.md` (design failures, cause and fix), the PNGs |
 | `scripts/` | the plot of `make sim`; the record scripts of `make crossings` and `make offset-200`; `datasheet.py` (`make datasheet`) |
 
 ## Limits of this cut
 
 - Only the core is drawn. larch_bias and larch_fb are schematics, and the top's wire loads
   (vbp, fb, out) stay estimates; the core's extraction is capacitance only (Magic extracts no
-  inductance, and wire resistance is not extracted).
+  inductance, and wire resistance is not extracted). The top's vbp wire is estimated over a vdd
+  n-well (30 fF to vdd): supply rejection at 100 kHz holds only if the macro routes it so
+  (design, section 11). The VBP units and the pair are contacted on the middle fifth of their
+  strips; their diffusion resistance (about 1 to 2 kOhm a strip, estimated) is not extracted.
+- Supply rejection at 100 kHz has 0.7 dB over its row at ss_cold (55.67 dB) on the extraction;
+  the K units' drain junctions in the reference are the next lever, for its drawing (design,
+  section 13).
+- R_z g_m6 under mismatch has 2 to 3% of margin on the extraction (1.546 and 2.943 against 1.5
+  and 3): the replica of M6 widens its spread to about 9%, and Mz was centred on the
+  extraction's 30 samples. The loop bench reads R_z g_m6 at gain 8 10 to 14% low (vz follows x
+  through the replica), and under mismatch at gain 8, a reading no row holds, it reads below 1.5
+  (design, sections 12.6 and 13).
+- No planted fault guards the gain-8 short xks: tying its gate off moves gain_step and
+  settling_fall by under 0.4 us (design failures, entry 53). The reference fault
+  bias_k_four_units is caught by the bandwidth row with 0.4% to spare at ss_cold.
 - The start-up acts on an event (en rising or the supply ramping). A reference that died with en
   held high would restart only at the next en edge; no run has shown such a death.
 - The gain bench's headroom margins (M1, M5, M7) are V_SD less one fixed allowance of
@@ -261,25 +278,32 @@ gates: CI does not run them, and their configurations (`sweeps/larch_crossings.t
   and ss_cold (larch design, section 7), so the printed margins are the cautious ones.
 - ngspice drops res_xhigh_po's temperature coefficient: the divider's absolute resistance (its
   current and noise) is not temperature-corrected in any figure; its ratio is unaffected.
-- The noise row is an estimate from .noise and is 4.5% inside its stretch limit at ss_hot.
-- Gain under mismatch at gain 8 is the row nearest its limit: 0.42% (extracted) and 0.35%
-  (schematic) against 0.5% over the 30 fixed-seed samples; the divider's sigma at 14:2 is
-  0.661 of a unit's; over 200 samples the figure is 0.441% (`doc/offset_200.md`).
+- The noise row is an estimate from .noise and is 4.8% inside its stretch limit at ss_hot.
+- Gain under mismatch at gain 8: 0.375% (extracted) and 0.440% (schematic) against 0.5% over the
+  30 fixed-seed samples; the divider's sigma at 14:2 is 0.661 of a unit's; over 200 samples the
+  figure is 0.393% (`doc/offset_200.md`).
 - The kick bench loads out with 0.5 pF of pin and wire and puts the ADC's 5 pF behind a kit
   transmission gate, switched on at 40 us: the 5 pF is the sampling capacitor itself, so the
   whole charge-sharing step is seen. Every other bench loads out with 5 pF directly.
 - Supply current is held at every corner's own supply and temperature (row
-  supply_all_corners), with 2% of margin at ff_hot (15.67 uA): the reference is PTAT, so every
-  branch grows with temperature, and its unit current was cut by 10% to hold it (design,
-  section 1.1). Bandwidth, settling and noise paid for the cut (the same section).
+  supply_all_corners, 14.83 uA at ff_hot) and at ff_hot under mismatch (row supply_mismatch,
+  15.67 uA at mean + 3 sigma of 30 samples): the reference is PTAT, over an n-diffusion R whose
+  own coefficient flattens the rise, and its 2 x 2 arrays narrow the spread (design, sections
+  1.1 and 1.2). A VBP unit carries 0.92 of the reference's diode array, whose series pair is
+  stronger than one unit in the kit's model (design failures, entry 41).
+- The rail-to-rail span is held from 50 mV to vdd - 50 mV (gain error), and out reaches within
+  20 mV of a rail when overdriven; at 1 mV from the straight line (the datasheet's swing) the
+  linear range at gain 8, ff_hot, ends 90 mV below vdd.
 - The model's tail-node capacitance C_t is fitted to the first stage's response, not built up
   from devices; no run separates the gate-to-bulk and junction parts. At gain 8, ff_cold, the
   transistors' rising overshoot peaks at 83 mV and the model's at 18 mV; its settling time is
   met (larch design failures, entry 27), the rest of the cause not found.
 - The divider's string capacitance (78 fF a unit, 1.25 pF in all) is cancelled by one Cf of
-  400 fF at the gain-4 tap, which leads the gain-8 tap too; the phase margin reads 87 to
-  101 deg, the lead of Cf, and every step overshoots by 17 to 83 mV while fb catches up with out
-  (design, sections 3 and 5).
+  400 fF at the gain-4 tap, which leads the gain-8 tap too; the phase margin reads 88 to
+  104 deg, the lead of Cf, and every step overshoots while fb catches up with out (design,
+  sections 3 and 5). Cf is re-derived when the divider is drawn (design review, R28, open).
+- The low-power mode (pin lp) is not built; the nulling bias from the replica is what it needs
+  (design review, R29; design, section 12.7).
 - g8 and en are characterised at the rails of the corner's supply only.
 - Antenna and density rules are not run on the core (the sign-off does not run them on a
   block that is not a finished tile), and no LEF view is made.
