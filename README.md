@@ -278,7 +278,7 @@ gates: CI does not run them, and their configurations (`sweeps/larch_crossings.t
   and ss_cold (larch design, section 7), so the printed margins are the cautious ones.
 - ngspice drops res_xhigh_po's temperature coefficient: the divider's absolute resistance (its
   current and noise) is not temperature-corrected in any figure; its ratio is unaffected.
-- The noise row is an estimate from .noise and is 4.8% inside its stretch limit at ss_hot.
+- The noise row is an estimate from .noise and is 4.9% inside its stretch limit at ss_hot (142.7 nV/rtHz).
 - Gain under mismatch at gain 8: 0.375% (extracted) and 0.440% (schematic) against 0.5% over the
   30 fixed-seed samples; the divider's sigma at 14:2 is 0.661 of a unit's; over 200 samples the
   figure is 0.393% (`doc/offset_200.md`).
