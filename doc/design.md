@@ -1,9 +1,11 @@
 # larch — design
 
 The design section of the larch datasheet: how each block's sizes follow from the two-stage
-equations and the kit's devices, at gain 4 and at gain 8. Sections 1 to 8, 10 and 11 are at
-schematic level: none of their figures is from an extracted layout but those tagged P5 in
-section 11. Section 9, the model, says beside each figure which netlist it ran on. The
+equations and the kit's devices, at gain 4 and at gain 8, over the rail-to-rail span. Sections
+1 to 8 and 10 to 12 are at schematic level: none of their figures is from an extracted layout
+but those tagged P5 in section 11. Section 13, the three changes of sections 1.2, 11 and 12
+together, gives the schematic (J1) and the extraction (J2) side by side. Section 9, the model,
+says beside each figure which netlist it ran on. The
 extracted figures of the sign-off are in the larch README and the larch datasheet. Equations are
 set out as in the Electronic Circuits 2 course notes, sections 7.2 (two-stage op amp), 9.5
 (pole splitting) and 9.6 (lead compensation). Limits are the larch specification's.
