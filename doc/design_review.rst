@@ -364,7 +364,11 @@ is missing; **minor**, form or reading only.
        0.7 dB. The second path, named before the levers: vbp's lag behind vdd at 100 kHz
        (about 88 fF to nets that do not follow vdd against 4.7 uS) and the copies' ripple, the
        tail's through M2's gate into fb (larch design, section 11.2); joined with R26 and the
-       span's nulling bias the row lost 1 dB that no run separated (section 13)
+       span's nulling bias the row lost 1 dB that no run separated (section 13). Beyond the
+       lock (span records) psrr_1k at gain 8, out 1.4 V, misses at fs and at ff with low
+       passives, 1.62 V, 85 C (76.2 and 85.3 dB): xbp's off current from out into cz; a
+       regular-Vt xbp would open a dead zone at gain 4 (larch design failures, entry 58); open,
+       in the pending list
    * - R26
      - supply at ff_hot under mismatch: mean + 3 sigma 17.54 uA over 30 samples
      - major

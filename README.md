@@ -172,7 +172,7 @@ supply's ripple into the loop's summing node (psrr_100k fails). The gain-8 fault
 before, the transmission gate's gates tied off, went with its devices; the same slip on their
 successor xks is caught by no row (design, section 10; design failures, entry 53). What
 `signoff/pending` lists lies outside signoff's rows: the capm.10 check that the sign-off's DRC
-decks do not run ('tool:').
+decks do not run ('tool:'), and two figures missed at corners beyond the lock (below).
 
 **The drawn core** (`signoff run signoff/larch_core.toml`, 2026-12-26, SIGNOFF PASS): DRC 0
 errors in the kit's KLayout deck and in Magic's full rules; LVS match (37 devices, 8 ports);
@@ -193,10 +193,22 @@ built GDS.
 **The divider** (schematic, not drawn): 16 res_xhigh_po units of w = 2.85 um, l = 261.86 um and
 two dummies, 13,430 um^2 of resistor body (design, section 5).
 
-**Beyond the lock.** CROSSINGS `make offset-200` runs the offset bench over 200 fixed-seed
+**Beyond the lock.** `make crossings` runs startup, loop, clbw, settle, wakeup, span and psrr at
+eight crossings of process, passives, supply and temperature (sf and fs among them) on the
+extracted core, at both gains and the span's ends: every figure is there (no run voided: the
+disabled state's starting point, design failures, entry 34), and 212 of 216 are met; the worst
+settling 6.90 us and the least bandwidth 246.1 kHz (ff with res and cap high, 1.62 V, -40 C).
+Four are missed, two of them stretch: at fs and at ff with low passives, both at 1.62 V and
+85 C, gain 8, psrr_1k reads 76.2 and 85.3 dB against 90 (xbp's off current from out into cz;
+design failures, entry 58) and span_gain_error_25mv 0.80 and 0.50% against 0.5%. Both stand in
+`signoff/pending`, not fixed. Record in `doc/crossings.md`. `make offset-200` runs the offset bench over 200 fixed-seed
 samples at tt on the extracted core, at both gains: offset \|mean\| + 3 sigma 2.95 mV against
 6 mV; gain under mismatch 0.243% at gain 4 and 0.393% at gain 8 against 0.5% (gain 8: mean
--0.058%, sigma 0.112%); record in `doc/offset_200.md`. MODELRECORDS
+-0.058%, sigma 0.112%); record in `doc/offset_200.md`. `make
+model-records` writes the model's gain error at every input, over the rail-to-rail span beside
+the transistors' fit, and settling against step size at both gains, on the extracted core:
+`doc/model_records.md`. Over the span the model reads 0.01 to 0.14% of gain higher than the
+transistors (gain 8, 25 mV ends, ff_hot: 0.567 against 0.432%): it errs on the cautious side.
 
 ![out against G x inp from enable, tt, both gains](doc/function_tt.png)
 

@@ -1306,6 +1306,14 @@ the extraction (J2), against 3.14 and 3.19 mV before this issue's devices: the d
 record on the extraction now reads sigma 0.903 mV and 2.95 mV, against 1.015 and 3.09 mV
 before). The same holds for the divider's draws (section 11.4).
 
+**Beyond the lock.** `make crossings` (2026-12-26, extracted) meets every row at its eight
+crossings but two, both at 1.62 V and 85 C with a fast pfet (fs, and ff with low passives), gain
+8: psrr_1k at out 1.4 V, 76.2 and 85.3 dB against 90, and the stretch row span_gain_error_25mv,
+0.80 and 0.50% against 0.5%. The first is xbp's off current from out into cz at gain 8
+(section 11.3; larch design failures, entry 58): a regular-Vt xbp lifts it to 92.2 dB but leaves
+the transmission gate all but open at gain 4 mid-scale at ss_cold, so it is not built. Both stay
+in the pending list.
+
 R_z g_m6 under mismatch at gain 8 is held by no row (the mismatch rows run at gain 4, the
 project's nominal setting); the loop bench reads it 10 to 14% low at gain 8 (section 12.6), and
 on the drawing before xdl and xds its least had mean - 3 sigma 1.434 on the schematic and 1.369

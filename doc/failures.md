@@ -317,6 +317,22 @@ entry names the extracted core. "signoff sim ... BENCH --corner C" means
    swing, which kick, gstep and the recovery after each need. Fix: no Cx; the top's vbp wire over
    a vdd n-well gives the same 100 kHz figure without it (entry 36).
 
+58. **Supply rejection at 1 kHz missed beyond the lock: 76.2 dB at fs, 1.62 V, 85 C.** Run: `make
+   crossings`, 2026-12-26, extracted core: psrr_1k at gain 8, out 1.4 V, reads 76.2 dB at fs_hot
+   and 85.3 dB at ff_hot_lv (ff, res and cap low, 1.62 V, 85 C) against 90; every other crossing
+   and every locked corner meets it (92.5 dB at ss_hot, the least). Cause, as far as run: at
+   gain 8 xbp (pfet_01v8_lvt 8/1) is off with its gate and well on vdd, and its subthreshold
+   current from out into cz2, shorted to cz by xks, reaches the Miller node; vdd's ripple moves
+   that current, most where the pfet is fast, out high and the supply low (entry 38 met the same
+   at l = 0.35 um). Copies at fs_hot, gain 8, schematic: xbp at l = 2 um reads 84.7 dB; a
+   regular-Vt xbp reads 92.2 dB (92.5 at ff_hot_lv) and leaves the locked rows unchanged, but a
+   single-device run shows the gate then all but open at gain 4 mid-scale (1.4 MOhm at out 1.0 V,
+   ss, 1.62 V, -40 C, against 8 kOhm with the lvt device), a dead zone of the switched Cc that the
+   loop bench's levels (0.2, 0.8, 1.4 V) would not see. Not fixed: xbp stays lvt 8/1; the miss is
+   listed in the pending list and the crossings record. Levers for the next change: cz2 held at
+   gain 8 by a node other than cz, or xbp's well and gate on a level above out that does not
+   follow vdd.
+
 ## Core layout (layout/larch_core.tcl)
 
 "Magic DRC" is Magic's drc(full) style on build/layout/larch_core.mag, run while drawing; the
