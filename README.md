@@ -244,8 +244,9 @@ on the pending list.
 
 `make test` is the test command that CI (`.ci/run`) calls, after installing the Python packages
 of `requirements.txt` into `build/venv` and running `make sim`. The whole of `.ci/run`, from a fresh clone with an empty
-HOME, took 269 s on this machine (8 cores) on 2026-12-25, ending SIGNOFF PASS on both configurations
-(larch: 39 of 39 rows, faults 4 of 4; larch_core: DRC, LVS, pex, both loop rows, the layout fault). The sign-off run simulates `disabled`
+HOME, took 406 s on this machine (8 cores) on 2026-12-26, ending SIGNOFF PASS on both configurations
+(larch: 51 of 51 rows, faults 4 of 4; larch_core: DRC, LVS, pex, both loop rows, the layout fault),
+with `make sim` writing its plot and 88 and 41 pytest cases passing. The sign-off run simulates `disabled`
 at ff_hot only, as its row asks. `make crossings`, `make offset-200`, `make model-records` and `make datasheet` are records, not
 gates: CI does not run them, and their configurations (`sweeps/larch_crossings.toml`,
 `sweeps/larch_datasheet.toml`) lie outside `signoff/` for that reason.
